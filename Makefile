@@ -1,0 +1,42 @@
+# DESTA build, test and sign-off
+
+PYTHON_BASE ?= python3.11
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+DESIGN := spec/prims.toml
+PRIMS := build/prims
+
+.PHONY: all install views gds lef pex check-guard test signoff clean
+
+all: install views
+
+# Install the package and its test runner in a local virtual environment
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Write SPICE, GDS, LEF and description of every listed primitive
+views: install
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.cli prim from $(DESIGN) -o $(PRIMS)
+
+gds lef: views
+
+# Extract every listed cell with the sign-off tool's own extraction
+pex: views
+	signoff extract signoff/prims.toml
+
+check-guard: views
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.checks.guard $(PRIMS)
+
+test: install
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	signoff run signoff/prims.toml
+
+clean:
+	rm -rf build

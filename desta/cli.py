@@ -1,0 +1,157 @@
+# The desta command
+
+import argparse
+import dataclasses
+import sys
+import tomllib
+import typing
+from pathlib import Path
+
+from desta.prim import KINDS, ParameterError, Primitive
+from desta.units import parse_si
+
+EXAMPLES = """examples:
+  desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
+  desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
+  desta prim from spec/prims.toml -o build/prims
+"""
+
+
+class UsageError(Exception):
+    pass
+
+
+def convert(cls: type[Primitive], field: str, text: str):
+    """Turn a command-line or design-file string into the field's type."""
+    wanted = typing.get_type_hints(cls)[field]
+    if not isinstance(text, str):
+        return text
+    try:
+        if wanted is float:
+            return parse_si(text)
+        if wanted is int:
+            return int(text)
+    except ValueError:
+        raise ParameterError(cls.kind, field, f"{text!r} is not a {'number' if wanted is float else 'whole number'}")
+    return text
+
+
+def make(kind: str, values: dict) -> Primitive:
+    if kind not in KINDS:
+        raise UsageError(f"unknown primitive {kind!r}; choose one of {', '.join(KINDS)}")
+    cls = KINDS[kind]
+    names = {item.name for item in dataclasses.fields(cls)}
+    unknown = sorted(set(values) - names)
+    if unknown:
+        raise UsageError(f"{kind}: unknown field(s) {', '.join(unknown)}")
+    required = [item.name for item in dataclasses.fields(cls)
+                if item.default is dataclasses.MISSING and item.name not in values]
+    if required:
+        raise UsageError(f"{kind}: missing field(s) {', '.join('--' + name for name in required)}")
+    return cls(**{name: convert(cls, name, value) for name, value in values.items()})
+
+
+def write(prim: Primitive, folder: Path, stem: str | None) -> None:
+    for path in prim.write_all(folder, stem):
+        print(f"wrote {path}")
+    print(f"cell {prim.name}: ports {' '.join(prim.ports)}")
+
+
+def add_primitive(subparsers, kind: str, cls: type[Primitive]) -> None:
+    doc = (cls.__module__.split(".")[-1], cls.__name__)
+    parser = subparsers.add_parser(kind, help=f"write the views of a {doc[1]}",
+                                   description=f"Write NAME.spice, NAME.gds, NAME.lef and NAME.json of a {doc[1]}.")
+    for item in dataclasses.fields(cls):
+        default = item.default
+        text = item.metadata.get("help", "")
+        if default is dataclasses.MISSING:
+            text += " (required)"
+        else:
+            text += f" (default {default})"
+        parser.add_argument(f"--{item.name}", dest=item.name, metavar="VALUE", help=text)
+    parser.add_argument("-o", "--out", metavar="DIR", default=None,
+                        help="output folder; the files take its name (default: build/CELL with the cell's name)")
+    parser.set_defaults(kind=kind)
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(
+        prog="desta",
+        description="Typed layout primitives for IHP SG13G2: SPICE, GDS and LEF from one description.",
+        epilog=EXAMPLES,
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+    )
+    commands = top.add_subparsers(dest="command", metavar="COMMAND")
+    prim = commands.add_parser("prim", help="write the views of one primitive, or of every primitive in a design file",
+                               epilog=EXAMPLES, formatter_class=argparse.RawDescriptionHelpFormatter)
+    kinds = prim.add_subparsers(dest="kind", metavar="KIND")
+    for kind, cls in KINDS.items():
+        add_primitive(kinds, kind, cls)
+    batch = kinds.add_parser("from", help="write every [[prim]] of a design file, each as CELL.* in one folder")
+    batch.add_argument("design", type=Path, help="TOML file with [[prim]] tables (kind plus fields)")
+    batch.add_argument("-o", "--out", metavar="DIR", default="build/prims", help="output folder (default build/prims)")
+    batch.set_defaults(kind="from")
+    return top
+
+
+def full_help(top: argparse.ArgumentParser) -> str:
+    """The top help plus the help of every subcommand, so that every option is listed."""
+    text = [top.format_help()]
+    pending = [(["desta"], top)]
+    while pending:
+        words, current = pending.pop(0)
+        for action in current._actions:
+            if isinstance(action, argparse._SubParsersAction):
+                for name, sub in action.choices.items():
+                    text.append(sub.format_help())
+                    pending.append(([*words, name], sub))
+    return "\n".join(text)
+
+
+def run_batch(design: Path, out: Path) -> None:
+    if not design.is_file():
+        raise UsageError(f"design file not found: {design}")
+    try:
+        data = tomllib.loads(design.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise UsageError(f"{design}: {error}")
+    entries = data.get("prim")
+    if not isinstance(entries, list) or not entries:
+        raise UsageError(f"{design}: no [[prim]] table")
+    for number, entry in enumerate(entries, 1):
+        values = dict(entry)
+        kind = values.pop("kind", None)
+        if kind is None:
+            raise UsageError(f"{design}: [[prim]] number {number} has no kind")
+        prim = make(kind, values)
+        print(f"[{number}/{len(entries)}] {prim.name}")
+        write(prim, out, None)
+
+
+def main(argv: list[str] | None = None) -> int:
+    top = parser()
+    argv = sys.argv[1:] if argv is None else argv
+    if argv in (["--help"], ["-h"], ["prim", "--help"], ["prim", "-h"]):
+        print(full_help(top))
+        return 0
+    args = top.parse_args(argv)
+    try:
+        if args.command != "prim" or args.kind is None:
+            top.print_help()
+            return 2
+        if args.kind == "from":
+            run_batch(args.design, Path(args.out))
+            return 0
+        values = {key: value for key, value in vars(args).items()
+                  if key not in ("command", "kind", "out") and value is not None}
+        prim = make(args.kind, values)
+        folder = Path(args.out) if args.out else Path("build") / prim.name
+        write(prim, folder, folder.name if args.out else None)
+        return 0
+    except (ParameterError, UsageError) as error:
+        print(f"desta: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

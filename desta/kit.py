@@ -1,0 +1,127 @@
+# SG13G2 kit access
+
+import json
+import os
+import sys
+from functools import cache
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+DBU = 0.001
+
+# GDS layer and datatype of every layer the generators draw
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "prBoundary": (189, 4),
+}
+
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"no {KIT} kit under PDK_ROOT={root}")
+    return path
+
+
+def klayout_tech() -> Path:
+    return pdk_root() / "libs.tech" / "klayout"
+
+
+def layer_map_file() -> Path:
+    return klayout_tech() / "tech" / "sg13g2.lyp"
+
+
+@cache
+def rules() -> dict:
+    """Design-rule values in um, as the kit's PCell library states them."""
+    path = klayout_tech() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    if not path.is_file():
+        raise KitError(f"kit rule table missing: {path}")
+    params = json.loads(path.read_text())["techParams"]
+    return {key: value for key, value in params.items() if isinstance(value, (int, float))}
+
+
+def rule(name: str) -> float:
+    table = rules()
+    if name not in table:
+        raise KitError(f"kit rule {name} not found in the PCell rule table")
+    return float(table[name])
+
+
+@cache
+def load_library() -> db.Library:
+    """Register the kit's SG13_dev PCell library with klayout.db."""
+    lib = db.Library.library_by_name(LIBRARY)
+    if lib is not None:
+        return lib
+    python = klayout_tech() / "python"
+    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if not path.is_dir():
+            raise KitError(f"kit PCell code missing: {path}")
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+
+    # The kit's PCell code imports pya; the standalone module provides it
+    import pya  # noqa: F401
+    import sg13g2_pycell_lib  # noqa: F401
+
+    lib = db.Library.library_by_name(LIBRARY)
+    if lib is None:
+        raise KitError(f"the kit's Python code did not register {LIBRARY}")
+    return lib
+
+
+def new_layout() -> db.Layout:
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = TECHNOLOGY
+    return layout
+
+
+def layer(layout: db.Layout, name: str, datatype: int | None = None) -> int:
+    number, drawing = LAYERS[name]
+    return layout.layer(number, drawing if datatype is None else datatype)
+
+
+def pcell(layout: db.Layout, name: str, **params) -> db.Cell:
+    """A variant of a kit PCell; parameters go in as the strings the kit expects."""
+    load_library()
+    cell = layout.create_cell(name, LIBRARY, {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise KitError(f"kit PCell {name} not found in {LIBRARY}")
+    return cell

@@ -1,0 +1,73 @@
+# Substrate-tie guard ring
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from desta.prim.base import Primitive, spec
+from desta.units import name_part, to_nm
+from desta.views.draw import Canvas, nm_rule
+
+TIES = ("ptap",)
+
+# Clear space from a device's outline to the ring's inner edge
+CLEARANCE = 500
+
+
+def corner_inset() -> int:
+    return nm_rule("Cnt_b1") - 2 * nm_rule("Cnt_c") + 40
+
+
+def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss") -> db.Box:
+    """Draw a closed ptap ring just outside inner; return its outer box."""
+    outer = inner.enlarged(ring, ring)
+    sides = [
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    implant = nm_rule("pSD_c1")
+    for side in sides:
+        canvas.rect("Activ", side.left, side.bottom, side.right, side.top)
+        canvas.rect("Metal1", side.left, side.bottom, side.right, side.top)
+        canvas.rect("pSD", side.left - implant, side.bottom - implant, side.right + implant, side.top + implant)
+
+    # Keep the side contacts clear of the corner rows
+    inset = corner_inset()
+    for side in sides[:2]:
+        canvas.contacts(side)
+    for side in sides[2:]:
+        canvas.contacts(db.Box(side.left, side.bottom + inset, side.right, side.top - inset))
+
+    canvas.pin(port, "Metal1", sides[0])
+    return outer
+
+
+@dataclass(frozen=True)
+class GuardRing(Primitive):
+    kind = "guard"
+    ports = ("vss",)
+
+    width: float = spec("inner clear width of the ring in m")
+    height: float = spec("inner clear height of the ring in m")
+    ring: float = spec("width of the ring's Activ and Metal1 in m", default=0.5e-6)
+    tie: str = spec("tie kind: ptap (p+ to substrate)", default="ptap")
+
+    def check(self) -> None:
+        self.require_length("width", 0.21e-6)
+        # Leave room for one contact on each side beyond the corner rows
+        side = nm_rule("Cnt_a") + 2 * nm_rule("Cnt_c") + 2 * corner_inset()
+        self.require_length("height", side * 1e-9)
+        least = (nm_rule("Cnt_a") + 2 * nm_rule("Cnt_c")) * 1e-9
+        self.require_length("ring", least)
+        self.require_choice("tie", TIES)
+
+    def name_parts(self) -> list[str]:
+        return [f"w{name_part(self.width)}", f"h{name_part(self.height)}", f"r{name_part(self.ring)}", self.tie]
+
+    def devices(self) -> list[str]:
+        return []
+
+    def draw(self, canvas: Canvas) -> None:
+        draw_ring(canvas, db.Box(0, 0, to_nm(self.width), to_nm(self.height)), to_nm(self.ring))

@@ -1,0 +1,152 @@
+# Cross-coupled NMOS pair
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from desta.prim import mosrow
+from desta.prim.base import GUARDS, Primitive, mos, spec
+from desta.prim.guard import CLEARANCE, draw_ring
+from desta.units import name_part, to_nm
+from desta.views.draw import Canvas, nm_rule
+
+# Space between a gate strap and the source and drain strips
+STRAP_GAP = 180
+
+# Drain track height above and below the row
+TRACK = 600
+
+# Smallest finger that holds both source tracks and their vias
+MIN_FINGER = 1.0e-6
+
+
+@dataclass(frozen=True)
+class CrossPair(Primitive):
+    kind = "xpair"
+    ports = ("da", "db", "sa", "sb", "vss")
+
+    w: float = spec("total width of each device in m")
+    l: float = spec("gate length in m", default=0.13e-6)
+    nf: int = spec("fingers of each device, a multiple of 4", default=4)
+    dummies: int = spec("dummy two-finger units at each end of the row", default=1)
+    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no ring", default="ring")
+
+    def check(self) -> None:
+        self.require_positive("w")
+        self.require_length("l", 0.13e-6)
+        self.require_count("nf", least=4, multiple=4)
+        self.require_count("dummies", least=1)
+        self.require_choice("guard", GUARDS)
+        self.require_finger("w", self.finger)
+        if self.finger < MIN_FINGER - 1e-12:
+            self.fail("w", f"finger width must be at least 1 um so that both source tracks fit, got {self.finger * 1e6:.3f} um")
+
+    @property
+    def finger(self) -> float:
+        return self.w / self.nf
+
+    def name_parts(self) -> list[str]:
+        return [f"w{name_part(self.w)}", f"l{name_part(self.l)}", f"nf{self.nf}", f"d{self.dummies}", self.guard]
+
+    def pattern(self) -> str:
+        """Common-centroid order of the two-finger units, dummies included."""
+        return "D" * self.dummies + "ABBA" * (self.nf // 4) + "D" * self.dummies
+
+    def devices(self) -> list[str]:
+        lines = [
+            mos("XMA", "da", "db", "sa", "vss", self.w, self.l, self.nf),
+            mos("XMB", "db", "da", "sb", "vss", self.w, self.l, self.nf),
+        ]
+        for index in range(2 * self.dummies):
+            lines.append(mos(f"XD{index + 1}", "vss", "vss", "vss", "vss", 2 * self.finger, self.l, 2))
+        return lines
+
+    def draw(self, canvas: Canvas) -> None:
+        template = mosrow.unit(canvas.layout, self.finger, self.l, 2)
+        pitch = template.active.width() + nm_rule("Act_b")
+        pitch += -pitch % 10
+        height = template.active.height()
+        strip = mosrow.via_width("Metal1")
+        pad = strip + 50
+
+        # Place the units
+        units = []
+        for index, role in enumerate(self.pattern()):
+            placed = template.moved(index * pitch, 0)
+            canvas.place(template.cell, index * pitch, 0)
+            units.append((role, placed))
+        active = [placed for role, placed in units if role != "D"]
+        row_left = active[0].strips[0].left
+        row_right = active[-1].strips[-1].right
+
+        # Gate straps, each carrying the other device's drain track
+        top = height + STRAP_GAP
+        bottom = -STRAP_GAP
+        reach = template.fingers[0].top - mosrow.POLY_OVERLAP + mosrow.POLY_BAR - height
+        strap_top = canvas.rect("Metal1", row_left, top, row_right, height + reach)
+        strap_bottom = canvas.rect("Metal1", row_left, bottom, row_right, -reach)
+        track_db = canvas.rect("Metal2", row_left, top, row_right, top + TRACK)
+        track_da = canvas.rect("Metal2", row_left, bottom - TRACK, row_right, bottom)
+        canvas.via("Metal1", strap_top)
+        canvas.via("Metal1", strap_bottom)
+
+        # Source tracks over the fingers
+        middle = height // 2
+        gap = nm_rule("Mn_b") // 2 + 5
+        margin = pad
+        track_sa = canvas.rect("Metal3", row_left - margin, 0, row_right + margin, middle - gap)
+        track_sb = canvas.rect("Metal3", row_left - margin, middle + gap, row_right + margin, height)
+
+        for role, placed in units:
+            if role == "D":
+                mosrow.gate_bar(canvas, placed, top=True)
+                continue
+            mosrow.gate_bar(canvas, placed, top=(role == "A"))
+            drain = placed.strips[1]
+            sources = [placed.strips[0], placed.strips[2]]
+            source_track = track_sa if role == "A" else track_sb
+
+            # Drain: via column, then a stub to its own track
+            wide = mosrow.widen_strip(canvas, drain, strip)
+            column = db.Box(wide.left, 50, wide.right, height - 50)
+            canvas.via("Metal1", column)
+            x1 = drain.center().x - pad // 2
+            if role == "A":
+                canvas.rect("Metal2", x1, track_da.top, x1 + pad, height - 50)
+            else:
+                canvas.rect("Metal2", x1, 50, x1 + pad, track_db.bottom)
+
+            # Sources: via column, pad, and a via to their track
+            for source in sources:
+                wide = mosrow.widen_strip(canvas, source, strip)
+                column = db.Box(wide.left, 50, wide.right, height - 50)
+                canvas.via("Metal1", column)
+                x1 = source.center().x - pad // 2
+                landing = canvas.rect("Metal2", x1, 50, x1 + pad, height - 50)
+                canvas.via("Metal2", landing & source_track)
+
+        # Ports
+        canvas.pin("da", "Metal2", track_da)
+        canvas.pin("db", "Metal2", track_db)
+        canvas.pin("sa", "Metal3", track_sa)
+        canvas.pin("sb", "Metal3", track_sb)
+        self._draw_ground(canvas, [placed for role, placed in units if role == "D"], height)
+
+    def _draw_ground(self, canvas: Canvas, dummies: list[mosrow.Unit], height: int) -> None:
+        # Join each end's dummies, gates and strips, into one plate
+        ends = [dummies[: self.dummies], dummies[self.dummies :]]
+        plates = []
+        for end in ends:
+            bar_top = end[0].fingers[0].top - mosrow.POLY_OVERLAP + mosrow.POLY_BAR
+            plates.append(canvas.rect("Metal1", end[0].strips[0].left, 0, end[-1].strips[-1].right, bar_top))
+        if self.guard == "none":
+            for plate in plates:
+                canvas.pin("vss", "Metal1", plate)
+            return
+
+        inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
+        draw_ring(canvas, inner, to_nm(0.5e-6))
+
+        # Tie the end plates to the ring
+        canvas.rect("Metal1", inner.left, 0, plates[0].left + 10, height)
+        canvas.rect("Metal1", plates[1].right - 10, 0, inner.right, height)

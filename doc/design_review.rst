@@ -1,0 +1,172 @@
+Design review findings
+======================
+
+DESTA's central block is a frequency-tripling LC VCO in the IHP SG13G2 PDK, after Section II of
+"A 76.2–89.1 GHz Phase-Locked Loop With 15.6% Tuning Range in 90 nm CMOS for W-Band Applications".
+It runs at 1.2 V with f0 near 8 GHz and its output at 3f0 near 24 GHz, and a charge pump with a PFD sits beside it.
+
+At present only the ``CrossPair``, ``Varactor`` and ``GuardRing`` primitives are built.
+``signoff run signoff/prims.toml`` checks them with drc, lvs, pex and lef, and its ``pair`` bench prints
+``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side at every corner.
+None of the VCO benches exist yet, so most rows below name a test that is not built yet.
+Every part that is missing stands in ``signoff/pending`` with its reason.
+
+First design review
+-------------------
+
+The findings are those of "Design review of the first plan". Their failing cases came from short
+schematic-level runs with lumped inductors, so you should expect an extracted layout to do no better.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 37 7 26 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The pair's Vgs was taken as 0.6 V. A 24 um / 0.13 um device at 2.5 mA needs 0.81 V at tt and
+       0.85 V at slow, which puts the centre tap near 0.88 V and leaves the PMOS tail 0.25 V at 1.14 V.
+       A 100:1 mirror there gives 4.5 mA, and no cascode fits.
+     - high
+     - The pair is 48 um / 0.13 um (0.72 V at slow, 0.40 V left for the PMOS), fed by a simple PMOS
+       mirror of about 1000 um / 0.5 um.
+     - ``pair.vgs_v`` in ``signoff run signoff/prims.toml`` prints the pair's Vgs at each corner.
+       The ``tap_v`` figure of the ``startup`` bench is not built yet.
+   * - R2
+     - At slow, vtune 0 and switch on (f0 6.86 GHz), the coil's series resistance is 1.81 times its tt
+       value (14.5 against 11 mΩ/sq, and 3800 ppm/K over 98 K). A Q of 10 at tt falls to 4.7, and the
+       start-up margin is 1.43, or 1.62 at 8 mA.
+     - high
+     - Tank-1 model Q of 15 to 20 at 8 GHz at tt. The loss budget counts the varactors and the switch,
+       and the margin is budgeted at slow and the lowest f0.
+     - ``spec:startup_margin`` at slow, in CI. Not built yet: the ``startup`` bench of the VCO.
+   * - R3
+     - The core is voltage-limited. With the 24 um pair the drain peaks at 1.98 V (tt) to 2.09 V (fast)
+       and the gate-drain voltage at 2.04 to 2.16 V, against the kit's 1.65 V gate rating at 125 °C and
+       2.0 V minimum drain breakdown. Signoff does not check device voltages.
+     - high
+     - A binding ``device_stress`` row (at most 1.65 V), the peaks printed by the ``edges`` bench, and a
+       lower tap from the wider pair.
+     - ``spec:device_stress``. Not built yet: the ``edges`` bench of the VCO.
+   * - R4
+     - At slow, vtune 0 and switch on, Q_tt = 10 gives 9.9 dB of f0 rejection and 81 mVpp of 3f0 at the
+       buffer output. Retuning Cs or the buffer load does not recover it, and the mismatch run covers
+       only tt.
+     - high
+     - The Q target of R2, with tank 2 and the buffer load centred on 3f0 at the slow corner's low
+       band end.
+     - ``spec:f0_rejection`` and ``spec:swing_3f0`` at slow. Not built yet: the ``edges`` bench of the
+       VCO.
+   * - R5
+     - Magic reads a spiral as plain TopMetal2 (3.233 aF/um², 31.175 aF/um), about 124 fF for the
+       tank-1 spiral. A netlist of the terminal stubs alone holds 5 fF of it (4 %), under the half that
+       signoff asks for.
+     - high
+     - The own extraction writes each spiral's metal capacitance to vss from Magic's coefficients, and
+       the model's shunt capacitance is dropped there (``shunt=0``).
+     - pex in ``signoff run`` on the lone inductor and on the VCO. Not built yet: the ``Inductor``
+       primitive and the own extraction.
+   * - R6
+     - Halving the pair keeps about 0.65 of the margin at slow. With the corrected design (48 um, Q 15)
+       the halved pair still gives 2.24 at slow and more elsewhere, so the fault is not caught.
+     - medium
+     - The pair is cut to a quarter (1.45 at slow). The cut is chosen from the measured worst-corner
+       margin, and the design is not weakened to make it fail.
+     - The width-cut ``[[fault]]`` of the VCO, in CI. Not built yet.
+   * - R7
+     - With the core on, the admittance already holds the tank. At tt, Re Yon is -3.81 mS and Goff
+       1.46 mS, so the margin is (1.46 + 3.81) / 1.46 = 3.60, while the plain ratio reads 2.60.
+     - medium
+     - The margin is (Goff - Re Yon) / Goff. An ideal tank with a negative conductance of three times
+       its loss must read exactly 3.
+     - Unit test of the start-up measurement. Not built yet.
+   * - R8
+     - With the design's tank 2, Re{Yin} crosses zero near 21.7 and 27 GHz. At 24 GHz ngspice gives
+       +0.14 mS and the hand form -0.66 mS, and adding gds alone takes the error past 10 % at 143 of
+       391 points, so a relative bound cannot hold.
+     - medium
+     - The difference must stay within 0.1 gm from 1 to 40 GHz and the zero crossings must agree within
+       3 %, with gds in the hand form.
+     - Test of the Re{Yin} study. Not built yet: the study and its half-circuit bench.
+   * - R9
+     - With Iup = 104 uA, Idn = 100 uA and a 200 ps reset time, the net charge at -10 ps is -0.20 fC,
+       under half of 1.0 fC. The row then reads 20 ps although the PFD has no dead zone.
+     - medium
+     - The row reads the charge gain between neighbouring phase errors. The design keeps t_on under
+       150 ps at slow and the mismatch charge under 0.4 fC.
+     - ``spec:dead_zone`` at every corner. Not built yet: the ``pfd`` bench of the charge pump.
+   * - R10
+     - Adding fixed MIM until the band is 16 % wide takes about 280 fF and gives 6.71 to 7.91 GHz at tt,
+       and a band top of 7.68 GHz at slow.
+     - medium
+     - The varactor width sets the band width, and fixed MIM only centres it.
+     - ``spec:band_low`` and ``spec:band_high``. Not built yet: the ``tune`` bench of the VCO.
+
+Second review of the plan
+-------------------------
+
+"Cases from a second review of the plan" (issue 7) adds five cases found by reading the plan and
+the specification. Nothing was simulated for them, because none of the parts they concern exists yet.
+The numbers below were checked by calculation only. Every case holds for the plan as written, and
+each stands in ``signoff/pending`` as a ``case`` row of its part with the rule below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 12 28
+
+   * - Case
+     - Calculation
+     - Part
+     - Rule for the part
+   * - Case 1. Period jitter hides flicker noise
+     - White FM noise at -112 dBc/Hz plus 1/f FM noise with a 10 MHz corner gives
+       -112 + 10 log 11 = -101.6 dBc/Hz at 1 MHz. Integrated up to f0/2 = 4 GHz, the flicker part adds
+       only 10 MHz × ln 4000 / 4 GHz = 2.1 % to the period jitter, so the bench reads -111.9 dBc/Hz
+       and passes the -110 dBc/Hz stretch row, which the oscillator misses by 8.4 dB.
+       White buffer noise on out3 also spoils ``gap_db``.
+     - ``pnoise`` bench of the VCO, not built yet.
+     - The noise sources include 1/f terms, the zero crossings are recorded over several microseconds
+       at least, and both figures are read from the phase spectrum at 1 MHz offset. Period jitter is
+       not converted to phase noise.
+   * - Case 2. Coil coupling eats the f0 rejection
+     - Tank 1 at 1.5 V peak across 1.6 nH (80.4 Ω at 8 GHz) carries 18.7 mA peak. The current-sheet
+       expression puts its three turns at about 110 um mean diameter. Beside a two-turn 0.5 nH buffer
+       coil of 74 um, 140 um away, the dipole formula gives M = 9.9 pH (k = 0.011) and 18.6 mVpp of f0,
+       or 21 mVpp at the output after the load's 9/8 step-up at f0. In phase with the 24 mVpp that the
+       budget already holds (240 mVpp at 20 dB), rejection is 14.6 to 15.0 dB against the binding
+       15 dB. The case holds narrowly and depends strongly on spacing, since M is 4.2 pH at 180 um.
+     - Layout and ``edges`` bench of the VCO, not built yet.
+     - The rejection bench holds the mutual inductances of the placed coils with the worst sign. Coil
+       spacing and orientation are chosen from that before the layout is drawn.
+   * - Case 3. Goff leaves out the varactor loss
+     - Per side at slow, the coil loses 3.1 mS, the inverted varactors 1.0 mS, and the pair gives
+       -7.6 mS, so Re Yon is -3.5 mS. With ``ibias`` at zero the tap falls under threshold and the
+       varactor channel goes, so Goff is 3.1 mS and the bench reads (3.1 + 3.5) / 3.1 = 2.13. The ratio
+       that the row means is 7.6 / 4.1 = 1.85, under the binding 2.
+     - ``startup`` bench of the VCO, not built yet.
+     - Goff is taken with the varactors and the switch at their on-state voltages. ``ibias`` is zero,
+       the tap is held at its voltage with the core on, and a bench-only threshold shift keeps the pair
+       off. The ideal RLC test cannot show this, because its loss does not depend on bias.
+   * - Case 4. Pump currents drift apart at the rails
+     - At 125 °C kT/q is 34.3 mV, so a device needs about 4 kT/q = 137 mV to saturate even in weak
+       inversion. With the output at 0.9 V at slow, the PMOS mirror, cascode and switch share
+       1.14 - 0.9 = 0.24 V, while mirror and cascode alone need 0.27 V. Iup falls while Idn holds, and
+       the 2 % ``mismatch`` stretch row is missed. At 0.3 V the NMOS stack leaves only 26 mV for its
+       switch.
+     - Charge pump, not built yet.
+     - A replica branch is held at the output voltage, and an amplifier drives the PMOS mirror gate
+       until Iup equals Idn. Its input stage works over the whole 0.3 to 0.9 V range.
+   * - Case 5. Tail noise modulates the varactors
+     - The reference PMOS (about 10 um / 0.5 um at 50 uA, gm 0.4 mS) has 2.1 to 2.6 pA/√Hz of thermal
+       noise at tt (γ from 2/3 to 1), and 2.3 pA/√Hz becomes 0.23 nA/√Hz after the 1:100 mirror. Across
+       the pair's 17 Ω common-mode resistance that is 3.9 nV/√Hz on the tap. At 1.27 GHz/V (19 % of
+       8 GHz over 1.2 V) this is 4.96 Hz/√Hz of frequency noise, or -109.1 dBc/Hz at 1 MHz (-109.9 to
+       -108.1 over the γ range) against the -110 dBc/Hz stretch row, before flicker and tank noise.
+       A tap capacitor would need 9.4 nF to reach 17 Ω at 1 MHz.
+     - Tail mirror of the VCO, not built yet.
+     - An RC low-pass with its corner well below 1 MHz sits between the reference gate and the tail
+       gate (a 100 kHz corner takes 20 dB off at 1 MHz). The transient benches preset the filtered
+       node.

@@ -1,0 +1,76 @@
+Primitive datasheet
+===================
+
+The first primitives of the library are the VCO core's cross-coupled pair, its tank-1 varactor and the substrate-tie guard ring that encloses both. Each is drawn from kit PCells (``nmos`` of library SG13_dev) plus straps, vias and ring drawn directly, and each is listed in ``signoff/prims.toml`` at the sizes below.
+
+Cross pair
+----------
+
+The pair is a single row of two-finger ``sg13_lv_nmos`` units in ABBA order, with one dummy unit at each end. Each unit has its drain in the middle and its sources on the outside, so the drain capacitance is half that of an interleaved row. Device A's gates are contacted above the row and device B's below it. The Metal1 gate strap of each device lies under the Metal2 drain track of the other, so the cross-coupling is made by one via row along each strap. The sources go to two Metal3 tracks over the fingers, one for each device, because each feeds its own half of tank 2. The dummies' gates, sources and drains are tied to the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Net
+   * - ``da``
+     - Metal2, below the row
+     - Drain of A and gates of B
+   * - ``db``
+     - Metal2, above the row
+     - Drain of B and gates of A
+   * - ``sa``, ``sb``
+     - Metal3, over the row
+     - Sources of A and of B
+   * - ``vss``
+     - Metal1, the ring
+     - Body, dummies
+
+The finger width must be at least 1 um so that both source tracks and their vias fit over the fingers, and the finger count of each device must be a multiple of 4 so that the A and B units share one centroid.
+
+Varactor
+--------
+
+The varactor is one ``sg13_lv_nmos`` finger row whose sources and drains are strapped in Metal1 to the control port ``c`` below the row. The gate fingers are joined by a contacted poly bar and a Metal1 strap above the row (port ``g``). The body is ``vss`` through the ring.
+
+Figures
+-------
+
+The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), and the pair's Vgs from ``signoff sim signoff/prims.toml pair --corner CORNER`` on the extracted 48 um pair, both run on 2026-12-20. The wiring capacitance is Magic's extraction without the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - ``xpair_w24_l0p13_nf12_d1_ring``
+     - 23.27 by 5.62
+     - 130.8
+     - 41.4
+   * - ``xpair_w48_l0p13_nf24_d1_ring``
+     - 41.63 by 5.62
+     - 234.0
+     - 82.0
+   * - ``varactor_w60_l0p3_nf12_ring``
+     - 10.52 by 8.29
+     - 87.2
+     - 7.3
+
+The ``pair`` bench forces 2.5 mA into each drain of the 48 um pair. With both drains at one voltage, each side is diode-connected through the other, so the drain voltage is the Vgs that sets the tank-1 centre tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vgs at 2.5 mA (V)
+   * - tt
+     - 0.700
+   * - slow
+     - 0.723
+   * - fast
+     - 0.672
+
+At the slow corner this leaves the PMOS tail 1.14 - 0.72 = 0.42 V, as the design review's finding R1 expects.

@@ -1,0 +1,350 @@
+# Guard-ring check tests
+
+import json
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from desta import kit
+from desta.checks import guard
+from desta.prim import CrossPair, GuardRing, Varactor
+
+PAIR = CrossPair(w=24e-6, nf=12)
+VARACTOR = Varactor(w=6e-6, nf=2)
+OPEN = "no closed substrate-tie ring around the devices"
+
+# Ring width that both primitives draw
+RING = 500
+
+# Hole of the hand-drawn ring
+HOLE = db.Box(0, 0, 4000, 4000)
+SIDES = ("left", "bottom", "right", "top")
+
+
+def write(prim, folder, stem=None):
+    prim.write_gds(folder, stem)
+    return prim.write_description(folder, stem)
+
+
+def ring_boxes(path):
+    """Outer box and hole of a built primitive's ring."""
+    layout = db.Layout()
+    layout.read(str(path.with_suffix(".gds")))
+    top = layout.top_cell()
+    outer = db.Region(top.begin_shapes_rec(kit.layer(layout, "Activ"))).bbox()
+    return outer, outer.enlarged(-RING, -RING)
+
+
+def side_box(outer, hole, side):
+    """The part of the ring beside one side of the hole, corners left out."""
+    return {
+        "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+        "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+        "top": db.Box(hole.left, hole.top, hole.right, outer.top),
+    }[side]
+
+
+def edit(path, change):
+    gds = path.with_suffix(".gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    change(layout, layout.top_cell())
+    layout.write(str(gds))
+
+
+def cut(path, layers, box):
+    """Remove box from the top cell's shapes on layers."""
+    def change(layout, top):
+        for name in layers:
+            shapes = top.shapes(kit.layer(layout, name))
+            kept = db.Region(shapes) - db.Region(box)
+            shapes.clear()
+            shapes.insert(kept)
+    edit(path, change)
+
+
+def add(path, layer, box):
+    edit(path, lambda layout, top: top.shapes(kit.layer(layout, layer)).insert(box))
+
+
+def hand_cell(folder, sides=SIDES, metal=SIDES, contacts=None, gap=0, gate=(1900, 1000, 2100, 3000), guard_value="ring"):
+    """A 500 nm ptap ring around a 4 um square hole, one gate inside, one contact mid-side."""
+    layout = kit.new_layout()
+    top = layout.create_cell("hand")
+    outer = HOLE.enlarged(RING, RING)
+    boxes = {
+        "left": db.Box(outer.left, 0, 0, HOLE.top - gap),
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, 0),
+        "right": db.Box(HOLE.right, 0, outer.right, HOLE.top),
+        "top": db.Box(outer.left, HOLE.top, outer.right, outer.top),
+    }
+    middles = {"left": (-250, 2000), "bottom": (2000, -250), "right": (4250, 2000), "top": (2000, 4250)}
+    if contacts is None:
+        contacts = [middles[side] for side in SIDES]
+
+    def draw(layer, box):
+        top.shapes(kit.layer(layout, layer)).insert(box)
+
+    for side in sides:
+        draw("Activ", boxes[side])
+        draw("pSD", boxes[side])
+    for side in metal:
+        draw("Metal1", boxes[side])
+    for x, y in contacts:
+        draw("Cont", db.Box(x - 80, y - 80, x + 80, y + 80))
+    draw("Activ", db.Box(1000, 1500, 3000, 2500))
+    draw("GatPoly", db.Box(*gate))
+
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "hand.gds"))
+    params = {"guard": guard_value} if guard_value else {}
+    description = {"class": "Hand", "kind": "hand", "cell": "hand", "ports": ["vss"], "params": params}
+    path = folder / "hand.json"
+    path.write_text(json.dumps(description))
+    return path
+
+
+def run(*targets):
+    command = [sys.executable, "-m", "desta.checks.guard", *map(str, targets)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    print(done.stdout)
+    return done
+
+
+# Closed rings
+
+def test_real_rings_pass(tmp_path):
+    for prim in (PAIR, VARACTOR):
+        print(f"check: {prim.name}")
+        result = guard.check_cell(write(prim, tmp_path))
+        assert result.ok, result.line()
+        assert (result.rings, result.sides) == (1, 4)
+        assert result.line().endswith("ring closed, 1 ring, 4 sides contacted")
+
+
+def test_hand_ring_passes(tmp_path):
+    print("check: hand-drawn ring, one contact per side")
+    result = guard.check_cell(hand_cell(tmp_path))
+    assert result.ok, result.line()
+
+
+def test_no_ring_asked(tmp_path):
+    for prim in (CrossPair(w=24e-6, nf=12, guard="none"), Varactor(w=6e-6, nf=2, guard="none"), GuardRing(width=2e-6, height=2e-6)):
+        print(f"check: {prim.name} without a ring asked")
+        result = guard.check_cell(write(prim, tmp_path))
+        assert result.ok and not result.asked
+        assert result.line() == f"check-guard: {prim.name} no ring asked"
+
+
+# Open rings
+
+def test_ring_with_a_missing_segment_fails(tmp_path):
+    path = write(PAIR, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("cut: a band across the ring's left side")
+    cut(path, ("Activ", "pSD", "Metal1", "Cont"), db.Box(outer.left - 1000, 2000, hole.left, 2600))
+    result = guard.check_cell(path)
+    assert not result.ok
+    assert OPEN in result.line()
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_ring_cut_in_one_tie_layer_fails(tmp_path, layer):
+    path = write(VARACTOR, tmp_path)
+    outer, hole = ring_boxes(path)
+    print(f"cut: {layer} across the ring's right side")
+    cut(path, (layer,), db.Box(hole.right, 2000, outer.right + 1000, 2010))
+    assert OPEN in guard.check_cell(path).line()
+
+
+@pytest.mark.parametrize("gap, passes", [(0, True), (1, False)])
+def test_ring_gap_at_the_limit(tmp_path, gap, passes):
+    print(f"check: hand ring with a {gap} nm gap")
+    result = guard.check_cell(hand_cell(tmp_path, gap=gap))
+    assert result.ok is passes, result.line()
+
+
+def test_three_sided_ring_fails(tmp_path):
+    print("check: hand ring without its top side")
+    result = guard.check_cell(hand_cell(tmp_path, sides=("left", "bottom", "right")))
+    assert result.problems[0].startswith(OPEN)
+
+
+def test_ring_asked_but_not_drawn_fails(tmp_path):
+    bare = CrossPair(w=24e-6, nf=12, guard="none")
+    path = write(bare, tmp_path)
+    description = bare.description()
+    description["params"]["guard"] = "ring"
+    path.write_text(json.dumps(description))
+    print("check: description asks a ring that the GDS lacks")
+    result = guard.check_cell(path)
+    assert not result.ok
+    assert OPEN in result.line()
+
+
+def test_ring_without_devices_fails(tmp_path):
+    ring = GuardRing(width=2e-6, height=2e-6)
+    path = write(ring, tmp_path)
+    description = ring.description()
+    description["params"]["guard"] = "ring"
+    path.write_text(json.dumps(description))
+    print("check: ring asked around no device")
+    assert guard.check_cell(path).problems == ["no MOS device found"]
+
+
+# Devices outside
+
+def test_gate_outside_the_ring_fails(tmp_path):
+    path = write(PAIR, tmp_path)
+    outer, _ = ring_boxes(path)
+    print("add: a gate right of the ring")
+    x = outer.right + 2000
+    add(path, "Activ", db.Box(x, 0, x + 1000, 1000))
+    add(path, "GatPoly", db.Box(x + 400, -200, x + 530, 1200))
+    result = guard.check_cell(path)
+    assert OPEN in result.line()
+    assert "device shapes outside" in result.line()
+
+
+def test_active_outside_the_ring_fails(tmp_path):
+    path = write(VARACTOR, tmp_path)
+    outer, _ = ring_boxes(path)
+    print("add: n+ active below the ring")
+    add(path, "Activ", db.Box(0, outer.bottom - 2000, 1000, outer.bottom - 1000))
+    assert OPEN in guard.check_cell(path).line()
+
+
+@pytest.mark.parametrize("gate, passes", [((1900, 1000, 2100, 4000), True), ((1900, 1000, 2100, 4001), False)])
+def test_gate_reaching_the_ring(tmp_path, gate, passes):
+    print(f"check: hand ring, gate top at {gate[3]} nm")
+    result = guard.check_cell(hand_cell(tmp_path, gate=gate))
+    assert result.ok is passes, result.line()
+
+
+# Metal1 and contacts
+
+def test_ring_metal_cut_fails(tmp_path):
+    path = write(PAIR, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("cut: Metal1 across the ring's top side")
+    cut(path, ("Metal1",), db.Box(5000, hole.top, 5300, outer.top + 1000))
+    result = guard.check_cell(path)
+    assert not result.ok
+    assert "ring Metal1 is not closed around the devices" in result.line()
+    assert OPEN not in result.line()
+
+
+def test_hand_ring_without_metal_on_one_side_fails(tmp_path):
+    print("check: hand ring, Metal1 on three sides")
+    result = guard.check_cell(hand_cell(tmp_path, metal=("left", "bottom", "top")))
+    assert any("ring Metal1 is not closed" in problem for problem in result.problems)
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_side_without_contacts_fails(tmp_path, side):
+    path = write(PAIR, tmp_path)
+    outer, hole = ring_boxes(path)
+    print(f"cut: every contact of the ring's {side} side")
+    cut(path, ("Cont",), side_box(outer, hole, side))
+    result = guard.check_cell(path)
+    assert result.problems == [f"no contact on the ring's {side} side"]
+    assert result.sides == 3
+
+
+def test_corner_contact_counts_for_no_side(tmp_path):
+    print("check: hand ring, left contact moved into the corner")
+    contacts = [(-250, -250), (2000, -250), (4250, 2000), (2000, 4250)]
+    result = guard.check_cell(hand_cell(tmp_path, contacts=contacts))
+    assert result.problems == ["no contact on the ring's left side"]
+
+
+# Unreadable inputs
+
+def test_missing_gds_fails(tmp_path):
+    path = write(PAIR, tmp_path)
+    path.with_suffix(".gds").unlink()
+    print("check: description without its GDS")
+    with pytest.raises(guard.InputError, match="GDS missing"):
+        guard.check_cell(path)
+
+
+def test_unreadable_gds_fails(tmp_path):
+    path = hand_cell(tmp_path)
+    path.with_suffix(".gds").write_bytes(b"not a stream file")
+    print("check: garbled GDS")
+    with pytest.raises(guard.InputError, match="unreadable GDS"):
+        guard.check_cell(path)
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    path = hand_cell(tmp_path)
+    description = json.loads(path.read_text())
+    description["cell"] = "other"
+    path.write_text(json.dumps(description))
+    print("check: GDS without the named top cell")
+    with pytest.raises(guard.InputError, match="no top cell other"):
+        guard.check_cell(path)
+
+
+@pytest.mark.parametrize("text, problem", [
+    ('{"class": "Hand", "cell": ', "unreadable description"),
+    ("[1, 2]", "not a JSON object"),
+    ('{"class": "Hand", "kind": "hand", "cell": "hand", "ports": []}', "lacks params"),
+    ('{"class": "Hand", "kind": "hand", "cell": "hand", "ports": [], "params": []}', "params an object"),
+    ('{"class": "Hand", "kind": "hand", "cell": "hand", "ports": [], "params": {"guard": "rings"}}', "unknown guard"),
+])
+def test_garbled_description_fails(tmp_path, text, problem):
+    path = hand_cell(tmp_path)
+    path.write_text(text)
+    print(f"check: garbled description, expect '{problem}'")
+    with pytest.raises(guard.InputError, match=problem):
+        guard.check_cell(path)
+
+
+# Command line
+
+def test_cli_passes_closed_rings(tmp_path):
+    write(PAIR, tmp_path)
+    write(VARACTOR, tmp_path)
+    write(GuardRing(width=2e-6, height=2e-6), tmp_path)
+    done = run(tmp_path)
+    assert done.returncode == 0
+    assert "ring closed, 1 ring, 4 sides contacted" in done.stdout
+    assert "no ring asked" in done.stdout
+    assert "3 descriptions, 3 passed, 0 failed, 0 errors" in done.stdout
+
+
+def test_cli_fails_on_any_open_ring(tmp_path):
+    good = tmp_path / "good"
+    bad = tmp_path / "bad"
+    write(VARACTOR, good)
+    hand_cell(bad, sides=("left", "bottom", "right"))
+    for order in ((good, bad), (bad, good)):
+        print(f"run: {' '.join(folder.name for folder in order)}")
+        done = run(*order)
+        assert done.returncode == 1
+        assert f"check-guard: FAIL hand: {OPEN}" in done.stdout
+        assert "2 descriptions, 1 passed, 1 failed" in done.stdout
+
+
+def test_cli_unreadable_inputs_exit_2(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    lost = tmp_path / "lost"
+    write(VARACTOR, lost).with_suffix(".gds").unlink()
+    cases = [
+        ((tmp_path / "nothing",), "no such folder"),
+        ((empty,), "no description found"),
+        ((lost,), "GDS missing"),
+        ((lost, hand_cell(tmp_path)), "GDS missing"),
+    ]
+    for targets, problem in cases:
+        print(f"run: {problem}")
+        done = run(*targets)
+        assert done.returncode == 2
+        assert problem in done.stdout
+    print("run: no arguments")
+    assert run().returncode == 2

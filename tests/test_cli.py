@@ -1,0 +1,121 @@
+# The desta command
+
+import dataclasses
+import subprocess
+import sys
+
+import pytest
+
+from desta.prim import KINDS
+
+
+def desta(tmp_path, *words):
+    print(f"desta {' '.join(words)}")
+    return subprocess.run([sys.executable, "-m", "desta.cli", *words], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=300)
+
+
+def design(tmp_path, text: str) -> str:
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    return str(path)
+
+
+def test_example_command(tmp_path):
+    result = desta(tmp_path, "prim", "xpair", "--w", "24u", "--l", "0.13u", "--nf", "12", "--guard", "ring",
+                   "-o", "build/xpair")
+    assert result.returncode == 0, result.stderr
+    for suffix in ("spice", "gds", "lef"):
+        path = tmp_path / "build" / "xpair" / f"xpair.{suffix}"
+        assert path.is_file() and path.stat().st_size > 0, path
+        assert f"wrote build/xpair/xpair.{suffix}" in result.stdout
+    assert ".subckt xpair_w24_l0p13_nf12_d1_ring da db sa sb vss" in (tmp_path / "build/xpair/xpair.spice").read_text()
+
+
+def test_varactor_command(tmp_path):
+    result = desta(tmp_path, "prim", "varactor", "--w", "60u", "--l", "0.3u", "--nf", "12", "-o", "build/varactor")
+    assert result.returncode == 0, result.stderr
+    for suffix in ("spice", "gds", "lef"):
+        assert (tmp_path / "build" / "varactor" / f"varactor.{suffix}").is_file()
+        assert f"wrote build/varactor/varactor.{suffix}" in result.stdout
+
+
+def test_default_folder_takes_cell_name(tmp_path):
+    result = desta(tmp_path, "prim", "guard", "--width", "5u", "--height", "5u")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build" / "guard_w5_h5_r0p5_ptap" / "guard_w5_h5_r0p5_ptap.lef").is_file()
+
+
+@pytest.mark.parametrize("words, field", [
+    pytest.param(["--w", "24q"], "w", id="w-24q"),
+    pytest.param(["--w", "24u", "--guard", "moat"], "guard", id="guard-moat"),
+    pytest.param(["--w", "24u", "--nf", "10"], "nf", id="nf-10"),
+    pytest.param(["--w", "24u", "--nf", "12.5"], "nf", id="nf-12.5"),
+    pytest.param(["--w", "24u", "--l", "0.12u"], "l", id="l-0.12u"),
+    pytest.param(["--w=-24u"], "w", id="w-negative"),
+])
+def test_bad_value_exits_2(tmp_path, words, field):
+    result = desta(tmp_path, "prim", "xpair", *words)
+    assert result.returncode == 2, result.stderr
+    assert f"field '{field}'" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_missing_w_exits_2(tmp_path):
+    result = desta(tmp_path, "prim", "xpair", "--nf", "12")
+    assert result.returncode == 2
+    assert "--w" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_unknown_option_exits_2(tmp_path):
+    result = desta(tmp_path, "prim", "xpair", "--w", "24u", "--width", "3u")
+    assert result.returncode == 2
+
+
+def test_no_command_exits_2(tmp_path):
+    assert desta(tmp_path).returncode == 2
+    assert desta(tmp_path, "prim").returncode == 2
+
+
+@pytest.mark.parametrize("words", [["--help"], ["prim", "--help"]])
+def test_help_lists_every_option(tmp_path, words):
+    result = desta(tmp_path, *words)
+    assert result.returncode == 0, result.stderr
+    for kind, cls in KINDS.items():
+        assert kind in result.stdout
+        for item in dataclasses.fields(cls):
+            assert f"--{item.name}" in result.stdout, f"{kind} --{item.name}"
+    assert "from" in result.stdout
+
+
+def test_batch(tmp_path):
+    path = design(tmp_path, '[[prim]]\nkind = "varactor"\nw = "60u"\nl = "0.3u"\nnf = 12\n'
+                            '[[prim]]\nkind = "guard"\nwidth = 5e-6\nheight = "5u"\n')
+    result = desta(tmp_path, "prim", "from", path, "-o", "out")
+    assert result.returncode == 0, result.stderr
+    for name in ("varactor_w60_l0p3_nf12_ring", "guard_w5_h5_r0p5_ptap"):
+        for suffix in ("spice", "gds", "lef", "json"):
+            assert (tmp_path / "out" / f"{name}.{suffix}").is_file()
+
+
+@pytest.mark.parametrize("text, message", [
+    pytest.param(None, "not found", id="missing"),
+    pytest.param('[[prim]\nkind = "xpair"\n', "design.toml", id="garbled"),
+    pytest.param("", "no [[prim]]", id="empty"),
+    pytest.param('[[prim]]\nw = "24u"\n', "no kind", id="no-kind"),
+    pytest.param('[[prim]]\nkind = "nokit"\nw = "24u"\n', "unknown primitive 'nokit'", id="unknown-kind"),
+    pytest.param('[[prim]]\nkind = "xpair"\nw = "24u"\nwidth = "1u"\n', "unknown field", id="unknown-field"),
+    pytest.param('[[prim]]\nkind = "xpair"\nnf = 12\n', "--w", id="missing-field"),
+    pytest.param('[[prim]]\nkind = "xpair"\nw = "24q"\n', "field 'w'", id="garbled-value"),
+    pytest.param('[[prim]]\nkind = "xpair"\nw = "24u"\nnf = 12.0\n', "field 'nf'", id="float-for-int"),
+    pytest.param('[[prim]]\nkind = "xpair"\nw = "24u"\nnf = true\n', "field 'nf'", id="bool-for-int"),
+    pytest.param('[[prim]]\nkind = "xpair"\nw = inf\nnf = 12\n', "field 'w'", id="infinite"),
+])
+def test_batch_bad_design_exits_2(tmp_path, text, message):
+    path = str(tmp_path / "design.toml") if text is None else design(tmp_path, text)
+    result = desta(tmp_path, "prim", "from", path, "-o", "out")
+    assert result.returncode == 2, result.stderr
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr

@@ -1,0 +1,72 @@
+# DESTA
+
+DESTA designs a frequency-tripling LC VCO for the IHP SG13G2 open PDK: an NMOS cross-coupled pair with tank 1 between its drains at f0 near 8 GHz and tank 2 between its sources near 3f0, after the W-band PLL letter by Tan, Chu and Hsu ("A 76.2–89.1 GHz Phase-Locked Loop With 15.6% Tuning Range in 90 nm CMOS for W-Band Applications", Section II). A charge pump with a PFD follows as its neighbour.
+
+The design is written in Python. Every layout primitive is a typed object, and one description of it writes its SPICE subcircuit, its GDS and its LEF, so netlist and layout cannot drift apart. Blocks are composed from primitives in the same way.
+
+## Set-up
+
+You need Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice and the sign-off command `signoff` on your `PATH`. On a fresh machine, two commands install the package and pass the tests:
+
+```
+make
+make test
+```
+
+`make` creates `.venv`, installs the package with its dependencies (`klayout`, `numpy`, `pytest`) and writes every view of the primitive library into `build/prims`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project cannot be signed off without it. It judges what DESTA builds (DRC and LVS on the kit's decks, extraction, LEF, benches over corners and faults) and builds nothing itself:
+
+```
+signoff run signoff/prims.toml
+```
+
+Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list is printed at the end of every CI run.
+
+## Primitives
+
+```
+desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
+desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
+desta prim from spec/prims.toml -o build/prims
+```
+
+The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (the description). Without `-o`, the files go to `build/CELL/CELL.*`, where CELL is the name that follows from the parameters (`xpair_w24_l0p13_nf12_d1_ring`). Sizes take SPICE suffixes. A value that the kit cannot draw stops the command with status 2 and names the field. `desta --help` lists every option.
+
+| Primitive | Kit devices | Ports | Layout |
+|---|---|---|---|
+| `CrossPair` (`xpair`) | two `sg13_lv_nmos` | `da db sa sb vss` | Two-finger units in ABBA order with dummies at both ends, each gate crossed to the other drain inside the cell, separate source tracks |
+| `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
+| `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
+
+With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`. In Python:
+
+```python
+from desta.prim import CrossPair
+pair = CrossPair(w=48e-6, l=0.13e-6, nf=24)
+pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
+```
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make` | Install and write every view of `spec/prims.toml` |
+| `make test` | Run the tests |
+| `make gds lef` | Write the views |
+| `make pex` | Extract every listed cell with `signoff extract` |
+| `make check-guard` | Require a closed substrate-tie ring around every primitive created with one |
+| `make signoff` | `signoff run signoff/prims.toml` |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `desta/` | The package: kit access, primitives, view writers, checks, command line |
+| `spec/` | Design files (sizes) |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | Sign-off configurations, the locked limits files and `pending` |
+| `tests/` | Tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
+| `doc/` | Design review table and datasheets |
