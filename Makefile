@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard test signoff clean
+.PHONY: all install views gds lef pex check-guard plots test signoff clean
 
 all: install views
 
@@ -31,6 +31,10 @@ pex: views
 
 check-guard: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.checks.guard $(PRIMS)
+
+# Redraw the layout pictures of doc/primitives.rst
+plots: views
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_plots.py $(PRIMS)
 
 test: install
 	$(PYTHON) -m pytest -q

@@ -109,8 +109,8 @@ Second review of the plan
 -------------------------
 
 "Cases from a second review of the plan" (issue 7) adds five cases found by reading the plan and
-the specification. Nothing was simulated for them, because none of the parts they concern exists yet.
-The numbers below were checked by calculation only. Every case holds for the plan as written, and
+the specification. None of the parts they concern exists yet, so the numbers below were checked by
+calculation, and only case 3 has a short simulation, of the varactor primitive alone. Every case holds for the plan as written, and
 each stands in ``signoff/pending`` as a ``case`` row of its part with the rule below.
 
 .. list-table::
@@ -146,6 +146,14 @@ each stands in ``signoff/pending`` as a ``case`` row of its part with the rule b
        -7.6 mS, so Re Yon is -3.5 mS. With ``ibias`` at zero the tap falls under threshold and the
        varactor channel goes, so Goff is 3.1 mS and the bench reads (3.1 + 3.5) / 3.1 = 2.13. The ratio
        that the row means is 7.6 / 4.1 = 1.85, under the binding 2.
+
+       The ``varactor`` bench of ``signoff/prims.toml`` shows the mechanism on the extracted 60 um
+       varactor at slow and 8 GHz. With the gate at the 0.73 V tap and the control at 0 V it gives
+       200 fF and 0.069 mS, and with the gate at 0 V, as with ``ibias`` at zero, 82 fF and 0.011 mS.
+       The off state therefore loses most of the varactor's loss and 60 % of its capacitance. The kit's
+       quasi-static model leaves out the channel's distributed resistance, so its 0.069 mS is well
+       under the 1.0 mS that the case assumes. A channel of about 4.6 Ω in series with 200 fF alone
+       would give about 0.46 mS.
      - ``startup`` bench of the VCO, not built yet.
      - Goff is taken with the varactors and the switch at their on-state voltages. ``ibias`` is zero,
        the tap is held at its voltage with the core on, and a bench-only threshold shift keeps the pair

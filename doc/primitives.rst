@@ -27,12 +27,20 @@ The pair is a single row of two-finger ``sg13_lv_nmos`` units in ABBA order, wit
      - Metal1, the ring
      - Body, dummies
 
+.. figure:: xpair_w24_l0p13_nf12_d1_ring.png
+
+   The 24 um pair of the README's example, inside its ring. The picture is drawn by ``doc/layout_plots.py`` (``make plots``).
+
 The finger width must be at least 1 um so that both source tracks and their vias fit over the fingers, and the finger count of each device must be a multiple of 4 so that the A and B units share one centroid.
 
 Varactor
 --------
 
 The varactor is one ``sg13_lv_nmos`` finger row whose sources and drains are strapped in Metal1 to the control port ``c`` below the row. The gate fingers are joined by a contacted poly bar and a Metal1 strap above the row (port ``g``). The body is ``vss`` through the ring.
+
+.. figure:: varactor_w60_l0p3_nf12_ring.png
+
+   The 60 um varactor with its gate strap above and control strap below, drawn by ``doc/layout_plots.py``.
 
 Figures
 -------
@@ -74,3 +82,39 @@ The ``pair`` bench forces 2.5 mA into each drain of the 48 um pair. With both dr
      - 0.672
 
 At the slow corner this leaves the PMOS tail 1.14 - 0.72 = 0.42 V, as the design review's finding R1 expects.
+
+The ``varactor`` bench drives three copies of the 60 um varactor at 8 GHz: with the gate at the 0.73 V tap and the control at 0 V (channel inverted), with the gate at 0 V (the tap collapsed, as with ``ibias`` at zero), and with the gate at 0.73 V and the control at 1.2 V (the low end of the capacitance). The figures come from ``signoff sim signoff/prims.toml varactor --corner CORNER``, run on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C inverted (fF)
+     - G inverted (mS)
+     - C at vtune 1.2 V (fF)
+     - Ratio
+     - C, gate at 0 V (fF)
+     - G, gate at 0 V (mS)
+   * - tt
+     - 211.2
+     - 0.077
+     - 75.8
+     - 2.79
+     - 83.3
+     - 0.011
+   * - slow
+     - 200.3
+     - 0.069
+     - 74.5
+     - 2.69
+     - 82.3
+     - 0.011
+   * - fast
+     - 222.8
+     - 0.086
+     - 77.1
+     - 2.89
+     - 84.9
+     - 0.011
+
+Note that the kit's MOS model is quasi-static, so the loss of the inverted channel's distributed resistance is not in these conductances. Budget the varactor loss of the tank from the channel resistance, not from this bench.
