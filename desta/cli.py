@@ -58,9 +58,8 @@ def write(prim: Primitive, folder: Path, stem: str | None) -> None:
 
 
 def add_primitive(subparsers, kind: str, cls: type[Primitive]) -> None:
-    doc = (cls.__module__.split(".")[-1], cls.__name__)
-    parser = subparsers.add_parser(kind, help=f"write the views of a {doc[1]}",
-                                   description=f"Write NAME.spice, NAME.gds, NAME.lef and NAME.json of a {doc[1]}.")
+    parser = subparsers.add_parser(kind, help=f"write the views of a {cls.__name__}",
+                                   description=f"Write NAME.spice, NAME.gds, NAME.lef and NAME.json of a {cls.__name__}.")
     for item in dataclasses.fields(cls):
         default = item.default
         text = item.metadata.get("help", "")

@@ -12,7 +12,7 @@ from typing import ClassVar
 import klayout.db as db
 
 from desta import kit
-from desta.units import name_part, parse_si, to_nm, um
+from desta.units import um
 from desta.views import lef
 from desta.views.draw import Canvas
 
@@ -204,5 +204,3 @@ def mos(name: str, drain: str, gate: str, source: str, body: str, width: float, 
     return (f"{name} {drain} {gate} {source} {body} {model} "
             f"w={um(width)}u l={um(length)}u ng={fingers} m=1")
 
-
-__all__ = ["GUARDS", "ParameterError", "Primitive", "mos", "name_part", "parse_si", "spec", "to_nm"]
