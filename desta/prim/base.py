@@ -110,6 +110,11 @@ class Primitive:
     def name_parts(self) -> list[str]:
         raise NotImplementedError
 
+    @property
+    def bare_ports(self) -> tuple[str, ...]:
+        """Ports that may have no metal, such as a body with no tie."""
+        return ()
+
     def devices(self) -> list[str]:
         """SPICE instance lines of kit devices, in terms of the ports and inner nets."""
         raise NotImplementedError
@@ -181,8 +186,7 @@ class Primitive:
     def write_lef(self, folder=".", stem: str | None = None) -> Path:
         path = self._target(folder, stem, ".lef")
         canvas = self.drawing
-        substrate = ("vss",) if getattr(self, "guard", "") == "none" else ()
-        lef.write(path, canvas.layout, canvas.cell, self.ports, canvas.pins, substrate)
+        lef.write(path, canvas.layout, canvas.cell, self.ports, canvas.pins, self.bare_ports)
         return path
 
     def write_description(self, folder=".", stem: str | None = None) -> Path:

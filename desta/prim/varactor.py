@@ -6,7 +6,7 @@ from desta.prim import mosrow
 from desta.prim.base import GUARDS, Primitive, mos, spec
 from desta.prim.guard import CLEARANCE, draw_ring
 from desta.units import name_part, to_nm
-from desta.views.draw import Canvas
+from desta.views.draw import Canvas, nm_rule
 
 # Control strap below the row, clear of the gate ends
 STRAP_DROP = 300
@@ -33,6 +33,10 @@ class Varactor(Primitive):
     def name_parts(self) -> list[str]:
         return [f"w{name_part(self.w)}", f"l{name_part(self.l)}", f"nf{self.nf}", self.guard]
 
+    @property
+    def bare_ports(self) -> tuple[str, ...]:
+        return ("vss",) if self.guard == "none" else ()
+
     def devices(self) -> list[str]:
         return [mos("XV", "c", "g", "c", "vss", self.w, self.l, self.nf)]
 
@@ -42,7 +46,7 @@ class Varactor(Primitive):
 
         # Gate: contacted poly bar along the top
         bar = mosrow.gate_bar(canvas, row, top=True)
-        gate = canvas.rect("Metal1", bar.left, row.active.top + 180, bar.right, bar.top)
+        gate = canvas.rect("Metal1", bar.left, row.active.top + nm_rule("M1_b"), bar.right, bar.top)
 
         # Control: every strip down to one strap
         low = row.fingers[0].bottom - STRAP_DROP

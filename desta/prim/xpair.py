@@ -93,23 +93,23 @@ class CrossPair(Primitive):
         # Source tracks over the fingers
         middle = height // 2
         gap = nm_rule("Mn_b") // 2 + 5
-        margin = pad
-        track_sa = canvas.rect("Metal3", row_left - margin, 0, row_right + margin, middle - gap)
-        track_sb = canvas.rect("Metal3", row_left - margin, middle + gap, row_right + margin, height)
+        track_sa = canvas.rect("Metal3", row_left - pad, 0, row_right + pad, middle - gap)
+        track_sb = canvas.rect("Metal3", row_left - pad, middle + gap, row_right + pad, height)
+
+        def via_column(strip_box: db.Box) -> None:
+            wide = mosrow.widen_strip(canvas, strip_box, strip)
+            canvas.via("Metal1", db.Box(wide.left, 50, wide.right, height - 50))
 
         for role, placed in units:
+            mosrow.gate_bar(canvas, placed, top=(role != "B"))
             if role == "D":
-                mosrow.gate_bar(canvas, placed, top=True)
                 continue
-            mosrow.gate_bar(canvas, placed, top=(role == "A"))
             drain = placed.strips[1]
             sources = [placed.strips[0], placed.strips[2]]
             source_track = track_sa if role == "A" else track_sb
 
             # Drain: via column, then a stub to its own track
-            wide = mosrow.widen_strip(canvas, drain, strip)
-            column = db.Box(wide.left, 50, wide.right, height - 50)
-            canvas.via("Metal1", column)
+            via_column(drain)
             x1 = drain.center().x - pad // 2
             if role == "A":
                 canvas.rect("Metal2", x1, track_da.top, x1 + pad, height - 50)
@@ -118,9 +118,7 @@ class CrossPair(Primitive):
 
             # Sources: via column, pad, and a via to their track
             for source in sources:
-                wide = mosrow.widen_strip(canvas, source, strip)
-                column = db.Box(wide.left, 50, wide.right, height - 50)
-                canvas.via("Metal1", column)
+                via_column(source)
                 x1 = source.center().x - pad // 2
                 landing = canvas.rect("Metal2", x1, 50, x1 + pad, height - 50)
                 canvas.via("Metal2", landing & source_track)

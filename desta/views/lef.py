@@ -26,9 +26,9 @@ def rects(region: db.Region) -> list[db.Box]:
 
 
 def write(path, layout: db.Layout, cell: db.Cell, ports: tuple[str, ...], pins: list[Pin],
-          substrate: tuple[str, ...] = ()) -> None:
-    """Write the abstract; ports in substrate may have no metal (a body with no tie)."""
-    missing = [port for port in ports if port not in substrate and not any(pin.port == port for pin in pins)]
+          bare: tuple[str, ...] = ()) -> None:
+    """Write the abstract; ports in bare may have no metal (a body with no tie)."""
+    missing = [port for port in ports if port not in bare and not any(pin.port == port for pin in pins)]
     if missing:
         raise ValueError(f"{cell.name}: no pin drawn for port(s) {', '.join(missing)}")
 
