@@ -3,6 +3,7 @@
 import json
 import os
 import sys
+import tempfile
 from functools import cache
 from pathlib import Path
 
@@ -98,7 +99,17 @@ def load_library() -> db.Library:
 
     # The kit's PCell code imports pya; the standalone module provides it
     import pya  # noqa: F401
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes each preprocessed PCell module to a fixed name in the
+    # temporary folder and removes it after import, so two processes that
+    # load the kit at once remove each other's files. Give each its own.
+    shared_tmp = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="desta-kit-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared_tmp
 
     lib = db.Library.library_by_name(LIBRARY)
     if lib is None:

@@ -133,3 +133,30 @@ def test_new_layout():
     layout = kit.new_layout()
     assert layout.dbu == pytest.approx(kit.DBU)
     assert layout.technology_name == kit.TECHNOLOGY
+
+
+LOAD_AND_WATCH = """
+import os, sys, tempfile
+shared = tempfile.gettempdir()
+removed = []
+remove = os.remove
+def watched(path, *args, **kwargs):
+    removed.append(str(path))
+    return remove(path, *args, **kwargs)
+os.remove = watched
+from desta import kit
+kit.load_library()
+inside = [path for path in removed if os.path.dirname(path) == shared]
+print(len(removed), "removed,", len(inside), "in the shared temporary folder:", inside)
+sys.exit(1 if inside or not removed else 0)
+"""
+
+
+def test_kit_load_keeps_out_of_shared_tmp(tmp_path):
+    """The kit removes its preprocessed modules by fixed name; two loads at once
+    (parallel fault builds) must not share that name."""
+    env = dict(os.environ, TMPDIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-c", LOAD_AND_WATCH], env=env,
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr[-2000:])
+    assert result.returncode == 0, result.stdout
