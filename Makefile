@@ -6,9 +6,9 @@ PYTHON := $(VENV)/bin/python
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard plots test signoff clean
+.PHONY: all install views gds lef pex check-guard plots models test signoff clean
 
-all: install views
+all: install views pex
 
 # Install the package and its test runner in a local virtual environment
 install: $(VENV)/.installed
@@ -25,12 +25,16 @@ views: install
 
 gds lef: views
 
-# Extract every listed cell with the sign-off tool's own extraction
+# Extract the cells that hold spiral inductors, which Magic alone cannot
 pex: views
-	signoff extract signoff/prims.toml
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.extract $(PRIMS) -o build/pex
 
 check-guard: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.checks.guard $(PRIMS)
+
+# Regenerate the inductor models from desta.analysis.inductor
+models: install
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.inductor --write models/inductors.lib
 
 # Redraw the layout pictures of doc/primitives.rst
 plots: views

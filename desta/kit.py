@@ -35,6 +35,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    "IND": (27, 0),
     "prBoundary": (189, 4),
 }
 
@@ -130,9 +131,44 @@ def layer(layout: db.Layout, name: str, datatype: int | None = None) -> int:
 
 
 def pcell(layout: db.Layout, name: str, **params) -> db.Cell:
-    """A variant of a kit PCell; parameters go in as the strings the kit expects."""
+    """A variant of a kit PCell; counts go in as integers, the rest as the strings the kit expects."""
     load_library()
-    cell = layout.create_cell(name, LIBRARY, {key: str(value) for key, value in params.items()})
+    values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
+    cell = layout.create_cell(name, LIBRARY, values)
     if cell is None:
         raise KitError(f"kit PCell {name} not found in {LIBRARY}")
     return cell
+
+
+# Magic's layer names for the top metals
+MAGIC_METALS = {"TopMetal1": "metal6", "TopMetal2": "metal7"}
+
+
+def magic_extract_file() -> Path:
+    return pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+
+
+@cache
+def magic_substrate_cap(metal: str) -> tuple[float, float]:
+    """Magic's nominal capacitance of a metal to substrate: aF/um2 of area and aF/um of edge."""
+    if metal not in MAGIC_METALS:
+        raise KitError(f"no Magic capacitance for {metal}; known: {', '.join(MAGIC_METALS)}")
+    name = MAGIC_METALS[metal]
+    path = magic_extract_file()
+    if not path.is_file():
+        raise KitError(f"Magic extraction rules missing: {path}")
+
+    # Read only the nominal block, which starts at 'variants ()'
+    found = {}
+    nominal = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["variants"]:
+            nominal = words[1:] == ["()"]
+            continue
+        if nominal and len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter") \
+                and words[2] == name:
+            found[words[0]] = float(words[3])
+    if set(found) != {"defaultareacap", "defaultperimeter"}:
+        raise KitError(f"{path}: no nominal defaultareacap and defaultperimeter for {name} ({metal})")
+    return found["defaultareacap"], found["defaultperimeter"]

@@ -5,9 +5,10 @@ DESTA's central block is a frequency-tripling LC VCO in the IHP SG13G2 PDK, afte
 "A 76.2–89.1 GHz Phase-Locked Loop With 15.6% Tuning Range in 90 nm CMOS for W-Band Applications".
 It runs at 1.2 V with f0 near 8 GHz and its output at 3f0 near 24 GHz, and a charge pump with a PFD sits beside it.
 
-At present only the ``CrossPair``, ``Varactor`` and ``GuardRing`` primitives are built.
-``signoff run signoff/prims.toml`` checks them with drc, lvs, pex and lef, and its ``pair`` bench prints
-``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side at every corner.
+At present the ``CrossPair``, ``Varactor``, ``GuardRing`` and ``Inductor`` primitives are built, with the
+inductor model and the own extraction. ``signoff run signoff/prims.toml`` checks them with drc, lvs, pex and lef.
+Its ``pair`` bench prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, and its ``coil``
+bench the L and Q of the extracted tank coils, at every corner.
 None of the VCO benches exist yet, so most rows below name a test that is not built yet.
 Every part that is missing stands in ``signoff/pending`` with its reason.
 
@@ -43,6 +44,9 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - Tank-1 model Q of 15 to 20 at 8 GHz at tt. The loss budget counts the varactors and the switch,
        and the margin is budgeted at slow and the lowest f0.
      - ``spec:startup_margin`` at slow, in CI. Not built yet: the ``startup`` bench of the VCO.
+       The tank-1 coil model reads Q 20 at tt and 14.2 at slow at 8 GHz, and the ``coil`` bench of
+       ``signoff run signoff/prims.toml`` reads 17.3 and 12.3 on the extracted coil with its metal
+       capacitance (inductor datasheet).
    * - R3
      - The core is voltage-limited. With the 24 um pair the drain peaks at 1.98 V (tt) to 2.09 V (fast)
        and the gate-drain voltage at 2.04 to 2.16 V, against the kit's 1.65 V gate rating at 125 °C and
@@ -67,8 +71,11 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - high
      - The own extraction writes each spiral's metal capacitance to vss from Magic's coefficients, and
        the model's shunt capacitance is dropped there (``shunt=0``).
-     - pex in ``signoff run`` on the lone inductor and on the VCO. Not built yet: the ``Inductor``
-       primitive and the own extraction.
+     - pex in ``signoff run signoff/prims.toml`` on both lone tank coils, whose own netlists hold
+       131.3 and 57.4 fF. Signoff's Magic run on the whole tank-1 layout finds 37.85 fF, the area term
+       alone, so the 124 fF above was an estimate with the edge term that Magic leaves out. The
+       ``spiral_cap_dropped`` fault of the same run drops the spiral capacitors and is caught by the
+       hand-calculation test of the extraction. Not built yet: pex of the VCO.
    * - R6
      - Halving the pair keeps about 0.65 of the margin at slow. With the corrected design (48 um, Q 15)
        the halved pair still gives 2.24 at slow and more elsewhere, so the fault is not caught.
@@ -138,6 +145,8 @@ each stands in ``signoff/pending`` as a ``case`` row of its part with the rule b
        or 21 mVpp at the output after the load's 9/8 step-up at f0. In phase with the 24 mVpp that the
        budget already holds (240 mVpp at 20 dB), rejection is 14.6 to 15.0 dB against the binding
        15 dB. The case holds narrowly and depends strongly on spacing, since M is 4.2 pH at 180 um.
+       The tank-1 coil as built has two turns of 8 um at 188 um mean diameter, because the kit's
+       odd-turn ``inductor3`` fails drc and lvs, so M must be recomputed for it.
      - Layout and ``edges`` bench of the VCO, not built yet.
      - The rejection bench holds the mutual inductances of the placed coils with the worst sign. Coil
        spacing and orientation are chosen from that before the layout is drawn.

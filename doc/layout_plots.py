@@ -7,11 +7,19 @@ import klayout.lay as lay
 
 from desta import kit
 
-CELLS = ("xpair_w24_l0p13_nf12_d1_ring", "varactor_w60_l0p3_nf12_ring")
+# Cell and picture size in pixels
+CELLS = (
+    ("xpair_w24_l0p13_nf12_d1_ring", 1400, 500),
+    ("varactor_w60_l0p3_nf12_ring", 1400, 500),
+    ("inductor_ct_w8_s2p1_d170_n2_ring", 900, 900),
+)
+
+# Marker and blocking layers: IND, PWell block, NoRCX
+HIDDEN = {(27, 0), (46, 21), (148, 0)}
 
 
 def main(build: Path, out: Path) -> int:
-    for cell in CELLS:
+    for cell, width, height in CELLS:
         gds = build / f"{cell}.gds"
         if not gds.is_file():
             print(f"layout_plots: missing {gds}; run make views first", file=sys.stderr)
@@ -22,9 +30,14 @@ def main(build: Path, out: Path) -> int:
         view.load_layout(str(gds), True)
         view.load_layer_props(str(kit.klayout_tech() / "tech" / "sg13g2.lyp"))
         view.max_hier()
+
+        # Hide the fill blocks and markers that lie over a whole spiral
+        for entry in view.each_layer():
+            if (entry.source_layer, entry.source_datatype) in HIDDEN or entry.source_datatype == 23:
+                entry.visible = False
         view.zoom_fit()
         target = out / f"{cell}.png"
-        view.save_image(str(target), 1400, 500)
+        view.save_image(str(target), width, height)
         print(f"layout_plots: wrote {target}")
     return 0
 

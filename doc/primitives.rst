@@ -1,7 +1,7 @@
 Primitive datasheet
 ===================
 
-The first primitives of the library are the VCO core's cross-coupled pair, its tank-1 varactor and the substrate-tie guard ring that encloses both. Each is drawn from kit PCells (``nmos`` of library SG13_dev) plus straps, vias and ring drawn directly, and each is listed in ``signoff/prims.toml`` at the sizes below.
+The first primitives of the library are the VCO core's cross-coupled pair, its tank-1 varactor, the tank coils and the substrate-tie guard ring that encloses each of them. Each is drawn from kit PCells (``nmos``, ``inductor2`` and ``inductor3`` of library SG13_dev) plus straps, vias and ring drawn directly, and each is listed in ``signoff/prims.toml`` at the sizes below.
 
 Cross pair
 ----------
@@ -42,10 +42,37 @@ The varactor is one ``sg13_lv_nmos`` finger row whose sources and drains are str
 
    The 60 um varactor with its gate strap above and control strap below, drawn by ``doc/layout_plots.py``.
 
+Inductor
+--------
+
+The inductor places the kit's ``inductor2`` or ``inductor3`` PCell from its track width ``w``, space ``s``, inner diameter ``d`` and turn count, and encloses it in a ptap ring outside the PCell's IND marker. The terminals are the PCell's own lead ends at the bottom edge of the marker. The model, the extraction and the figures of the coils are in the inductor datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Net
+   * - ``la``, ``lb``
+     - TopMetal1, lead ends
+     - Ends of the spiral
+   * - ``lc``
+     - TopMetal2, lead end
+     - Centre tap (``inductor3`` only)
+   * - ``vss``
+     - Metal1, the ring
+     - Substrate under the spiral
+
+Sizes that the PCell would draw differently or that the kit's decks cannot check are refused by field name. The PCell silently widens a diameter under its least value for the given ``w``, ``s`` and turns, so such a ``d`` is refused. Odd turn counts of ``inductor3`` are refused too, because the PCell draws them with a TopMetal2 notch under the TM2.b space rule and the kit's LVS deck reads their track space as 0. In ``signoff run`` drc and lvs (signoff 1.6c, 2026-12-20), three-turn coils of 2.5, 4, 5 and 6 um and a five-turn coil of 4 um failed both checks, while two turns of 2, 4, 6 and 8 um, four turns of 4 um and six turns of 3 um passed, as did ``inductor2`` at one to five turns.
+
+.. figure:: inductor_ct_w8_s2p1_d170_n2_ring.png
+
+   The tank-1 coil (two turns of 8 um, inner diameter 170 um) with its ring, drawn by ``doc/layout_plots.py`` with the fill blocks and the IND marker hidden.
+
 Figures
 -------
 
-The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), and the pair's Vgs from ``signoff sim signoff/prims.toml pair --corner CORNER`` on the extracted 48 um pair, both run on 2026-12-20. The wiring capacitance is Magic's extraction without the devices.
+The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), and the pair's Vgs from ``signoff sim signoff/prims.toml pair --corner CORNER`` on the extracted 48 um pair, both run on 2026-12-20. The wiring capacitance is Magic's extraction without the devices, and for the coils the own extraction's, which adds the spiral metal to Magic's stubs.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +93,14 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 10.52 by 8.29
      - 87.2
      - 7.3
+   * - ``inductor_ct_w8_s2p1_d170_n2_ring``
+     - 268.3 by 269.3
+     - 72253
+     - 131.3
+   * - ``inductor_ct_w6_s2p1_d60_n2_ring``
+     - 150.3 by 151.3
+     - 22740
+     - 57.4
 
 The ``pair`` bench forces 2.5 mA into each drain of the 48 um pair. With both drains at one voltage, each side is diode-connected through the other, so the drain voltage is the Vgs that sets the tank-1 centre tap.
 

@@ -104,3 +104,24 @@ def test_missing_figure_fails(tmp_path):
     deck = pair_deck(240, 280).replace("print vgs_v", "")
     with pytest.raises(KeyError):
         run_deck(deck, tmp_path)["vgs_v"]
+
+
+def coil_deck(tank1: tuple[float, float], tank2: tuple[float, float]) -> str:
+    """Each coil as a series R and L between its ends."""
+    replacements = {}
+    for name, (ends, (inductance, resistance)) in {"Xt1": (("a1", "b1"), tank1),
+                                                  "Xt2": (("a2", "b2"), tank2)}.items():
+        first, second = ends
+        replacements[name] = (f"R{name} {first} m{name} {resistance}\n"
+                              f"L{name} m{name} {second} {inductance}")
+    return stand_in((ROOT / "benches" / "coil.sp").read_text(), replacements)
+
+
+def test_coil_reads_known_rl(tmp_path):
+    # Hand values: L in nH, Q = 2 pi f L / R at 8 GHz for tank 1 and 24 GHz for tank 2
+    print("coil bench on series RL stand-ins")
+    figures = run_deck(coil_deck((1.6e-9, 4.0), (0.5e-9, 3.0)), tmp_path)
+    assert figures["tank1_l8_nh"] == pytest.approx(1.6, rel=1e-4)
+    assert figures["tank1_q8"] == pytest.approx(2 * 3.14159265 * 8e9 * 1.6e-9 / 4.0, rel=1e-4)
+    assert figures["tank2_l24_nh"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["tank2_q24"] == pytest.approx(2 * 3.14159265 * 24e9 * 0.5e-9 / 3.0, rel=1e-4)

@@ -9,10 +9,11 @@ import pytest
 
 from desta import kit
 from desta.checks import guard
-from desta.prim import CrossPair, GuardRing, Varactor
+from desta.prim import CrossPair, GuardRing, Inductor, Varactor
 
 PAIR = CrossPair(w=24e-6, nf=12)
 VARACTOR = Varactor(w=6e-6, nf=2)
+COIL = Inductor(w=6e-6, s=2.1e-6, d=60e-6, turns=2)
 OPEN = "no closed substrate-tie ring around the devices"
 
 # Ring width that both primitives draw
@@ -117,7 +118,7 @@ def run(*targets):
 # Closed rings
 
 def test_real_rings_pass(tmp_path):
-    for prim in (PAIR, VARACTOR):
+    for prim in (PAIR, VARACTOR, COIL):
         print(f"check: {prim.name}")
         result = guard.check_cell(write(prim, tmp_path))
         assert result.ok, result.line()
@@ -149,6 +150,30 @@ def test_ring_with_a_missing_segment_fails(tmp_path):
     result = guard.check_cell(path)
     assert not result.ok
     assert OPEN in result.line()
+
+
+def test_coil_ring_with_a_missing_segment_fails(tmp_path):
+    path = write(COIL, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("cut: a band across the coil ring's left side")
+    cut(path, ("Activ", "pSD", "Metal1", "Cont"), db.Box(outer.left - 1000, hole.center().y, hole.left, hole.center().y + 600))
+    result = guard.check_cell(path)
+    assert not result.ok
+    assert OPEN in result.line()
+
+
+def test_spiral_outside_the_ring_fails(tmp_path):
+    path = hand_cell(tmp_path)
+    print("add: an IND marker beyond the ring's right side")
+    add(path, "IND", db.Box(6000, 1000, 9000, 3000))
+    assert OPEN in guard.check_cell(path).line()
+
+
+def test_spiral_inside_the_ring_passes(tmp_path):
+    path = hand_cell(tmp_path)
+    print("check: IND marker inside the hand ring")
+    add(path, "IND", db.Box(500, 500, 3500, 3500))
+    assert guard.check_cell(path).ok
 
 
 @pytest.mark.parametrize("layer", ["Activ", "pSD"])
@@ -192,7 +217,7 @@ def test_ring_without_devices_fails(tmp_path):
     description["params"]["guard"] = "ring"
     path.write_text(json.dumps(description))
     print("check: ring asked around no device")
-    assert guard.check_cell(path).problems == ["no MOS device found"]
+    assert guard.check_cell(path).problems == ["no MOS device or spiral inductor found"]
 
 
 # Devices outside

@@ -1,8 +1,9 @@
 from desta.prim.base import ParameterError, Primitive
 from desta.prim.guard import GuardRing
+from desta.prim.inductor import Inductor
 from desta.prim.varactor import Varactor
 from desta.prim.xpair import CrossPair
 
-KINDS = {cls.kind: cls for cls in (CrossPair, Varactor, GuardRing)}
+KINDS = {cls.kind: cls for cls in (CrossPair, Varactor, GuardRing, Inductor)}
 
-__all__ = ["KINDS", "CrossPair", "GuardRing", "ParameterError", "Primitive", "Varactor"]
+__all__ = ["KINDS", "CrossPair", "GuardRing", "Inductor", "ParameterError", "Primitive", "Varactor"]

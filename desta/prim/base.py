@@ -137,6 +137,7 @@ class Primitive:
             "kind": self.kind,
             "cell": self.name,
             "ports": list(self.ports),
+            "bare": list(self.bare_ports),
             "params": params,
         }
 

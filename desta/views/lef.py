@@ -15,13 +15,20 @@ def metal_region(layout: db.Layout, cell: db.Cell, metal: str) -> db.Region:
     return region
 
 
-def rects(region: db.Region) -> list[db.Box]:
-    boxes = []
+def rects(region: db.Region, clear: db.Region) -> list[db.Box]:
+    """Rectangles that cover region and leave clear (the pins) open.
+
+    A piece with slanted edges, such as a spiral turn, is covered by its bounding box.
+    """
+    covered = db.Region()
     for polygon in region.each_merged():
-        for piece in db.Region(polygon).decompose_convex():
-            if piece.area() != piece.bbox().area():
-                raise ValueError(f"non-rectangular metal in LEF OBS: {piece}")
-            boxes.append(piece.bbox())
+        covered.insert(polygon if polygon.is_rectilinear() else polygon.bbox())
+    covered = (covered - clear).merged()
+    boxes = []
+    for piece in covered.decompose_convex():
+        if piece.area() != piece.bbox().area():
+            raise ValueError(f"non-rectangular piece left in LEF OBS: {piece}")
+        boxes.append(piece.bbox())
     return boxes
 
 
@@ -70,7 +77,7 @@ def write(path, layout: db.Layout, cell: db.Cell, ports: tuple[str, ...], pins: 
     for metal in kit.METALS:
         pin_region = db.Region([pin.box for pin in pins if pin.metal == metal])
         rest = metal_region(layout, cell, metal) - pin_region
-        boxes = rects(rest)
+        boxes = rects(rest, pin_region)
         if boxes:
             obstruction.append(f"    LAYER {metal} ;")
             obstruction += [f"      RECT {coords(rect)} ;" for rect in boxes]

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the package with its dependencies (`klayout`, `numpy`, `pytest`) and writes every view of the primitive library into `build/prims`.
+`make` creates `.venv`, installs the package with its dependencies (`klayout`, `numpy`, `pytest`), writes every view of the primitive library into `build/prims` and extracts the cells that hold spiral inductors into `build/pex`.
 
 ## Sign-off
 
@@ -30,6 +30,7 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 ```
 desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
 desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
+desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
 desta prim from spec/prims.toml -o build/prims
 ```
 
@@ -40,6 +41,9 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `CrossPair` (`xpair`) | two `sg13_lv_nmos` | `da db sa sb vss` | Two-finger units in ABBA order with dummies at both ends, each gate crossed to the other drain inside the cell, separate source tracks |
 | `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
 | `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
+| `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
+
+The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
 With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`. In Python:
 
@@ -56,7 +60,8 @@ pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 | `make` | Install and write every view of `spec/prims.toml` |
 | `make test` | Run the tests |
 | `make gds lef` | Write the views |
-| `make pex` | Extract every listed cell with `signoff extract` |
+| `make models` | Regenerate `models/inductors.lib` from `desta/analysis/inductor.py` |
+| `make pex` | Extract every cell that holds a spiral inductor into `build/pex` |
 | `make check-guard` | Require a closed substrate-tie ring around every primitive created with one |
 | `make signoff` | `signoff run signoff/prims.toml` |
 
@@ -64,7 +69,8 @@ pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 
 | Path | Contents |
 |---|---|
-| `desta/` | The package: kit access, primitives, view writers, checks, command line |
+| `desta/` | The package: kit access, primitives, view writers, the inductor model, own extraction, checks, command line |
+| `models/` | Generated inductor model that the benches include |
 | `spec/` | Design files (sizes) |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | Sign-off configurations, the locked limits files and `pending` |
