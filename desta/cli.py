@@ -58,8 +58,10 @@ def write(prim: Primitive, folder: Path, stem: str | None) -> None:
 
 
 def add_primitive(subparsers, kind: str, cls: type[Primitive]) -> None:
-    parser = subparsers.add_parser(kind, help=f"write the views of a {cls.__name__}",
-                                   description=f"Write NAME.spice, NAME.gds, NAME.lef and NAME.json of a {cls.__name__}.")
+    article = "an" if cls.__name__[0] in "AEIOU" else "a"
+    parser = subparsers.add_parser(kind, help=f"write the views of {article} {cls.__name__}",
+                                   description=f"Write NAME.spice, NAME.gds, NAME.lef and NAME.json of "
+                                               f"{article} {cls.__name__}.")
     for item in dataclasses.fields(cls):
         default = item.default
         text = item.metadata.get("help", "")

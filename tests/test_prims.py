@@ -434,3 +434,28 @@ def test_varactor_without_ring_has_no_psd(tmp_path):
     layout = read_gds(prim.write_gds(tmp_path))
     psd_index = layout.find_layer(*kit.LAYERS["pSD"])
     assert psd_index is None or db.Region(layout.top_cell().begin_shapes_rec(psd_index)).is_empty()
+
+
+def test_ntap_ring_ties_a_well(tmp_path):
+    ring = GuardRing(width=5e-6, height=5e-6, tie="ntap")
+    print(f"building {ring.name}")
+    assert ring.ports == ("vdd",)
+    gds = ring.write_gds(tmp_path)
+    layout = read_gds(gds)
+    top = layout.top_cell()
+    region = {name: db.Region(top.begin_shapes_rec(kit.layer(layout, name))).merged()
+              for name in ("Activ", "NWell", "pSD")}
+
+    # The well covers the ring and its inside with the kit's enclosure
+    enclosure = kit.rule("NW_e") * 1000
+    assert region["pSD"].is_empty()
+    assert region["NWell"].count() == 1
+    assert region["NWell"].bbox() == region["Activ"].bbox().enlarged(enclosure, enclosure)
+    assert ("vdd", "Metal1") in {(text, metal) for text, metal, _ in labels(layout, top)}
+
+
+def test_unknown_tie_names_field():
+    with pytest.raises(ParameterError) as caught:
+        GuardRing(width=5e-6, height=5e-6, tie="nwell")
+    print(caught.value)
+    assert caught.value.field == "tie"

@@ -8,7 +8,7 @@ from desta.prim.base import Primitive, spec
 from desta.units import name_part, to_nm
 from desta.views.draw import Canvas, nm_rule
 
-TIES = ("ptap",)
+TIES = ("ptap", "ntap")
 
 # Clear space from a device's outline to the ring's inner edge
 CLEARANCE = 500
@@ -18,8 +18,14 @@ def corner_inset() -> int:
     return nm_rule("Cnt_b1") - 2 * nm_rule("Cnt_c") + 40
 
 
-def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss") -> db.Box:
-    """Draw a closed ptap ring just outside inner; return its outer box."""
+def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss", tie: str = "ptap") -> db.Box:
+    """Draw a closed tie ring just outside inner; return its outer box.
+
+    A ptap ring ties the substrate. An ntap ring ties an NWell that covers the
+    ring and everything inside it, so PMOS devices placed within share its well.
+    """
+    if tie not in TIES:
+        raise ValueError(f"unknown tie {tie!r}; expected one of {', '.join(TIES)}")
     outer = inner.enlarged(ring, ring)
     sides = [
         db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
@@ -31,7 +37,11 @@ def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss") -> db
     for side in sides:
         canvas.rect("Activ", side.left, side.bottom, side.right, side.top)
         canvas.rect("Metal1", side.left, side.bottom, side.right, side.top)
-        canvas.rect("pSD", side.left - implant, side.bottom - implant, side.right + implant, side.top + implant)
+        if tie == "ptap":
+            canvas.rect("pSD", side.left - implant, side.bottom - implant, side.right + implant, side.top + implant)
+    if tie == "ntap":
+        well = outer.enlarged(nm_rule("NW_e"), nm_rule("NW_e"))
+        canvas.rect("NWell", well.left, well.bottom, well.right, well.top)
 
     # Keep the side contacts clear of the corner rows
     inset = corner_inset()
@@ -47,12 +57,15 @@ def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss") -> db
 @dataclass(frozen=True)
 class GuardRing(Primitive):
     kind = "guard"
-    ports = ("vss",)
 
     width: float = spec("inner clear width of the ring in m")
     height: float = spec("inner clear height of the ring in m")
     ring: float = spec("width of the ring's Activ and Metal1 in m", default=0.5e-6)
-    tie: str = spec("tie kind: ptap (p+ to substrate)", default="ptap")
+    tie: str = spec("tie kind: ptap (p+ to substrate) or ntap (n+ to an NWell under the whole ring)", default="ptap")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("vdd",) if self.tie == "ntap" else ("vss",)
 
     def check(self) -> None:
         self.require_length("width", 0.21e-6)
@@ -70,4 +83,4 @@ class GuardRing(Primitive):
         return []
 
     def draw(self, canvas: Canvas) -> None:
-        draw_ring(canvas, db.Box(0, 0, to_nm(self.width), to_nm(self.height)), to_nm(self.ring))
+        draw_ring(canvas, db.Box(0, 0, to_nm(self.width), to_nm(self.height)), to_nm(self.ring), self.ports[0], self.tie)
