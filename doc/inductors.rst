@@ -69,7 +69,7 @@ The inductance is the current-sheet expression for octagonal spirals from "Simpl
 
 The series resistance starts from the centre-line length of each metal, which follows the PCell's drawing: the TopMetal2 turns, the TopMetal1 crossings and the TopMetal1 feeds to the terminals. The centre-tap lead carries no differential current and is left out. Each metal's sheet resistance is scaled by its temperature coefficient from the SG13G2 process specification, section 2.13 (3700 ppm/K for TopMetal1 and 3800 ppm/K for TopMetal2, from 27 °C), and by a skin-effect factor u / (1 - exp(-u)) with u = t / (2δ), since the current flows on both faces of a metal t thick (2 um for TopMetal1, 3 um for TopMetal2). At slow the TopMetal2 resistance is 1.809 times that at tt, as finding R2 of the design review expects.
 
-The model has no substrate loss, and no field solver is installed to find it. Its resistance is therefore raised wherever the Q of the metal alone would exceed 20 up to 25 GHz. The series branch is R0 + jωL0 + (Rp ∥ jωLp) with Lp = 7 ps × Rp. R0, Rp and L0 are fitted so that the branch gives exactly L at 8 GHz and the resistance of the metal, or ωL / 20 where that is larger, at 8 GHz and at 24 GHz. Between the two points the capped Q stays within 19.5 to 20.2, and at 24 GHz the branch reads 3 to 4 % under L.
+The model has no substrate loss, and no field solver is installed to find it. Its resistance is therefore raised wherever the Q of the metal alone would exceed 20 up to 25 GHz. The series branch is R0 + jωL0 + (Rp ∥ jωLp) with Lp = 7.71 ps × Rp. R0, Rp and L0 are fitted so that the branch gives exactly L at 8 GHz and the resistance of the metal, or ωL / 20 where that is larger, at 8 GHz and at 25 GHz. With that time constant a Q that is capped at both points peaks at 8 GHz, so it never exceeds 20 (to 1 ppm) from 1 to 25 GHz and reads 19.8 at 24 GHz. At 24 GHz the branch reads 3 to 4 % under L.
 
 The capacitance of the spiral to substrate is that of its TopMetal1 and TopMetal2, area and edge, with Magic's nominal coefficients from the kit's extraction rules (3.233 aF/um² and 31.175 aF/um for TopMetal2, 5.649 aF/um² and 37.383 aF/um for TopMetal1). Half of it sits at each end. The instance parameter ``shunt`` (default 1) keeps it, and ``shunt=0`` drops it for extracted netlists, which carry the same capacitance as wiring. In ``inductor3`` each half of the series branch carries L0 / 3, and the two halves are coupled by k = 0.5, so that LA to LB gives L0. The coupling factor is assumed, not computed, so the inductance from the centre tap to one end is not a figure of the model.
 
@@ -94,25 +94,25 @@ The table is printed by ``python -m desta.analysis.inductor --table --model indu
      - 1.604
      - 4.031
      - 20.00
-     - 1.550
-     - 11.69
-     - 20.00
+     - 1.544
+     - 11.76
+     - 19.80
    * - slow
      - 3.521
      - 1.604
      - 5.677
      - 14.20
-     - 1.561
-     - 11.77
-     - 20.00
+     - 1.556
+     - 11.92
+     - 19.68
    * - fast
      - 1.043
      - 1.604
      - 4.031
      - 20.00
-     - 1.550
-     - 11.69
-     - 20.00
+     - 1.544
+     - 11.76
+     - 19.80
 
 .. list-table:: Tank-2 coil
    :header-rows: 1
@@ -130,25 +130,25 @@ The table is printed by ``python -m desta.analysis.inductor --table --model indu
      - 0.497
      - 2.195
      - 11.38
-     - 0.487
-     - 3.670
-     - 20.00
+     - 0.485
+     - 3.738
+     - 19.58
    * - slow
      - 2.128
      - 0.497
      - 3.368
      - 7.42
-     - 0.489
-     - 4.484
-     - 16.45
+     - 0.488
+     - 4.492
+     - 16.39
    * - fast
      - 0.661
      - 0.497
      - 1.416
      - 17.65
-     - 0.482
-     - 3.631
-     - 20.00
+     - 0.480
+     - 3.662
+     - 19.76
 
 The tank-1 coil is capped at tt and fast, so only the slow corner shows the metal's own loss at f0. Its Q of 14.2 there is the figure that the start-up budget of finding R2 must carry.
 
@@ -168,20 +168,20 @@ The ``coil`` bench of ``signoff/prims.toml`` drives each extracted coil with a c
    * - tt
      - 1.848
      - 17.35
-     - 0.577
-     - 16.84
+     - 0.575
+     - 16.49
    * - slow
      - 1.847
      - 12.31
-     - 0.581
-     - 13.84
+     - 0.580
+     - 13.79
    * - fast
      - 1.848
      - 17.35
-     - 0.570
-     - 16.88
+     - 0.568
+     - 16.68
 
-As a hand check, the extracted tank-1 coil holds 65.6 fF at each end, or 32.8 fF across it. At 8 GHz ω²LC is 0.133, and L / (1 - ω²LC) gives 1.850 nH and Q × (1 - ω²LC) gives 17.3 at tt, as the bench reads. For tank 2, 28.7 fF at each end gives ω²LC = 0.159 at 24 GHz and 0.579 nH.
+As a hand check, the extracted tank-1 coil holds 65.6 fF at each end, or 32.8 fF across it. At 8 GHz ω²LC is 0.133, and L / (1 - ω²LC) gives 1.850 nH and Q × (1 - ω²LC) gives 17.3 at tt, as the bench reads. For tank 2, 28.7 fF at each end gives ω²LC = 0.158 at 24 GHz and 0.576 nH.
 
 Extraction
 ----------
@@ -209,4 +209,4 @@ The last column is what Magic finds on the whole layout with the spiral left in,
 Tests and runs
 --------------
 
-``make test`` runs the model's checks in ``tests/test_inductor_model.py``: Mohan's L against the PCell's estimate (5 % allowed, because the estimate comes from another method), ngspice AC runs of the library against the Python values within 2 % at 8 and 24 GHz, the slow-to-tt resistance ratio, a sheet resistance just either side of the Q cap, the centre-line lengths against the metal that the PCell draws, and failures on a missing or garbled corner, a negative size and an unknown model. In ``signoff run signoff/prims.toml`` both coils pass drc, lvs on the kit's KLayout deck, pex and lef.
+``make test`` runs the model's checks in ``tests/test_inductor_model.py``: Mohan's L against the PCell's estimate (5 % allowed, because the estimate comes from another method), ngspice AC runs of the library against the Python values within 2 % at 8 and 24 GHz, the slow-to-tt resistance ratio, a sheet resistance just either side of the Q cap, the capped Q from 1 to 25 GHz, the centre-line lengths against the metal that the PCell draws, and failures on a missing or garbled corner, a negative size and an unknown model. In ``signoff run signoff/prims.toml`` both coils pass drc, lvs on the kit's KLayout deck, pex and lef.

@@ -11,7 +11,7 @@ import pytest
 
 from desta import kit
 from desta.analysis import inductor
-from desta.analysis.inductor import F_HIGH, F_LOW, Geometry
+from desta.analysis.inductor import F_HIGH, F_LOW, F_TOP, Geometry
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "models" / "inductors.lib"
@@ -149,11 +149,11 @@ def free_q_low(factor: float) -> float:
 
 
 def free_q_high(factor: float) -> float:
-    """Q at 3f0 that the fit would give with the physical resistance there."""
+    """Q at the top of the fit that the physical resistance there would give."""
     where = scaled(factor)
     low = inductor.impedance(SMALL, where, F_LOW).real
-    high = inductor.physical_resistance(SMALL, where, F_HIGH)
-    return 2 * math.pi * F_HIGH * (inductor.inductance(SMALL) - inductor.TAU * (high - low)) / high
+    high = inductor.physical_resistance(SMALL, where, F_TOP)
+    return 2 * math.pi * F_TOP * (inductor.inductance(SMALL) - inductor.TAU * (high - low)) / high
 
 
 def crossing(q_of, low: float, high: float) -> float:
@@ -166,7 +166,7 @@ def crossing(q_of, low: float, high: float) -> float:
 
 
 @pytest.mark.parametrize("f, q_of, bounds", [(F_LOW, free_q_low, (0.05, 1.0)),
-                                             (F_HIGH, free_q_high, (1.0, 4.0))])
+                                             (F_TOP, free_q_high, (1.0, 4.0))])
 def test_q_cap(f, q_of, bounds):
     edge = crossing(q_of, *bounds)
 
@@ -286,3 +286,15 @@ def test_table_prints_every_corner(capsys):
     print(text)
     for name in ("tt", "slow", "fast"):
         assert f"| {name} |" in text
+
+
+@pytest.mark.parametrize("g", [TANK, SMALL, THREE])
+def test_q_held_at_20_up_to_25_ghz(g):
+    worst = (0.0, 0.0, "")
+    for where in inductor.corners():
+        for step in range(100, 2501):
+            f = step * 1e7
+            worst = max(worst, (inductor.quality(g, where, f), f, where["name"]))
+    print(f"{g.label()}: highest Q {worst[0]:.3f} at {worst[1] / 1e9:g} GHz, {worst[2]}")
+    # The peak sits at f0 to within the fit's rounding of TAU
+    assert worst[0] <= 20 * (1 + 1e-6)

@@ -15,16 +15,18 @@ from desta.units import parse_si
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "prims.limits.toml"
 
-# Fit points (the VCO's f0 and 3f0) and the Q cap
+# Datasheet points (the VCO's f0 and 3f0), the top of the fit and the Q cap
 F_LOW = 8e9
 F_HIGH = 24e9
+F_TOP = 25e9
 Q_MAX = 20
 
-# TAU sets the Rp-Lp corner near 23 GHz. A shorter one lets the capped Q
-# overshoot 20 above 3f0 (21.1 at 25 GHz with 5 ps), a longer one makes the
-# inductance droop more at 3f0. With 7 ps a Q capped at both points stays
-# between 19.5 and 20.2 from 8 to 25 GHz, and L is 3.4 % low at 24 GHz.
-TAU = 7e-12
+# The cap holds Q at exactly 20 at F_LOW and F_TOP. TAU sets the Rp-Lp
+# corner, and with 7.71 ps the capped Q peaks at F_LOW, so it stays at or
+# under 20 (to 1 ppm) from 1 to 25 GHz; a shorter one lets Q rise past 20 just
+# above f0, a longer one just below it. L is 3 to 4 % low at 3f0 on the tank
+# coils.
+TAU = 7.71e-12
 
 # Mohan current-sheet coefficients for octagons
 C1, C2, C3, C4 = 1.07, 2.29, 0.0, 0.19
@@ -200,7 +202,7 @@ def _frequency_rows(tag: str, frequency: float) -> list[tuple[str, str]]:
 
 def _fit_rows() -> list[tuple[str, str]]:
     low = 2 * math.pi * F_LOW
-    high = 2 * math.pi * F_HIGH
+    high = 2 * math.pi * F_TOP
     x_low = (low * TAU) ** 2
     x_high = (high * TAU) ** 2
     g_low = x_low / (1 + x_low)
@@ -225,7 +227,7 @@ def _cap_rows() -> list[tuple[str, str]]:
 
 def _rows(model: str, cap: bool = False) -> list[tuple[str, str]]:
     rows = _geometry_rows(model) + _metal_rows()
-    rows += _frequency_rows("low", F_LOW) + _frequency_rows("high", F_HIGH) + _fit_rows()
+    rows += _frequency_rows("low", F_LOW) + _frequency_rows("high", F_TOP) + _fit_rows()
     if cap:
         rows += _cap_rows()
     return rows
