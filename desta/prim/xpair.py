@@ -2,12 +2,9 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from desta.prim import mosrow
 from desta.prim.base import GUARDS, Primitive, mos, spec
-from desta.prim.guard import CLEARANCE, draw_ring
-from desta.units import name_part, to_nm
+from desta.units import name_part
 from desta.views.draw import Canvas, nm_rule
 
 # Space between a gate strap and the source and drain strips
@@ -63,72 +60,41 @@ class CrossPair(Primitive):
 
     def draw(self, canvas: Canvas) -> None:
         template = mosrow.unit(canvas.layout, self.finger, self.l, 2)
-        pitch = template.active.width() + nm_rule("Act_b")
-        pitch += -pitch % 10
-        height = template.active.height()
-        strip = mosrow.via_width("Metal1")
-        pad = strip + 50
-
-        # Place the units
-        units = []
-        for index, role in enumerate(self.pattern()):
-            placed = template.moved(index * pitch, 0)
-            canvas.place(template.cell, index * pitch, 0)
-            units.append((role, placed))
-        active = [placed for role, placed in units if role != "D"]
-        row_left = active[0].strips[0].left
-        row_right = active[-1].strips[-1].right
+        row = mosrow.pair_row(canvas, template, self.pattern())
+        height = row.height
+        pad = row.pad
 
         # Gate straps, each carrying the other device's drain track
         top = height + STRAP_GAP
         bottom = -STRAP_GAP
-        reach = template.fingers[0].top - mosrow.POLY_OVERLAP + mosrow.POLY_BAR - height
-        strap_top = canvas.rect("Metal1", row_left, top, row_right, height + reach)
-        strap_bottom = canvas.rect("Metal1", row_left, bottom, row_right, -reach)
-        track_db = canvas.rect("Metal2", row_left, top, row_right, top + TRACK)
-        track_da = canvas.rect("Metal2", row_left, bottom - TRACK, row_right, bottom)
+        strap_top = canvas.rect("Metal1", row.left, top, row.right, height + row.reach)
+        strap_bottom = canvas.rect("Metal1", row.left, bottom, row.right, -row.reach)
+        track_db = canvas.rect("Metal2", row.left, top, row.right, top + TRACK)
+        track_da = canvas.rect("Metal2", row.left, bottom - TRACK, row.right, bottom)
         canvas.via("Metal1", strap_top)
         canvas.via("Metal1", strap_bottom)
 
         # Source tracks over the fingers
         middle = height // 2
         gap = nm_rule("Mn_b") // 2 + 5
-        track_sa = canvas.rect("Metal3", row_left - pad, 0, row_right + pad, middle - gap)
-        track_sb = canvas.rect("Metal3", row_left - pad, middle + gap, row_right + pad, height)
+        track_sa = canvas.rect("Metal3", row.left - pad, 0, row.right + pad, middle - gap)
+        track_sb = canvas.rect("Metal3", row.left - pad, middle + gap, row.right + pad, height)
 
-        def via_column(strip_box: db.Box) -> None:
-            wide = mosrow.widen_strip(canvas, strip_box, strip)
-            canvas.via("Metal1", db.Box(wide.left, 50, wide.right, height - 50))
-
-        for role, placed in units:
-            mosrow.gate_bar(canvas, placed, top=(role != "B"))
-            if role == "D":
-                continue
-            drain = placed.strips[1]
-            sources = [placed.strips[0], placed.strips[2]]
-            source_track = track_sa if role == "A" else track_sb
-
-            # Drain: via column, then a stub to its own track
-            via_column(drain)
-            x1 = drain.center().x - pad // 2
+        # Drains to their own tracks, sources to theirs
+        for role, placed in row.units:
             if role == "A":
-                canvas.rect("Metal2", x1, track_da.top, x1 + pad, height - 50)
-            else:
-                canvas.rect("Metal2", x1, 50, x1 + pad, track_db.bottom)
-
-            # Sources: via column, pad, and a via to their track
-            for source in sources:
-                via_column(source)
-                x1 = source.center().x - pad // 2
-                landing = canvas.rect("Metal2", x1, 50, x1 + pad, height - 50)
-                canvas.via("Metal2", landing & source_track)
+                row.drain(placed, track_da.top, height - 50)
+                row.sources(placed, track_sa)
+            elif role == "B":
+                row.drain(placed, 50, track_db.bottom)
+                row.sources(placed, track_sb)
 
         # Ports
         canvas.pin("da", "Metal2", track_da)
         canvas.pin("db", "Metal2", track_db)
         canvas.pin("sa", "Metal3", track_sa)
         canvas.pin("sb", "Metal3", track_sb)
-        self._draw_ground(canvas, [placed for role, placed in units if role == "D"], height)
+        self._draw_ground(canvas, row.dummies, height)
 
     def _draw_ground(self, canvas: Canvas, dummies: list[mosrow.Unit], height: int) -> None:
         # Join each end's dummies, gates and strips, into one plate
@@ -141,10 +107,4 @@ class CrossPair(Primitive):
             for plate in plates:
                 canvas.pin("vss", "Metal1", plate)
             return
-
-        inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
-        draw_ring(canvas, inner, to_nm(0.5e-6))
-
-        # Tie the end plates to the ring
-        canvas.rect("Metal1", inner.left, 0, plates[0].left + 10, height)
-        canvas.rect("Metal1", plates[1].right - 10, 0, inner.right, height)
+        mosrow.enclose(canvas, plates, height, "vss", "ptap")
