@@ -12,6 +12,7 @@ from desta.units import parse_si
 
 EXAMPLES = """examples:
   desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
+  desta prim dpair --w 16u --l 0.13u --nf 8 --polarity nmos -o build/buffer
   desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
   desta prim from spec/prims.toml -o build/prims
 """

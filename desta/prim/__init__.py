@@ -1,9 +1,11 @@
 from desta.prim.base import ParameterError, Primitive
+from desta.prim.dpair import DiffPair
 from desta.prim.guard import GuardRing
 from desta.prim.inductor import Inductor
 from desta.prim.varactor import Varactor
 from desta.prim.xpair import CrossPair
 
 KINDS = {cls.kind: cls for cls in (CrossPair, Varactor, GuardRing, Inductor)}
+KINDS[DiffPair.kind] = DiffPair
 
-__all__ = ["KINDS", "CrossPair", "GuardRing", "Inductor", "ParameterError", "Primitive", "Varactor"]
+__all__ = ["KINDS", "CrossPair", "DiffPair", "GuardRing", "Inductor", "ParameterError", "Primitive", "Varactor"]
