@@ -10,6 +10,7 @@ from desta import kit
 # Cell and picture size in pixels
 CELLS = (
     ("xpair_w24_l0p13_nf12_d1_ring", 1400, 500),
+    ("dpair_w16_l0p13_nf8_d1_nmos_ring", 1200, 550),
     ("varactor_w60_l0p3_nf12_ring", 1400, 500),
     ("inductor_ct_w8_s2p1_d170_n2_ring", 900, 900),
 )

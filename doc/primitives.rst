@@ -33,6 +33,44 @@ The pair is a single row of two-finger ``sg13_lv_nmos`` units in ABBA order, wit
 
 The finger width must be at least 1 um so that both source tracks and their vias fit over the fingers, and the finger count of each device must be a multiple of 4 so that the A and B units share one centroid.
 
+Differential pair
+-----------------
+
+The differential pair is drawn as the cross pair without the crossing. One row of two-finger units in ABBA order gives both devices one centroid, and a dummy unit at each end gives the outer units the same surroundings as the inner ones. Each unit has its drain in the middle and its sources on the outside. All sources go to one Metal3 tail track over the fingers, so the tail current source is connected at a single port. Device A's gates are contacted above the row and device B's below it. Each gate strap runs out under the neighbouring drain track to its own Metal2 gate track at the outer edge, so every port can be reached from Metal3. The drain track that lies over a gate strap belongs to the other device, whose drain moves in phase with that gate in differential operation.
+
+With ``polarity="nmos"`` the devices are ``sg13_lv_nmos`` and the body is ``vss`` through a ptap ring. With ``polarity="pmos"`` they are ``sg13_lv_pmos`` and an ntap ring ties one NWell under the whole cell to ``vdd``. A PMOS pair must have its ring, because nothing else ties its well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Net
+   * - ``da``
+     - Metal2, below the row
+     - Drain of A
+   * - ``db``
+     - Metal2, above the row
+     - Drain of B
+   * - ``ga``
+     - Metal2, top edge
+     - Gates of A
+   * - ``gb``
+     - Metal2, bottom edge
+     - Gates of B
+   * - ``tail``
+     - Metal3, over the row
+     - Sources of A and B
+   * - ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - Metal1, the ring
+     - Body, dummies
+
+.. figure:: dpair_w16_l0p13_nf8_d1_nmos_ring.png
+
+   The VCO's buffer pair (16 um a side, 8 fingers of 2 um) inside its ring, drawn by ``doc/layout_plots.py``.
+
+The finger width must be at least 0.66 um, so that each source landing meets the kit's least Metal2 area (0.144 um2). The finger count of each device must be a multiple of 4.
+
 Varactor
 --------
 
@@ -89,6 +127,10 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 41.63 by 5.62
      - 234.0
      - 82.0
+   * - ``dpair_w16_l0p13_nf8_d1_nmos_ring``
+     - 17.15 by 7.24
+     - 124.2
+     - 31.1
    * - ``varactor_w60_l0p3_nf12_ring``
      - 10.52 by 8.29
      - 87.2

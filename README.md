@@ -29,6 +29,7 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 
 ```
 desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
+desta prim dpair --w 16u --l 0.13u --nf 8 --polarity nmos -o build/buffer
 desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
 desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
 desta prim from spec/prims.toml -o build/prims
@@ -39,13 +40,14 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | Primitive | Kit devices | Ports | Layout |
 |---|---|---|---|
 | `CrossPair` (`xpair`) | two `sg13_lv_nmos` | `da db sa sb vss` | Two-finger units in ABBA order with dummies at both ends, each gate crossed to the other drain inside the cell, separate source tracks |
+| `DiffPair` (`dpair`) | two `sg13_lv_nmos` or two `sg13_lv_pmos` | `da db ga gb tail vss`, or `... tail vdd` for PMOS | Two-finger units in ABBA order with dummies at both ends, gates brought out apart, both sources on one tail track |
 | `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
 | `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
-With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`. In Python:
+With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS `DiffPair` by an ntap ring tied to `vdd`. In Python:
 
 ```python
 from desta.prim import CrossPair
