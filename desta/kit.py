@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from desta.units import parse_si
+
 KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -35,6 +37,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    "MIM": (36, 0),
     "IND": (27, 0),
     "prBoundary": (189, 4),
 }
@@ -68,14 +71,31 @@ def layer_map_file() -> Path:
     return klayout_tech() / "tech" / "sg13g2.lyp"
 
 
-@cache
-def rules() -> dict:
-    """Design-rule values in um, as the kit's PCell library states them."""
+def tech_params() -> dict:
+    """Every entry of the kit PCell library's parameter table, numbers and strings."""
     path = klayout_tech() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
     if not path.is_file():
         raise KitError(f"kit rule table missing: {path}")
-    params = json.loads(path.read_text())["techParams"]
+    return json.loads(path.read_text())["techParams"]
+
+
+@cache
+def rules() -> dict:
+    """Design-rule values in um, as the kit's PCell library states them."""
+    params = tech_params()
     return {key: value for key, value in params.items() if isinstance(value, (int, float))}
+
+
+@cache
+def quantity(name: str) -> float:
+    """A device value of the PCell table in SI units, such as cmim_caspec = '1.5m' (F/m2)."""
+    value = tech_params().get(name)
+    if value is None:
+        raise KitError(f"kit value {name} not found in the PCell parameter table")
+    try:
+        return parse_si(value) if isinstance(value, str) else float(value)
+    except ValueError:
+        raise KitError(f"kit value {name} = {value!r} is not a number")
 
 
 def rule(name: str) -> float:

@@ -160,3 +160,26 @@ def test_kit_load_keeps_out_of_shared_tmp(tmp_path):
                             capture_output=True, text=True, timeout=120)
     print(result.stdout, result.stderr[-2000:])
     assert result.returncode == 0, result.stdout
+
+
+# Device values of the PCell table
+
+def test_quantity_reads_si_suffix():
+    assert kit.quantity("cmim_caspec") == pytest.approx(1.5e-3)
+    assert kit.quantity("cmim_cpspec") == pytest.approx(40e-12)
+    assert kit.quantity("Mim_a") == pytest.approx(1.14)
+
+
+def test_quantity_unknown():
+    with pytest.raises(kit.KitError, match="nokit_value"):
+        kit.quantity("nokit_value")
+
+
+def test_quantity_garbled(monkeypatch):
+    monkeypatch.setattr(kit, "tech_params", lambda: {"garbled_caspec": "1.5 fF"})
+    kit.quantity.cache_clear()
+    try:
+        with pytest.raises(kit.KitError, match="garbled_caspec = '1.5 fF' is not a number"):
+            kit.quantity("garbled_caspec")
+    finally:
+        kit.quantity.cache_clear()
