@@ -12,6 +12,7 @@ CELLS = (
     ("xpair_w24_l0p13_nf12_d1_ring", 1400, 500),
     ("varactor_w60_l0p3_nf12_ring", 1400, 500),
     ("inductor_ct_w8_s2p1_d170_n2_ring", 900, 900),
+    ("cmim_w3p6_l3p6_x4_sw30_swl0p13_nf8_ring", 1000, 750),
 )
 
 # Marker and blocking layers: IND, PWell block, NoRCX

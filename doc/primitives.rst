@@ -69,6 +69,41 @@ Sizes that the PCell would draw differently or that the kit's decks cannot check
 
    The tank-1 coil (two turns of 8 um, inner diameter 170 um) with its ring, drawn by ``doc/layout_plots.py`` with the fill blocks and the IND marker hidden.
 
+Switched MIM bank
+-----------------
+
+The bank is a row of kit ``cmim`` PCells (model ``cap_cmim``) above one ``sg13_lv_nmos`` switch. The top plates of all units are joined on TopMetal1 by a rail above the row, which is the port ``top``. The bottom plates share one Metal5 plate that reaches down over the switch, where a stack of vias meets the Metal2 bus of the drains. The gate fingers are contacted below the switch row, and the sources go to a Metal1 strap above it, which is tied to the ring on both sides. With ``sw`` high, the units are grounded through the switch and add their capacitance to ``top``. With ``sw`` low, they are in series with the switch's drain capacitance, and only a small part of them remains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Net
+   * - ``top``
+     - TopMetal1, rail above the units
+     - Top plates (the first terminal of each ``cap_cmim``)
+   * - ``sw``
+     - Metal1, below the switch row
+     - Switch gate, high to add the bank
+   * - ``vss``
+     - Metal1, the ring
+     - Switch source and body
+
+``CmimBank.capacitance`` is the nominal MIM capacitance of the bank with the switch on. It takes each unit's area and edge terms from the kit's PCell table (``cmim_caspec`` of 1.5 fF/um2 and ``cmim_cpspec`` of 0.04 fF/um), which are also the typical values of the ``cap_cmim`` model:
+
+.. math::
+
+   C = n \left( 1.5\,\mathrm{fF/\mu m^2} \cdot w l + 0.04\,\mathrm{fF/\mu m} \cdot 2 (w + l) \right)
+
+The PCell's own figure adds 0.01 um to w and l, but the model does not, so that correction is left out. Neither the switch nor the wiring is counted. The tank-1 bank of four units of 3.6 um by 3.6 um gives 4 × (19.44 + 0.576) = 80.06 fF. The cap corners scale the area term by 1.1 (slow) and 0.9 (fast).
+
+Sizes that the kit cannot draw are refused by field name. Each side of a unit must be at least 1.14 um (MIM.a) and at most 1 mm, on the 5 nm grid. A unit must hold at least 1.3 um2 (MIM.f) and at most 8 pF, the PCell's largest value, which is reached before the 5625 um2 of MIM.g. The switch fingers must be at least 0.3 um on the 10 nm grid, and its length at least 0.13 um. A unit narrower than 2.4 um gets a single column of Vmim cuts from the PCell, whose TopMetal1 plate is then narrower than TM1.a, so the bank widens that plate to 1.64 um and spaces the units for TM1.b.
+
+.. figure:: cmim_w3p6_l3p6_x4_sw30_swl0p13_nf8_ring.png
+
+   The 80 fF bank with its 30 um switch of eight fingers, drawn by ``doc/layout_plots.py``.
+
 Figures
 -------
 
@@ -101,6 +136,10 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 150.3 by 151.3
      - 22740
      - 57.4
+   * - ``cmim_w3p6_l3p6_x4_sw30_swl0p13_nf8_ring``
+     - 19.46 by 14.61
+     - 284.3
+     - 12.9
 
 The ``pair`` bench forces 2.5 mA into each drain of the 48 um pair. With both drains at one voltage, each side is diode-connected through the other, so the drain voltage is the Vgs that sets the tank-1 centre tap.
 
@@ -153,3 +192,31 @@ The ``varactor`` bench drives three copies of the 60 um varactor at 8 GHz: with 
      - 0.011
 
 Note that the kit's MOS model is quasi-static, so the loss of the inverted channel's distributed resistance is not in these conductances. Budget the varactor loss of the tank from the channel resistance, not from this bench.
+
+The ``cmim`` bench drives two copies of the 80 fF bank at 8 GHz with the top plate at the 0.73 V tap, one with ``sw`` at the supply and one with ``sw`` at 0 V. It reads the series capacitance and Q of each from the impedance at ``top``. The figures come from ``signoff sim signoff/prims.toml cmim --corner CORNER`` on the extracted bank, run on 2026-12-20. On the schematic at tt the switched-on bank reads 79.86 fF, within 0.3 % of the hand figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C, switch on (fF)
+     - Q, switch on
+     - C, switch off (fF)
+     - Ratio
+   * - tt
+     - 83.07
+     - 11.8
+     - 23.10
+     - 3.60
+   * - slow
+     - 90.53
+     - 7.9
+     - 23.98
+     - 3.78
+   * - fast
+     - 75.39
+     - 15.5
+     - 22.36
+     - 3.37
+
+The bank therefore switches about 60 fF per side at tt, not 80 fF, because the switch's drain and the bottom plate's wiring keep 23 fF in the off state. With the switch on, its resistance of about 20 ohm sets the Q. As a shunt conductance ωC/Q, the bank adds 0.35 mS to each side of tank 1 at tt and 0.58 mS at slow, so budget it with the coil and varactor losses.

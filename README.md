@@ -31,6 +31,7 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
 desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
 desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
+desta prim cmim --w 3.6u --l 3.6u --count 4 --sw_w 30u --sw_nf 8 -o build/bank
 desta prim from spec/prims.toml -o build/prims
 ```
 
@@ -42,6 +43,7 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
 | `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
+| `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
