@@ -8,11 +8,13 @@ import typing
 from pathlib import Path
 
 from desta.prim import KINDS, ParameterError, Primitive
+from desta.prim.base import plain
 from desta.units import parse_si
 
 EXAMPLES = """examples:
   desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
   desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
+  desta prim rppd --r 5k --w 1u -o build/rppd
   desta prim from spec/prims.toml -o build/prims
 """
 
@@ -23,7 +25,7 @@ class UsageError(Exception):
 
 def convert(cls: type[Primitive], field: str, text: str):
     """Turn a command-line or design-file string into the field's type."""
-    wanted = typing.get_type_hints(cls)[field]
+    wanted = plain(typing.get_type_hints(cls)[field])
     if not isinstance(text, str):
         return text
     try:
@@ -44,11 +46,14 @@ def make(kind: str, values: dict) -> Primitive:
     unknown = sorted(set(values) - names)
     if unknown:
         raise UsageError(f"{kind}: unknown field(s) {', '.join(unknown)}")
+
+    # Name a garbled value before a missing one
+    converted = {name: convert(cls, name, value) for name, value in values.items()}
     required = [item.name for item in dataclasses.fields(cls)
                 if item.default is dataclasses.MISSING and item.name not in values]
     if required:
         raise UsageError(f"{kind}: missing field(s) {', '.join('--' + name for name in required)}")
-    return cls(**{name: convert(cls, name, value) for name, value in values.items()})
+    return cls(**converted)
 
 
 def write(prim: Primitive, folder: Path, stem: str | None) -> None:
@@ -67,6 +72,8 @@ def add_primitive(subparsers, kind: str, cls: type[Primitive]) -> None:
         text = item.metadata.get("help", "")
         if default is dataclasses.MISSING:
             text += " (required)"
+        elif default is None:
+            text += " (optional)"
         else:
             text += f" (default {default})"
         parser.add_argument(f"--{item.name}", dest=item.name, metavar="VALUE", help=text)

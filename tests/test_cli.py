@@ -69,6 +69,13 @@ def test_missing_w_exits_2(tmp_path):
     assert "Traceback" not in result.stderr
 
 
+def test_garbled_value_named_before_missing_field(tmp_path):
+    result = desta(tmp_path, "prim", "xpair", "--nf", "1x")
+    assert result.returncode == 2
+    assert "field 'nf'" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
 def test_unknown_option_exits_2(tmp_path):
     result = desta(tmp_path, "prim", "xpair", "--w", "24u", "--width", "3u")
     assert result.returncode == 2

@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import math
+import types
 import typing
 from dataclasses import dataclass
 from functools import cached_property
@@ -20,6 +21,12 @@ GUARDS = ("ring", "none")
 
 # Largest size in m: a die, so that a size given in um by mistake is caught
 LARGEST = 10e-3
+
+
+def plain(hint):
+    """The type of a field, without the None of an optional one (float | None gives float)."""
+    options = [option for option in typing.get_args(hint) if option is not type(None)]
+    return options[0] if typing.get_origin(hint) in (typing.Union, types.UnionType) and len(options) == 1 else hint
 
 
 class ParameterError(ValueError):
@@ -51,7 +58,9 @@ class Primitive:
         hints = typing.get_type_hints(type(self))
         for item in dataclasses.fields(self):
             value = getattr(self, item.name)
-            wanted = hints[item.name]
+            if value is None and item.default is None:
+                continue
+            wanted = plain(hints[item.name])
             if wanted is float:
                 ok = isinstance(value, (int, float)) and not isinstance(value, bool)
                 if ok and not math.isfinite(value):
