@@ -36,6 +36,9 @@ LAYERS = {
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
     "IND": (27, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 4),
 }
 

@@ -69,6 +69,51 @@ Sizes that the PCell would draw differently or that the kit's decks cannot check
 
    The tank-1 coil (two turns of 8 um, inner diameter 170 um) with its ring, drawn by ``doc/layout_plots.py`` with the fill blocks and the IND marker hidden.
 
+Resistor
+--------
+
+The resistor is a chain of kit ``rppd`` PCells (unsalicided p+ poly), each a straight segment without bends. The segments stand side by side, 0.82 um apart so that their SalBlock keeps the 0.42 um space of Sal.b, and Metal1 straps join them in series at alternate ends, the first pair at the top. The kit's rppd device has a third terminal, the substrate under its body. The primitive brings it out as ``vss``, as the MOS primitives do with their body, because the kit's model hangs the body capacitance on that terminal and Magic extracts it for every segment. With the default ring, ``vss`` is the ring's Metal1. With ``guard="none"`` it is a port without metal, and the block that places the resistor must tie the substrate nearby.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Net
+   * - ``a``
+     - Metal1, bottom head of the first segment
+     - One end
+   * - ``b``
+     - Metal1, free head of the last segment (top for an odd count, bottom for an even one)
+     - Other end
+   * - ``vss``
+     - Metal1, the ring
+     - Substrate under every segment
+
+You give either a target resistance ``r`` with the width ``w``, or ``w``, ``l`` and ``segments`` (one segment when you leave it out). With ``r``, the primitive takes the fewest segments that are no longer than 10 um, unless you give ``segments``, and computes their length from the kit's model. For N segments the resistance is N (260 ohm × l / (w + 12 nm) + 2 × 35 ohm um / w) at tt. The first term is the body at 260 ohm/sq, and the second the two contact ends. The model widens the body by 6 nm in its subcircuit and by another 6 nm through the ``xw`` of its r3_cmc card. The PCell's own label counts only the first, so it reads about 0.6 % above the simulation at 1 um.
+
+The length is rounded to the nearest point of the kit's 5 nm grid, which moves each segment by at most 2.5 nm. The resistance is therefore within N × 260 ohm × 2.5 nm / (w + 12 nm) of the target. Every segment is at least one square and 0.5 um long, so that is always under 0.5 %.
+
+A width under the kit's 0.5 um or off the 10 nm grid, a segment under one square (l below w) or over the kit's 1 mm, fewer than one or more than 100 segments, and both or neither of ``r`` and ``l`` are refused by field name. A target that would need segments under one square, more than 100 segments of 10 um or a segment over 1 mm is refused as ``r``.
+
+The VCO's 5 kOhm bias resistor is listed in ``signoff/prims.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Cell
+     - ``rppd_w1_l9p46_s2_ring``
+   * - Segments
+     - 2 of 1 um by 9.46 um
+   * - Resistance at tt, computed
+     - 5000.87 ohm
+   * - Resistance at tt, ngspice operating point
+     - 5000.89 ohm
+   * - Resistance with the bcs and wcs libraries, 27 °C
+     - 4514.8 and 5487.0 ohm
+
 Figures
 -------
 
@@ -101,6 +146,10 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 150.3 by 151.3
      - 22740
      - 57.4
+   * - ``rppd_w1_l9p46_s2_ring``
+     - 5.28 by 12.74
+     - 67.3
+     - 4.5
 
 The ``pair`` bench forces 2.5 mA into each drain of the 48 um pair. With both drains at one voltage, each side is diode-connected through the other, so the drain voltage is the Vgs that sets the tank-1 centre tap.
 

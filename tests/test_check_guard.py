@@ -9,11 +9,12 @@ import pytest
 
 from desta import kit
 from desta.checks import guard
-from desta.prim import CrossPair, GuardRing, Inductor, Varactor
+from desta.prim import CrossPair, GuardRing, Inductor, Rppd, Varactor
 
 PAIR = CrossPair(w=24e-6, nf=12)
 VARACTOR = Varactor(w=6e-6, nf=2)
 COIL = Inductor(w=6e-6, s=2.1e-6, d=60e-6, turns=2)
+RESISTOR = Rppd(w=1e-6, r=5000.0)
 OPEN = "no closed substrate-tie ring around the devices"
 
 # Ring width that both primitives draw
@@ -118,7 +119,7 @@ def run(*targets):
 # Closed rings
 
 def test_real_rings_pass(tmp_path):
-    for prim in (PAIR, VARACTOR, COIL):
+    for prim in (PAIR, VARACTOR, COIL, RESISTOR):
         print(f"check: {prim.name}")
         result = guard.check_cell(write(prim, tmp_path))
         assert result.ok, result.line()
@@ -133,7 +134,8 @@ def test_hand_ring_passes(tmp_path):
 
 
 def test_no_ring_asked(tmp_path):
-    for prim in (CrossPair(w=24e-6, nf=12, guard="none"), Varactor(w=6e-6, nf=2, guard="none"), GuardRing(width=2e-6, height=2e-6)):
+    for prim in (CrossPair(w=24e-6, nf=12, guard="none"), Varactor(w=6e-6, nf=2, guard="none"),
+                 GuardRing(width=2e-6, height=2e-6), Rppd(w=1e-6, r=5000.0, guard="none")):
         print(f"check: {prim.name} without a ring asked")
         result = guard.check_cell(write(prim, tmp_path))
         assert result.ok and not result.asked
@@ -174,6 +176,28 @@ def test_spiral_inside_the_ring_passes(tmp_path):
     print("check: IND marker inside the hand ring")
     add(path, "IND", db.Box(500, 500, 3500, 3500))
     assert guard.check_cell(path).ok
+
+
+def test_resistor_body_outside_the_ring_fails(tmp_path):
+    path = hand_cell(tmp_path)
+    print("add: an rppd body above the ring's top side")
+    add(path, "PolyRes", db.Box(1000, 5000, 2000, 9000))
+    assert OPEN in guard.check_cell(path).line()
+
+
+def test_resistor_body_inside_the_ring_passes(tmp_path):
+    path = hand_cell(tmp_path)
+    print("check: rppd body inside the hand ring")
+    add(path, "PolyRes", db.Box(500, 2600, 3500, 3500))
+    assert guard.check_cell(path).ok
+
+
+def test_resistor_ring_with_a_missing_segment_fails(tmp_path):
+    path = write(RESISTOR, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("cut: a band across the resistor ring's right side")
+    cut(path, ("Activ", "pSD", "Metal1", "Cont"), db.Box(hole.right, hole.center().y, outer.right + 1000, hole.center().y + 600))
+    assert OPEN in guard.check_cell(path).line()
 
 
 @pytest.mark.parametrize("layer", ["Activ", "pSD"])
@@ -217,7 +241,8 @@ def test_ring_without_devices_fails(tmp_path):
     description["params"]["guard"] = "ring"
     path.write_text(json.dumps(description))
     print("check: ring asked around no device")
-    assert guard.check_cell(path).problems == ["no MOS device or spiral inductor found"]
+    assert guard.check_cell(path).problems == [guard.NO_DEVICE]
+    assert "resistor body" in guard.NO_DEVICE
 
 
 # Devices outside

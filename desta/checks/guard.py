@@ -12,10 +12,10 @@ from desta import kit
 from desta.prim.base import GUARDS
 
 KEYS = ("class", "kind", "cell", "ports", "params")
-LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "IND")
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "IND", "PolyRes")
 SIDES = ("left", "bottom", "right", "top")
 OPEN = "no closed substrate-tie ring around the devices"
-NO_DEVICE = "no MOS device or spiral inductor found"
+NO_DEVICE = "no MOS device, resistor body or spiral inductor found"
 
 
 class InputError(RuntimeError):
@@ -113,7 +113,8 @@ def check_cell(path) -> Result:
     # Flatten the layers
     shapes = {key: db.Region(cell.begin_shapes_rec(kit.layer(layout, key))) for key in LAYERS}
     tie = (shapes["Activ"] & shapes["pSD"]).merged()
-    devices = ((shapes["GatPoly"] & shapes["Activ"]) + (shapes["Activ"] - shapes["pSD"]) + shapes["IND"]).merged()
+    devices = ((shapes["GatPoly"] & shapes["Activ"]) + (shapes["Activ"] - shapes["pSD"]) + shapes["IND"]
+               + shapes["PolyRes"]).merged()
     if devices.is_empty():
         result.problems.append(NO_DEVICE)
         return result

@@ -31,6 +31,7 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
 desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
 desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
+desta prim rppd --r 5k --w 1u -o build/bias
 desta prim from spec/prims.toml -o build/prims
 ```
 
@@ -42,6 +43,7 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
 | `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
+| `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
