@@ -39,6 +39,9 @@ LAYERS = {
     "TopMetal2": (134, 0),
     "MIM": (36, 0),
     "IND": (27, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 4),
 }
 

@@ -3,10 +3,11 @@ from desta.prim.cmim import CmimBank
 from desta.prim.dpair import DiffPair
 from desta.prim.guard import GuardRing
 from desta.prim.inductor import Inductor
+from desta.prim.rppd import Rppd
 from desta.prim.varactor import Varactor
 from desta.prim.xpair import CrossPair
 
-KINDS = {cls.kind: cls for cls in (CrossPair, DiffPair, Varactor, CmimBank, GuardRing, Inductor)}
+KINDS = {cls.kind: cls for cls in (CrossPair, DiffPair, Varactor, CmimBank, Rppd, GuardRing, Inductor)}
 
 __all__ = ["KINDS", "CmimBank", "CrossPair", "DiffPair", "GuardRing", "Inductor", "ParameterError", "Primitive",
-           "Varactor"]
+           "Rppd", "Varactor"]

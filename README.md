@@ -33,6 +33,7 @@ desta prim dpair --w 16u --l 0.13u --nf 8 --polarity nmos -o build/buffer
 desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
 desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
 desta prim cmim --w 3.6u --l 3.6u --count 4 --sw_w 30u --sw_nf 8 -o build/bank
+desta prim rppd --r 5k --w 1u -o build/bias
 desta prim from spec/prims.toml -o build/prims
 ```
 
@@ -46,6 +47,7 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
 | `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
+| `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
