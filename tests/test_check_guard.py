@@ -9,12 +9,15 @@ import pytest
 
 from desta import kit
 from desta.checks import guard
-from desta.prim import CrossPair, GuardRing, Inductor, Varactor
+from desta.prim import CrossPair, GuardRing, Inductor, Mirror, Varactor
 
 PAIR = CrossPair(w=24e-6, nf=12)
 VARACTOR = Varactor(w=6e-6, nf=2)
 COIL = Inductor(w=6e-6, s=2.1e-6, d=60e-6, turns=2)
 OPEN = "no closed substrate-tie ring around the devices"
+OPEN_WELL = "no closed ntap ring in NWell around the devices"
+TAIL = Mirror(w=2e-6, l=0.5e-6, reference=2, output=8, polarity="pmos")
+CASCODE = Mirror(w=2e-6, l=0.5e-6, reference=4, output=4, polarity="pmos", cascode="cascode")
 
 # Ring width that both primitives draw
 RING = 500
@@ -373,3 +376,197 @@ def test_cli_unreadable_inputs_exit_2(tmp_path):
         assert problem in done.stdout
     print("run: no arguments")
     assert run().returncode == 2
+
+
+# Ntap rings around PMOS devices
+
+def hand_well(folder, sides=SIDES, well=True, params=None, gate=(1900, 1000, 2100, 3000)):
+    """A 500 nm ntap ring in NWell around a 4 um square hole, one PMOS gate inside."""
+    layout = kit.new_layout()
+    top = layout.create_cell("hand")
+    outer = HOLE.enlarged(RING, RING)
+    boxes = {
+        "left": db.Box(outer.left, 0, 0, HOLE.top),
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, 0),
+        "right": db.Box(HOLE.right, 0, outer.right, HOLE.top),
+        "top": db.Box(outer.left, HOLE.top, outer.right, outer.top),
+    }
+    middles = {"left": (-250, 2000), "bottom": (2000, -250), "right": (4250, 2000), "top": (2000, 4250)}
+
+    def draw(layer, box):
+        top.shapes(kit.layer(layout, layer)).insert(box)
+
+    for side in sides:
+        draw("Activ", boxes[side])
+        draw("Metal1", boxes[side])
+        x, y = middles[side]
+        draw("Cont", db.Box(x - 80, y - 80, x + 80, y + 80))
+    if well:
+        draw("NWell", outer.enlarged(240, 240))
+    draw("Activ", db.Box(1000, 1500, 3000, 2500))
+    draw("pSD", db.Box(700, 1200, 3300, 2800))
+    draw("GatPoly", db.Box(*gate))
+
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "hand.gds"))
+    params = {"guard": "ring", "polarity": "pmos"} if params is None else params
+    description = {"class": "Hand", "kind": "hand", "cell": "hand", "ports": ["vdd"], "params": params}
+    path = folder / "hand.json"
+    path.write_text(json.dumps(description))
+    return path
+
+
+def test_pmos_mirror_rings_pass(tmp_path):
+    for prim in (TAIL, CASCODE):
+        print(f"check: {prim.name}")
+        result = guard.check_cell(write(prim, tmp_path))
+        assert result.ok, result.line()
+        assert (result.rings, result.sides) == (1, 4)
+
+
+def test_nmos_mirror_ring_passes(tmp_path):
+    prim = Mirror(w=2e-6, l=0.5e-6, reference=2, output=8, cascode="cascode")
+    print(f"check: {prim.name}")
+    result = guard.check_cell(write(prim, tmp_path))
+    assert result.ok, result.line()
+
+
+def test_hand_ntap_ring_passes(tmp_path):
+    print("check: hand-drawn ntap ring in NWell, one contact per side")
+    result = guard.check_cell(hand_well(tmp_path))
+    assert result.ok, result.line()
+    assert (result.rings, result.sides) == (1, 4)
+
+
+def test_ntap_ring_with_a_missing_segment_fails(tmp_path):
+    path = write(TAIL, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("cut: a band across the ntap ring's left side")
+    cut(path, ("Activ", "Metal1", "Cont"), db.Box(outer.left - 1000, hole.center().y, hole.left, hole.center().y + 600))
+    result = guard.check_cell(path)
+    assert not result.ok
+    assert OPEN_WELL in result.line()
+
+
+def test_hand_ntap_ring_without_a_side_fails(tmp_path):
+    print("check: hand ntap ring without its top side")
+    result = guard.check_cell(hand_well(tmp_path, sides=("left", "bottom", "right")))
+    assert result.problems[0].startswith(OPEN_WELL)
+
+
+def test_pmos_gate_outside_the_ntap_ring_fails(tmp_path):
+    path = write(TAIL, tmp_path)
+    outer, _ = ring_boxes(path)
+    print("add: a PMOS gate right of the ntap ring")
+    x = outer.right + 2000
+    add(path, "Activ", db.Box(x, 0, x + 1000, 1000))
+    add(path, "pSD", db.Box(x - 300, -300, x + 1300, 1300))
+    add(path, "GatPoly", db.Box(x + 400, -200, x + 530, 1200))
+    result = guard.check_cell(path)
+    assert OPEN_WELL in result.line()
+    assert "1 of" in result.line() and "device shapes outside" in result.line()
+
+
+def test_p_diffusion_outside_the_ntap_ring_fails(tmp_path):
+    path = write(CASCODE, tmp_path)
+    outer, _ = ring_boxes(path)
+    print("add: p+ active below the ntap ring")
+    add(path, "Activ", db.Box(0, outer.bottom - 2000, 1000, outer.bottom - 1000))
+    add(path, "pSD", db.Box(-300, outer.bottom - 2300, 1300, outer.bottom - 700))
+    assert OPEN_WELL in guard.check_cell(path).line()
+
+
+def test_ntap_ring_without_its_well_fails(tmp_path):
+    print("check: hand ntap ring with no NWell")
+    assert OPEN_WELL in guard.check_cell(hand_well(tmp_path, well=False)).line()
+
+
+def test_ntap_ring_cut_in_pSD_fails(tmp_path):
+    path = write(TAIL, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("add: pSD across the ntap ring's right side")
+    add(path, "pSD", db.Box(hole.right - 100, hole.center().y, outer.right + 100, hole.center().y + 10))
+    assert OPEN_WELL in guard.check_cell(path).line()
+
+
+@pytest.mark.parametrize("gate, passes", [((1900, 1000, 2100, 4000), True), ((1900, 1000, 2100, 4001), False)])
+def test_pmos_gate_reaching_the_ntap_ring(tmp_path, gate, passes):
+    print(f"check: hand ntap ring, gate top at {gate[3]} nm")
+    result = guard.check_cell(hand_well(tmp_path, gate=gate))
+    assert result.ok is passes, result.line()
+
+
+def test_ntap_side_without_contacts_fails(tmp_path):
+    path = write(TAIL, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("cut: every contact of the ntap ring's top side")
+    cut(path, ("Cont",), side_box(outer, hole, "top"))
+    result = guard.check_cell(path)
+    assert result.problems == ["no contact on the ring's top side"]
+
+
+def test_ptap_ring_around_a_pmos_mirror_fails(tmp_path):
+    path = write(TAIL, tmp_path)
+    description = json.loads(path.read_text())
+    description["params"]["polarity"] = "nmos"
+    path.write_text(json.dumps(description))
+    print("check: pmos mirror read as nmos, so a ptap ring is asked")
+    assert OPEN in guard.check_cell(path).line()
+
+
+# Tie choice
+
+@pytest.mark.parametrize("params, tie", [
+    ({"tie": "ntap"}, "ntap"),
+    ({"tie": "ptap"}, "ptap"),
+    ({"polarity": "pmos"}, "ntap"),
+    ({"polarity": "nmos"}, "ptap"),
+    ({"tie": "ptap", "polarity": "pmos"}, "ptap"),
+])
+def test_tie_from_params(params, tie):
+    print(f"tie of {params}")
+    assert guard.tie_kind(params, {}) == tie
+
+
+def layer_regions(pmos: int, nmos: int) -> dict:
+    """Regions of pmos and nmos gates side by side."""
+    regions = {name: db.Region() for name in ("Activ", "GatPoly", "pSD")}
+    for index in range(pmos + nmos):
+        x = index * 2000
+        regions["Activ"].insert(db.Box(x, 0, x + 1000, 1000))
+        regions["GatPoly"].insert(db.Box(x + 400, -200, x + 530, 1200))
+        if index < pmos:
+            regions["pSD"].insert(db.Box(x - 300, -300, x + 1300, 1300))
+    return regions
+
+
+@pytest.mark.parametrize("pmos, nmos, tie", [(1, 0, "ntap"), (0, 1, "ptap"), (1, 1, "ptap"), (0, 0, "ptap")])
+def test_tie_from_layers(pmos, nmos, tie):
+    print(f"tie of {pmos} pmos and {nmos} nmos gates, no tie or polarity field")
+    assert guard.tie_kind({"guard": "ring"}, layer_regions(pmos, nmos)) == tie
+
+
+def test_hand_ntap_ring_without_polarity_passes(tmp_path):
+    print("check: hand ntap ring, tie read from the layers")
+    result = guard.check_cell(hand_well(tmp_path, params={"guard": "ring"}))
+    assert result.ok, result.line()
+
+
+@pytest.mark.parametrize("params, problem", [
+    ({"guard": "ring", "tie": "nwell"}, "unknown tie"),
+    ({"guard": "ring", "polarity": "cmos"}, "unknown polarity"),
+    ({"guard": "ring", "polarity": 1}, "unknown polarity"),
+])
+def test_garbled_tie_fails(tmp_path, params, problem):
+    path = hand_well(tmp_path, params=params)
+    print(f"check: description with {params}, expect '{problem}'")
+    with pytest.raises(guard.InputError, match=problem):
+        guard.check_cell(path)
+
+
+def test_cli_passes_pmos_and_nmos_mirrors(tmp_path):
+    write(TAIL, tmp_path)
+    write(Mirror(w=2e-6, l=0.5e-6, reference=2, output=8), tmp_path)
+    done = run(tmp_path)
+    assert done.returncode == 0
+    assert "2 descriptions, 2 passed, 0 failed, 0 errors" in done.stdout

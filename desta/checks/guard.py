@@ -12,9 +12,12 @@ from desta import kit
 from desta.prim.base import GUARDS
 
 KEYS = ("class", "kind", "cell", "ports", "params")
-LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "IND")
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "IND")
 SIDES = ("left", "bottom", "right", "top")
 OPEN = "no closed substrate-tie ring around the devices"
+OPEN_WELL = "no closed ntap ring in NWell around the devices"
+TIES = ("ptap", "ntap")
+POLARITY_TIES = {"nmos": "ptap", "pmos": "ntap"}
 NO_DEVICE = "no MOS device or spiral inductor found"
 
 
@@ -58,7 +61,25 @@ def read_description(path: Path) -> dict:
     guard = description["params"].get("guard", "none")
     if guard not in GUARDS:
         raise InputError(f"{path}: unknown guard {guard!r}; expected one of {', '.join(GUARDS)}")
+    params = description["params"]
+    if "tie" in params and params["tie"] not in TIES:
+        raise InputError(f"{path}: unknown tie {params['tie']!r}; expected one of {', '.join(TIES)}")
+    if "polarity" in params and params["polarity"] not in POLARITY_TIES:
+        raise InputError(f"{path}: unknown polarity {params['polarity']!r}; expected one of {', '.join(POLARITY_TIES)}")
     return description
+
+
+def tie_kind(params: dict, shapes: dict[str, db.Region]) -> str:
+    """The ring's tie: from the tie or polarity field, else ntap for a cell of PMOS gates only."""
+    if "tie" in params:
+        return params["tie"]
+    if "polarity" in params:
+        return POLARITY_TIES[params["polarity"]]
+    gates = shapes["GatPoly"] & shapes["Activ"]
+    pmos = gates & shapes["pSD"]
+    if not pmos.is_empty() and (gates - shapes["pSD"]).is_empty():
+        return "ntap"
+    return "ptap"
 
 
 def load_cell(path: Path, name: str) -> tuple[db.Layout, db.Cell]:
@@ -112,8 +133,16 @@ def check_cell(path) -> Result:
 
     # Flatten the layers
     shapes = {key: db.Region(cell.begin_shapes_rec(kit.layer(layout, key))) for key in LAYERS}
-    tie = (shapes["Activ"] & shapes["pSD"]).merged()
-    devices = ((shapes["GatPoly"] & shapes["Activ"]) + (shapes["Activ"] - shapes["pSD"]) + shapes["IND"]).merged()
+    gates = shapes["GatPoly"] & shapes["Activ"]
+    if tie_kind(description["params"], shapes) == "ntap":
+        tie = ((shapes["Activ"] - shapes["pSD"]) & shapes["NWell"]).merged()
+        diffusion = shapes["Activ"] & shapes["pSD"]
+        problem = OPEN_WELL
+    else:
+        tie = (shapes["Activ"] & shapes["pSD"]).merged()
+        diffusion = shapes["Activ"] - shapes["pSD"]
+        problem = OPEN
+    devices = (gates + diffusion + shapes["IND"]).merged()
     if devices.is_empty():
         result.problems.append(NO_DEVICE)
         return result
@@ -121,7 +150,7 @@ def check_cell(path) -> Result:
     # Require the tie and its Metal1 to close around the devices
     loose = outside(devices, tie)
     if loose:
-        result.problems.append(f"{OPEN} ({loose} of {devices.count()} device shapes outside)")
+        result.problems.append(f"{problem} ({loose} of {devices.count()} device shapes outside)")
         return result
     metal = shapes["Metal1"] & tie
     loose = outside(devices, metal)
