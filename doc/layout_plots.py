@@ -12,6 +12,7 @@ CELLS = (
     ("xpair_w24_l0p13_nf12_d1_ring", 1400, 500),
     ("varactor_w60_l0p3_nf12_ring", 1400, 500),
     ("inductor_ct_w8_s2p1_d170_n2_ring", 900, 900),
+    ("mirror_nmos_casc_w4_l1_r4_o4_d1_ring", 1400, 400),
 )
 
 # Marker and blocking layers: IND, PWell block, NoRCX

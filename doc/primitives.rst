@@ -69,6 +69,75 @@ Sizes that the PCell would draw differently or that the kit's decks cannot check
 
    The tank-1 coil (two turns of 8 um, inner diameter 170 um) with its ring, drawn by ``doc/layout_plots.py`` with the fill blocks and the IND marker hidden.
 
+Current mirror
+--------------
+
+The mirror is one row of kit MOS units, ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with finger width ``w`` and length ``l``. In the simple mirror each unit holds two fingers with the drain in the middle and the sources at the ends. The reference device is diode-connected, so its gates and drain are the port ``ref``, and the output device shares those gates and drives ``out``. The output width over the reference width is exactly ``output`` over ``reference``, both counted in fingers.
+
+The cascode mirror is the low-voltage cascode. Each unit holds four fingers in one diffusion, in the order mirror, cascode, drain, cascode, mirror. The mirror devices' gates are tied to ``ref``, which is the drain of the reference cascode, and every cascode gate goes to ``casc``. For an NMOS mirror you bias ``casc`` near one gate-source voltage plus one saturation voltage above ``vss``, and for a PMOS mirror as far below ``vdd``, so that the mirror devices stay saturated. The node between the mirror and the cascode device of each branch (``xr`` and ``xo`` in the netlist) is joined across the row by a Metal3 track.
+
+Reference units are spread evenly through the output units, and the order is symmetric about the middle of the row, so both devices share one centroid. A single reference unit sits in the middle. The unit counts ``reference/2`` and ``output/2`` therefore must not both be odd. Dummy units at both ends have their gates, sources and drains tied to the supply.
+
+The mirror gates are contacted below the row on a Metal1 strap that lies under the Metal2 ``ref`` track, and one via row between them makes the diode connection. The ``out`` track is Metal2 above the row, above the ``casc`` strap in a cascode. The sources go to a Metal3 track over the row, which reaches the dummies and through them the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Net
+   * - ``ref``
+     - Metal2, below the row
+     - Reference drain and the mirror gates
+   * - ``out``
+     - Metal2, above the row
+     - Output drain
+   * - ``casc``
+     - Metal1, above the row
+     - Cascode gates (cascode only)
+   * - ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - Metal1, the ring
+     - Sources, body, dummies
+
+With ``guard="ring"`` an NMOS mirror is enclosed by a ptap ring on ``vss``. A PMOS mirror is enclosed by an ntap ring on ``vdd``, with one NWell over the ring and everything inside it. A PMOS mirror must have its ring, because the ring is its only well tie. An NMOS mirror without a ring has its ``vss`` pin on the Metal3 source track, and the level above must place a substrate tie within 20 um of every device (rule LU.b).
+
+A finger must be at least 0.66 um wide in a simple mirror, so that each source landing meets the Metal2 least area, and at least 1.47 um in a cascode, so that three Metal3 tracks with their vias fit over the row. Both finger counts must be even and at least 2.
+
+.. figure:: mirror_nmos_casc_w4_l1_r4_o4_d1_ring.png
+
+   The NMOS cascode mirror of the charge pump (4 um fingers, 1 um long, 4 to 4 fingers) in ORRO order with a dummy unit at each end, drawn by ``doc/layout_plots.py``.
+
+The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml`` (signoff 1.6c, run on 2026-12-20). The VCO tail copies the 50 uA ``ibias`` at 1:100. The buffer tail copies a 50 uA branch at 1:40 to the buffer's 2 mA, at the same 5 uA per um of width as the core tail. The cascodes are the charge pump's 100 uA current sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - ``mirror_pmos_w5_l0p5_r2_o200_d1_ring``
+     - VCO core tail, 10 um to 1000 um
+     - 236.7 by 9.04
+     - 2139.8
+     - 394.1
+   * - ``mirror_nmos_w5_l0p5_r2_o80_d1_ring``
+     - Buffer tail, 10 um to 400 um
+     - 99.84 by 8.62
+     - 860.6
+     - 158.3
+   * - ``mirror_pmos_casc_w10_l1_r4_o4_d1_ring``
+     - Charge pump, PMOS, 40 um to 40 um
+     - 39.07 by 14.31
+     - 559.1
+     - 79.5
+   * - ``mirror_nmos_casc_w4_l1_r4_o4_d1_ring``
+     - Charge pump, NMOS, 16 um to 16 um
+     - 38.41 by 7.89
+     - 303.1
+     - 48.6
+
 Figures
 -------
 

@@ -31,6 +31,7 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
 desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
 desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
+desta prim mirror --polarity pmos --w 5u --l 0.5u --reference 2 --output 200 -o build/tail
 desta prim from spec/prims.toml -o build/prims
 ```
 
@@ -42,10 +43,11 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
 | `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
+| `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
-With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`. In Python:
+With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS primitive by an ntap ring in NWell tied to `vdd`. In Python:
 
 ```python
 from desta.prim import CrossPair
@@ -62,7 +64,7 @@ pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 | `make gds lef` | Write the views |
 | `make models` | Regenerate `models/inductors.lib` from `desta/analysis/inductor.py` |
 | `make pex` | Extract every cell that holds a spiral inductor into `build/pex` |
-| `make check-guard` | Require a closed substrate-tie ring around every primitive created with one |
+| `make check-guard` | Require a closed tie ring (ptap, or ntap in NWell around PMOS) around every primitive created with one |
 | `make signoff` | `signoff run signoff/prims.toml` |
 
 ## Layout of the repository
