@@ -34,6 +34,7 @@ desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
 desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
 desta prim cmim --w 3.6u --l 3.6u --count 4 --sw_w 30u --sw_nf 8 -o build/bank
 desta prim rppd --r 5k --w 1u -o build/bias
+desta prim mirror --polarity pmos --w 5u --l 0.5u --reference 2 --output 200 -o build/tail
 desta prim from spec/prims.toml -o build/prims
 ```
 
@@ -48,10 +49,11 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
 | `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
 | `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
+| `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
-With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS `DiffPair` by an ntap ring tied to `vdd`. In Python:
+With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS primitive by an ntap ring in NWell tied to `vdd`. In Python:
 
 ```python
 from desta.prim import CrossPair
@@ -68,7 +70,7 @@ pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 | `make gds lef` | Write the views |
 | `make models` | Regenerate `models/inductors.lib` from `desta/analysis/inductor.py` |
 | `make pex` | Extract every cell that holds a spiral inductor into `build/pex` |
-| `make check-guard` | Require a closed substrate-tie ring around every primitive created with one |
+| `make check-guard` | Require a closed tie ring (ptap, or ntap in NWell around PMOS) around every primitive created with one |
 | `make signoff` | `signoff run signoff/prims.toml` |
 
 ## Layout of the repository
