@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard plots models test signoff clean
+.PHONY: all install views gds lef pex check-guard plots study models test signoff clean
 
 all: install views pex
 
@@ -39,6 +39,11 @@ models: install
 # Redraw the layout pictures of doc/primitives.rst
 plots: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_plots.py $(PRIMS)
+
+# Redraw the plots of the Re{Yin} study, which need matplotlib
+study: install
+	$(PYTHON) -m pip install --quiet -e '.[doc]'
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/yin_plots.py doc
 
 test: install
 	$(PYTHON) -m pytest -q

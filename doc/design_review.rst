@@ -97,7 +97,8 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - medium
      - The difference must stay within 0.1 gm from 1 to 40 GHz and the zero crossings must agree within
        3 %, with gds in the hand form.
-     - Test of the Re{Yin} study. Not built yet: the study and its half-circuit bench.
+     - ``tests/test_yin.py::test_bench_matches_hand_form`` at tt, slow and fast, on the half-circuit
+       bench ``benches/yin_half.sp`` (Re{Yin} study).
    * - R9
      - With Iup = 104 uA, Idn = 100 uA and a 200 ps reset time, the net charge at -10 ps is -0.20 fC,
        under half of 1.0 fC. The row then reads 20 ps although the PFD has no dead zone.

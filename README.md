@@ -63,6 +63,7 @@ pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 | `make models` | Regenerate `models/inductors.lib` from `desta/analysis/inductor.py` |
 | `make pex` | Extract every cell that holds a spiral inductor into `build/pex` |
 | `make check-guard` | Require a closed substrate-tie ring around every primitive created with one |
+| `make study` | Install matplotlib and redraw the plots of the Re{Yin} study |
 | `make signoff` | `signoff run signoff/prims.toml` |
 
 ## Layout of the repository
@@ -72,7 +73,7 @@ pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 | `desta/` | The package: kit access, primitives, view writers, the inductor model, own extraction, checks, command line |
 | `models/` | Generated inductor model that the benches include |
 | `spec/` | Design files (sizes) |
-| `benches/` | ngspice decks that `signoff` runs |
+| `benches/` | ngspice decks that `signoff` runs, and the half-circuit deck of the Re{Yin} study, which `desta.analysis.yin` runs |
 | `signoff/` | Sign-off configurations, the locked limits files and `pending` |
 | `tests/` | Tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `doc/` | Design review table and datasheets |
+| `doc/` | Design review table, datasheets and studies |
