@@ -5,10 +5,11 @@ DESTA's central block is a frequency-tripling LC VCO in the IHP SG13G2 PDK, afte
 "A 76.2–89.1 GHz Phase-Locked Loop With 15.6% Tuning Range in 90 nm CMOS for W-Band Applications".
 It runs at 1.2 V with f0 near 8 GHz and its output at 3f0 near 24 GHz, and a charge pump with a PFD sits beside it.
 
-At present the ``CrossPair``, ``Varactor``, ``GuardRing`` and ``Inductor`` primitives are built, with the
-inductor model and the own extraction. ``signoff run signoff/prims.toml`` checks them with drc, lvs, pex and lef.
-Its ``pair`` bench prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, and its ``coil``
-bench the L and Q of the extracted tank coils, at every corner.
+At present the primitive library is built (``CrossPair``, ``DiffPair``, ``Mirror``, ``Varactor``, ``CmimBank``,
+``Rppd``, ``GuardRing`` and ``Inductor``), with the inductor model, the own extraction and the Re{Yin} study.
+``signoff run signoff/prims.toml`` checks every primitive with drc, lvs, pex and lef.
+Its ``pair`` bench prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, its ``coil``
+bench the L and Q of the extracted tank coils, and its ``cmim`` bench the switched bank, at every corner.
 None of the VCO benches exist yet, so most rows below name a test that is not built yet.
 Every part that is missing stands in ``signoff/pending`` with its reason.
 
@@ -96,7 +97,8 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
        391 points, so a relative bound cannot hold.
      - medium
      - The difference must stay within 0.1 gm from 1 to 40 GHz and the zero crossings must agree within
-       3 %, with gds in the hand form.
+       3 %, with gds in the hand form. The study found that gmb, Csb and the overlap part of Cgs are
+       needed too, since gm, gds and Cgs alone miss at 0.134 gm.
      - ``tests/test_yin.py::test_bench_matches_hand_form`` at tt, slow and fast, on the half-circuit
        bench ``benches/yin_half.sp`` (Re{Yin} study).
    * - R9
