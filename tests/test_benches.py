@@ -11,15 +11,20 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run_deck(text: str, folder: Path) -> dict[str, float]:
-    """Run a deck in ngspice batch mode and read its 'name = number' lines."""
+def run_deck(text: str, folder: Path, warnings: bool = True) -> dict[str, float]:
+    """Run a deck in ngspice batch mode and read its 'name = number' lines.
+
+    With warnings=False a warning anywhere in the output fails the run too.
+    """
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     deck = folder / "deck.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
+    output = result.stdout + result.stderr
+    refused = "error" if warnings else "error|warning"
+    if result.returncode != 0 or re.search(refused, result.stderr if warnings else output, re.IGNORECASE):
+        raise RuntimeError(f"ngspice failed:\n{output}")
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())

@@ -2,8 +2,6 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -12,10 +10,10 @@ import pytest
 from desta import kit
 from desta.analysis import inductor
 from desta.analysis.inductor import F_HIGH, F_LOW, F_TOP, Geometry
+from test_benches import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "models" / "inductors.lib"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 TANK = Geometry("inductor3", 8e-6, 2.1e-6, 170e-6, 2)
 SMALL = Geometry("inductor3", 6e-6, 2.1e-6, 60e-6, 2)
@@ -26,24 +24,6 @@ PAIR = Geometry("inductor2", 6e-6, 2.1e-6, 61e-6, 2)
 def corner(name: str) -> dict:
     found = {item["name"]: item for item in inductor.corners()}
     return found[name]
-
-
-def run_deck(text: str, folder: Path) -> dict[str, float]:
-    """Run a deck in ngspice batch mode and read its 'name = number' lines."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"error|warning", output, re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed:\n{output}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def ac_deck(g: Geometry, where: dict, extra: str = "", probe: str = "") -> str:
@@ -90,7 +70,7 @@ def test_mohan_against_pcell_estimate():
 def test_ngspice_matches_python(tmp_path, g, name):
     where = corner(name)
     print(f"ngspice AC of {g.label()} at {name}")
-    figures = run_deck(ac_deck(g, where), tmp_path)
+    figures = run_deck(ac_deck(g, where), tmp_path, warnings=False)
     for tag, f in (("low", F_LOW), ("high", F_HIGH)):
         l_python = inductor.inductance_at(g, where, f)
         q_python = inductor.quality(g, where, f)
@@ -104,7 +84,7 @@ def test_ngspice_shunt_capacitance(tmp_path):
     where = corner("tt")
     extra = "X2 lb2 0 0 inductor2 w=6u s=2.1u d=61u nr_r=2"
     probe = "op\nlet c_half = @c.x2.c1[capacitance]\nlet c_none = @c.x1.c1[capacitance]\nprint c_half c_none"
-    figures = run_deck(ac_deck(PAIR, where, extra, probe), tmp_path)
+    figures = run_deck(ac_deck(PAIR, where, extra, probe), tmp_path, warnings=False)
     expected = inductor.substrate_cap(PAIR) / 2
     print(f"C_sub/2 {figures['c_half'] * 1e15:.2f} fF in ngspice, {expected * 1e15:.2f} fF in Python; "
           f"{figures['c_none']} with shunt=0")

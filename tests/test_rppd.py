@@ -4,7 +4,6 @@ import json
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,9 +14,9 @@ import pytest
 from desta import kit
 from desta.prim import KINDS, ParameterError, Rppd
 from desta.prim import rppd
+from test_benches import run_deck
 from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 NGSPICE = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # The VCO's bias resistor, as spec/prims.toml lists it
@@ -201,24 +200,6 @@ def test_kit_figures_match_constants():
     print("kit figures: 260 ohm/sq, 35 ohm um per end, 2 x 6 nm width offset")
 
 
-def run_deck(text: str, folder: Path) -> dict[str, float]:
-    """Run a deck in ngspice batch mode and read its 'name = number' lines."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"error", output, re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed:\n{output}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 @pytest.mark.parametrize("key", ["bias", "three"])
 def test_ngspice_operating_point(views, tmp_path, key):
     prim, paths = views[key]
@@ -241,7 +222,7 @@ print r_ohm
 .endc
 .end
 """
-    figures = run_deck(deck, tmp_path)
+    figures = run_deck(deck, tmp_path, warnings=False)
     print(f"ngspice: {figures['r_ohm']:.2f} ohm, computed {prim.resistance:.2f} ohm")
     assert figures["r_ohm"] == pytest.approx(prim.resistance, rel=1e-3)
 
