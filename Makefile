@@ -40,10 +40,11 @@ models: install
 plots: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_plots.py $(PRIMS)
 
-# Redraw the plots of the Re{Yin} study, which need matplotlib
+# Redraw the plots of the Re{Yin} study and the inductor datasheet, which need matplotlib
 study: install
 	$(PYTHON) -m pip install --quiet -e '.[doc]'
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/yin_plots.py doc
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_plots.py doc
 
 test: install
 	$(PYTHON) -m pytest -q
