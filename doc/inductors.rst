@@ -156,7 +156,7 @@ The tank-1 coil is capped at tt and fast, so only the slow corner shows the meta
 
    L and Q of both coils from 1 to 30 GHz at every corner, for the series branch alone and with half the capacitance to substrate at each end (``shunt=1``), drawn by ``doc/inductor_plots.py`` (``make study``). The grey lines mark f0, 3f0 and the Q cap. The fast curves of tank 1 lie under the tt curves, because both are capped.
 
-With its own metal capacitance (31.7 fF across the coil), the tank-1 coil self-resonates near 22.3 GHz (1.604 nH with 31.7 fF), just under 3f0. At 3f0 the tank-1 coil is therefore capacitive, and tank 1 must be judged there with this capacitance in place, as the extracted VCO will have it.
+With its own metal capacitance, the tank-1 coil self-resonates near 22.3 GHz (1.604 nH with 31.7 fF across it), just under 3f0. At 3f0 the tank-1 coil is therefore capacitive, and tank 1 must be judged there with this capacitance in place, as the extracted VCO will have it.
 
 Extracted coils
 ---------------
