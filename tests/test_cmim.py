@@ -12,7 +12,7 @@ from desta import kit
 from desta.prim import KINDS, CmimBank, ParameterError
 from desta.prim.cmim import mim_density
 from test_benches import run_deck, stand_in
-from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice
+from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice, refuses
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -30,12 +30,7 @@ def build(**changes) -> CmimBank:
 
 
 def rejects(field: str, **changes) -> ParameterError:
-    with pytest.raises(ParameterError) as caught:
-        build(**changes)
-    assert caught.value.field == field
-    assert f"field '{field}'" in str(caught.value)
-    print(f"refused: {caught.value}")
-    return caught.value
+    return refuses(CmimBank, field, {**BANK, **changes})
 
 
 @pytest.fixture(scope="module")

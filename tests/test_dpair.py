@@ -10,7 +10,8 @@ import pytest
 from desta import kit
 from desta.prim import KINDS, DiffPair, ParameterError
 from desta.prim.dpair import MIN_FINGER
-from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice, ring_region
+from test_prims import (kit_models, labels, params, pin_boxes, read_gds,
+                        read_lef, read_spice, refuses, ring_region)
 
 BUFFER = dict(w=16e-6, l=0.13e-6, nf=8)
 
@@ -29,14 +30,7 @@ GRID = 5
 
 
 def rejects(field: str, **changes) -> ParameterError:
-    values = {**BUFFER, **changes}
-    print(f"expecting field {field} refused: {values}")
-    with pytest.raises(ParameterError) as caught:
-        DiffPair(**values)
-    print(f"  {caught.value}")
-    assert caught.value.field == field
-    assert f"field '{field}'" in str(caught.value)
-    return caught.value
+    return refuses(DiffPair, field, {**BUFFER, **changes})
 
 
 @pytest.fixture(scope="module")

@@ -13,7 +13,7 @@ from desta.prim import Inductor, ParameterError
 from desta.prim.guard import CLEARANCE
 from desta.prim.inductor import MOST_TURNS, TERMINALS, least_diameter, terminal_pin
 from desta.views.draw import nm_rule
-from test_prims import labels, params, pin_boxes, read_gds, read_lef, read_spice, ring_region
+from test_prims import labels, params, pin_boxes, read_gds, read_lef, read_spice, refuses, ring_region
 
 BASE = dict(w=6e-6, s=2.1e-6, d=60e-6, turns=2)
 
@@ -30,13 +30,7 @@ CASES = {
 
 
 def rejects(field: str, **changes) -> ParameterError:
-    values = {**BASE, **changes}
-    print(f"expecting field {field} refused: {values}")
-    with pytest.raises(ParameterError) as caught:
-        Inductor(**values)
-    assert caught.value.field == field
-    assert f"field '{field}'" in str(caught.value)
-    return caught.value
+    return refuses(Inductor, field, {**BASE, **changes})
 
 
 def builds(**changes) -> Inductor:

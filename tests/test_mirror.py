@@ -12,7 +12,8 @@ from desta import kit
 from desta.checks import guard
 from desta.prim import KINDS, Mirror, ParameterError
 from desta.prim.mirror import centroid_pattern
-from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice, ring_region
+from test_prims import (kit_models, labels, params, pin_boxes, read_gds,
+                        read_lef, read_spice, refuses, ring_region)
 
 BASE = dict(w=2e-6, l=0.5e-6, reference=2, output=8)
 
@@ -29,13 +30,7 @@ SUPPLY = {"nmos": "vss", "pmos": "vdd"}
 
 
 def rejects(field: str, **changes) -> ParameterError:
-    values = {**BASE, **changes}
-    print(f"expecting field {field} refused: {values}")
-    with pytest.raises(ParameterError) as caught:
-        Mirror(**values)
-    assert caught.value.field == field
-    assert f"field '{field}'" in str(caught.value)
-    return caught.value
+    return refuses(Mirror, field, {**BASE, **changes})
 
 
 def builds(**changes) -> Mirror:

@@ -24,12 +24,19 @@ CASES = {
 }
 
 
-def rejects(cls, field: str, **changes) -> ParameterError:
+def refuses(cls, field: str, values: dict) -> ParameterError:
+    """Require cls(**values) to be refused, with the error naming field."""
+    print(f"expecting {cls.__name__} field {field} refused: {values}")
     with pytest.raises(ParameterError) as caught:
-        cls(**{**BASE[cls], **changes})
+        cls(**values)
+    print(f"  {caught.value}")
     assert caught.value.field == field
     assert f"field '{field}'" in str(caught.value)
     return caught.value
+
+
+def rejects(cls, field: str, **changes) -> ParameterError:
+    return refuses(cls, field, {**BASE[cls], **changes})
 
 
 def kit_models() -> set[str]:

@@ -15,7 +15,7 @@ from desta import kit
 from desta.prim import KINDS, ParameterError, Rppd
 from desta.prim import rppd
 from test_benches import run_deck
-from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice
+from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice, refuses
 
 NGSPICE = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -25,12 +25,7 @@ BASE = dict(w=1e-6, l=10e-6, segments=2)
 
 
 def rejects(field: str, **values) -> ParameterError:
-    with pytest.raises(ParameterError) as caught:
-        Rppd(**values)
-    print(f"refused: {caught.value}")
-    assert caught.value.field == field
-    assert f"field '{field}'" in str(caught.value)
-    return caught.value
+    return refuses(Rppd, field, values)
 
 
 @pytest.fixture(scope="module")

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from desta import kit
+from desta.analysis import is_number
 from desta.prim.inductor import LEAST_TURNS, MODELS
 from desta.units import parse_si
 
@@ -69,7 +70,7 @@ METAL_NAMES = tuple(metal.name for metal in METALS)
 
 
 def _length(field: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise ValueError(f"{field} must be a finite length in m, got {value!r}")
     if value <= 0:
         raise ValueError(f"{field} must be positive, got {value!r}")
@@ -116,7 +117,7 @@ def _corner_names(corner: dict) -> dict[str, float]:
         if key not in corner:
             raise ValueError(f"{where} has no {key}")
         value = corner[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not is_number(value):
             raise ValueError(f"{where}: {key} is not a finite number: {value!r}")
         values[key] = float(value)
     for metal in METALS:
@@ -281,7 +282,7 @@ def dc_resistance(g: Geometry, corner: dict, metal: str | None = None) -> float:
 
 def physical_resistance(g: Geometry, corner: dict, f: float) -> float:
     """Series resistance with skin effect at f in Hz, before the Q cap."""
-    if isinstance(f, bool) or not isinstance(f, (int, float)) or not math.isfinite(f) or f <= 0:
+    if not is_number(f) or f <= 0:
         raise ValueError(f"frequency must be positive and finite, got {f!r}")
     return _electrical(g, corner, _frequency_rows("at", f))["rphys_at"]
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from desta import kit
+from desta.analysis import is_number
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "yin_half.sp"
@@ -48,7 +49,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def _value(name: str, value, positive: bool = False) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise ValueError(f"{name} must be a finite number, got {value!r}")
     if value < 0 or (positive and value == 0):
         raise ValueError(f"{name} must be {'positive' if positive else 'zero or more'}, got {value!r}")
@@ -121,7 +122,7 @@ def resonance(ls: float, capacitance: float) -> float:
 def startup_margin(re_yin: float, g_loss: float) -> float:
     """-Re{Yin} over the tank-1 loss at the same port, 2 / Rp for a differential parallel resistance Rp, at f0."""
     _value("g_loss", g_loss, positive=True)
-    if isinstance(re_yin, bool) or not isinstance(re_yin, (int, float)) or not math.isfinite(re_yin):
+    if not is_number(re_yin):
         raise ValueError(f"Re{{Yin}} must be a finite number, got {re_yin!r}")
     return -float(re_yin) / g_loss
 
@@ -246,7 +247,7 @@ def read_corner(name: str, path: Path = LIMITS) -> dict:
 
 
 def _temperature(name: str, temp) -> float:
-    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+    if not is_number(temp):
         raise ValueError(f"corner {name} has no temperature")
     return float(temp)
 
