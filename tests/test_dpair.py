@@ -11,7 +11,7 @@ from desta import kit
 from desta.prim import KINDS, DiffPair, ParameterError
 from desta.prim.dpair import MIN_FINGER
 from test_prims import (kit_models, labels, params, pin_boxes, read_gds,
-                        read_lef, read_spice, refuses, ring_region)
+                        read_lef, read_spice, refuses, ring_region, write_views)
 
 BUFFER = dict(w=16e-6, l=0.13e-6, nf=8)
 
@@ -35,12 +35,7 @@ def rejects(field: str, **changes) -> ParameterError:
 
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dpair")
-    written = {}
-    for key, prim in CASES.items():
-        print(f"writing {prim.name}")
-        written[key] = {path.suffix: path for path in prim.write_all(folder)}
-    return written
+    return write_views(tmp_path_factory.mktemp("dpair"), CASES)
 
 
 def flat(layout: db.Layout, top: db.Cell, name: str) -> db.Region:

@@ -13,7 +13,7 @@ from desta.checks import guard
 from desta.prim import KINDS, Mirror, ParameterError
 from desta.prim.mirror import centroid_pattern
 from test_prims import (kit_models, labels, params, pin_boxes, read_gds,
-                        read_lef, read_spice, refuses, ring_region)
+                        read_lef, read_spice, refuses, ring_region, write_views)
 
 BASE = dict(w=2e-6, l=0.5e-6, reference=2, output=8)
 
@@ -186,12 +186,7 @@ def test_name_follows_parameters():
 
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("mirror_views")
-    written = {}
-    for key, prim in CASES.items():
-        print(f"writing {prim.name}")
-        written[key] = {path.suffix: path for path in prim.write_all(folder)}
-    return written
+    return write_views(tmp_path_factory.mktemp("mirror_views"), CASES)
 
 
 def width_um(words: list[str]) -> Decimal:

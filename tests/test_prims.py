@@ -123,14 +123,18 @@ def read_lef(path: Path) -> dict:
     }
 
 
-@pytest.fixture(scope="module")
-def views(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
+def write_views(folder: Path, cases: dict) -> dict[str, dict[str, Path]]:
+    """Every view of each case, by case key and file suffix."""
     written = {}
-    for key, prim in CASES.items():
+    for key, prim in cases.items():
         print(f"writing {prim.name}")
         written[key] = {path.suffix: path for path in prim.write_all(folder)}
     return written
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    return write_views(tmp_path_factory.mktemp("views"), CASES)
 
 
 # Parameter limits
