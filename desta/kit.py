@@ -16,6 +16,9 @@ LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 DBU = 0.001
 
+# Drawing grid in nm: every vertex of every layer lies on it
+GRID = 5
+
 # GDS layer and datatype of every layer the generators draw
 LAYERS = {
     "Activ": (1, 0),

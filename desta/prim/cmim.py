@@ -55,7 +55,8 @@ class CmimBank(Primitive):
     count: int = spec("MIM units, all switched together", default=1)
     sw_l: float = spec("gate length of the switch in m", default=0.13e-6)
     sw_nf: int = spec("fingers of the switch", default=2)
-    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no ring", default="ring")
+    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no tie, for a block "
+                      "whose ring ties it (checked inside the block, not alone)", default="ring")
 
     def check(self) -> None:
         least = kit.rule("Mim_a") * 1e-6
@@ -80,8 +81,9 @@ class CmimBank(Primitive):
 
         self.require_count("count", least=1)
         self.require_positive("sw_w")
-        self.require_length("sw_l", 0.13e-6)
+        self.require_gate_length("sw_l")
         self.require_count("sw_nf", least=1)
+        self.require_gates("sw_nf", self.sw_nf)
         self.require_choice("guard", GUARDS)
         self.require_finger("sw_w", self.sw_w / self.sw_nf)
 
@@ -139,9 +141,7 @@ class CmimBank(Primitive):
             canvas.pin("vss", "Metal1", source)
             return
 
-        # Put the ring on the 10 nm grid, so that its centred contacts land on the 5 nm grid
-        box = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
-        inner = db.Box(-up(-box.left), -up(-box.bottom), up(box.right), up(box.top))
+        inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
         draw_ring(canvas, inner, to_nm(0.5e-6))
 
         # Tie the source strap to the ring's sides
@@ -163,7 +163,7 @@ class CmimBank(Primitive):
         gap = up(max(nm_rule("Mim_b"), nm_rule("TM1_b") - 2 * inset, nm_rule("Mim_e") - inset))
         pitch = mim.width() + gap
         span = self.count * mim.width() + (self.count - 1) * gap
-        left = middle - up(span // 2)
+        left = up(middle - span // 2, kit.GRID)
         bottom = bus.top + VIA4_CLEAR
 
         # Place the units and join their top plates above the row

@@ -52,7 +52,7 @@ def gate_bar(canvas: Canvas, unit: Unit, top: bool) -> db.Box:
     # Widen a short bar so that one contact fits
     least = nm_rule("Cnt_a") + 2 * nm_rule("Cnt_d")
     if right - left < least:
-        grow = (least - (right - left) + 1) // 2
+        grow = -(-(least - (right - left)) // (2 * kit.GRID)) * kit.GRID
         left -= grow
         right += grow
     if top:
@@ -68,7 +68,7 @@ def gate_bar(canvas: Canvas, unit: Unit, top: bool) -> db.Box:
 
 def widen_strip(canvas: Canvas, strip: db.Box, width: int) -> db.Box:
     """Widen a source or drain strip so that a via column fits on it."""
-    grow = max(0, (width - strip.width() + 1) // 2)
+    grow = max(0, -(-(width - strip.width()) // (2 * kit.GRID)) * kit.GRID)
     return canvas.rect("Metal1", strip.left - grow, strip.bottom, strip.right + grow, strip.top)
 
 

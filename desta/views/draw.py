@@ -21,32 +21,31 @@ class Canvas:
     pins: list[Pin] = field(default_factory=list)
 
     def rect(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
+        off = [value for value in (x1, y1, x2, y2) if value % kit.GRID]
+        if off:
+            raise ValueError(f"{layer} box ({x1}, {y1}; {x2}, {y2}) nm is off the {kit.GRID} nm drawing grid")
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(kit.layer(self.layout, layer)).insert(box)
         return box
 
     def place(self, child: db.Cell, x: int = 0, y: int = 0) -> db.CellInstArray:
+        if x % kit.GRID or y % kit.GRID:
+            raise ValueError(f"{child.name} placed at ({x}, {y}) nm, off the {kit.GRID} nm drawing grid")
         return self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
 
     def cuts(self, layer: str, box: db.Box, size: int, space: int, margin: int, margin_y: int | None = None) -> int:
-        """Fill a box with square cuts, centred, keeping margin to its edge."""
+        """Fill a box with square cuts on the drawing grid, centred, keeping margin to its edge."""
         if box.empty():
             raise ValueError(f"no room for a {layer} cut: empty box")
-        pitch = size + space
-        width = box.width() - 2 * margin
-        height = box.height() - 2 * (margin if margin_y is None else margin_y)
-        columns = max(0, (width + space) // pitch)
-        rows = max(0, (height + space) // pitch)
-        if columns == 0 or rows == 0:
+        across_y = margin if margin_y is None else margin_y
+        xs = cut_starts(box.left + margin, box.right - margin, size, space)
+        ys = cut_starts(box.bottom + across_y, box.top - across_y, size, space)
+        if not xs or not ys:
             raise ValueError(f"no room for a {layer} cut in {box}")
-        x0 = box.left + (box.width() - (columns * pitch - space)) // 2
-        y0 = box.bottom + (box.height() - (rows * pitch - space)) // 2
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * pitch
-                y = y0 + row * pitch
+        for x in xs:
+            for y in ys:
                 self.rect(layer, x, y, x + size, y + size)
-        return columns * rows
+        return len(xs) * len(ys)
 
     def contacts(self, box: db.Box, margin: int | None = None) -> int:
         size = nm_rule("Cnt_a")
@@ -72,6 +71,30 @@ class Canvas:
         text = db.Text(port, db.Trans(box.center().x, box.center().y))
         self.cell.shapes(self.layout.layer(number, kit.TEXT_DATATYPE)).insert(text)
         self.pins.append(Pin(port, metal, box))
+
+
+def cut_starts(low: int, high: int, size: int, space: int) -> list[int]:
+    """Lower edges of the most cuts that fit between low and high, centred and on the grid.
+
+    A centred row can start half a grid step off, for instance in a ring around
+    a cell whose height is an odd number of grid steps. The start is therefore
+    snapped to the grid, and one cut is dropped where no grid point is left.
+    """
+    pitch = size + space
+    if size % kit.GRID or space % kit.GRID:
+        raise ValueError(f"cut size {size} nm and space {space} nm must be on the {kit.GRID} nm grid")
+    count = max(0, (high - low + space) // pitch)
+    while count > 0:
+        span = count * pitch - space
+        start = kit.GRID * round((low + (high - low - span) / 2) / kit.GRID)
+        if start < low:
+            start += kit.GRID
+        if start + span > high:
+            start -= kit.GRID
+        if start >= low and start + span <= high:
+            return [start + index * pitch for index in range(count)]
+        count -= 1
+    return []
 
 
 def nm_rule(name: str) -> int:
