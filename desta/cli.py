@@ -17,7 +17,16 @@ EXAMPLES = """examples:
   desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
   desta prim rppd --r 5k --w 1u -o build/rppd
   desta prim from spec/prims.toml -o build/prims
+
+Every cell that desta prim writes is complete alone, so signoff checks it
+alone. A primitive with guard none has no substrate tie of its own: it is
+complete only inside a block whose ring ties it and is checked inside that
+block, not alone, so desta prim refuses it, as it refuses a lone guard ring,
+which holds no device.
 """
+
+# Kinds that are complete alone; a guard ring is drawn by the primitives it encloses
+ALONE = {kind: cls for kind, cls in KINDS.items() if kind != "guard"}
 
 
 class UsageError(Exception):
@@ -40,8 +49,11 @@ def convert(cls: type[Primitive], field: str, text: str):
 
 
 def make(kind: str, values: dict) -> Primitive:
-    if kind not in KINDS:
-        raise UsageError(f"unknown primitive {kind!r}; choose one of {', '.join(KINDS)}")
+    if kind == "guard":
+        raise UsageError("guard: a lone guard ring holds no device, so it cannot be checked alone; "
+                         "a primitive with guard ring draws its own")
+    if kind not in ALONE:
+        raise UsageError(f"unknown primitive {kind!r}; choose one of {', '.join(ALONE)}")
     cls = KINDS[kind]
     names = {item.name for item in dataclasses.fields(cls)}
     unknown = sorted(set(values) - names)
@@ -54,6 +66,10 @@ def make(kind: str, values: dict) -> Primitive:
                 if item.default is dataclasses.MISSING and item.name not in values]
     if required:
         raise UsageError(f"{kind}: missing field(s) {', '.join('--' + name for name in required)}")
+    if converted.get("guard") == "none":
+        raise ParameterError(kind, "guard", "'none' draws no substrate tie, so the cell is complete only inside "
+                                            "a block whose ring ties it and is checked there, not alone; "
+                                            "desta prim writes cells that are checked alone, so use ring")
     return cls(**converted)
 
 
@@ -94,7 +110,7 @@ def parser() -> argparse.ArgumentParser:
     prim = commands.add_parser("prim", help="write the views of one primitive, or of every primitive in a design file",
                                epilog=EXAMPLES, formatter_class=argparse.RawDescriptionHelpFormatter)
     kinds = prim.add_subparsers(dest="kind", metavar="KIND")
-    for kind, cls in KINDS.items():
+    for kind, cls in ALONE.items():
         add_primitive(kinds, kind, cls)
     batch = kinds.add_parser("from", help="write every [[prim]] of a design file, each as CELL.* in one folder")
     batch.add_argument("design", type=Path, help="TOML file with [[prim]] tables (kind plus fields)")

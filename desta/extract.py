@@ -295,16 +295,9 @@ def net_name(name: str) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, ground: str = "vss",
-            bare: list[str] | None = None) -> dict:
-    """Write the extracted netlist of cell; return a summary of what it holds.
-
-    Ports in bare may have no label; by default they are read from the cell's
-    description (CELL.json beside the GDS), and none are bare without one.
-    """
+def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, ground: str = "vss") -> dict:
+    """Write the extracted netlist of cell; return a summary of what it holds."""
     ports = schematic_ports(schematic, cell)
-    if bare is None:
-        bare = bare_ports(gds.with_suffix(".json"), cell)
     if ground not in ports:
         raise ExtractError(f"ground net {ground} is not a port of {cell} ({' '.join(ports)})")
     layout, top = read_layout(gds, cell)
@@ -322,7 +315,7 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
     for label, what in meaning.items():
         if what.startswith("port:"):
             names[label] = what.split(":", 1)[1]
-    missing = [name for name in ports if name not in names.values() and name not in bare]
+    missing = [name for name in ports if name not in names.values()]
     if missing:
         raise ExtractError(f"{cell}: port(s) {' '.join(missing)} have no label in the layout's top cell")
 
@@ -369,22 +362,6 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
     print(f"wrote {output}: {len(magic.devices)} device(s) from Magic, {len(spirals)} spiral(s), "
           f"{summary['magic_fF']:.2f} fF from Magic and {summary['spiral_fF']:.2f} fF of spiral metal")
     return summary
-
-
-def bare_ports(path: Path, cell: str) -> list[str]:
-    """Ports that a primitive's description lists as bare; none when there is no description."""
-    if not path.is_file():
-        return []
-    try:
-        description = json.loads(path.read_text())
-        if description["cell"] != cell:
-            raise ExtractError(f"{path} describes {description['cell']}, not {cell}")
-        bare = description.get("bare", [])
-        if not isinstance(bare, list) or not all(isinstance(name, str) for name in bare):
-            raise ExtractError(f"{path}: bare must be a list of port names")
-        return bare
-    except (ValueError, KeyError, TypeError) as error:
-        raise ExtractError(f"{path}: unreadable description: {error}") from None
 
 
 def resolve_aliases(work: Path, meaning: dict, names: dict, unnamed: list) -> dict:

@@ -3,6 +3,8 @@ Primitive datasheet
 
 The primitives of the library are the VCO core's cross-coupled pair, the buffer's differential pair, the current mirrors of the tails and the charge pump, the tank-1 varactor and switched MIM bank, the bias resistor, the tank coils and the tie ring that encloses each of them. Each is drawn from kit PCells (``nmos``, ``pmos``, ``cmim``, ``rppd``, ``inductor2`` and ``inductor3`` of library SG13_dev) plus straps, vias and rings drawn directly, and each is listed in ``signoff/prims.toml`` at the sizes below.
 
+Sizes that the kit cannot draw are refused by field name. Every MOS primitive refuses a finger wider than 10 um, a gate longer than 10 um and more than 100 gates in one device row, which are the kit's own limits for its ``nmos`` and ``pmos`` PCells. Every shape and every placed PCell lies on the kit's 5 nm drawing grid, and a row of contacts or vias is centred on that grid.
+
 Cross pair
 ----------
 
@@ -145,7 +147,7 @@ Sizes that the kit cannot draw are refused by field name. Each side of a unit mu
 Resistor
 --------
 
-The resistor is a chain of kit ``rppd`` PCells (unsalicided p+ poly), each a straight segment without bends. The segments stand side by side, 0.82 um apart so that their SalBlock keeps the 0.42 um space of Sal.b, and Metal1 straps join them in series at alternate ends, the first pair at the top. The kit's rppd device has a third terminal, the substrate under its body. The primitive brings it out as ``vss``, as the MOS primitives do with their body, because the kit's model hangs the body capacitance on that terminal and Magic extracts it for every segment. With the default ring, ``vss`` is the ring's Metal1. With ``guard="none"`` it is a port without metal, and the block that places the resistor must tie the substrate nearby.
+The resistor is a chain of kit ``rppd`` PCells (unsalicided p+ poly), each a straight segment without bends. The segments stand side by side, 0.82 um apart so that their SalBlock keeps the 0.42 um space of Sal.b, and Metal1 straps join them in series at alternate ends, the first pair at the top. The kit's rppd device has a third terminal, the substrate under its body. The primitive brings it out as ``vss``, as the MOS primitives do with their body, because the kit's model hangs the body capacitance on that terminal and Magic extracts it for every segment. ``vss`` is the ring's Metal1. The ring is the cell's only ``vss`` metal, so ``guard="none"`` is refused, as it is for the varactor and the inductor.
 
 .. list-table::
    :header-rows: 1

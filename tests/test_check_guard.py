@@ -137,8 +137,8 @@ def test_hand_ring_passes(tmp_path):
 
 
 def test_no_ring_asked(tmp_path):
-    for prim in (CrossPair(w=24e-6, nf=12, guard="none"), Varactor(w=6e-6, nf=2, guard="none"),
-                 GuardRing(width=2e-6, height=2e-6), Rppd(w=1e-6, r=5000.0, guard="none")):
+    for prim in (CrossPair(w=24e-6, nf=12, guard="none"), Mirror(w=5e-6, output=8, guard="none"),
+                 GuardRing(width=2e-6, height=2e-6)):
         print(f"check: {prim.name} without a ring asked")
         result = guard.check_cell(write(prim, tmp_path))
         assert result.ok and not result.asked

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from desta.prim import KINDS
+from desta.cli import ALONE
 
 
 def desta(tmp_path, *words):
@@ -41,9 +41,35 @@ def test_varactor_command(tmp_path):
 
 
 def test_default_folder_takes_cell_name(tmp_path):
-    result = desta(tmp_path, "prim", "guard", "--width", "5u", "--height", "5u")
+    result = desta(tmp_path, "prim", "rppd", "--r", "5k", "--w", "1u")
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "build" / "guard_w5_h5_r0p5_ptap" / "guard_w5_h5_r0p5_ptap.lef").is_file()
+    assert (tmp_path / "build" / "rppd_w1_l9p46_s2_ring" / "rppd_w1_l9p46_s2_ring.lef").is_file()
+
+
+@pytest.mark.parametrize("kind, words", [
+    pytest.param("xpair", ["--w", "24u", "--nf", "12"], id="xpair"),
+    pytest.param("dpair", ["--w", "16u", "--nf", "8"], id="dpair"),
+    pytest.param("mirror", ["--w", "5u", "--output", "8"], id="mirror"),
+    pytest.param("cmim", ["--w", "3.6u", "--l", "3.6u", "--sw_w", "30u", "--sw_nf", "8"], id="cmim"),
+    pytest.param("varactor", ["--w", "60u", "--nf", "12"], id="varactor"),
+    pytest.param("rppd", ["--r", "5k", "--w", "1u"], id="rppd"),
+    pytest.param("inductor", ["--w", "6u", "--s", "2.1u", "--d", "60u", "--turns", "2"], id="inductor"),
+])
+def test_guard_none_refused_alone(tmp_path, kind, words):
+    result = desta(tmp_path, "prim", kind, *words, "--guard", "none")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "field 'guard'" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_lone_guard_ring_refused(tmp_path):
+    result = desta(tmp_path, "prim", "guard", "--width", "5u", "--height", "5u")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "invalid choice: 'guard'" in result.stderr
+    assert not (tmp_path / "build").exists()
 
 
 @pytest.mark.parametrize("words, field", [
@@ -90,7 +116,8 @@ def test_no_command_exits_2(tmp_path):
 def test_help_lists_every_option(tmp_path, words):
     result = desta(tmp_path, *words)
     assert result.returncode == 0, result.stderr
-    for kind, cls in KINDS.items():
+    assert "checked inside that\nblock, not alone" in result.stdout
+    for kind, cls in ALONE.items():
         assert kind in result.stdout
         for item in dataclasses.fields(cls):
             assert f"--{item.name}" in result.stdout, f"{kind} --{item.name}"
@@ -99,10 +126,10 @@ def test_help_lists_every_option(tmp_path, words):
 
 def test_batch(tmp_path):
     path = design(tmp_path, '[[prim]]\nkind = "varactor"\nw = "60u"\nl = "0.3u"\nnf = 12\n'
-                            '[[prim]]\nkind = "guard"\nwidth = 5e-6\nheight = "5u"\n')
+                            '[[prim]]\nkind = "rppd"\nw = 1e-6\nr = "5k"\n')
     result = desta(tmp_path, "prim", "from", path, "-o", "out")
     assert result.returncode == 0, result.stderr
-    for name in ("varactor_w60_l0p3_nf12_ring", "guard_w5_h5_r0p5_ptap"):
+    for name in ("varactor_w60_l0p3_nf12_ring", "rppd_w1_l9p46_s2_ring"):
         for suffix in ("spice", "gds", "lef", "json"):
             assert (tmp_path / "out" / f"{name}.{suffix}").is_file()
 
@@ -119,6 +146,8 @@ def test_batch(tmp_path):
     pytest.param('[[prim]]\nkind = "xpair"\nw = "24u"\nnf = 12.0\n', "field 'nf'", id="float-for-int"),
     pytest.param('[[prim]]\nkind = "xpair"\nw = "24u"\nnf = true\n', "field 'nf'", id="bool-for-int"),
     pytest.param('[[prim]]\nkind = "xpair"\nw = inf\nnf = 12\n', "field 'w'", id="infinite"),
+    pytest.param('[[prim]]\nkind = "xpair"\nw = "24u"\nnf = 12\nguard = "none"\n', "field 'guard'", id="guard-none"),
+    pytest.param('[[prim]]\nkind = "guard"\nwidth = "5u"\nheight = "5u"\n', "lone guard ring", id="lone-ring"),
 ])
 def test_batch_bad_design_exits_2(tmp_path, text, message):
     path = str(tmp_path / "design.toml") if text is None else design(tmp_path, text)

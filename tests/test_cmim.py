@@ -58,6 +58,9 @@ def views(tmp_path_factory):
     pytest.param("sw_w", dict(sw_w=0.0), id="switch-width-0"),
     pytest.param("sw_l", dict(sw_l=0.125e-6), id="switch-l-under-0.13u"),
     pytest.param("sw_nf", dict(sw_nf=0), id="switch-nf-0"),
+    pytest.param("sw_nf", dict(sw_w=30.3e-6, sw_nf=101), id="switch-nf-over-kit"),
+    pytest.param("sw_l", dict(sw_l=10.005e-6), id="switch-l-over-kit"),
+    pytest.param("sw_w", dict(sw_w=80.08e-6, sw_nf=8), id="switch-finger-over-kit"),
     pytest.param("guard", dict(guard="moat"), id="guard-moat"),
     pytest.param("w", dict(w="3.6u"), id="w-string"),
     pytest.param("count", dict(count=True), id="count-bool"),
@@ -76,7 +79,7 @@ def test_past_limit_names_field(field, changes):
     pytest.param(dict(w=1.14e-6, l=1e-3), id="l-1mm"),
     pytest.param(dict(sw_w=2.4e-6, sw_nf=8), id="switch-finger-0.3u"),
     pytest.param(dict(sw_l=0.13e-6), id="switch-l-0.13u"),
-    pytest.param(dict(sw_nf=1), id="switch-nf-1"),
+    pytest.param(dict(sw_w=10e-6, sw_nf=1), id="switch-nf-1"),
 ])
 def test_at_limit_accepted(changes):
     prim = build(**changes)
@@ -185,7 +188,8 @@ def test_no_ring_pins_source_strap(tmp_path):
     print(f"writing {prim.name}")
     lef = read_lef(prim.write_lef(tmp_path))
     assert list(lef["pins"]) == ["top", "sw", "vss"]
-    assert prim.bare_ports == ()
+    assert prim.description()["checked"] == "inside a block"
+    assert "no substrate tie of its own" in prim.spice()
 
 
 # Geometry the kit deck judges, on sizes that signoff/prims.toml does not list
@@ -202,7 +206,7 @@ def nm(rule: str) -> int:
     pytest.param(BANK, id="bank-wider-than-switch"),
     pytest.param(dict(w=1.14e-6, l=1.145e-6, count=3, sw_w=0.3e-6, sw_nf=1), id="least-unit-least-switch"),
     pytest.param(dict(w=2.4e-6, l=1.14e-6, count=2, sw_w=3e-6, sw_nf=3), id="two-via-plates"),
-    pytest.param(dict(w=7.25e-6, l=7.25e-6, count=1, sw_w=100e-6, sw_nf=4), id="switch-wider-than-bank"),
+    pytest.param(dict(w=7.25e-6, l=7.25e-6, count=1, sw_w=100e-6, sw_nf=10), id="switch-wider-than-bank"),
 ])
 def test_layout_spacing(size):
     prim = CmimBank(**size)

@@ -82,6 +82,8 @@ REFUSED = [
     pytest.param("w", dict(w=float("nan")), id="w-nan"),
     pytest.param("w", dict(w="16u"), id="w-string"),
     pytest.param("l", dict(l=0.125e-6), id="l-0.125u"),
+    pytest.param("l", dict(l=10.005e-6), id="l-over-kit"),
+    pytest.param("w", dict(w=40.04e-6, nf=4), id="finger-over-kit"),
     pytest.param("l", dict(l=0.1325e-6), id="l-off-grid"),
     pytest.param("l", dict(l=0.0), id="l-0"),
     pytest.param("l", dict(l=10.01e-3), id="l-over-die"),

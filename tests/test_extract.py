@@ -22,7 +22,7 @@ FAULT = ROOT / "tests" / "faults" / "spiral_cap_dropped.patch"
 
 CELLS = {
     "ct_ring": Inductor(w=6e-6, s=2.1e-6, d=60e-6, turns=2),
-    "2t_none": Inductor(w=6e-6, s=2.1e-6, d=60e-6, turns=2, model="inductor2", guard="none"),
+    "2t_ring": Inductor(w=6e-6, s=2.1e-6, d=60e-6, turns=2, model="inductor2"),
 }
 
 
@@ -325,32 +325,6 @@ def test_port_without_label(runs, tmp_path):
     print(caught.value)
     assert "port(s) lc have no label" in str(caught.value)
     assert not (tmp_path / "out.spice").exists()
-
-
-def test_bare_port_needs_its_description(runs, tmp_path):
-    run = runs["2t_none"]
-    folder = tmp_path / "bare"
-    folder.mkdir()
-    for path in (run.gds, run.schematic):
-        shutil.copy(path, folder / path.name)
-    gds = folder / run.gds.name
-    print("extracting the ringless coil without its description")
-    with pytest.raises(extract.ExtractError, match=r"port\(s\) vss have no label"):
-        extract.extract(gds, run.prim.name, folder / run.schematic.name, folder / "out.spice", folder / "work")
-
-
-@pytest.mark.parametrize("text, message", [
-    ('{"cell": "nocell", "bare": ["vss"]}', "describes nocell"),
-    ('{"cell": "CELL", "bare": "vss"}', "bare must be a list"),
-    ('{"cell": "CELL", "bare": ["vss"', "unreadable description"),
-    ('{"bare": ["vss"]}', "unreadable description"),
-])
-def test_bare_ports_refuses_bad_description(tmp_path, text, message):
-    path = tmp_path / "CELL.json"
-    path.write_text(text.replace("CELL", "cell_a"))
-    print(f"description: {path.read_text()}")
-    with pytest.raises(extract.ExtractError, match=message):
-        extract.bare_ports(path, "cell_a")
 
 
 def test_missing_layout(runs, tmp_path):

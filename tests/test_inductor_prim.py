@@ -22,9 +22,7 @@ RING = 500
 
 CASES = {
     "ct_ring": Inductor(**BASE),
-    "ct_none": Inductor(**BASE, guard="none"),
     "2t_ring": Inductor(**BASE, model="inductor2"),
-    "2t_none": Inductor(**BASE, model="inductor2", guard="none"),
     "2t_n1_ring": Inductor(**{**BASE, "turns": 1}, model="inductor2"),
 }
 
@@ -84,10 +82,14 @@ def test_past_limit_names_field(field, changes):
     pytest.param(dict(turns=2), id="inductor3-turns-2"),
     pytest.param(dict(model="inductor2", turns=MOST_TURNS, d=100e-6), id="inductor2-turns-8"),
     pytest.param(dict(turns=MOST_TURNS, d=100e-6), id="inductor3-turns-8"),
-    pytest.param(dict(guard="none"), id="guard-none"),
 ])
 def test_at_limit_builds(changes):
     builds(**changes)
+
+
+def test_guard_none_refused():
+    error = rejects("guard", guard="none")
+    assert "no drawn shape" in str(error)
 
 
 def test_turns_over_most_message():
@@ -213,14 +215,13 @@ def test_names_of_listed_sizes():
     print(f"naming {Inductor(**BASE).name} and its variants")
     assert Inductor(w=6e-6, s=2.1e-6, d=60e-6, turns=2).name == "inductor_ct_w6_s2p1_d60_n2_ring"
     assert Inductor(**BASE, model="inductor2").name == "inductor_2t_w6_s2p1_d60_n2_ring"
-    assert Inductor(**BASE, guard="none").name == "inductor_ct_w6_s2p1_d60_n2_none"
     assert Inductor(w=8e-6, s=2.1e-6, d=170e-6, turns=2).name == "inductor_ct_w8_s2p1_d170_n2_ring"
 
 
 def test_name_follows_parameters():
     base = dict(w=6e-6, s=2.1e-6, d=100e-6, turns=2)
     changes = [dict(w=6.01e-6), dict(s=2.2e-6), dict(d=100.01e-6), dict(turns=4),
-               dict(model="inductor2"), dict(guard="none")]
+               dict(model="inductor2")]
     names = {Inductor(**base).name}
     for change in changes:
         other = Inductor(**{**base, **change})
@@ -339,25 +340,18 @@ def test_ring_closed_with_vss_on_metal1(views, key):
                for box in pin_boxes(layout, top, "Metal1"))
 
 
-@pytest.mark.parametrize("key", ["ct_none", "2t_none"])
-def test_no_ring_has_no_tie(views, key):
-    print(f"checking {CASES[key].name} for tie shapes")
-    layout = read_gds(views[key][".gds"])
-    top = layout.top_cell()
-    for name in ("Activ", "pSD", "Metal1"):
-        index = layout.find_layer(*kit.LAYERS[name])
-        assert index is None or db.Region(top.begin_shapes_rec(index)).is_empty(), name
-    assert "vss" not in {text for text, _, _ in labels(layout, top)}
-
-
-@pytest.mark.parametrize("ring, none", [("ct_ring", "ct_none"), ("2t_ring", "2t_none")])
-def test_ring_adds_its_width(views, ring, none):
-    layouts = [read_gds(views[key][".gds"]) for key in (ring, none)]
-    with_ring, without = (layout.top_cell().bbox() for layout in layouts)
+@pytest.mark.parametrize("key", ["ct_ring", "2t_ring"])
+def test_ring_adds_its_width(views, key):
+    prim = CASES[key]
+    layout = kit.new_layout()
+    spiral = kit.pcell(layout, prim.model, w=f"{prim.w * 1e6:g}u", s=f"{prim.s * 1e6:g}u",
+                       d=f"{prim.d * 1e6:g}u", nr_r=prim.turns).bbox()
+    drawn = read_gds(views[key][".gds"])
+    with_ring = drawn.top_cell().bbox()
     margin = CLEARANCE + RING + nm_rule("pSD_c1")
-    print(f"{ring} {with_ring}, {none} {without}, margin {margin} nm a side")
-    assert with_ring.width() == without.width() + 2 * margin
-    assert with_ring.height() == without.height() + 2 * margin
+    print(f"{prim.name} {with_ring}, kit spiral {spiral}, margin {margin} nm a side")
+    assert with_ring.width() == spiral.width() + 2 * margin
+    assert with_ring.height() == spiral.height() + 2 * margin
 
 
 @pytest.mark.parametrize("key", list(CASES))
@@ -372,18 +366,14 @@ def test_lef(views, key):
     assert lef["macro"] == prim.name
     assert lef["size"] == pytest.approx((box.width() * layout.dbu, box.height() * layout.dbu), abs=5e-4)
     assert "\n  OBS\n" in lef["text"]
-    drawn = [port for port in prim.ports if port not in prim.bare_ports]
-    assert list(lef["pins"]) == drawn
-    if prim.guard == "ring":
-        assert drawn == list(prim.ports)
+    assert list(lef["pins"]) == list(prim.ports)
 
     # Each lead pin is the kit's pin box
     for terminal, (metal, kit_box) in kit_pins(layout, top).items():
         want = tuple(value * layout.dbu for value in (kit_box.left, kit_box.bottom, kit_box.right, kit_box.top))
         assert list(lef["pins"][terminal.lower()]) == [metal]
         assert lef["pins"][terminal.lower()][metal] == [pytest.approx(want, abs=5e-4)]
-    if prim.guard == "ring":
-        assert list(lef["pins"]["vss"]) == ["Metal1"]
+    assert list(lef["pins"]["vss"]) == ["Metal1"]
 
     # The spiral metal is obstructed; inductor2 of one turn has no TopMetal1
     obstruction = lef["text"].split("\n  OBS\n", 1)[1]

@@ -51,6 +51,8 @@ REFUSED = [
     pytest.param("w", dict(w=1.46e-6, cascode="cascode", reference=4, output=4), id="w-1.46u-cascode"),
     pytest.param("w", dict(w=11e-3), id="w-11mm"),
     pytest.param("l", dict(l=0.125e-6), id="l-0.125u"),
+    pytest.param("l", dict(l=10.005e-6), id="l-over-kit"),
+    pytest.param("w", dict(w=10.01e-6), id="w-over-kit"),
     pytest.param("l", dict(l=0.5025e-6), id="l-grid"),
     pytest.param("l", dict(l=0.0), id="l-0"),
     pytest.param("reference", dict(reference=0), id="reference-0"),

@@ -169,6 +169,11 @@ LIMITS = [
     (Varactor, "w", dict(w=24.1e-6, nf=12)),
     (Varactor, "w", dict(w="60u")),
     (Varactor, "nf", dict(nf=True)),
+    (Varactor, "l", dict(l=10.005e-6)),
+    (Varactor, "w", dict(w=10.01e-6, nf=1)),
+    (Varactor, "nf", dict(w=30.3e-6, nf=101)),
+    (CrossPair, "l", dict(l=10.005e-6)),
+    (CrossPair, "w", dict(w=40.04e-6, nf=4)),
     (GuardRing, "width", dict(width=0.0)),
     (GuardRing, "width", dict(width=-5e-6)),
     (GuardRing, "width", dict(width=0.205e-6)),
@@ -207,8 +212,10 @@ def test_non_finite_names_field(cls, field, value):
     pytest.param(Varactor, dict(w=3e-6, nf=10), id="varactor-finger-0.3um"),
     pytest.param(Varactor, dict(l=0.13e-6), id="varactor-l"),
     pytest.param(Varactor, dict(w=0.3e-6, nf=1), id="varactor-nf1"),
-    pytest.param(Varactor, dict(l=0.13e-6, nf=1), id="varactor-nf1-l"),
-    pytest.param(Varactor, dict(guard="none"), id="varactor-none"),
+    pytest.param(Varactor, dict(l=0.13e-6, w=10e-6, nf=1), id="varactor-nf1-l"),
+    pytest.param(Varactor, dict(l=10e-6, w=10e-6, nf=1), id="varactor-kit-longest-widest"),
+    pytest.param(Varactor, dict(w=30e-6, nf=100), id="varactor-kit-most-gates"),
+    pytest.param(CrossPair, dict(l=10e-6, w=40e-6, nf=4), id="pair-kit-longest-widest"),
     pytest.param(GuardRing, dict(width=0.21e-6), id="ring-width"),
     pytest.param(GuardRing, dict(height=0.5e-6), id="ring-height"),
     pytest.param(GuardRing, dict(ring=0.3e-6), id="ring-ring"),
@@ -233,7 +240,7 @@ def test_varactor_finger_under_min():
 
 @pytest.mark.parametrize("cls, changes", [
     (CrossPair, [dict(w=24.12e-6), dict(l=0.135e-6), dict(nf=8), dict(dummies=2), dict(guard="none")]),
-    (Varactor, [dict(w=60.12e-6), dict(l=0.35e-6), dict(nf=10), dict(guard="none")]),
+    (Varactor, [dict(w=60.12e-6), dict(l=0.35e-6), dict(nf=10)]),
     (GuardRing, [dict(width=5.005e-6), dict(height=5.005e-6), dict(ring=0.6e-6)]),
 ])
 def test_name_follows_parameters(cls, changes):
@@ -247,10 +254,10 @@ def test_name_follows_parameters(cls, changes):
         names.add(other.name)
     assert len(names) == len(changes) + 1
 
-    # Vary every field but tie, which has one option
+    # Vary every field but those with one legal value here: a ring's tie and a varactor's guard
     changed = {key for change in changes for key in change}
     fixed = {item.name for item in dataclasses.fields(cls)} - changed
-    assert fixed <= {"tie"}
+    assert fixed <= {"tie", "guard"}
 
 
 def test_names_of_listed_sizes():
@@ -440,11 +447,9 @@ def test_no_ring_has_no_psd(views):
     assert ("vss", "Metal1") in {(text, metal) for text, metal, _ in labels(layout, top)}
 
 
-def test_varactor_without_ring_has_no_psd(tmp_path):
-    prim = Varactor(**VARACTOR, guard="none")
-    layout = read_gds(prim.write_gds(tmp_path))
-    psd_index = layout.find_layer(*kit.LAYERS["pSD"])
-    assert psd_index is None or db.Region(layout.top_cell().begin_shapes_rec(psd_index)).is_empty()
+def test_varactor_guard_none_refused():
+    error = rejects(Varactor, "guard", guard="none")
+    assert "no drawn shape" in str(error)
 
 
 def test_ntap_ring_ties_a_well(tmp_path):

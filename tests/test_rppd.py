@@ -32,8 +32,7 @@ def rejects(field: str, **values) -> ParameterError:
 def views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rppd")
     written = {}
-    for key, prim in {"bias": Rppd(**BIAS), "three": Rppd(w=0.5e-6, l=2e-6, segments=3),
-                      "bare": Rppd(**BIAS, guard="none")}.items():
+    for key, prim in {"bias": Rppd(**BIAS), "three": Rppd(w=0.5e-6, l=2e-6, segments=3)}.items():
         print(f"writing {prim.name}")
         written[key] = (prim, {path.suffix: path for path in prim.write_all(folder)})
     return written
@@ -308,13 +307,16 @@ def test_straps_at_alternate_ends(views):
     print(f"{prim.name}: a below, straps above and below, b above")
 
 
-def test_ring_and_bare_body(views):
-    for key, ports in (("bias", ["a", "b", "vss"]), ("bare", ["a", "b"])):
-        prim, paths = views[key]
-        layout = read_gds(paths[".gds"])
-        assert sorted(text for text, _, _ in labels(layout, layout.top_cell())) == ports
-        assert read_lef(paths[".lef"])["pins"].keys() == set(ports)
-    assert views["bare"][0].bare_ports == ("vss",)
+def test_ring_carries_the_body(views):
+    prim, paths = views["bias"]
+    layout = read_gds(paths[".gds"])
+    assert sorted(text for text, _, _ in labels(layout, layout.top_cell())) == ["a", "b", "vss"]
+    assert read_lef(paths[".lef"])["pins"].keys() == {"a", "b", "vss"}
+
+
+def test_guard_none_refused():
+    error = rejects("guard", **BIAS, guard="none")
+    assert "no drawn shape" in str(error)
 
 
 # LEF

@@ -28,7 +28,8 @@ class DiffPair(Primitive):
     nf: int = spec("fingers of each device, a multiple of 4", default=4)
     polarity: str = spec("nmos: body vss in a ptap ring; pmos: body vdd in an ntap ring over one NWell", default="nmos")
     dummies: int = spec("dummy two-finger units at each end of the row", default=1)
-    guard: str = spec("ring: enclose in a tie ring on the body port; none: no ring (nmos only)", default="ring")
+    guard: str = spec("ring: enclose in a tie ring on the body port; none (nmos only): no tie, for a block "
+                      "whose ring ties it (checked inside the block, not alone)", default="ring")
 
     @property
     def body(self) -> str:
@@ -40,7 +41,7 @@ class DiffPair(Primitive):
 
     def check(self) -> None:
         self.require_positive("w")
-        self.require_length("l", 0.13e-6)
+        self.require_gate_length("l")
         self.require_count("nf", least=4, multiple=4)
         self.require_choice("polarity", POLARITIES)
         self.require_count("dummies", least=1)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from desta import kit
-from desta.prim.base import GUARDS, Primitive, spec
+from desta.prim.base import Primitive, spec
 from desta.prim.guard import CLEARANCE, draw_ring
 from desta.units import name_part, to_nm, um
 from desta.views.draw import Canvas
@@ -53,7 +53,8 @@ class Inductor(Primitive):
     d: float = spec("inner diameter of the innermost turn in m, across flats")
     turns: int = spec("number of turns (the PCell's nr_r)")
     model: str = spec("inductor2: two terminals; inductor3: with centre tap", default="inductor3")
-    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no ring", default="ring")
+    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss, the cell's only vss metal "
+                      "(none is refused)", default="ring")
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -61,7 +62,7 @@ class Inductor(Primitive):
 
     def check(self) -> None:
         self.require_choice("model", MODELS)
-        self.require_choice("guard", GUARDS)
+        self.require_ring()
         for field, least in (("w", LEAST_WIDTH), ("s", LEAST_SPACE)):
             self.require_length(field, least)
             self.require_grid(field)
@@ -90,10 +91,6 @@ class Inductor(Primitive):
         return [tail, f"w{name_part(self.w)}", f"s{name_part(self.s)}", f"d{name_part(self.d)}",
                 f"n{self.turns}", self.guard]
 
-    @property
-    def bare_ports(self) -> tuple[str, ...]:
-        return ("vss",) if self.guard == "none" else ()
-
     def parameters(self) -> str:
         return f"w={um(self.w)}u s={um(self.s)}u d={um(self.d)}u nr_r={self.turns}"
 
@@ -111,9 +108,9 @@ class Inductor(Primitive):
             metal, box = terminal_pin(canvas.layout, spiral, terminal)
             canvas.pin(terminal.lower(), metal, box)
 
-        if self.guard == "ring":
-            inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
-            draw_ring(canvas, inner, to_nm(0.5e-6))
+        # Substrate-tie ring, the only vss metal
+        inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
+        draw_ring(canvas, inner, to_nm(0.5e-6))
 
 
 def terminal_pin(layout: db.Layout, spiral: db.Cell, terminal: str) -> tuple[str, db.Box]:

@@ -56,7 +56,8 @@ class Mirror(Primitive):
     cascode: str = spec("none: simple mirror; cascode: a cascode device on each branch, gates on casc",
                         default="none")
     dummies: int = spec("dummy units at each end of the row", default=1)
-    guard: str = spec("ring: enclose in a tie ring on the supply (ntap with NWell for pmos); none: no ring",
+    guard: str = spec("ring: enclose in a tie ring on the supply (ntap with NWell for pmos); none (nmos "
+                      "only): no tie, for a block whose ring ties it (checked inside the block, not alone)",
                       default="ring")
 
     @property
@@ -91,7 +92,7 @@ class Mirror(Primitive):
     def check(self) -> None:
         self.require_positive("w")
         self.require_finger("w", self.w)
-        self.require_length("l", 0.13e-6)
+        self.require_gate_length("l")
         self.require_count("reference", least=2, multiple=2)
         self.require_count("output", least=2, multiple=2)
         if (self.reference // 2) % 2 and (self.output // 2) % 2:

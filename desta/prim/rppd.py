@@ -7,7 +7,7 @@ from functools import cached_property
 import klayout.db as db
 
 from desta import kit
-from desta.prim.base import GUARDS, Primitive, spec
+from desta.prim.base import Primitive, spec
 from desta.prim.guard import CLEARANCE, draw_ring
 from desta.units import name_part, to_nm, um
 from desta.views.draw import Canvas, nm_rule
@@ -63,14 +63,11 @@ class Rppd(Primitive):
     l: float | None = spec("body length of each segment in m, when r is not given", default=None)
     segments: int | None = spec("segments in series; unless given, the fewest of at most 10 um each "
                                 "for r, or 1 for l", default=None)
-    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no ring", default="ring")
-
-    @property
-    def bare_ports(self) -> tuple[str, ...]:
-        return ("vss",) if self.guard == "none" else ()
+    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss, the cell's only vss metal "
+                      "(none is refused)", default="ring")
 
     def check(self) -> None:
-        self.require_choice("guard", GUARDS)
+        self.require_ring()
         self.require_length("w", LEAST_WIDTH)
         nm = self.w * 1e9
         if abs(nm - WIDTH_GRID * round(nm / WIDTH_GRID)) > 1e-3:
@@ -170,9 +167,9 @@ class Rppd(Primitive):
         for port, head in (("a", bottom), ("b", last.moved((self.count - 1) * pitch, 0))):
             canvas.pin(port, "Metal1", canvas.rect("Metal1", head.left, head.bottom, head.right, head.top))
 
-        if self.guard == "ring":
-            inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
-            draw_ring(canvas, inner, to_nm(0.5e-6))
+        # Substrate-tie ring, the only vss metal
+        inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
+        draw_ring(canvas, inner, to_nm(0.5e-6))
 
 
 def heads(layout: db.Layout, segment: db.Cell) -> tuple[db.Box, db.Box]:

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from desta.prim import mosrow
-from desta.prim.base import GUARDS, Primitive, mos, spec
+from desta.prim.base import Primitive, mos, spec
 from desta.prim.guard import CLEARANCE, draw_ring
 from desta.units import name_part, to_nm
 from desta.views.draw import Canvas, nm_rule
@@ -21,21 +21,19 @@ class Varactor(Primitive):
     w: float = spec("total gate width in m")
     l: float = spec("gate length in m", default=0.3e-6)
     nf: int = spec("fingers", default=1)
-    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no ring", default="ring")
+    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss, the cell's only vss metal "
+                      "(none is refused)", default="ring")
 
     def check(self) -> None:
         self.require_positive("w")
-        self.require_length("l", 0.13e-6)
+        self.require_gate_length("l")
         self.require_count("nf", least=1)
-        self.require_choice("guard", GUARDS)
+        self.require_gates("nf", self.nf)
+        self.require_ring()
         self.require_finger("w", self.w / self.nf)
 
     def name_parts(self) -> list[str]:
         return [f"w{name_part(self.w)}", f"l{name_part(self.l)}", f"nf{self.nf}", self.guard]
-
-    @property
-    def bare_ports(self) -> tuple[str, ...]:
-        return ("vss",) if self.guard == "none" else ()
 
     def devices(self) -> list[str]:
         return [mos("XV", "c", "g", "c", "vss", self.w, self.l, self.nf)]
@@ -56,6 +54,7 @@ class Varactor(Primitive):
 
         canvas.pin("g", "Metal1", gate)
         canvas.pin("c", "Metal1", control)
-        if self.guard == "ring":
-            inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
-            draw_ring(canvas, inner, to_nm(0.5e-6))
+
+        # Substrate-tie ring, the only vss metal
+        inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
+        draw_ring(canvas, inner, to_nm(0.5e-6))

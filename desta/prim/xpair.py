@@ -26,11 +26,12 @@ class CrossPair(Primitive):
     l: float = spec("gate length in m", default=0.13e-6)
     nf: int = spec("fingers of each device, a multiple of 4", default=4)
     dummies: int = spec("dummy two-finger units at each end of the row", default=1)
-    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no ring", default="ring")
+    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no tie, for a block "
+                      "whose ring ties it (checked inside the block, not alone)", default="ring")
 
     def check(self) -> None:
         self.require_positive("w")
-        self.require_length("l", 0.13e-6)
+        self.require_gate_length("l")
         self.require_count("nf", least=4, multiple=4)
         self.require_count("dummies", least=1)
         self.require_choice("guard", GUARDS)

@@ -32,10 +32,9 @@ def rects(region: db.Region, clear: db.Region) -> list[db.Box]:
     return boxes
 
 
-def write(path, layout: db.Layout, cell: db.Cell, ports: tuple[str, ...], pins: list[Pin],
-          bare: tuple[str, ...] = ()) -> None:
-    """Write the abstract; ports in bare may have no metal (a body with no tie)."""
-    missing = [port for port in ports if port not in bare and not any(pin.port == port for pin in pins)]
+def write(path, layout: db.Layout, cell: db.Cell, ports: tuple[str, ...], pins: list[Pin]) -> None:
+    """Write the abstract, with a pin for every port."""
+    missing = [port for port in ports if not any(pin.port == port for pin in pins)]
     if missing:
         raise ValueError(f"{cell.name}: no pin drawn for port(s) {', '.join(missing)}")
 

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the package with its dependencies (`klayout`, `numpy`, `pytest`), writes every view of the primitive library into `build/prims` and extracts the cells that hold spiral inductors into `build/pex`.
+`make` creates `.venv`, installs the package with its dependencies (`klayout`, `numpy`, `pytest`, and `psutil`, which the kit's PCell code asks for), writes every view of the primitive library into `build/prims` and extracts the cells that hold spiral inductors into `build/pex`.
 
 ## Sign-off
 
@@ -45,7 +45,7 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `CrossPair` (`xpair`) | two `sg13_lv_nmos` | `da db sa sb vss` | Two-finger units in ABBA order with dummies at both ends, each gate crossed to the other drain inside the cell, separate source tracks |
 | `DiffPair` (`dpair`) | two `sg13_lv_nmos` or two `sg13_lv_pmos` | `da db ga gb tail vss`, or `... tail vdd` for PMOS | Two-finger units in ABBA order with dummies at both ends, gates brought out apart, both sources on one tail track |
 | `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
-| `GuardRing` (`guard`) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
+| `GuardRing` (Python only) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring |
 | `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
 | `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
@@ -53,7 +53,9 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
-With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS primitive by an ntap ring in NWell tied to `vdd`. In Python:
+With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS primitive by an ntap ring in NWell tied to `vdd`. Every cell that `desta prim` writes is complete alone, and signoff checks it alone.
+
+A cell drawn with `guard="none"` has no substrate tie of its own. It is complete only inside a block whose ring ties the substrate, so it is checked inside that block and not alone, and `desta prim` refuses it. Only the NMOS pairs, the NMOS mirror and the switched bank take `"none"`, because their `vss` port is drawn metal without the ring (the dummies, the source track, the switch's source strap), which the block wires to its own ring. Such a cell's subcircuit and description (`"checked": "inside a block"`) say so. The varactor, the resistor and the inductor refuse `"none"`, because their ring is their only `vss` metal and the port would have no drawn shape. A lone `GuardRing` holds no device for LVS to match, so `desta prim` does not write it either, and it is drawn by the primitives that it encloses. In Python:
 
 ```python
 from desta.prim import CrossPair
