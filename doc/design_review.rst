@@ -7,9 +7,11 @@ It runs at 1.2 V with f0 near 8 GHz and its output at 3f0 near 24 GHz, and a cha
 
 At present the primitive library is built (``CrossPair``, ``DiffPair``, ``Mirror``, ``Varactor``, ``CmimBank``,
 ``Rppd``, ``GuardRing`` and ``Inductor``), with the inductor model, the own extraction and the Re{Yin} study.
-``signoff run signoff/prims.toml`` checks every primitive with drc, lvs, pex and lef.
-Its ``pair`` bench prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, its ``coil``
-bench the L and Q of the extracted tank coils, and its ``cmim`` bench the switched bank, at every corner.
+``signoff run signoff/prims.toml`` checks every primitive with drc, lvs, pex and lef, and ends with
+``SIGNOFF PASS``. Its ``coil`` and ``varactor`` benches judge the two binding part rows of the VCO budget
+(``coil_tank1_q`` and ``varactor_c_ratio``) at every corner on the extracted cells. Its ``pair`` bench
+prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, and its ``cmim`` bench the
+switched bank.
 None of the VCO benches exist yet, so most rows below name a test that is not built yet.
 Every part that is missing stands in ``signoff/pending`` with its reason.
 
@@ -190,3 +192,39 @@ each stands in ``signoff/pending`` as a ``case`` row of its part with the rule b
      - An RC low-pass with its corner well below 1 MHz sits between the reference gate and the tail
        gate (a 100 kHz corner takes 20 dB off at 1 MHz). The transient benches preset the filtered
        node.
+
+Random-size probe of the primitive library
+------------------------------------------
+
+A review drew primitives of random legal sizes (seed 20261220) and ran them through ``signoff run``
+with drc, lvs, pex and lef. Both findings are closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Finding
+     - Cause and fix
+     - Test or run
+   * - ``rppd_w0p5_l1p695_s1_ring`` failed drc with 80 ``cont_drw_Offgrid`` errors.
+     - Contact and via rows were centred with a floor division, so the ring's contacts started
+       2.5 nm off the 5 nm grid where the cell's height is an odd number of grid steps. The rows now
+       start on the grid, and the drawing refuses any box or placement off it. The same change mended
+       two switched banks whose switch row drew off the grid (a gate bar widened by an odd number of
+       nanometres, and a bank centred on an odd switch middle), which a further draw found.
+     - The cell and both banks are listed in ``signoff/prims.toml``; ``tests/test_draw.py``.
+   * - Cells with ``guard="none"`` failed alone: a varactor's ``vss`` had no label on a drawn shape
+       (pex), and pairs and banks failed lvs (untied substrate) and drc (LU.b).
+     - A cell without its own tie is complete only inside a block whose ring ties it, so it is
+       checked inside that block and not alone. ``desta prim`` refuses ``guard none``, and says so in
+       its help. The varactor, resistor and inductor refuse ``none`` outright, because their ring is
+       their only ``vss`` metal. The NMOS pairs, mirror and bank keep it for blocks, with ``vss`` on
+       drawn metal and a subcircuit and description that say the cell is checked inside a block.
+       A lone guard ring holds no device for lvs to match, so ``desta prim`` does not write it either.
+     - ``tests/test_cli.py`` (refusals), the ``guard`` tests of each primitive.
+
+Three more draws of this kind (seeds 7, 31 and 32, the last two over finger widths and gate lengths
+up to 10 um and coils up to 300 um across) built 90 cells that all passed drc, lvs, pex and lef. A cross
+pair with 24 um fingers and 12 um gates failed drc on M1.f. Such sizes are past the kit's own limits
+for its MOS PCells, so every MOS primitive now refuses a finger wider than 10 um, a gate longer than
+10 um and more than 100 gates in one device row.

@@ -258,6 +258,35 @@ The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.tom
      - 303.1
      - 48.6
 
+Sign-off
+--------
+
+``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the changes of issue 9, the 15 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - ``coil_tank1_q``
+     - ``coil.tank1_q8``
+     - at least 8
+     - 17.35
+     - 12.31
+     - 17.35
+   * - ``varactor_c_ratio``
+     - ``varactor.c_ratio``
+     - at least 2
+     - 2.79
+     - 2.69
+     - 2.89
+
+The coil's Q is the model's, whose series resistance is raised wherever Q would exceed 20 (inductor datasheet), so the fast corner reads as tt. A field solver reads the tank-1 coil's Q 10 to 20 % lower, which still leaves the slow corner above 8 if it falls by the same share.
+
 Figures
 -------
 
