@@ -1,7 +1,6 @@
 # Own extraction of cells that hold spiral inductors
 
 import argparse
-import json
 import re
 import subprocess
 import sys
