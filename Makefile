@@ -3,6 +3,10 @@
 PYTHON_BASE ?= python3.11
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
+
+# Hide setuptools' notice on every editable install, which is not the project's output
+INSTALL := PYTHONWARNINGS="ignore:Editable installation" $(PYTHON) -m pip install --quiet
+
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
@@ -15,8 +19,8 @@ install: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(INSTALL) --upgrade pip
+	$(INSTALL) -e '.[test]'
 	touch $@
 
 # Write SPICE, GDS, LEF and description of every listed primitive
@@ -42,7 +46,7 @@ plots: views
 
 # Redraw the plots of the Re{Yin} study and the inductor datasheet, which need matplotlib
 study: install
-	$(PYTHON) -m pip install --quiet -e '.[doc]'
+	$(INSTALL) -e '.[doc]'
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/yin_plots.py doc
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_plots.py doc
 
