@@ -23,7 +23,7 @@ make test
 signoff run signoff/prims.toml
 ```
 
-Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list is printed at the end of every CI run.
+Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list is printed at the end of every CI run. `DEVELOPERS.md` says how to copy the locked specification and how to run CI on a fresh clone.
 
 ## Primitives
 

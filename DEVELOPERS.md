@@ -1,0 +1,24 @@
+# Working on DESTA
+
+The specification of every block (its limits files and the list of items that may stay open) is locked outside this repository, in `../shared/lock`. The copies under `signoff/` are never edited here. When the lock changes, copy it again from the project's root with exactly this command, which leaves the project's own `signoff/pending` in place:
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+Then run `signoff lock`, which compares the copies with the lock and checks that every row of `signoff/pending` narrows a locked row or starts with `tool:`. `signoff run` makes the same comparison, so CI needs no path to the lock.
+
+## Before a change lands
+
+Run the whole of CI on a fresh clone, with an empty home folder, as the CI machine will:
+
+```
+git clone . ../ciclone && cd ../ciclone
+HOME=$(mktemp -d) bash .ci/run
+```
+
+It installs what it needs, builds every view with `make`, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It must end with status 0 within 60 minutes on two cores.
+
+## Sizes that the command line accepts
+
+A review draws primitives of random legal sizes and runs them through `signoff run`, so every size that `desta prim` accepts must either pass drc, lvs, pex and lef alone or be refused with an error that names the field. When a size fails, fix the generator at its cause, list that cell in `spec/prims.toml` and `signoff/prims.toml` so that CI keeps checking it, and add a test of the generator.
