@@ -5,7 +5,7 @@ import pytest
 
 from desta import kit
 from desta.prim import CmimBank, Rppd
-from desta.views.draw import Canvas, cut_starts, nm_rule
+from desta.views.draw import Canvas, cut_starts, nm_rule, side_growth
 
 SIZE = 160
 SPACE = 180
@@ -117,3 +117,11 @@ def test_cmim_odd_sizes_draw(values):
     prim = CmimBank(**values)
     print(f"drawing {prim.name}")
     assert prim.drawing.cell.bbox().width() > nm_rule("Mim_a")
+
+
+# Widening on the grid
+
+@pytest.mark.parametrize("shortfall, growth", [(-5, 0), (0, 0), (1, 5), (10, 5), (11, 10), (20, 10)])
+def test_side_growth_covers_shortfall_on_grid(shortfall, growth):
+    assert side_growth(shortfall) == growth
+    assert 2 * side_growth(shortfall) >= shortfall

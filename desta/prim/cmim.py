@@ -9,7 +9,7 @@ from desta.prim import mosrow
 from desta.prim.base import GUARDS, Primitive, mos, spec
 from desta.prim.guard import CLEARANCE, draw_ring
 from desta.units import name_part, to_nm, um
-from desta.views.draw import Canvas, nm_rule
+from desta.views.draw import Canvas, nm_rule, side_growth
 
 # Source strap above the switch row, clear of the drain strips
 STRAP_GAP = 300
@@ -154,8 +154,7 @@ class CmimBank(Primitive):
         plate = db.Region(unit.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox()
 
         # Widen a one-via plate's TopMetal1 to the kit's least width
-        shortfall = max(0, nm_rule("TM1_a") - plate.width())
-        grow = up(-(-shortfall // 2), 5)
+        grow = side_growth(nm_rule("TM1_a") - plate.width())
         strap = db.Box(plate.left - grow, plate.bottom, plate.right + grow, plate.top)
 
         # Space the units for MIM.b, the TopMetal1 space and MIM.e

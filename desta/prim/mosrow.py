@@ -7,7 +7,7 @@ import klayout.db as db
 from desta import kit
 from desta.prim.guard import CLEARANCE, draw_ring
 from desta.units import to_nm, um
-from desta.views.draw import Canvas, nm_rule
+from desta.views.draw import Canvas, nm_rule, side_growth
 
 # Poly bar that joins a unit's fingers above or below the Activ
 POLY_OVERLAP = 50
@@ -52,7 +52,7 @@ def gate_bar(canvas: Canvas, unit: Unit, top: bool) -> db.Box:
     # Widen a short bar so that one contact fits
     least = nm_rule("Cnt_a") + 2 * nm_rule("Cnt_d")
     if right - left < least:
-        grow = -(-(least - (right - left)) // (2 * kit.GRID)) * kit.GRID
+        grow = side_growth(least - (right - left))
         left -= grow
         right += grow
     if top:
@@ -68,7 +68,7 @@ def gate_bar(canvas: Canvas, unit: Unit, top: bool) -> db.Box:
 
 def widen_strip(canvas: Canvas, strip: db.Box, width: int) -> db.Box:
     """Widen a source or drain strip so that a via column fits on it."""
-    grow = max(0, -(-(width - strip.width()) // (2 * kit.GRID)) * kit.GRID)
+    grow = side_growth(width - strip.width())
     return canvas.rect("Metal1", strip.left - grow, strip.bottom, strip.right + grow, strip.top)
 
 

@@ -73,6 +73,11 @@ class Canvas:
         self.pins.append(Pin(port, metal, box))
 
 
+def side_growth(shortfall: int) -> int:
+    """Growth of each side, on the drawing grid, that widens a shape by at least shortfall."""
+    return max(0, -(-shortfall // (2 * kit.GRID)) * kit.GRID)
+
+
 def cut_starts(low: int, high: int, size: int, space: int) -> list[int]:
     """Lower edges of the most cuts that fit between low and high, centred and on the grid.
 
