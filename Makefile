@@ -10,7 +10,7 @@ INSTALL := PYTHONWARNINGS="ignore:Editable installation" $(PYTHON) -m pip instal
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard plots study models test signoff clean
+.PHONY: all install views gds lef pex check-guard plots study models em test signoff clean
 
 all: install views pex
 
@@ -40,15 +40,26 @@ check-guard: views
 models: install
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.inductor --write models/inductors.lib
 
+# Solve the spirals of spec/em.toml with Palace from scratch and rewrite the tables in
+# tests/cases/em; outside CI, about 90 minutes on six ranks
+RANKS ?= 6
+
+em: install
+	$(INSTALL) -e '.[em]'
+	rm -rf build/em
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.em --ranks $(RANKS)
+
 # Redraw the layout pictures of doc/primitives.rst
 plots: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_plots.py $(PRIMS)
 
-# Redraw the plots of the Re{Yin} study and the inductor datasheet, which need matplotlib
+# Redraw the plots of the Re{Yin} study and the inductor datasheet, which need matplotlib,
+# and write the datasheet's tables of the field-solver study
 study: install
 	$(INSTALL) -e '.[doc]'
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/yin_plots.py doc
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_plots.py doc
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_tables.py doc/em
 
 test: install
 	$(PYTHON) -m pytest -q

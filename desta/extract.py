@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from desta import kit
+from desta.analysis.inductor import CALIBRATION
 from desta.prim.inductor import TERMINALS, terminal_pin
 
 INDUCTORS = tuple(TERMINALS)
@@ -335,7 +336,7 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
         stub_nets.update(resolve_aliases(work, meaning, names, unnamed))
 
     lines = [f"* {cell}, extracted by desta.extract: Magic with each spiral cut to its stubs,",
-             "* the spirals as model devices (shunt=0) and their metal as capacitors to ground",
+             "* the spirals as model devices (shunt=0) and their metal's end shares as capacitors to ground",
              f".subckt {cell} {' '.join(ports)}"]
     for name, nodes, model, params in magic.devices:
         extra = ["pre_layout=0"] if model in PRE_LAYOUT else []
@@ -348,11 +349,13 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
     for spiral in spirals:
         nets = {terminal: stub_nets[f"stub:{spiral.name}:{terminal}"] for terminal, _, _ in spiral.stubs}
         lines.append(spiral.device(nets, ground))
-        half = spiral.capacitance() / 2
+
+        # The model keeps the middle share of the metal's capacitance with shunt=0
+        end = spiral.capacitance() * CALIBRATION["end_share"]
         first, last = TERMINALS[spiral.model][0], TERMINALS[spiral.model][-1]
-        lines.append(f"C{spiral.name}a {nets[first]} {ground} {half:.6g}")
-        lines.append(f"C{spiral.name}b {nets[last]} {ground} {half:.6g}")
-        spiral_total += 2 * half
+        lines.append(f"C{spiral.name}a {nets[first]} {ground} {end:.6g}")
+        lines.append(f"C{spiral.name}b {nets[last]} {ground} {end:.6g}")
+        spiral_total += 2 * end
     lines += [f".ends {cell}", ""]
 
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,8 @@ DESTA's central block is a frequency-tripling LC VCO in the IHP SG13G2 PDK, afte
 It runs at 1.2 V with f0 near 8 GHz and its output at 3f0 near 24 GHz, and a charge pump with a PFD sits beside it.
 
 At present the primitive library is built (``CrossPair``, ``DiffPair``, ``Mirror``, ``Varactor``, ``CmimBank``,
-``Rppd``, ``GuardRing`` and ``Inductor``), with the inductor model, the own extraction and the Re{Yin} study.
+``Rppd``, ``GuardRing`` and ``Inductor``), with the inductor model calibrated against the field solver, the own
+extraction and the Re{Yin} study.
 ``signoff run signoff/prims.toml`` checks every primitive with drc, lvs, pex and lef, and ends with
 ``SIGNOFF PASS``. Its ``coil`` and ``varactor`` benches judge the two binding part rows of the VCO budget
 (``coil_tank1_q`` and ``varactor_c_ratio``) at every corner on the extracted cells. Its ``pair`` bench
@@ -47,8 +48,9 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - Tank-1 model Q of 15 to 20 at 8 GHz at tt. The loss budget counts the varactors and the switch,
        and the margin is budgeted at slow and the lowest f0.
      - ``spec:startup_margin`` at slow, in CI. Not built yet: the ``startup`` bench of the VCO.
-       The tank-1 coil model reads Q 20 at tt and 14.2 at slow at 8 GHz, and the ``coil`` bench of
-       ``signoff run signoff/prims.toml`` reads 17.3 and 12.3 on the extracted coil with its metal
+       The tank-1 coil model, calibrated against the field solver, reads Q 16.6 at tt, inside the
+       field solver's bracket of 14.8 to 20.0, and the ``coil`` bench of ``signoff run
+       signoff/prims.toml`` reads 16.5 at tt and 12.4 at slow on the extracted coil with its metal
        capacitance (inductor datasheet).
    * - R3
      - The core is voltage-limited. With the 24 um pair the drain peaks at 1.98 V (tt) to 2.09 V (fast)
@@ -192,6 +194,50 @@ each stands in ``signoff/pending`` as a ``case`` row of its part with the rule b
      - An RC low-pass with its corner well below 1 MHz sits between the reference gate and the tail
        gate (a 100 kHz corner takes 20 dB off at 1 MHz). The transient benches preset the filtered
        node.
+
+Field-solver check of the spiral model
+--------------------------------------
+
+"Inductor model against a field solver" (issue 10) found, in a first Palace run of the tank-1 coil,
+that the project's own spiral model overstated L by about 10 % and Q by 10 to 20 %, which would move
+f0 up by about 9 %. The study of ``spec/em.toml`` (``make em``, inductor datasheet) solved nine coils
+at 2, 8, 16 and 24 GHz with both of Palace's metal models, and the model was recalibrated on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Cause and fix
+     - Test or run
+   * - L was 8 to 13 % over the field solver's (tank 1: 1.604 nH against 1.441 nH at 2 GHz), and
+       the self-resonance too low (22.3 GHz against about 24.5 GHz).
+     - Mohan's current sheet at the drawn diameters overstates these spirals, and all the metal's
+       capacitance sat at the ends. The model now scales the current sheet, adds the feed leads,
+       puts a fitted share of the metal capacitance at each end and the rest at the middle, and adds
+       the side walls of neighbouring turns across the coil.
+     - ``test_inductance_within_5_percent`` in ``tests/test_inductor_em.py``, every coil at 8 and
+       24 GHz; two points near self-resonance are listed misses.
+   * - The model's metal loss was wrong in shape and then hidden. Its skin factor u / (1 - exp(-u))
+       put the tank-1 coil's resistance at 4.03 Ω at 8 GHz, where a slab fed on both faces gives
+       2.59 Ω, and a cap held Q at 20, so no corner showed the error.
+     - The skin factor is the exact one of a slab, the TopVia2 arrays add their resistance, and the
+       substrate adds an eddy loss and a lossy path across the coil, each fitted to the bracket of
+       Palace's two metal models. The cap is gone.
+     - ``test_skin_factor_against_hand_values`` and ``test_q_inside_the_bracket``; the ``coil``
+       bench of ``signoff run signoff/prims.toml`` reads the extracted tank-1 coil's Q at 8 GHz as
+       16.5 at tt, 12.4 at slow and 20.2 at fast (run on 2026-12-20).
+   * - The coil's closed tie ring is a shorted turn. With it, the tank-1 coil's Q at 8 GHz was 14.8
+       (surface metal), and 20.0 without it.
+     - Each coil's ring is cut once, 2 um wide, at the middle of its top side. It stays one piece,
+       so ``vss`` is one net and the substrate is tied all round. ``make check-guard`` accepts one
+       cut of at most 2 um in an inductor's ring and none elsewhere.
+     - The ring runs of the study (closed, cut, none), ``tests/test_check_guard.py`` and
+       ``test_ring_cut_once_with_vss_on_metal1``.
+
+The two metal models of Palace differ by about 25 % in the tank-1 coil's Q at 8 GHz (14.8 with the
+metal meshed as volume, 20.0 with surface impedance), so Q is known only to that bracket. The model
+sits inside it at 16.6, and the start-up budget carries the slow corner's 12.4.
 
 Random-size probe of the primitive library
 ------------------------------------------

@@ -87,6 +87,8 @@ Inductor
 
 The inductor places the kit's ``inductor2`` or ``inductor3`` PCell from its track width ``w``, space ``s``, inner diameter ``d`` and turn count, and encloses it in a ptap ring outside the PCell's IND marker. The terminals are the PCell's own lead ends at the bottom edge of the marker. The model, the extraction and the figures of the coils are in the inductor datasheet.
 
+The ring is cut once, 2 um wide, at the middle of its top side, far from the leads. A closed ring is a shorted turn around the spiral: the field solver put the tank-1 coil's Q at 8 GHz 26 % lower with the cut closed than with it open (inductor datasheet). The cut ring is still one piece of Metal1 and ptap, so it ties the substrate all round and ``vss`` stays one net. ``make check-guard`` accepts one cut of at most 2 um in the ring of an inductor, and no cut in the ring of any other primitive.
+
 .. list-table::
    :header-rows: 1
 
@@ -261,7 +263,7 @@ The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.tom
 Sign-off
 --------
 
-``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the changes of issue 9, the 15 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
+``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the recalibration of the inductor model and the cut in the coils' rings of issue 10, the 15 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +277,9 @@ Sign-off
    * - ``coil_tank1_q``
      - ``coil.tank1_q8``
      - at least 8
-     - 17.35
-     - 12.31
-     - 17.35
+     - 16.54
+     - 12.36
+     - 20.15
    * - ``varactor_c_ratio``
      - ``varactor.c_ratio``
      - at least 2
@@ -285,12 +287,12 @@ Sign-off
      - 2.69
      - 2.89
 
-The coil's Q is the model's, whose series resistance is raised wherever Q would exceed 20 (inductor datasheet), so the fast corner reads as tt. A field solver reads the tank-1 coil's Q 10 to 20 % lower, which still leaves the slow corner above 8 if it falls by the same share.
+The coil's Q is that of the model calibrated against the field solver Palace. At tt it lies inside the field solver's bracket for the coil as drawn, 14.8 with the metal meshed as volume and 20.0 with surface impedance (inductor datasheet).
 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), and the pair's Vgs from ``signoff sim signoff/prims.toml pair --corner CORNER`` on the extracted 48 um pair, both run on 2026-12-20. The wiring capacitance is Magic's extraction without the devices, and for the coils the own extraction's, which adds the spiral metal to Magic's stubs.
+The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), and the pair's Vgs from ``signoff sim signoff/prims.toml pair --corner CORNER`` on the extracted 48 um pair, both run on 2026-12-20. The wiring capacitance is Magic's extraction without the devices, and for the coils the own extraction's, which adds the end shares of the spiral metal's capacitance to Magic's stubs (the rest stays in the coil model).
 
 .. list-table::
    :header-rows: 1
@@ -318,11 +320,11 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
    * - ``inductor_ct_w8_s2p1_d170_n2_ring``
      - 268.3 by 269.3
      - 72253
-     - 131.3
+     - 66.6
    * - ``inductor_ct_w6_s2p1_d60_n2_ring``
      - 150.3 by 151.3
      - 22740
-     - 57.4
+     - 29.6
    * - ``cmim_w3p6_l3p6_x4_sw30_swl0p13_nf8_ring``
      - 19.46 by 14.61
      - 284.3

@@ -141,20 +141,22 @@ Planned tank 2 of the VCO
 -------------------------
 
 The tank-2 coil as built is the ``inductor3`` spiral with w = 6 um, s = 2.1 um, d = 60 um and two
-turns, whose model gives 0.497 nH from end to end at 8 GHz. In the differential mode the centre tap
+turns, whose model, calibrated against the field solver, gives 0.454 nH from end to end without its
+own capacitance (inductor datasheet). In the differential mode the centre tap
 is a virtual ground, and each half carries half the differential inductance with the mutual
-coupling of the two halves included. The half-circuit therefore takes Ls = 248.5 pH, which is also
+coupling of the two halves included. The half-circuit therefore takes Ls = 226.9 pH, a little under
 the plan's "about 0.25 nH a side".
 
 Cs is all the capacitance from one source to ground outside the transistor. It is chosen so that
 Ls resonates at 24 GHz with Cs and the device's own source capacitance, Cgs + Csb at tt and 2.5 mA.
 Cgs counts because at 3f0 the gate sits on a tank-1 node, which the tank-1 capacitance holds close to
-AC ground. This gives Cs = 124 fF. The extracted tank-2 coil already holds about 29 fF at each end,
-so the MIM capacitor would be about 95 fF. When the VCO is sized, tank 2 is to be centred on 3f0 at
+AC ground. This gives Cs = 141 fF. The extracted tank-2 coil already holds about 13 fF at each end,
+and the model's own capacitances across the coil add a little more, so the MIM capacitor would be
+under 128 fF. When the VCO is sized, tank 2 is to be centred on 3f0 at
 the slow corner's low band end (finding R4), so Cs will move. You then rerun the study with
 ``python -m desta.analysis.yin --cs VALUE``.
 
-With these values the lower zero sits at 24.0 GHz and the upper one near 28.3 GHz. The design
+With these values the lower zero sits at 24.0 GHz and the upper one near 27.8 GHz. The design
 review placed them near 21.7 and 27 GHz with a tank 2 that it does not state in full.
 
 .. figure:: yin_vco.png
@@ -162,8 +164,8 @@ review placed them near 21.7 and 27 GHz with a tank 2 that it does not state in 
    Re{Yin} of the half-circuit with the planned tank 2 at tt: the hand form, ngspice, the hand form
    without gmb and Csb, and the pair without tank 2.
 
-At 8 GHz tank 2 takes 5 % of the negative conductance (-16.37 mS against -17.25 mS without it,
-ngspice -16.12 mS). At 24 GHz Re{Yin} is close to zero (hand form -0.001 mS, ngspice +0.159 mS),
+At 8 GHz tank 2 takes 4 % of the negative conductance (-16.55 mS against -17.25 mS without it,
+ngspice -16.31 mS). At 24 GHz Re{Yin} is close to zero (hand form +0.006 mS, ngspice +0.165 mS),
 so the pair neither feeds nor damps the third harmonic much.
 
 Half-circuit bench
@@ -233,20 +235,20 @@ count and, one by one, within 3 %. The same 0.1 gm bound is applied to Im{Yin}.
      - Zeros, ngspice (GHz)
      - Largest Im difference (gm)
    * - tt
-     - 0.043
-     - 24.00, 28.30
-     - 23.75, 28.25
-     - 0.022
+     - 0.047
+     - 23.99, 27.82
+     - 23.76, 27.77
+     - 0.023
    * - slow
-     - 0.051
-     - 23.99, 28.12
-     - 23.77, 28.03
-     - 0.026
+     - 0.053
+     - 23.99, 27.66
+     - 23.78, 27.59
+     - 0.033
    * - fast
-     - 0.041
-     - 23.93, 28.46
-     - 23.65, 28.42
-     - 0.021
+     - 0.045
+     - 23.92, 27.96
+     - 23.67, 27.92
+     - 0.022
 
 The hand form needs the device's source capacitance. Leaving terms out at tt gives the following.
 
@@ -258,32 +260,32 @@ The hand form needs the device's source capacitance. Leaving terms out at tt giv
      - Zeros, hand (GHz)
      - Result
    * - Every term
-     - 0.043
-     - 24.00, 28.30
+     - 0.047
+     - 23.99, 27.82
      - passes
    * - Without gmb
-     - 0.093 (0.099 at slow)
-     - 24.00, 27.73
-     - passes narrowly
+     - 0.094 (0.101 at slow)
+     - 23.99, 27.32
+     - passes narrowly at tt, fails at slow
    * - Without Csb
-     - 0.105
-     - 24.92, 29.85
+     - 0.103
+     - 24.83, 29.15
      - fails both bounds
    * - Cgs without its overlap
-     - 0.061
-     - 25.59, 27.75
-     - lower zero 7.8 % off
+     - 0.062
+     - 25.43, 27.34
+     - lower zero 7.0 % off
    * - gm, gds and Cgs only
-     - 0.134
-     - 24.92, 29.18
+     - 0.136
+     - 24.83, 28.58
      - fails both bounds
    * - gm and Cgs only
-     - 0.180
-     - 24.92, 28.67
+     - 0.182
+     - 24.83, 28.14
      - fails both bounds
 
-The form with gm, gds and Cgs alone is the case of finding R8. At 24 GHz it reads -0.78 mS where
-ngspice reads +0.159 mS.
+The form with gm, gds and Cgs alone is the case of finding R8. At 24 GHz it reads -0.77 mS where
+ngspice reads +0.165 mS.
 
 Start-up rule
 -------------
@@ -292,8 +294,8 @@ Start-up rule
 above 1. The letter compares \|Re{Yin}\|, but a positive Re{Yin} adds loss, so the sign is kept. G is
 the tank-1 loss at the same port as Yin. For a tank with a differential parallel resistance Rp this
 is 2 / Rp, twice the conductance between the two drains. As an example, the tank-1 coil alone (model
-Q of 20 at 8 GHz at tt, 1.604 nH) has Rp = Q ωL = 1612 Ω, or 1.240 mS at this port. With the hand
-form's -16.37 mS at 8 GHz, the margin is 13.2. The VCO's own margin also counts the varactors and the
+Q of 16.6 at 8 GHz at tt, 1.585 nH) has Rp = Q ωL = 1321 Ω, or 1.514 mS at this port. With the hand
+form's -16.55 mS at 8 GHz, the margin is 10.9. The VCO's own margin also counts the varactors and the
 switch, and is measured by its ``startup`` bench.
 
 Tests and runs

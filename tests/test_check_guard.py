@@ -10,6 +10,7 @@ import pytest
 from desta import kit
 from desta.checks import guard
 from desta.prim import CrossPair, GuardRing, Inductor, Mirror, Rppd, Varactor
+from desta.prim.guard import INDUCTOR_CUT
 
 PAIR = CrossPair(w=24e-6, nf=12)
 VARACTOR = Varactor(w=6e-6, nf=2)
@@ -165,6 +166,55 @@ def test_coil_ring_with_a_missing_segment_fails(tmp_path):
     result = guard.check_cell(path)
     assert not result.ok
     assert OPEN in result.line()
+
+
+def coil_gap(path):
+    """The drawn cut of a coil's ring, from its Metal1."""
+    layout = db.Layout()
+    layout.read(str(path.with_suffix(".gds")))
+    metal = db.Region(layout.top_cell().begin_shapes_rec(kit.layer(layout, "Metal1"))).merged()
+    outer = metal.bbox()
+    band = db.Region(db.Box(outer.left, outer.top - RING, outer.right, outer.top)) - metal
+    return band.bbox()
+
+
+def test_coil_ring_is_cut_once_at_the_top(tmp_path):
+    path = write(COIL, tmp_path)
+    gap = coil_gap(path)
+    print(f"coil ring cut: {gap}, {gap.width()} nm wide")
+    assert gap.width() == INDUCTOR_CUT
+    result = guard.check_cell(path)
+    assert result.ok, result.line()
+
+
+@pytest.mark.parametrize("widen, passes", [(0, True), (5, False)])
+def test_coil_cut_at_the_limit(tmp_path, widen, passes):
+    path = write(COIL, tmp_path)
+    gap = coil_gap(path)
+    if widen:
+        cut(path, ("Activ", "pSD", "Metal1", "Cont"), db.Box(gap.right, gap.bottom, gap.right + widen, gap.top))
+    print(f"coil ring cut widened by {widen} nm")
+    result = guard.check_cell(path)
+    assert result.ok is passes, result.line()
+
+
+def test_coil_metal_cut_twice_fails(tmp_path):
+    path = write(COIL, tmp_path)
+    outer, hole = ring_boxes(path)
+    print("cut: 1 um of Metal1 across the coil ring's left side, beside the drawn cut")
+    cut(path, ("Metal1",), db.Box(outer.left - 1000, hole.center().y, hole.left, hole.center().y + 1000))
+    result = guard.check_cell(path)
+    assert not result.ok
+    assert "ring Metal1 is not closed: cut in 2 places" in result.line()
+
+
+def test_pair_ring_with_a_coil_cut_fails(tmp_path):
+    path = write(PAIR, tmp_path)
+    outer, hole = ring_boxes(path)
+    middle = hole.center().x // 5 * 5
+    print(f"cut: {INDUCTOR_CUT} nm across the pair ring's top side, which only a spiral's ring may have")
+    cut(path, ("Activ", "pSD", "Metal1", "Cont"), db.Box(middle, hole.top - 10, middle + INDUCTOR_CUT, outer.top + 1000))
+    assert OPEN in guard.check_cell(path).line()
 
 
 def test_spiral_outside_the_ring_fails(tmp_path):

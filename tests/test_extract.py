@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from desta import extract, kit
-from desta.analysis.inductor import Geometry, substrate_cap
+from desta.analysis.inductor import CALIBRATION, Geometry, substrate_cap
 from desta.prim import GuardRing, Inductor
 from desta.prim.inductor import TERMINALS
 from desta.units import parse_si
@@ -180,12 +180,12 @@ def test_one_spiral_device_on_ports(runs, key):
 
 
 @pytest.mark.parametrize("key", list(CELLS))
-def test_spiral_capacitors_are_halves(runs, key):
+def test_spiral_capacitors_are_end_shares(runs, key):
     run = runs[key]
     netlist = extracted(run)
     first, last = (terminal.lower() for terminal in (TERMINALS[run.prim.model][0], TERMINALS[run.prim.model][-1]))
-    half = spiral_of(run).capacitance() / 2
-    print(f"{run.prim.name}: Spiral.capacitance()/2 = {half * 1e15:.3f} fF")
+    half = spiral_of(run).capacitance() * CALIBRATION["end_share"]
+    print(f"{run.prim.name}: Spiral.capacitance() x end share {CALIBRATION['end_share']} = {half * 1e15:.3f} fF")
     assert netlist.capacitors["CL1a"][:2] == (first, "vss")
     assert netlist.capacitors["CL1b"][:2] == (last, "vss")
     for name in ("CL1a", "CL1b"):
@@ -232,9 +232,9 @@ def test_spiral_capacitance_by_hand(runs, key):
     run = runs[key]
     hand = hand_capacitance(run.prim)
     netlist = extracted(run)
-    spiral = spiral_capacitors(netlist)
+    spiral = spiral_capacitors(netlist) / (2 * CALIBRATION["end_share"])
     model = substrate_cap(Geometry(run.prim.model, run.prim.w, run.prim.s, run.prim.d, run.prim.turns))
-    print(f"{run.prim.name}: hand {hand * 1e15:.2f} fF, extracted CL1a+CL1b {spiral * 1e15:.2f} fF, "
+    print(f"{run.prim.name}: hand {hand * 1e15:.2f} fF, extracted (CL1a+CL1b)/(2 x end share) {spiral * 1e15:.2f} fF, "
           f"model {model * 1e15:.2f} fF")
 
     # The extraction leaves the stubs out, so it lies a little under the hand figure

@@ -9,7 +9,7 @@ import pytest
 
 from desta import kit
 from desta.analysis import inductor
-from desta.analysis.inductor import F_HIGH, F_LOW, F_TOP, Geometry
+from desta.analysis.inductor import F_HIGH, F_LOW, Geometry
 from test_benches import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,21 +26,22 @@ def corner(name: str) -> dict:
     return found[name]
 
 
-def ac_deck(g: Geometry, where: dict, extra: str = "", probe: str = "") -> str:
-    """LA driven against LB, centre tap open, shunt capacitance dropped."""
-    pins = "la lc 0 0" if g.model == "inductor3" else "la 0 0"
+def ac_deck(g: Geometry, where: dict, shunt: int = 1, extra: str = "", probe: str = "") -> str:
+    """A balanced current from LA to LB, centre tap open, B grounded."""
+    pins = "la lc lb 0" if g.model == "inductor3" else "la lb 0"
     return f"""* Inductor model at {where['name']}
 .include {LIBRARY}
 .param rsh_tm1 = {where['rsh_tm1']}
 .param rsh_tm2 = {where['rsh_tm2']}
 .temp {where['temp']}
-V1 la 0 dc 0 ac 1
-X1 {pins} {g.model} w={g.w} s={g.s} d={g.d} nr_r={g.turns} shunt=0
+I1 lb la dc 0 ac 1
+Ra la 0 1e9
+Rb lb 0 1e9
+X1 {pins} {g.model} w={g.w} s={g.s} d={g.d} nr_r={g.turns} shunt={shunt}
 {extra}
 .control
 ac lin 3 {F_LOW} {F_HIGH}
-let z = -v(la)/i(v1)
-let rz = real(z)
+let z = v(la) - v(lb)
 let lz = imag(z)/(2*pi*real(frequency))
 let qz = imag(z)/real(z)
 let l_low = lz[0]
@@ -56,7 +57,7 @@ print l_low q_low l_high q_high
 
 def test_mohan_against_pcell_estimate():
     g = Geometry("inductor3", 2e-6, 2.1e-6, 25.84e-6, 2)
-    value = inductor.inductance(g)
+    value = inductor.mohan(g)
     print(f"Mohan {value * 1e12:.1f} pH, PCell lEstim 221.5 pH")
 
     # The PCell's estimate comes from another method and leaves out the
@@ -65,15 +66,15 @@ def test_mohan_against_pcell_estimate():
     assert value == pytest.approx(213.9e-12, rel=1e-3)
 
 
-@pytest.mark.parametrize("g, name", [(TANK, "tt"), (TANK, "slow"), (SMALL, "tt"), (SMALL, "slow"),
-                                     (THREE, "fast"), (PAIR, "tt")])
-def test_ngspice_matches_python(tmp_path, g, name):
+@pytest.mark.parametrize("g, name, shunt", [(TANK, "tt", 1), (TANK, "slow", 0), (SMALL, "tt", 1),
+                                            (SMALL, "slow", 1), (THREE, "fast", 0), (PAIR, "tt", 1)])
+def test_ngspice_matches_python(tmp_path, g, name, shunt):
     where = corner(name)
-    print(f"ngspice AC of {g.label()} at {name}")
-    figures = run_deck(ac_deck(g, where), tmp_path, warnings=False)
+    print(f"ngspice AC of {g.label()} at {name}, shunt={shunt}")
+    figures = run_deck(ac_deck(g, where, shunt), tmp_path, warnings=False)
     for tag, f in (("low", F_LOW), ("high", F_HIGH)):
-        l_python = inductor.inductance_at(g, where, f)
-        q_python = inductor.quality(g, where, f)
+        z = inductor.differential(g, where, f, shunt=bool(shunt))
+        l_python, q_python = z.imag / (2 * math.pi * f), z.imag / z.real
         print(f"  {f / 1e9:g} GHz: L {figures[f'l_{tag}'] * 1e12:.1f} / {l_python * 1e12:.1f} pH, "
               f"Q {figures[f'q_{tag}']:.3f} / {q_python:.3f} (ngspice / Python)")
         assert figures[f"l_{tag}"] == pytest.approx(l_python, rel=0.02)
@@ -82,14 +83,29 @@ def test_ngspice_matches_python(tmp_path, g, name):
 
 def test_ngspice_shunt_capacitance(tmp_path):
     where = corner("tt")
-    extra = "X2 lb2 0 0 inductor2 w=6u s=2.1u d=61u nr_r=2"
-    probe = "op\nlet c_half = @c.x2.c1[capacitance]\nlet c_none = @c.x1.c1[capacitance]\nprint c_half c_none"
-    figures = run_deck(ac_deck(PAIR, where, extra, probe), tmp_path, warnings=False)
-    expected = inductor.substrate_cap(PAIR) / 2
-    print(f"C_sub/2 {figures['c_half'] * 1e15:.2f} fF in ngspice, {expected * 1e15:.2f} fF in Python; "
-          f"{figures['c_none']} with shunt=0")
-    assert figures["c_half"] == pytest.approx(expected, rel=1e-6)
+    extra = "X2 lb2 0 0 inductor2 w=6u s=2.1u d=61u nr_r=2 shunt=0"
+    probe = ("op\nlet c_end = @c.x1.c1[capacitance]\nlet c_mid = @c.x1.c3[capacitance]\n"
+             "let c_none = @c.x2.c1[capacitance]\nlet c_kept = @c.x2.c3[capacitance]\n"
+             "print c_end c_mid c_none c_kept")
+    figures = run_deck(ac_deck(PAIR, where, 1, extra, probe), tmp_path, warnings=False)
+    expected = inductor.shunt_values(PAIR)
+    print(f"end {figures['c_end'] * 1e15:.2f} / {expected['cend'] * 1e15:.2f} fF, middle "
+          f"{figures['c_mid'] * 1e15:.2f} / {expected['cmid'] * 1e15:.2f} fF (ngspice / Python); "
+          f"with shunt=0 the end holds {figures['c_none']} and the middle {figures['c_kept'] * 1e15:.2f} fF")
+    assert figures["c_end"] == pytest.approx(expected["cend"], rel=1e-6)
+    assert figures["c_mid"] == pytest.approx(expected["cmid"], rel=1e-6)
     assert figures["c_none"] == 0
+    assert figures["c_kept"] == pytest.approx(expected["cmid"], rel=1e-6)
+
+
+def test_shunt_shares_sum_to_metal_capacitance():
+    for g in (TANK, SMALL, PAIR):
+        values = inductor.shunt_values(g)
+        total = 2 * values["cend"] + values["cmid"]
+        print(f"{g.label()}: 2 x {values['cend'] * 1e15:.2f} + {values['cmid'] * 1e15:.2f} fF "
+              f"against C_sub {values['csub'] * 1e15:.2f} fF")
+        assert total == pytest.approx(values["csub"], rel=1e-9)
+        assert values["cend"] > 0 and values["cmid"] >= 0
 
 
 def test_resistance_scales_with_corner():
@@ -107,62 +123,30 @@ def test_resistance_scales_with_corner():
 
 def test_skin_factor_vanishes_at_low_frequency():
     where = corner("tt")
-    dc = inductor.dc_resistance(TANK, where)
+    dc = inductor.dc_resistance(TANK, where) + inductor.via_resistance(TANK)
     low = inductor.physical_resistance(TANK, where, 1.0)
     high = inductor.physical_resistance(TANK, where, F_LOW)
-    print(f"R_dc {dc:.4f}, R at 1 Hz {low:.4f}, R at 8 GHz {high:.4f} ohm")
+    print(f"R_dc with vias {dc:.4f}, R at 1 Hz {low:.4f}, R at 8 GHz {high:.4f} ohm")
     assert low == pytest.approx(dc, rel=1e-4)
-    assert high > 1.5 * dc
+    assert high > 1.2 * dc
 
 
-def scaled(factor: float) -> dict:
-    """The tt corner with both sheet resistances scaled."""
+def skin_factor(f: float, metal: str = "tm2") -> float:
     where = corner("tt")
-    return {"name": f"tt x{factor:.6f}", "temp": where["temp"],
-            "rsh_tm1": where["rsh_tm1"] * factor, "rsh_tm2": where["rsh_tm2"] * factor}
+    rows = inductor._frequency_rows("at", f, inductor.CALIBRATION)
+    return inductor._electrical(TANK, where, rows)[f"k_{metal}_at"]
 
 
-def free_q_low(factor: float) -> float:
-    """Q at f0 before the cap."""
-    where = scaled(factor)
-    return 2 * math.pi * F_LOW * inductor.inductance(SMALL) / inductor.physical_resistance(SMALL, where, F_LOW)
+@pytest.mark.parametrize("u, expected", [(1.0, 1.0857), (10.0, 10.0)])
+def test_skin_factor_against_hand_values(u, expected):
+    # TopMetal2 at tt: 0.011 ohm/sq over 3 um, so sigma = 30.3 MS/m, and u = t / (2 delta)
+    sigma = 1 / (0.011 * 3e-6)
+    f = (2 * u / 3e-6) ** 2 / (math.pi * 4e-7 * math.pi * sigma)
 
-
-def free_q_high(factor: float) -> float:
-    """Q at the top of the fit that the physical resistance there would give."""
-    where = scaled(factor)
-    low = inductor.impedance(SMALL, where, F_LOW).real
-    high = inductor.physical_resistance(SMALL, where, F_TOP)
-    return 2 * math.pi * F_TOP * (inductor.inductance(SMALL) - inductor.TAU * (high - low)) / high
-
-
-def crossing(q_of, low: float, high: float) -> float:
-    """Sheet scale where q_of falls through 20, by bisection."""
-    assert q_of(low) > 20 > q_of(high)
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if q_of(middle) > 20 else (low, middle)
-    return (low + high) / 2
-
-
-@pytest.mark.parametrize("f, q_of, bounds", [(F_LOW, free_q_low, (0.05, 1.0)),
-                                             (F_TOP, free_q_high, (1.0, 4.0))])
-def test_q_cap(f, q_of, bounds):
-    edge = crossing(q_of, *bounds)
-
-    # Just above 20 is capped exactly
-    above = scaled(edge * 0.999)
-    print(f"{f / 1e9:g} GHz, {above['name']}: free Q {q_of(edge * 0.999):.4f}, "
-          f"model Q {inductor.quality(SMALL, above, f):.9f}")
-    assert q_of(edge * 0.999) > 20
-    assert inductor.quality(SMALL, above, f) == pytest.approx(20, rel=1e-9)
-
-    # Just below 20 keeps its own value
-    below = scaled(edge * 1.001)
-    print(f"{f / 1e9:g} GHz, {below['name']}: free Q {q_of(edge * 1.001):.4f}, "
-          f"model Q {inductor.quality(SMALL, below, f):.9f}")
-    assert inductor.quality(SMALL, below, f) == pytest.approx(q_of(edge * 1.001), rel=1e-9)
-    assert inductor.quality(SMALL, below, f) < 20
+    # By hand, u (sinh 2u + sin 2u) / (cosh 2u - cos 2u): 4.536 / 4.178 at u = 1, and u itself when thick
+    factor = skin_factor(f)
+    print(f"u = {u:g} at {f / 1e9:.3f} GHz: factor {factor:.4f}, by hand {expected}")
+    assert factor == pytest.approx(expected, rel=1e-3)
 
 
 def test_fit_holds_inductance_at_f0():
@@ -266,15 +250,3 @@ def test_table_prints_every_corner(capsys):
     print(text)
     for name in ("tt", "slow", "fast"):
         assert f"| {name} |" in text
-
-
-@pytest.mark.parametrize("g", [TANK, SMALL, THREE])
-def test_q_held_at_20_up_to_25_ghz(g):
-    worst = (0.0, 0.0, "")
-    for where in inductor.corners():
-        for step in range(100, 2501):
-            f = step * 1e7
-            worst = max(worst, (inductor.quality(g, where, f), f, where["name"]))
-    print(f"{g.label()}: highest Q {worst[0]:.3f} at {worst[1] / 1e9:g} GHz, {worst[2]}")
-    # The peak sits at f0 to within the fit's rounding of TAU
-    assert worst[0] <= 20 * (1 + 1e-6)

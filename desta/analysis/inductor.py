@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from desta import kit
 from desta.analysis import is_number
 from desta.prim.inductor import LEAST_TURNS, MODELS
@@ -16,17 +18,13 @@ from desta.units import parse_si
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "prims.limits.toml"
 
-# Datasheet points (the VCO's f0 and 3f0), the top of the fit and the Q cap
+# Datasheet points (the VCO's f0 and 3f0) and the top of the resistance fit
 F_LOW = 8e9
 F_HIGH = 24e9
 F_TOP = 25e9
-Q_MAX = 20
 
-# The cap holds Q at exactly 20 at F_LOW and F_TOP. TAU sets the Rp-Lp
-# corner, and with 7.71 ps the capped Q peaks at F_LOW, so it stays at or
-# under 20 (to 1 ppm) from 1 to 25 GHz; a shorter one lets Q rise past 20 just
-# above f0, a longer one just below it. L is 3 to 4 % low at 3f0 on the tank
-# coils.
+# TAU sets the corner of the Rp-Lp ladder that carries the rise of the series
+# resistance between F_LOW and F_TOP.
 TAU = 7.71e-12
 
 # Mohan current-sheet coefficients for octagons
@@ -34,6 +32,19 @@ C1, C2, C3, C4 = 1.07, 2.29, 0.0, 0.19
 
 MU0 = 4e-7 * math.pi
 TAN8 = math.sqrt(2) - 1
+
+# Calibration against Palace runs of the study in spec/em.toml, printed by
+# `python -m desta.analysis.coil_fit` from tests/cases/em/points.csv
+CALIBRATION = {
+    "l_scale": 0.8748,
+    "lead_l": 2.099e-07,
+    "via_r": 3.587e-12,
+    "sub_eddy": 1.241e-10,
+    "end_share": 0.2487,
+    "cross_cap": 8.928e-06,
+    "side_cap": 4.319e-17,
+    "sub_tau": 7.726e-10,
+}
 
 # PCell drawing constants: its grid and feed length in m, and its tan(22.5 deg)
 GRID = 10e-9
@@ -130,22 +141,26 @@ def _corner_names(corner: dict) -> dict[str, float]:
 #
 # Every quantity is one row of text that both Python and ngspice evaluate, so
 # the library and this module share one source. The rows use only + - * /,
-# sqrt, exp, ln, floor, max and min.
+# sqrt, exp, ln, sin, cos, floor, max and min.
 
 def num(value: float) -> str:
     return repr(float(value))
 
 
-def _geometry_rows(model: str) -> list[tuple[str, str]]:
+def _calibration_rows(cal: dict) -> list[tuple[str, str]]:
+    return [(name, num(value)) for name, value in cal.items()]
+
+
+def _geometry_rows(model: str, cal: dict) -> list[tuple[str, str]]:
     tapped = model == "inductor3"
     start = "s + w/2" if tapped else "s/2"
-    rows = [
+    rows = _calibration_rows(cal) + [
         # Mohan inductance from the drawn diameters
         ("dout", f"d + 2*nr_r*w + 2*(nr_r - 1)*(s + {num(GRID)})"),
         ("davg", "(dout + d)/2"),
         ("fill", "(dout - d)/(dout + d)"),
-        ("lind", f"{num(MU0 * C1 / 2)}*nr_r*nr_r*davg*(ln({num(C2)}/fill) + {num(C3)}*fill "
-                 f"+ {num(C4)}*fill*fill)"),
+        ("lmohan", f"{num(MU0 * C1 / 2)}*nr_r*nr_r*davg*(ln({num(C2)}/fill) + {num(C3)}*fill "
+                   f"+ {num(C4)}*fill*fill)"),
 
         # Half gap of the crossings and counts that depend on nr_r
         ("xvia", f"w*{num(math.sqrt(0.5))} + s/2 + {num(VIA_SLOPE)}*s + {num(2 * GRID)}"),
@@ -169,6 +184,8 @@ def _geometry_rows(model: str) -> list[tuple[str, str]]:
             ("len_tm2", "spiral + crossings*cross + 2*xvia"),
             ("len_tm1", "crossings*(cross + 2*w) + 2*feed"),
             ("tap", num(PIN_ROW)),
+            ("transitions", "2*crossings + 2"),
+            ("leads", "2*feed"),
         ]
     else:
         rows += [
@@ -176,7 +193,15 @@ def _geometry_rows(model: str) -> list[tuple[str, str]]:
             ("len_tm2", f"spiral + crossings*cross + 2*xvia + one_turn*{num(2 * PIN_ROW)}"),
             ("len_tm1", "crossings*(cross + 2*w) + (1 - one_turn)*2*feed"),
             ("tap", "0"),
+            ("transitions", "2*crossings + (1 - one_turn)*2"),
+            ("leads", f"(1 - one_turn)*2*feed + one_turn*{num(2 * PIN_ROW)}"),
         ]
+
+    # Spiral and the two feed leads to the pin row
+    rows.append(("lind", "l_scale*lmohan + lead_l*leads"))
+
+    # TopVia2 arrays where the path changes metal, each about w by w
+    rows.append(("rvia", "via_r*transitions/(w*w)"))
     return rows
 
 
@@ -185,19 +210,27 @@ def _metal_rows() -> list[tuple[str, str]]:
     for metal in METALS:
         rows.append((f"rt_{metal.tag}", f"{metal.sheet}*(1 + {num(metal.tc)}*(temper - {num(T_NOM)}))"))
         rows.append((f"rdc_{metal.tag}", f"rt_{metal.tag}*len_{metal.tag}/w"))
+
+
     return rows
 
 
-def _frequency_rows(tag: str, frequency: float) -> list[tuple[str, str]]:
-    """Skin-effect resistance at one frequency; current flows on both faces."""
+def _frequency_rows(tag: str, frequency: float, cal: dict) -> list[tuple[str, str]]:
+    """Series resistance at one frequency: skin effect in a slab fed on both faces, and the eddy
+    loss in the substrate under the spiral, which rises with the square of frequency and with the
+    cube of the spiral's size."""
     rows = []
     for metal in METALS:
         half = num(metal.thickness / 2)
         scale = num(math.pi * frequency * MU0 / metal.thickness)
-        rows.append((f"u_{metal.tag}_{tag}", f"{half}*sqrt({scale}/rt_{metal.tag})"))
-        rows.append((f"k_{metal.tag}_{tag}", f"u_{metal.tag}_{tag}/(1 - exp(-u_{metal.tag}_{tag}))"))
+        u, k = f"u_{metal.tag}_{tag}", f"k_{metal.tag}_{tag}"
+        rows.append((u, f"{half}*sqrt({scale}/rt_{metal.tag})"))
+        rows.append((k, f"{u}*((exp(2*{u}) - exp(-2*{u}))/2 + sin(2*{u}))"
+                        f"/((exp(2*{u}) + exp(-2*{u}))/2 - cos(2*{u}))"))
     terms = " + ".join(f"rdc_{metal.tag}*k_{metal.tag}_{tag}" for metal in METALS)
-    rows.append((f"rphys_{tag}", terms))
+    rows.append((f"rskin_{tag}", terms))
+    rows.append((f"eddy_{tag}", f"sub_eddy*{num(frequency ** 2)}*nr_r*nr_r*davg*davg*davg"))
+    rows.append((f"rphys_{tag}", f"rskin_{tag} + eddy_{tag} + rvia"))
     return rows
 
 
@@ -209,8 +242,8 @@ def _fit_rows() -> list[tuple[str, str]]:
     g_low = x_low / (1 + x_low)
     g_high = x_high / (1 + x_high)
     return [
-        ("rlow", f"max(rphys_low, {num(low / Q_MAX)}*lind)"),
-        ("rhigh", f"max(rphys_high, {num(high / (Q_MAX + high * TAU))}*(lind + {num(TAU)}*rlow))"),
+        ("rlow", "rphys_low"),
+        ("rhigh", "rphys_high"),
         ("rpar", f"(rhigh - rlow)/{num(g_high - g_low)}"),
         ("rser", f"rlow - {num(g_low)}*rpar"),
         ("lser", f"lind - {num(TAU / (1 + x_low))}*rpar"),
@@ -218,45 +251,74 @@ def _fit_rows() -> list[tuple[str, str]]:
     ]
 
 
-def _cap_rows() -> list[tuple[str, str]]:
+def _cap_rows(cal: dict) -> list[tuple[str, str]]:
     terms = []
     for metal, length in (("TopMetal2", "(len_tm2 + tap)"), ("TopMetal1", "len_tm1")):
         area, edge = kit.magic_substrate_cap(metal)
         terms.append(f"({num(area * 1e-6)}*w + {num(2 * edge * 1e-12)})*{length}")
-    return [("csub", " + ".join(terms))]
+    return [
+        ("csub", " + ".join(terms)),
+
+        # Shares of csub at each end and at the middle, which sum to csub
+        ("cend", "end_share*csub"),
+        ("cmid", "(1 - 2*end_share)*csub"),
+
+        # End to end: the underpass over the turns, the side walls of neighbouring turns, and the
+        # path through the metal's oxide
+        # capacitance and the substrate, whose resistance falls as the spiral's area grows
+        ("ccross", "cross_cap*crossings*w*w + side_cap*spiral*(nr_r - 1)/nr_r/s"),
+        ("rsubx", "sub_tau/csub"),
+    ]
 
 
-def _rows(model: str, cap: bool = False) -> list[tuple[str, str]]:
-    rows = _geometry_rows(model) + _metal_rows()
-    rows += _frequency_rows("low", F_LOW) + _frequency_rows("high", F_TOP) + _fit_rows()
+def _rows(model: str, cap: bool = False, cal: dict | None = None) -> list[tuple[str, str]]:
+    cal = CALIBRATION if cal is None else cal
+    rows = _geometry_rows(model, cal) + _metal_rows()
+    rows += _frequency_rows("low", F_LOW, cal) + _frequency_rows("high", F_TOP, cal) + _fit_rows()
     if cap:
-        rows += _cap_rows()
+        rows += _cap_rows(cal)
     return rows
 
 
-FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "ln": math.log, "floor": math.floor, "max": max, "min": min}
+FUNCTIONS = {"__builtins__": {}, "sqrt": math.sqrt, "exp": math.exp, "ln": math.log, "sin": math.sin,
+             "cos": math.cos, "floor": math.floor, "max": max, "min": min}
+_COMPILED: dict[str, object] = {}
 
 
 def _evaluate(rows: list[tuple[str, str]], names: dict[str, float]) -> dict[str, float]:
     values = dict(names)
     for name, text in rows:
-        values[name] = float(eval(text, {"__builtins__": {}, **FUNCTIONS}, values))
+        code = _COMPILED.get(text)
+        if code is None:
+            code = _COMPILED[text] = compile(text, name, "eval")
+        values[name] = float(eval(code, FUNCTIONS, values))
     return values
 
 
 def _geometry(g: Geometry) -> dict[str, float]:
-    return _evaluate(_geometry_rows(g.model), g.names)
+    return _evaluate(_geometry_rows(g.model, CALIBRATION), g.names)
 
 
-def _electrical(g: Geometry, corner: dict, extra: list[tuple[str, str]] = ()) -> dict[str, float]:
-    return _evaluate(_rows(g.model) + list(extra), {**g.names, **_corner_names(corner)})
+def _electrical(g: Geometry, corner: dict, extra: list[tuple[str, str]] = (), cal: dict | None = None,
+                cap: bool = False) -> dict[str, float]:
+    return _evaluate(_rows(g.model, cap, cal) + list(extra), {**g.names, **_corner_names(corner)})
 
 
 # Python interface
 
 def inductance(g: Geometry) -> float:
-    """Differential inductance LA to LB in H (Mohan current sheet, octagon)."""
+    """Differential inductance LA to LB in H: the calibrated current sheet and the feed leads."""
     return _geometry(g)["lind"]
+
+
+def mohan(g: Geometry) -> float:
+    """Mohan's current-sheet inductance of the octagon in H, before calibration."""
+    return _geometry(g)["lmohan"]
+
+
+def via_resistance(g: Geometry) -> float:
+    """Resistance of the TopVia2 arrays on the path LA to LB in ohm."""
+    return _geometry(g)["rvia"]
 
 
 def lengths(g: Geometry) -> dict[str, float]:
@@ -281,24 +343,51 @@ def dc_resistance(g: Geometry, corner: dict, metal: str | None = None) -> float:
 
 
 def physical_resistance(g: Geometry, corner: dict, f: float) -> float:
-    """Series resistance with skin effect at f in Hz, before the Q cap."""
+    """Series resistance at f in Hz that the ladder is fitted to at F_LOW and F_TOP."""
     if not is_number(f) or f <= 0:
         raise ValueError(f"frequency must be positive and finite, got {f!r}")
-    return _electrical(g, corner, _frequency_rows("at", f))["rphys_at"]
+    return _electrical(g, corner, _frequency_rows("at", f, CALIBRATION))["rphys_at"]
 
 
-def fit(g: Geometry, corner: dict) -> tuple[float, float, float, float]:
+def fit(g: Geometry, corner: dict, cal: dict | None = None) -> tuple[float, float, float, float]:
     """Series branch elements (R0, Rp, Lp, L0) at the corner."""
-    values = _electrical(g, corner)
+    values = _electrical(g, corner, cal=cal)
     return values["rser"], values["rpar"], values["lpar"], values["lser"]
 
 
-def impedance(g: Geometry, corner: dict, f: float) -> complex:
-    """Series branch R0 + jwL0 + (Rp || jwLp) at f in Hz, shunt capacitance left out."""
-    r0, rp, lp, l0 = fit(g, corner)
-    omega = 2 * math.pi * f
+def _series(values: dict, omega: float) -> complex:
+    rp, lp = values["rpar"], values["lpar"]
     parallel = rp * 1j * omega * lp / (rp + 1j * omega * lp) if rp > 0 else 0
-    return r0 + 1j * omega * l0 + parallel
+    return values["rser"] + 1j * omega * values["lser"] + parallel
+
+
+def impedance(g: Geometry, corner: dict, f: float) -> complex:
+    """Series branch R0 + jwL0 + (Rp || jwLp) at f in Hz, every capacitance left out."""
+    return _series(_electrical(g, corner), 2 * math.pi * f)
+
+
+def shunt_values(g: Geometry, cal: dict | None = None) -> dict[str, float]:
+    """Capacitances in F and the substrate resistance in ohm of the model's shunt network."""
+    cal = CALIBRATION if cal is None else cal
+    values = _evaluate(_geometry_rows(g.model, cal) + _cap_rows(cal), g.names)
+    return {name: values[name] for name in ("csub", "cend", "cmid", "ccross", "rsubx")}
+
+
+def differential(g: Geometry, corner: dict, frequencies, shunt: bool = True, cal: dict | None = None):
+    """Impedance from LA to LB of the whole subcircuit, driven by a balanced current with B grounded.
+
+    By symmetry the middle node stays at B, so cmid carries nothing, both end capacitors lie in
+    series across the coil, and the underpass and substrate branches lie across it as well.
+    """
+    values = _electrical(g, corner, cal=cal, cap=True)
+    found = []
+    for f in np.atleast_1d(frequencies):
+        omega = 2 * math.pi * f
+        admittance = 1 / _series(values, omega) + 1j * omega * (values["ccross"] + shunt * values["cend"] / 2)
+        if values["rsubx"] > 0:
+            admittance += 1 / (values["rsubx"] + 1 / (1j * omega * values["csub"]))
+        found.append(1 / admittance)
+    return np.array(found) if np.ndim(frequencies) else found[0]
 
 
 def quality(g: Geometry, corner: dict, f: float) -> float:
@@ -312,7 +401,7 @@ def inductance_at(g: Geometry, corner: dict, f: float) -> float:
 
 def substrate_cap(g: Geometry) -> float:
     """Capacitance of all drawn top metal to substrate in F, from Magic's nominal coefficients."""
-    return _evaluate(_geometry_rows(g.model) + _cap_rows(), g.names)["csub"]
+    return shunt_values(g)["csub"]
 
 
 def corners(path: Path = LIMITS) -> list[dict]:
@@ -379,36 +468,38 @@ def _subckt(model: str) -> list[str]:
     # Put temper in model cards, never in element values. ngspice turns an R
     # or L whose value holds temper into a behavioural source, which has no
     # thermal noise and which K cannot couple.
-    share = "/3" if tapped else ""
-    half = "/2" if tapped else ""
-    cards = (("r", "rser", "rseries", half), ("r", "rpar", "rparallel", half),
-             ("l", "lser", "lseries", share), ("l", "lpar", "lparallel", half))
+    cards = (("r", "rser", "rseries", "/2"), ("r", "rpar", "rparallel", "/2"),
+             ("l", "lser", "lseries", "/3"), ("l", "lpar", "lparallel", "/2"))
     for kind, row, card, scale in cards:
         key = "r" if kind == "r" else "ind"
         lines.append(f".model {card} {kind}({key}={{({_inline(row, table, hot)}){scale}}})")
 
-    if tapped:
-        # The halves are coupled by 0.5, an assumption: only the differential
-        # inductance is computed. Two halves of L0/3 then give L0 from LA to LB.
-        lines += [
-            "R1 LA a1 rseries",
-            "L1 a1 a2 lseries",
-            "R2 a2 LC rparallel",
-            "L2 a2 LC lparallel",
-            "R3 LC b2 rparallel",
-            "L3 LC b2 lparallel",
-            "L4 b2 b1 lseries",
-            "R4 b1 LB rseries",
-            "K1 L1 L4 0.5",
-        ]
-    else:
-        lines += [
-            "R1 LA a1 rseries",
-            "L1 a1 a2 lseries",
-            "R2 a2 LB rparallel",
-            "L2 a2 LB lparallel",
-        ]
-    lines += ["C1 LA B c={csub/2*shunt}", "C2 LB B c={csub/2*shunt}", f".ends {model}"]
+    # Two equal halves about the middle node, the centre tap LC of inductor3.
+    # The halves are coupled by 0.5, an assumption: only the differential
+    # inductance is computed. Two halves of L0/3 then give L0 from LA to LB.
+    middle = "LC" if tapped else "m"
+    lines += [
+        "R1 LA a1 rseries",
+        "L1 a1 a2 lseries",
+        f"R2 a2 {middle} rparallel",
+        f"L2 a2 {middle} lparallel",
+        f"R3 {middle} b2 rparallel",
+        f"L3 {middle} b2 lparallel",
+        "L4 b2 b1 lseries",
+        "R4 b1 LB rseries",
+        "K1 L1 L4 0.5",
+    ]
+
+    # Shunt network: shunt=0 drops only the end capacitors, which the extraction writes
+    lines += [
+        "C1 LA B c={cend*shunt}",
+        "C2 LB B c={cend*shunt}",
+        f"C3 {middle} B c={{cmid}}",
+        "C4 LA LB c={ccross}",
+    ]
+    if CALIBRATION["sub_tau"] > 0:
+        lines += ["C5 LA x1 c={csub}", "R5 x1 LB r={rsubx}"]
+    lines.append(f".ends {model}")
     return lines
 
 
@@ -419,7 +510,7 @@ def lib_text() -> str:
         "* Needs the global parameters rsh_tm1 and rsh_tm2 (ohm per square) of the corner;",
         "* the temperature comes from ngspice's temper.",
         "* Instance parameters are the PCell's w, s, d in m and nr_r; shunt=0 drops the",
-        "* capacitance to substrate for extracted netlists.",
+        "* capacitors from the ends to substrate, which extracted netlists hold as wiring.",
     ]
     for model in MODELS:
         lines += [""] + _subckt(model)

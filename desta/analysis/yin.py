@@ -35,11 +35,11 @@ LETTER_CS = 50e-15
 LETTER_CGS = 30e-15
 LETTER_GM = 20e-3
 
-# Planned tank 2 of one side. Ls is half of the 0.497 nH differential coil, and Cs is all the
+# Planned tank 2 of one side. Ls is half of the 0.4538 nH differential coil, and Cs is all the
 # capacitance from a source to ground outside the transistor, chosen so that Ls resonates with
 # Cs and the device's own source capacitance (Cgs + Csb at tt, 2.5 mA) at 24 GHz.
-PLANNED_LS = 248.5e-12
-PLANNED_CS = 124e-15
+PLANNED_LS = 226.9e-12
+PLANNED_CS = 141e-15
 TANK2_TARGET = 24e9
 
 # Operating-point values that the bench prints

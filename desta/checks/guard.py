@@ -10,6 +10,7 @@ import klayout.db as db
 
 from desta import kit
 from desta.prim.base import GUARDS
+from desta.prim.guard import INDUCTOR_CUT
 
 KEYS = ("class", "kind", "cell", "ports", "params")
 LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "IND", "PolyRes")
@@ -105,6 +106,14 @@ def holes(region: db.Region) -> list[tuple[db.Polygon, db.Region]]:
     return found
 
 
+def bridged(region: db.Region, cut: int) -> db.Region:
+    """The region with every gap of at most cut nm filled."""
+    if not cut:
+        return region.merged()
+    half = cut // 2
+    return region.sized(half).sized(-half).merged()
+
+
 def outside(devices: db.Region, region: db.Region) -> int:
     """Count the device shapes that no hole of region holds."""
     return devices.not_inside(sum((hole for _, hole in holes(region)), db.Region())).count()
@@ -147,22 +156,30 @@ def check_cell(path) -> Result:
         result.problems.append(NO_DEVICE)
         return result
 
-    # Require the tie and its Metal1 to close around the devices
-    loose = outside(devices, tie)
+    # Require the tie and its Metal1 to close around the devices; a spiral's ring may be cut once
+    cut = INDUCTOR_CUT if description["kind"] == "inductor" else 0
+    closed = bridged(tie, cut)
+    loose = outside(devices, closed)
     if loose:
         result.problems.append(f"{problem} ({loose} of {devices.count()} device shapes outside)")
         return result
     metal = shapes["Metal1"] & tie
-    loose = outside(devices, metal)
+    loose = outside(devices, bridged(metal, cut))
     if loose:
         result.problems.append(f"ring Metal1 is not closed around the devices ({loose} device shapes outside)")
 
     # Look for contacts on every side of each hole
     rings = set()
-    for polygon, hole in holes(tie):
+    for polygon, hole in holes(closed):
         if devices.inside(hole).is_empty():
             continue
         rings.add(polygon)
+        if cut:
+            for opening, region in ((problem, tie), ("ring Metal1 is not closed", metal)):
+                pieces = region.interacting(db.Region(polygon)).merged().count()
+                if pieces > 1:
+                    result.problems.append(f"{opening}: cut in {pieces} places, and a spiral's ring "
+                                           f"may be cut once, by at most {cut} nm")
         sides = contacted_sides(shapes["Cont"].inside(metal & db.Region(polygon)), hole.bbox())
         result.sides += len(sides)
         result.problems += [f"no contact on the ring's {side} side" for side in SIDES if side not in sides]

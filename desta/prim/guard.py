@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from desta import kit
 from desta.prim.base import Primitive, spec
 from desta.units import name_part, to_nm
 from desta.views.draw import Canvas, nm_rule
@@ -13,16 +14,21 @@ TIES = ("ptap", "ntap")
 # Clear space from a device's outline to the ring's inner edge
 CLEARANCE = 500
 
+# Cut in a spiral's ring, so that the field of the coil drives no current around the ring
+INDUCTOR_CUT = 2000
+
 
 def corner_inset() -> int:
     return nm_rule("Cnt_b1") - 2 * nm_rule("Cnt_c") + 40
 
 
-def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss", tie: str = "ptap") -> db.Box:
-    """Draw a closed tie ring just outside inner; return its outer box.
+def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss", tie: str = "ptap",
+              cut: int = 0) -> db.Box:
+    """Draw a tie ring just outside inner; return its outer box.
 
     A ptap ring ties the substrate. An ntap ring ties an NWell that covers the
     ring and everything inside it, so PMOS devices placed within share its well.
+    With cut, the top side is open by that many nm at its middle.
     """
     if tie not in TIES:
         raise ValueError(f"unknown tie {tie!r}; expected one of {', '.join(TIES)}")
@@ -33,6 +39,11 @@ def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss", tie: 
         db.Box(outer.left, inner.bottom, inner.left, inner.top),
         db.Box(inner.right, inner.bottom, outer.right, inner.top),
     ]
+    if cut:
+        top = sides.pop(1)
+        middle = top.center().x // kit.GRID * kit.GRID
+        left = middle - cut // 2 // kit.GRID * kit.GRID
+        sides[1:1] = [db.Box(top.left, top.bottom, left, top.top), db.Box(left + cut, top.bottom, top.right, top.top)]
     implant = nm_rule("pSD_c1")
     for side in sides:
         canvas.rect("Activ", side.left, side.bottom, side.right, side.top)
@@ -45,9 +56,9 @@ def draw_ring(canvas: Canvas, inner: db.Box, ring: int, port: str = "vss", tie: 
 
     # Keep the side contacts clear of the corner rows
     inset = corner_inset()
-    for side in sides[:2]:
+    for side in sides[:-2]:
         canvas.contacts(side)
-    for side in sides[2:]:
+    for side in sides[-2:]:
         canvas.contacts(db.Box(side.left, side.bottom + inset, side.right, side.top - inset))
 
     canvas.pin(port, "Metal1", sides[0])

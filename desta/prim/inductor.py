@@ -7,7 +7,7 @@ import klayout.db as db
 
 from desta import kit
 from desta.prim.base import Primitive, spec
-from desta.prim.guard import CLEARANCE, draw_ring
+from desta.prim.guard import CLEARANCE, INDUCTOR_CUT, draw_ring
 from desta.units import name_part, to_nm, um
 from desta.views.draw import Canvas
 
@@ -53,8 +53,8 @@ class Inductor(Primitive):
     d: float = spec("inner diameter of the innermost turn in m, across flats")
     turns: int = spec("number of turns (the PCell's nr_r)")
     model: str = spec("inductor2: two terminals; inductor3: with centre tap", default="inductor3")
-    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss, the cell's only vss metal "
-                      "(none is refused)", default="ring")
+    guard: str = spec("ring: enclose in a substrate-tie ring tied to vss, the cell's only vss metal, "
+                      "cut once so that it carries no loop current (none is refused)", default="ring")
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -108,9 +108,9 @@ class Inductor(Primitive):
             metal, box = terminal_pin(canvas.layout, spiral, terminal)
             canvas.pin(terminal.lower(), metal, box)
 
-        # Substrate-tie ring, the only vss metal
+        # Substrate-tie ring, the only vss metal, cut so that it carries no loop current
         inner = canvas.cell.bbox().enlarged(CLEARANCE, CLEARANCE)
-        draw_ring(canvas, inner, to_nm(0.5e-6))
+        draw_ring(canvas, inner, to_nm(0.5e-6), cut=INDUCTOR_CUT)
 
 
 def terminal_pin(layout: db.Layout, spiral: db.Cell, terminal: str) -> tuple[str, db.Box]:

@@ -22,3 +22,15 @@ It installs what it needs, builds every view with `make`, runs `make test`, runs
 ## Sizes that the command line accepts
 
 A review draws primitives of random legal sizes and runs them through `signoff run`, so every size that `desta prim` accepts must either pass drc, lvs, pex and lef alone or be refused with an error that names the field. When a size fails, fix the generator at its cause, list that cell in `spec/prims.toml` and `signoff/prims.toml` so that CI keeps checking it, and add a test of the generator.
+
+## Field-solver study
+
+The spiral model's calibration (`CALIBRATION` in `desta/analysis/inductor.py`) is fitted to the field-solver table in `tests/cases/em`, which CI reads but does not make. When you change a coil's drawing, the study file `spec/em.toml` or the model's form, run the study again and refit:
+
+```
+make em                                   # about 90 minutes on six ranks; RANKS=N sets the ranks
+.venv/bin/python -m desta.analysis.coil_fit   # prints the calibration to copy into inductor.py
+make models study
+```
+
+`python -m desta.analysis.em --reuse --only NAME` runs part of the study while you work and keeps each finished run whose order (coil drawing, mesh, model box, solver settings and versions) has not changed. Only a whole run writes the tables. A model test that misses its tolerance after a refit stays in as a `miss:tests` row of `signoff/pending` with its figure.
