@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from desta import kit
-from desta.analysis import em
+from desta.analysis import coil_fit, em
 from desta.analysis.em import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -408,3 +408,54 @@ def test_order_survives_json(run):
     # Compare after a JSON round trip, as the reuse check does
     order = run.order()
     assert json.loads(json.dumps(order)) == order
+
+
+# Coupling of a pair
+
+def pair_run():
+    _, runs = em.read_study()
+    return next(run for run in runs if len(run.coils) == 2)
+
+
+def test_pair_rows_by_hand():
+    run = pair_run()
+    f = 8e9
+    omega = 2 * math.pi * f
+
+    # L1 1.6 nH, L2 0.55 nH, M -6 pH by hand, with Z12 and Z21 unequal in their real parts
+    z = np.array([[3.9 + 1j * omega * 1.6e-9, 0.02 - 1j * omega * 6e-12],
+                  [0.03 - 1j * omega * 6e-12, 2.9 + 1j * omega * 0.55e-9]])
+    row = em.pair_rows(run, {"points": [(f, z)], "unknowns": 1, "ranks": 1, "build_s": 0, "solve_s": 0})[0]
+    k = -6e-12 / math.sqrt(1.6e-9 * 0.55e-9)
+    print(f"M {row['m_ph']} pH, k {row['k']}; by hand -6 pH and {k:.5g}")
+    assert float(row["l1_nh"]) == pytest.approx(1.6, rel=1e-4)
+    assert float(row["l2_nh"]) == pytest.approx(0.55, rel=1e-4)
+    assert float(row["m_ph"]) == pytest.approx(-6.0, rel=1e-4)
+    assert float(row["k"]) == pytest.approx(k, rel=1e-4)
+
+
+def test_committed_pair_table_reads():
+    pairs = coil_fit.read_pairs()
+    print("; ".join(f"{pair.run}: k {pair.k:.4f}, M {pair.m * 1e12:.2f} pH" for pair in pairs))
+    assert pairs and all(0 < abs(pair.k) < 0.2 for pair in pairs)
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "no header"),
+    ("run,spacing_um,f_ghz,z11_im,z22_im,z12_im\n", "no column z21_im"),
+    ("run,spacing_um,f_ghz,z11_im,z22_im,z12_im,z21_im\n", "no rows"),
+    ("run,spacing_um,f_ghz,z11_im,z22_im,z12_im,z21_im\nr,300,8,79.7,x,-0.28,-0.28\n", "row 2"),
+    ("run,spacing_um,f_ghz,z11_im,z22_im,z12_im,z21_im\nr,300,8,79.7,-28.4,-0.28,-0.28\n", "not positive"),
+])
+def test_pair_table_refused(tmp_path, text, problem):
+    path = tmp_path / "pairs.csv"
+    path.write_text(text)
+    print(f"pair table {text!r}")
+    with pytest.raises(ValueError, match=problem):
+        coil_fit.read_pairs(path)
+
+
+def test_pair_table_missing(tmp_path):
+    print("pair table that is not there")
+    with pytest.raises(ValueError, match="missing"):
+        coil_fit.read_pairs(tmp_path / "pairs.csv")
