@@ -1,6 +1,5 @@
 # Plots of the inductor datasheet
 
-import csv
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -56,12 +55,6 @@ def save(figure, path: Path) -> None:
     figure.savefig(path, dpi=110, metadata={"Description": NOTE})
     plt.close(figure)
     print(f"inductor_plots: wrote {path}")
-
-
-def read_rows(path: Path) -> list[dict]:
-    """Every row of the EM table, comment lines left out."""
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    return list(csv.DictReader(lines))
 
 
 def read_sweeps(path: Path, rows: list[dict]) -> list[Sweep]:
@@ -277,8 +270,8 @@ def comparison_plot(out: Path, points: list[coil_fit.Point], rows: list[dict]) -
         values = np.array([error[point] for point in here])
         shown = np.clip(values, -span, span)
         hatches = ["////" if point not in fitted else "" for point in here]
-        bars = l_axis.bar(places, shown, width * 0.9, color=colour, label=label, hatch=hatches,
-                          edgecolor="white", linewidth=0)
+        l_axis.bar(places, shown, width * 0.9, color=colour, label=label, hatch=hatches,
+                   edgecolor="white", linewidth=0)
         for spot, value, height in zip(places, values, shown):
             if value == height:
                 l_axis.annotate(f"{value:+.1f}", (spot, height), textcoords="offset points",
@@ -357,7 +350,7 @@ def main(out: Path, tables: Path) -> int:
     table = tables / coil_fit.TABLE.name
     try:
         points = coil_fit.read_points(table)
-        rows = read_rows(table)
+        rows = [row for _, row in coil_fit.read_table(table, coil_fit.NEEDED)]
         sweeps = read_sweeps(table, rows)
     except ValueError as error:
         print(f"inductor_plots: {error}", file=sys.stderr)

@@ -1,6 +1,5 @@
 # Tables of the inductor datasheet from the field-solver study
 
-import csv
 import math
 import sys
 import tomllib
@@ -16,10 +15,10 @@ VCO = (("tank1", 8e9), ("tank2", 24e9), ("load", 24e9))
 
 
 def rows(path: Path) -> list[dict]:
-    if not path.is_file():
-        raise SystemExit(f"inductor_tables: {path} is missing; run `make em`")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    return list(csv.DictReader(lines))
+    try:
+        return [row for _, row in coil_fit.read_table(path, ("run",))]
+    except ValueError as error:
+        raise SystemExit(f"inductor_tables: {error}")
 
 
 def header(path: Path) -> str:
@@ -84,25 +83,8 @@ def convergence(points: list[dict]) -> list[str]:
                                                    "L 24 GHz (nH)", "Q 24 GHz", "Wall time (s)"], body)
 
 
-def rings(points: list[dict]) -> list[str]:
-    names = (("tank1_surface_5um", "cut once, as drawn"), ("tank1_surface_5um_closedring", "closed"),
-             ("tank1_surface_5um_noring", "none"))
-    body = []
-    for run, what in names:
-        found = {row["f_ghz"]: row for row in points if row["run"] == run}
-        if "8" not in found:
-            continue
-        l2, q2 = lq(found["2"])
-        l8, q8 = lq(found["8"])
-        body.append([what, f"{l2:.3f}", f"{q2:.2f}", f"{l8:.3f}", f"{q8:.2f}", f"{float(found['8']['re_z_ohm']):.2f}"])
-    return table("Tank-1 coil and its tie ring (surface metal, 5 um mesh)",
-                 ["Ring", "L 2 GHz (nH)", "Q 2 GHz", "L 8 GHz (nH)", "Q 8 GHz", "R 8 GHz (Ω)"], body)
-
-
-def box(points: list[dict]) -> list[str]:
-    names = (("tank1_surface_5um", "study box, 50 um margin and 50 um of air"),
-             ("tank1_surface_5um_box400_800", "400 um margin and 800 um of air"),
-             ("tank1_surface_5um_vias", "study box, fill-factor correction of merged vias"))
+def variants(points: list[dict], names: tuple[tuple[str, str], ...], title: str, first: str) -> list[str]:
+    """L and Q at 2, 8 and 24 GHz and R at 8 GHz of tank-1 runs that differ in one thing."""
     body = []
     for run, what in names:
         found = {row["f_ghz"]: row for row in points if row["run"] == run}
@@ -112,9 +94,23 @@ def box(points: list[dict]) -> list[str]:
         for f in ("2", "8", "24"):
             l, q = lq(found[f])
             cells += [f"{l:.3f}", f"{q:.2f}"]
-        body.append(cells)
-    return table("Tank-1 coil in a larger box and with the via correction (surface metal, 5 um mesh)",
-                 ["Model", "L 2 GHz (nH)", "Q 2 GHz", "L 8 GHz (nH)", "Q 8 GHz", "L 24 GHz (nH)", "Q 24 GHz"], body)
+        body.append(cells + [f"{float(found['8']['re_z_ohm']):.2f}"])
+    return table(f"{title} (surface metal, 5 um mesh)",
+                 [first, "L 2 GHz (nH)", "Q 2 GHz", "L 8 GHz (nH)", "Q 8 GHz", "L 24 GHz (nH)", "Q 24 GHz",
+                  "R 8 GHz (Ω)"], body)
+
+
+def rings(points: list[dict]) -> list[str]:
+    names = (("tank1_surface_5um", "cut once, as drawn"), ("tank1_surface_5um_closedring", "closed"),
+             ("tank1_surface_5um_noring", "none"))
+    return variants(points, names, "Tank-1 coil and its tie ring", "Ring")
+
+
+def box(points: list[dict]) -> list[str]:
+    names = (("tank1_surface_5um", "study box, 50 um margin and 50 um of air"),
+             ("tank1_surface_5um_box400_800", "400 um margin and 800 um of air"),
+             ("tank1_surface_5um_vias", "study box, fill-factor correction of merged vias"))
+    return variants(points, names, "Tank-1 coil in a larger box and with the via correction", "Model")
 
 
 MEANING = {

@@ -212,8 +212,9 @@ def test_pair_ring_with_a_coil_cut_fails(tmp_path):
     path = write(PAIR, tmp_path)
     outer, hole = ring_boxes(path)
     middle = hole.center().x // 5 * 5
-    print(f"cut: {INDUCTOR_CUT} nm across the pair ring's top side, which only a spiral's ring may have")
-    cut(path, ("Activ", "pSD", "Metal1", "Cont"), db.Box(middle, hole.top - 10, middle + INDUCTOR_CUT, outer.top + 1000))
+    print(f"cut: {guard.SPIRAL_CUT} nm across the pair ring's top side, which only a spiral's ring may have")
+    cut(path, ("Activ", "pSD", "Metal1", "Cont"), db.Box(middle, hole.top - 10, middle + guard.SPIRAL_CUT,
+                                                        outer.top + 1000))
     assert OPEN in guard.check_cell(path).line()
 
 

@@ -422,12 +422,12 @@ def test_pair_rows_by_hand():
     f = 8e9
     omega = 2 * math.pi * f
 
-    # L1 1.6 nH, L2 0.55 nH, M -6 pH by hand, with Z12 and Z21 unequal in their real parts
+    # Build Z from L1 1.6 nH, L2 0.55 nH and M -6 pH, with Z12 and Z21 unequal in their real parts
     z = np.array([[3.9 + 1j * omega * 1.6e-9, 0.02 - 1j * omega * 6e-12],
                   [0.03 - 1j * omega * 6e-12, 2.9 + 1j * omega * 0.55e-9]])
     row = em.pair_rows(run, {"points": [(f, z)], "unknowns": 1, "ranks": 1, "build_s": 0, "solve_s": 0})[0]
     k = -6e-12 / math.sqrt(1.6e-9 * 0.55e-9)
-    print(f"M {row['m_ph']} pH, k {row['k']}; by hand -6 pH and {k:.5g}")
+    print(f"M {row['m_ph']} pH, k {row['k']}; built with -6 pH, so k = M / sqrt(L1 L2) = {k:.5g}")
     assert float(row["l1_nh"]) == pytest.approx(1.6, rel=1e-4)
     assert float(row["l2_nh"]) == pytest.approx(0.55, rel=1e-4)
     assert float(row["m_ph"]) == pytest.approx(-6.0, rel=1e-4)

@@ -68,11 +68,10 @@ def test_near_resonance_is_left_out():
 
 
 def run_point(run: str, f_ghz: str) -> complex:
-    """Z of one row of the EM table, comment lines left out."""
-    for line in coil_fit.TABLE.read_text().splitlines():
-        if line.startswith(f"{run},") and line.split(",")[9] == f_ghz:
-            cells = line.split(",")
-            return complex(float(cells[10]), float(cells[11]))
+    """Z of one row of the EM table."""
+    for _, row in coil_fit.read_table(coil_fit.TABLE, coil_fit.NEEDED):
+        if row["run"] == run and row["f_ghz"] == f_ghz:
+            return complex(float(row["re_z_ohm"]), float(row["im_z_ohm"]))
     raise AssertionError(f"no {run} row at {f_ghz} GHz in {coil_fit.TABLE}")
 
 

@@ -143,9 +143,9 @@ def test_skin_factor_against_hand_values(u, expected):
     sigma = 1 / (0.011 * 3e-6)
     f = (2 * u / 3e-6) ** 2 / (math.pi * 4e-7 * math.pi * sigma)
 
-    # By hand, u (sinh 2u + sin 2u) / (cosh 2u - cos 2u): 4.536 / 4.178 at u = 1, and u itself when thick
+    # Closed form u (sinh 2u + sin 2u) / (cosh 2u - cos 2u): 4.536 / 4.178 at u = 1, and u itself when thick
     factor = skin_factor(f)
-    print(f"u = {u:g} at {f / 1e9:.3f} GHz: factor {factor:.4f}, by hand {expected}")
+    print(f"u = {u:g} at {f / 1e9:.3f} GHz: factor {factor:.4f}, closed form {expected}")
     assert factor == pytest.approx(expected, rel=1e-3)
 
 

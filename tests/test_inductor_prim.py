@@ -10,6 +10,7 @@ import pytest
 
 from desta import kit
 from desta.prim import Inductor, ParameterError
+from desta.checks.guard import bridged
 from desta.prim.guard import CLEARANCE, INDUCTOR_CUT
 from desta.prim.inductor import MOST_TURNS, TERMINALS, least_diameter, terminal_pin
 from desta.views.draw import nm_rule
@@ -321,11 +322,6 @@ def test_gds_pins_on_kit_pins(views, key):
         assert kit_found["LC"][0] == "TopMetal2"
 
 
-def bridged(region: db.Region) -> db.Region:
-    half = INDUCTOR_CUT // 2
-    return region.sized(half).sized(-half).merged()
-
-
 @pytest.mark.parametrize("key", ["ct_ring", "2t_ring", "2t_n1_ring"])
 def test_ring_cut_once_with_vss_on_metal1(views, key):
     print(f"checking the ring of {CASES[key].name}")
@@ -336,13 +332,13 @@ def test_ring_cut_once_with_vss_on_metal1(views, key):
     ring = ring_region(layout, top)
     polygons = list(ring.each())
     assert len(polygons) == 1 and polygons[0].holes() == 0, f"{key}: top Activ is not one piece cut once"
-    closed = list(bridged(ring).each())
+    closed = list(bridged(ring, INDUCTOR_CUT).each())
     assert len(closed) == 1 and closed[0].holes() == 1, f"{key}: top Activ does not close across its cut"
     hole = db.Polygon(list(closed[0].each_point_hole(0))).bbox()
     assert spiral_instance(layout, top).bbox().inside(hole)
 
     # The cut is INDUCTOR_CUT wide, in the middle of the top side
-    gap = (bridged(ring) - ring).merged().bbox()
+    gap = (bridged(ring, INDUCTOR_CUT) - ring).merged().bbox()
     print(f"{key}: cut {gap}, ring {ring.bbox()}")
     assert gap.width() == INDUCTOR_CUT and gap.top == ring.bbox().top
     assert abs(gap.center().x - ring.bbox().center().x) <= kit.GRID
@@ -352,7 +348,7 @@ def test_ring_cut_once_with_vss_on_metal1(views, key):
     metal1 = db.Region(top.shapes(kit.layer(layout, "Metal1"))).merged()
     pieces = list(metal1.each())
     assert len(pieces) == 1 and pieces[0].holes() == 0, f"{key}: ring Metal1 is not one piece cut once"
-    assert bridged(metal1).count() == 1 and list(bridged(metal1).each())[0].holes() == 1
+    assert bridged(metal1, INDUCTOR_CUT).count() == 1 and list(bridged(metal1, INDUCTOR_CUT).each())[0].holes() == 1
     assert any(box.contains(vss[0][1]) and (db.Region(box) - metal1).is_empty()
                for box in pin_boxes(layout, top, "Metal1"))
 

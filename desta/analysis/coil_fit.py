@@ -51,19 +51,24 @@ class Point:
         return found[0], found[1]
 
 
-def read_points(path: Path = TABLE) -> list[Point]:
-    """Every coil and frequency of the study's point runs, with both conductor models."""
+def read_table(path: Path, needed: tuple[str, ...], what: str = "EM table") -> list[tuple[int, dict]]:
+    """(row number, row) of a table the study wrote, its comment lines left out."""
     if not path.is_file():
-        raise ValueError(f"EM table missing: {path}; run `make em`")
+        raise ValueError(f"{what} missing: {path}; run `make em`")
     lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
     if not lines:
         raise ValueError(f"{path}: no header and no rows")
     reader = csv.DictReader(lines)
-    missing = [name for name in NEEDED if name not in (reader.fieldnames or [])]
+    missing = [name for name in needed if name not in (reader.fieldnames or [])]
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)}")
+    return list(enumerate(reader, 2))
+
+
+def read_points(path: Path = TABLE) -> list[Point]:
+    """Every coil and frequency of the study's point runs, with both conductor models."""
     found: dict[tuple[str, float], dict] = {}
-    for number, row in enumerate(reader, 2):
+    for number, row in read_table(path, NEEDED):
         # Keep the point runs, which carry no suffix after the mesh
         if row["run"] != f"{row['coil']}_{row['conductor']}_{row['mesh_um']}um":
             continue
@@ -116,17 +121,8 @@ class Coupling:
 
 def read_pairs(path: Path = PAIRS) -> list[Coupling]:
     """Self and mutual inductances of the two-coil runs, M from the mean of Z12 and Z21."""
-    if not path.is_file():
-        raise ValueError(f"EM pair table missing: {path}; run `make em`")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if not lines:
-        raise ValueError(f"{path}: no header and no rows")
-    reader = csv.DictReader(lines)
-    missing = [name for name in PAIR_NEEDED if name not in (reader.fieldnames or [])]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
     found = []
-    for number, row in enumerate(reader, 2):
+    for number, row in read_table(path, PAIR_NEEDED, "EM pair table"):
         try:
             f = float(row["f_ghz"]) * 1e9
             omega = 2 * math.pi * f

@@ -24,6 +24,7 @@ import numpy as np
 
 from desta import kit
 from desta.analysis.em_model import SETTINGS
+from desta.checks.guard import bridged
 from desta.prim.guard import INDUCTOR_CUT
 from desta.prim.inductor import Inductor
 from desta.units import parse_si, um
@@ -179,6 +180,13 @@ def read_study(path: Path = STUDY) -> tuple[dict, list[Run]]:
             raise StudyError(f"{path}: {section} must be written as [[{section}]] tables")
         return [(f"{section} {index + 1}", table) for index, table in enumerate(found)]
 
+    def one_coil(where: str, table: dict, extra: set[str] = frozenset()) -> tuple:
+        """Coil, conductor model, mesh and frequencies of a run table of one coil."""
+        _keys(where, table, RUN_KEYS | extra)
+        label, inductor = coil(where, table.get("coil"))
+        return (label, inductor, _conductor(where, table.get("conductor")), _mesh(where, table.get("mesh_um")),
+                _frequencies(where, table.get("frequencies_ghz")))
+
     # Every coil at the points, with each conductor model
     runs = []
     points = _keys("points", data.get("points", {}), {"conductors", "mesh_um", "frequencies_ghz"})
@@ -205,22 +213,16 @@ def read_study(path: Path = STUDY) -> tuple[dict, list[Run]]:
 
     # Coils with their tie ring closed or stripped
     for where, table in tables("ring"):
-        _keys(where, table, RUN_KEYS | {"ring"})
-        label, inductor = coil(where, table.get("coil"))
+        label, inductor, conductor, mesh, frequencies = one_coil(where, table, {"ring"})
         ring = table.get("ring")
         if ring not in RINGS:
             raise StudyError(f"{where}: ring must be one of {', '.join(RINGS)}, got {ring!r}")
-        conductor = _conductor(where, table.get("conductor"))
-        mesh = _mesh(where, table.get("mesh_um"))
         runs.append(Run(f"{label}_{conductor}_{mesh:g}um_{ring}ring", ((label, inductor),), conductor, mesh,
-                        frequencies=_frequencies(where, table.get("frequencies_ghz")), ring=ring))
+                        frequencies=frequencies, ring=ring))
 
     # Coils in a larger model box
     for where, table in tables("boundary"):
-        _keys(where, table, RUN_KEYS | {"margin_um", "air_um"})
-        label, inductor = coil(where, table.get("coil"))
-        conductor = _conductor(where, table.get("conductor"))
-        mesh = _mesh(where, table.get("mesh_um"))
+        label, inductor, conductor, mesh, frequencies = one_coil(where, table, {"margin_um", "air_um"})
         extent = []
         for key in ("margin_um", "air_um"):
             value = table.get(key)
@@ -228,17 +230,13 @@ def read_study(path: Path = STUDY) -> tuple[dict, list[Run]]:
                 raise StudyError(f"{where}: {key} must be a number from 10 to 2000, got {value!r}")
             extent.append(float(value))
         runs.append(Run(f"{label}_{conductor}_{mesh:g}um_box{extent[0]:g}_{extent[1]:g}", ((label, inductor),),
-                        conductor, mesh, frequencies=_frequencies(where, table.get("frequencies_ghz")),
-                        margin_um=extent[0], air_um=extent[1]))
+                        conductor, mesh, frequencies=frequencies, margin_um=extent[0], air_um=extent[1]))
 
     # Coils with the resistance of merged via arrays restored to that of their vias
     for where, table in tables("vias"):
-        _keys(where, table, RUN_KEYS)
-        label, inductor = coil(where, table.get("coil"))
-        conductor = _conductor(where, table.get("conductor"))
-        mesh = _mesh(where, table.get("mesh_um"))
+        label, inductor, conductor, mesh, frequencies = one_coil(where, table)
         runs.append(Run(f"{label}_{conductor}_{mesh:g}um_vias", ((label, inductor),), conductor, mesh,
-                        frequencies=_frequencies(where, table.get("frequencies_ghz")), via_correction=True))
+                        frequencies=frequencies, via_correction=True))
 
     # Frequency sweeps
     for where, table in tables("sweep"):
@@ -347,7 +345,7 @@ def write_layout(run: Run, folder: Path) -> tuple[Path, str, list[dict]]:
     elif run.ring == "closed":
         for name in ("Activ", "pSD", "Metal1"):
             shapes = top.shapes(kit.layer(layout, name))
-            closed = db.Region(shapes).sized(INDUCTOR_CUT).sized(-INDUCTOR_CUT).merged()
+            closed = bridged(db.Region(shapes), INDUCTOR_CUT)
             shapes.clear()
             shapes.insert(closed)
     path = folder / f"{top.name}.gds"

@@ -10,7 +10,6 @@ import klayout.db as db
 
 from desta import kit
 from desta.prim.base import GUARDS
-from desta.prim.guard import INDUCTOR_CUT
 
 KEYS = ("class", "kind", "cell", "ports", "params")
 LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "IND", "PolyRes")
@@ -20,6 +19,10 @@ OPEN_WELL = "no closed ntap ring in NWell around the devices"
 TIES = ("ptap", "ntap")
 POLARITY_TIES = {"nmos": "ptap", "pmos": "ntap"}
 NO_DEVICE = "no MOS device, resistor body or spiral inductor found"
+
+# Widest cut in the ring of a spiral, in nm, which keeps the spiral's field from driving a loop
+# current; the check keeps its own figure so that a wider cut drawn by the generator fails
+SPIRAL_CUT = 2000
 
 
 class InputError(RuntimeError):
@@ -157,7 +160,7 @@ def check_cell(path) -> Result:
         return result
 
     # Require the tie and its Metal1 to close around the devices; a spiral's ring may be cut once
-    cut = INDUCTOR_CUT if description["kind"] == "inductor" else 0
+    cut = SPIRAL_CUT if description["kind"] == "inductor" else 0
     closed = bridged(tie, cut)
     loose = outside(devices, closed)
     if loose:
