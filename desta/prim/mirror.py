@@ -14,6 +14,7 @@ from desta.views.draw import Canvas, nm_rule
 
 POLARITIES = ("nmos", "pmos")
 CASCODES = ("none", "cascode")
+GATES = ("joined", "split")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 SUPPLIES = {"nmos": "vss", "pmos": "vdd"}
 TIES = {"nmos": "ptap", "pmos": "ntap"}
@@ -55,6 +56,9 @@ class Mirror(Primitive):
     polarity: str = spec("nmos: sinks current to vss; pmos: sources current from vdd", default="nmos")
     cascode: str = spec("none: simple mirror; cascode: a cascode device on each branch, gates on casc",
                         default="none")
+    gates: str = spec("joined: the output gates share the reference's diode-connected gates; split: the output "
+                      "gates go to their own port gate, for a filter outside the cell (simple mirror only)",
+                      default="joined")
     dummies: int = spec("dummy units at each end of the row", default=1)
     guard: str = spec("ring: enclose in a tie ring on the supply (ntap with NWell for pmos); none (nmos "
                       "only): no tie, for a block whose ring ties it (checked inside the block, not alone)",
@@ -62,7 +66,7 @@ class Mirror(Primitive):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        middle = ("casc",) if self.cascode == "cascode" else ()
+        middle = ("casc",) if self.cascode == "cascode" else ("gate",) if self.gates == "split" else ()
         return ("ref", "out", *middle, self.supply)
 
     @property
@@ -101,6 +105,10 @@ class Mirror(Primitive):
         self.require_count("dummies", least=1)
         self.require_choice("polarity", POLARITIES)
         self.require_choice("cascode", CASCODES)
+        self.require_choice("gates", GATES)
+        if self.gates == "split" and self.cascode == "cascode":
+            self.fail("gates", "split gates are drawn for the simple mirror only, because the cascode's casc strap "
+                               "holds the place above the row; use cascode none or gates joined")
         self.require_choice("guard", GUARDS)
         if self.w < self.least_finger - 1e-12:
             self.fail("w", f"finger width {um(self.w)} um is under {um(self.least_finger)} um, "
@@ -112,6 +120,8 @@ class Mirror(Primitive):
         parts = [self.polarity]
         if self.cascode == "cascode":
             parts.append("casc")
+        if self.gates == "split":
+            parts.append("split")
         parts += [f"w{name_part(self.w)}", f"l{name_part(self.l)}", f"r{self.reference}", f"o{self.output}",
                   f"d{self.dummies}", self.guard]
         return parts
@@ -138,7 +148,7 @@ class Mirror(Primitive):
         else:
             lines = [
                 device("XMR", "ref", "ref", rail, self.reference),
-                device("XMO", "out", "ref", rail, self.output),
+                device("XMO", "out", "gate" if self.gates == "split" else "ref", rail, self.output),
             ]
         for index in range(2 * self.dummies):
             lines.append(device(f"XD{index + 1}", rail, rail, rail, self.per_unit))
@@ -146,6 +156,7 @@ class Mirror(Primitive):
 
     def draw(self, canvas: Canvas) -> None:
         cascode = self.cascode == "cascode"
+        split = self.gates == "split"
         template = mosrow.unit(canvas.layout, self.w, self.l, self.per_unit, self.polarity)
         pitch = template.active.width() + nm_rule("Act_b")
         pitch += -pitch % 10
@@ -164,18 +175,19 @@ class Mirror(Primitive):
         row_right = active[-1].strips[-1].right
         ends = (dummies[0].strips[0].left, dummies[-1].strips[-1].right)
 
-        # Gate strap below the row under the ref track, so the reference is diode-connected
+        # Gate strap below the row under the ref track, so the reference is diode-connected.
+        # The output units of a split mirror have no contact on it, only their bare poly ends.
         reach = template.fingers[0].top - mosrow.POLY_OVERLAP + mosrow.POLY_BAR - height
         gate_strap = canvas.rect("Metal1", row_left, -STRAP_GAP, row_right, -reach)
         track_ref = canvas.rect("Metal2", row_left, -STRAP_GAP - TRACK, row_right, -STRAP_GAP)
         canvas.via("Metal1", gate_strap)
 
-        # Cascode gate strap above the row, output track above both
+        # Cascode or output gate strap above the row, output track above both
         top = height + STRAP_GAP
-        if cascode:
-            casc = canvas.rect("Metal1", row_left, top, row_right, height + reach)
-            top = casc.top
-            canvas.pin("casc", "Metal1", casc)
+        if cascode or split:
+            upper = canvas.rect("Metal1", row_left, top, row_right, height + reach)
+            top = upper.top
+            canvas.pin("casc" if cascode else "gate", "Metal1", upper)
         track_out = canvas.rect("Metal2", row_left, top, row_right, top + TRACK)
 
         # Metal3 tracks over the row: the supply, and in a cascode the two inner nodes
@@ -197,7 +209,7 @@ class Mirror(Primitive):
                 for strip_box in placed.strips:
                     land(strip_box, tracks["supply"])
                 continue
-            self._gates(canvas, placed, cascode)
+            self._gates(canvas, placed, cascode, split and role == "O")
 
             # Drain in the middle, stub to its own track
             drain = placed.strips[self.per_unit // 2]
@@ -235,9 +247,9 @@ class Mirror(Primitive):
             "xo": canvas.rect("Metal3", left, height - third, right, height),
         }
 
-    def _gates(self, canvas: Canvas, placed: mosrow.Unit, cascode: bool) -> None:
+    def _gates(self, canvas: Canvas, placed: mosrow.Unit, cascode: bool, above: bool) -> None:
         if not cascode:
-            mosrow.gate_bar(canvas, placed, top=False)
+            mosrow.gate_bar(canvas, placed, top=above)
             return
 
         # Outer fingers are the mirror devices, contacted one by one below the row
