@@ -1,6 +1,7 @@
 # Current mirror primitive
 
 import dataclasses
+import hashlib
 import subprocess
 import sys
 from decimal import Decimal
@@ -24,6 +25,8 @@ CASES = {
     "pmos_cascode": Mirror(w=2e-6, l=0.5e-6, reference=6, output=8, cascode="cascode", polarity="pmos", dummies=2),
     "nmos_none": Mirror(**BASE, guard="none"),
     "pmos_tail": Mirror(w=5e-6, l=0.5e-6, reference=2, output=200, polarity="pmos"),
+    "nmos_split": Mirror(**BASE, gates="split"),
+    "pmos_split": Mirror(w=2e-6, l=0.5e-6, reference=4, output=12, polarity="pmos", gates="split", dummies=2),
 }
 
 SUPPLY = {"nmos": "vss", "pmos": "vdd"}
@@ -66,6 +69,10 @@ REFUSED = [
     pytest.param("dummies", dict(dummies=0), id="dummies-0"),
     pytest.param("polarity", dict(polarity="cmos"), id="polarity-cmos"),
     pytest.param("cascode", dict(cascode="yes"), id="cascode-yes"),
+    pytest.param("gates", dict(gates="apart"), id="gates-apart"),
+    pytest.param("gates", dict(gates="split", cascode="cascode", reference=4, output=4), id="split-cascode"),
+    pytest.param("gates", dict(gates="split", cascode="cascode", reference=4, output=4, polarity="pmos"),
+                 id="split-pmos-cascode"),
     pytest.param("guard", dict(guard="moat"), id="guard-moat"),
     pytest.param("guard", dict(guard="none", polarity="pmos"), id="pmos-without-ring"),
     pytest.param("w", dict(w="2u"), id="w-text"),
@@ -73,6 +80,7 @@ REFUSED = [
     pytest.param("output", dict(output=8.0), id="output-float"),
     pytest.param("reference", dict(reference=True), id="reference-bool"),
     pytest.param("cascode", dict(cascode=True), id="cascode-bool"),
+    pytest.param("gates", dict(gates=False), id="gates-bool"),
     pytest.param("polarity", dict(polarity=1), id="polarity-int"),
     pytest.param("dummies", dict(dummies=1.0), id="dummies-float"),
 ]
@@ -98,6 +106,9 @@ def test_non_finite_names_field(field, value):
     pytest.param(dict(reference=4, output=2), id="units-even-odd"),
     pytest.param(dict(reference=4, output=4), id="units-even-even"),
     pytest.param(dict(dummies=1, guard="none"), id="nmos-without-ring"),
+    pytest.param(dict(w=0.66e-6, l=0.13e-6, gates="split"), id="w-0.66u-split"),
+    pytest.param(dict(w=0.66e-6, l=0.13e-6, gates="split", polarity="pmos"), id="w-0.66u-pmos-split"),
+    pytest.param(dict(gates="split", guard="none"), id="split-without-ring"),
 ])
 def test_at_limit_builds(changes):
     builds(**changes)
@@ -120,6 +131,12 @@ def test_ports_follow_polarity_and_cascode():
         print(f"ports of the {polarity} mirrors")
         assert Mirror(**BASE, polarity=polarity).ports == ("ref", "out", SUPPLY[polarity])
         assert Mirror(**BASE, polarity=polarity, cascode="cascode").ports == ("ref", "out", "casc", SUPPLY[polarity])
+        assert Mirror(**BASE, polarity=polarity, gates="split").ports == ("ref", "out", "gate", SUPPLY[polarity])
+
+
+def test_split_refused_with_cascode_names_gates():
+    error = rejects("gates", gates="split", cascode="cascode", reference=4, output=4)
+    assert "cascode" in str(error)
 
 
 # Common-centroid order
@@ -169,11 +186,15 @@ def test_names_of_listed_sizes():
     assert Mirror(w=5e-6, l=0.5e-6, reference=2, output=80).name == "mirror_nmos_w5_l0p5_r2_o80_d1_ring"
     assert Mirror(w=4e-6, l=1e-6, reference=4, output=4, cascode="cascode").name == \
         "mirror_nmos_casc_w4_l1_r4_o4_d1_ring"
+    assert Mirror(w=5e-6, l=0.5e-6, reference=4, output=144, polarity="pmos", gates="split").name == \
+        "mirror_pmos_split_w5_l0p5_r4_o144_d1_ring"
+    assert Mirror(w=5e-6, l=0.5e-6, reference=2, output=8, gates="split").name == \
+        "mirror_nmos_split_w5_l0p5_r2_o8_d1_ring"
 
 
 def test_name_follows_parameters():
     changes = [dict(w=2.01e-6), dict(l=0.51e-6), dict(reference=4), dict(output=12), dict(polarity="pmos"),
-               dict(cascode="cascode"), dict(dummies=2), dict(guard="none")]
+               dict(cascode="cascode"), dict(gates="split"), dict(dummies=2), dict(guard="none")]
     base = Mirror(**BASE)
     names = {base.name}
     for change in changes:
@@ -233,7 +254,7 @@ def test_spice(views, key):
         assert width_um(devices["XCO"]) / width_um(devices["XCR"]) == ratio
     else:
         assert devices["XMR"][1:4] == ["ref", "ref", rail]
-        assert devices["XMO"][1:4] == ["out", "ref", rail]
+        assert devices["XMO"][1:4] == ["out", "gate" if prim.gates == "split" else "ref", rail]
     for name in dummies:
         assert devices[name][1:5] == [rail] * 4
 
@@ -336,7 +357,7 @@ def test_gds_labels_on_port_metal(views, key):
     print(f"{prim.name}: labels {[(text, metal) for text, metal, _ in found]}")
     assert sorted(text for text, _, _ in found) == sorted(prim.ports)
     supply_metal = "Metal1" if prim.guard == "ring" else "Metal3"
-    wanted = {"ref": "Metal2", "out": "Metal2", "casc": "Metal1", prim.supply: supply_metal}
+    wanted = {"ref": "Metal2", "out": "Metal2", "casc": "Metal1", "gate": "Metal1", prim.supply: supply_metal}
     for text, metal, point in found:
         assert metal == wanted[text], text
         boxes = [box for box in pin_boxes(layout, top, metal) if box.contains(point)]
@@ -422,6 +443,123 @@ def test_lef(views, key):
     assert supply.split("\n", 2)[1].strip() == ("USE GROUND ;" if prim.polarity == "nmos" else "USE POWER ;")
 
 
+# Split gates
+
+SPLIT = [key for key, prim in CASES.items() if prim.gates == "split"]
+
+# Geometry digests of joined mirrors, recorded from the drawing before the gates field
+# existed; a kit or KLayout change that moves their shapes needs them recorded again
+JOINED = [
+    (Mirror(w=5e-6, l=0.5e-6, reference=2, output=200, polarity="pmos"), "c755c64464d3ef3e"),
+    (Mirror(w=5e-6, l=0.5e-6, reference=2, output=80), "8f2df34164f45f18"),
+    (Mirror(w=10e-6, l=1e-6, reference=4, output=4, polarity="pmos", cascode="cascode"), "5dcff2e81758d70f"),
+    (Mirror(w=4e-6, l=1e-6, reference=4, output=4, cascode="cascode"), "c972834603d02e11"),
+    (Mirror(**BASE, guard="none"), "167028750baa43ce"),
+]
+
+
+def geometry_digest(layout: db.Layout, top: db.Cell) -> str:
+    """Hash of every layer's merged flat shapes and the top cell's labels."""
+    lines = []
+    for index in sorted(layout.layer_indexes(), key=lambda item: (layout.get_info(item).layer,
+                                                                  layout.get_info(item).datatype)):
+        info = layout.get_info(index)
+        polygons = sorted(str(polygon) for polygon in db.Region(top.begin_shapes_rec(index)).merged().each())
+        texts = sorted(str(shape.text) for shape in top.shapes(index).each() if shape.is_text())
+        if polygons or texts:
+            lines.append(f"{info.layer}/{info.datatype}: {' '.join(polygons)} {' '.join(texts)}")
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
+
+
+def connectivity(layout: db.Layout, top: db.Cell) -> tuple[db.LayoutToNetlist, dict[str, int]]:
+    """Nets of poly, contacts, Metal1, Via1 and Metal2, with the layer index of each in the extractor."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2"]
+    layers = {name: extractor.make_layer(kit.layer(layout, name), name) for name in names}
+    for name in names:
+        extractor.connect(layers[name])
+    for lower, cut, upper in (("GatPoly", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2")):
+        extractor.connect(layers[lower], layers[cut])
+        extractor.connect(layers[cut], layers[upper])
+    extractor.extract_netlist()
+    return extractor, layers
+
+
+def gate_points(layout: db.Layout, top: db.Cell, unit: db.Box) -> list[db.Point]:
+    gates = flat(layout, top, "GatPoly") & flat(layout, top, "Activ") & db.Region(unit)
+    return [polygon.bbox().center() for polygon in gates.each()]
+
+
+@pytest.mark.parametrize("prim, digest", [pytest.param(prim, digest, id=prim.name) for prim, digest in JOINED])
+def test_joined_unchanged(prim, digest):
+    canvas = prim.drawing
+    found = geometry_digest(canvas.layout, canvas.cell)
+    print(f"{prim.name}: geometry digest {found}")
+    assert prim.gates == "joined"
+    assert found == digest
+    assert "gate" not in prim.ports
+    assert not any(" gate " in line for line in prim.devices())
+
+
+@pytest.mark.parametrize("key", SPLIT)
+def test_split_gate_strap_above_row(views, key):
+    prim = CASES[key]
+    layout = read_gds(views[key][".gds"])
+    top = layout.top_cell()
+    boxes = {text: [box for box in pin_boxes(layout, top, metal) if box.contains(point)][0]
+             for text, metal, point in labels(layout, top)}
+    row = units(layout, top)
+    row_top = max(unit.top for unit in row)
+    row_bottom = min(unit.bottom for unit in row)
+    gate = boxes["gate"]
+    print(f"{prim.name}: gate strap {gate}, Activ from {row_bottom} to {row_top} nm, out track {boxes['out']}")
+
+    # Strap between the row and the out track, over every output gate contact
+    assert gate.bottom > row_top and gate.top <= boxes["out"].bottom
+    assert boxes["ref"].top < row_bottom
+    poly = flat(layout, top, "GatPoly")
+    contacts = flat(layout, top, "Cont")
+    output = [unit for role, unit in zip(roles(layout, top), row) if role == "O"]
+    for unit in output:
+        bar = contacts.interacting(poly.interacting(db.Region(unit) & poly))
+        assert not bar.is_empty() and (bar - db.Region(gate)).is_empty(), f"output unit at {unit}"
+    print(f"{prim.name}: gate contacts of {len(output)} output units on the strap")
+
+
+@pytest.mark.parametrize("key", SPLIT)
+def test_split_gates_apart(views, key):
+    prim = CASES[key]
+    layout = read_gds(views[key][".gds"])
+    top = layout.top_cell()
+    extractor, layers = connectivity(layout, top)
+
+    # Each port is its own net
+    nets = {}
+    for text, metal, point in labels(layout, top):
+        if metal in layers:
+            nets[text] = extractor.probe_net(layers[metal], point).cluster_id
+    print(f"{prim.name}: nets by port {nets}")
+    assert {"ref", "out", "gate"} <= set(nets)
+    assert len(set(nets.values())) == len(nets)
+
+    # Output poly on gate, reference poly on ref, and no output poly under a contact below the row
+    wanted = {"O": nets["gate"], "R": nets["ref"]}
+    row = units(layout, top)
+    outline = top.bbox()
+    below = db.Region(db.Box(outline.left, outline.bottom, outline.right, min(unit.bottom for unit in row)))
+    contacts = flat(layout, top, "Cont") & below
+    poly = flat(layout, top, "GatPoly")
+    for role, unit in zip(roles(layout, top), row):
+        if role not in wanted:
+            continue
+        for point in gate_points(layout, top, unit):
+            assert extractor.probe_net(layers["GatPoly"], point).cluster_id == wanted[role], (role, point)
+        if role == "O":
+            fingers = poly.interacting(db.Region(unit) & poly)
+            assert contacts.interacting(fingers).is_empty(), f"output unit at {unit} contacted below the row"
+    print(f"{prim.name}: {prim.output} output and {prim.reference} reference fingers on their own gate nets")
+
+
 # Command line
 
 def desta(tmp_path, *words):
@@ -437,6 +575,8 @@ def desta(tmp_path, *words):
     pytest.param(["--w", "5u", "--output", "0"], "output", id="output-0"),
     pytest.param(["--w", "5u", "--output", "200", "--polarity", "cmos"], "polarity", id="polarity-cmos"),
     pytest.param(["--w", "5u", "--output", "200", "--cascode", "yes"], "cascode", id="cascode-yes"),
+    pytest.param(["--w", "5u", "--output", "8", "--gates", "split", "--cascode", "cascode"], "gates",
+                 id="split-cascode"),
     pytest.param(["--w", "5u", "--output", "200", "--polarity", "pmos", "--guard", "none"], "guard",
                  id="pmos-guard-none"),
 ])
@@ -455,6 +595,15 @@ def test_cli_builds(tmp_path):
     text = (tmp_path / "build" / "mirror" / "mirror.spice").read_text()
     assert ".subckt mirror_nmos_casc_w4_l1_r4_o4_d1_ring ref out casc vss" in text
     assert "cell mirror_nmos_casc_w4_l1_r4_o4_d1_ring: ports ref out casc vss" in result.stdout
+
+
+def test_cli_builds_split(tmp_path):
+    result = desta(tmp_path, "prim", "mirror", "--polarity", "pmos", "--w", "5u", "--reference", "4",
+                   "--output", "144", "--gates", "split", "-o", "build/tail")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "build" / "tail" / "tail.spice").read_text()
+    assert ".subckt mirror_pmos_split_w5_l0p5_r4_o144_d1_ring ref out gate vdd" in text
+    assert "XMO out gate vdd vdd sg13_lv_pmos w=720u" in text
 
 
 def test_cli_help_lists_fields(tmp_path):
