@@ -198,9 +198,11 @@ The mirror is one row of kit MOS units, ``sg13_lv_nmos`` or ``sg13_lv_pmos`` wit
 
 The cascode mirror is the low-voltage cascode. Each unit holds four fingers in one diffusion, in the order mirror, cascode, drain, cascode, mirror. The mirror devices' gates are tied to ``ref``, which is the drain of the reference cascode, and every cascode gate goes to ``casc``. For an NMOS mirror you bias ``casc`` near one gate-source voltage plus one saturation voltage above ``vss``, and for a PMOS mirror as far below ``vdd``, so that the mirror devices stay saturated. The node between the mirror and the cascode device of each branch (``xr`` and ``xo`` in the netlist) is joined across the row by a Metal3 track.
 
+With ``gates="split"`` the output gates go to their own port ``gate``, and the reference stays diode-connected on ``ref``. You feed ``gate`` from ``ref`` through a low-pass outside the cell, such as an rppd and a MIM capacitor with a corner near 100 kHz in the VCO tail, so that the noise of the reference device does not reach the output current. Split gates are drawn for the simple mirror only, and a cascode with ``gates="split"`` is refused.
+
 Reference units are spread evenly through the output units, and the order is symmetric about the middle of the row, so both devices share one centroid. A single reference unit sits in the middle. The unit counts ``reference/2`` and ``output/2`` therefore must not both be odd. Dummy units at both ends have their gates, sources and drains tied to the supply.
 
-The mirror gates are contacted below the row on a Metal1 strap that lies under the Metal2 ``ref`` track, and one via row between them makes the diode connection. The ``out`` track is Metal2 above the row, above the ``casc`` strap in a cascode. The sources go to a Metal3 track over the row, which reaches the dummies and through them the ring.
+The mirror gates are contacted below the row on a Metal1 strap that lies under the Metal2 ``ref`` track, and one via row between them makes the diode connection. The ``out`` track is Metal2 above the row, above the ``casc`` strap in a cascode. In a split mirror only the reference gates are contacted on the lower strap, and the output gates are contacted above the row on a Metal1 strap under the ``out`` track, which is the ``gate`` pin. The sources go to a Metal3 track over the row, which reaches the dummies and through them the ring.
 
 .. list-table::
    :header-rows: 1
@@ -210,13 +212,16 @@ The mirror gates are contacted below the row on a Metal1 strap that lies under t
      - Net
    * - ``ref``
      - Metal2, below the row
-     - Reference drain and the mirror gates
+     - Reference drain and the mirror gates, or the reference gates alone with split gates
    * - ``out``
      - Metal2, above the row
      - Output drain
    * - ``casc``
      - Metal1, above the row
      - Cascode gates (cascode only)
+   * - ``gate``
+     - Metal1, above the row
+     - Output gates (``gates="split"`` only)
    * - ``vss`` (NMOS) or ``vdd`` (PMOS)
      - Metal1, the ring
      - Sources, body, dummies
@@ -229,7 +234,7 @@ A finger must be at least 0.66 um wide in a simple mirror, so that each source l
 
    The NMOS cascode mirror of the charge pump (4 um fingers, 1 um long, 4 to 4 fingers) in ORRO order with a dummy unit at each end, drawn by ``doc/layout_plots.py``.
 
-The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml`` (signoff 1.6c, run on 2026-12-20). The VCO tail copies the 50 uA ``ibias`` at 1:100. The buffer tail copies a 50 uA branch at 1:40 to the buffer's 2 mA, at the same 5 uA per um of width as the core tail. The cascodes are the charge pump's 100 uA current sources.
+The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml`` (signoff 1.6c, run on 2026-12-20). The VCO tail copies the 50 uA ``ibias`` at 1:100. The buffer tail copies a 50 uA branch at 1:40 to the buffer's 2 mA, at the same 5 uA per um of width as the core tail. The cascodes are the charge pump's 100 uA current sources. The two PMOS mirrors with split gates are the VCO tail candidates at 1:36, of which the VCO sizing will choose one, and the NMOS one is a small mirror with split gates.
 
 .. list-table::
    :header-rows: 1
@@ -259,11 +264,26 @@ The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.tom
      - 38.41 by 7.89
      - 303.1
      - 48.6
+   * - ``mirror_pmos_split_w5_l0p5_r4_o144_d1_ring``
+     - VCO tail candidate, split gates, 20 um to 720 um
+     - 175.4 by 9.31
+     - 1633.1
+     - 316.9
+   * - ``mirror_pmos_split_w5_l0p5_r2_o72_d1_ring``
+     - VCO tail candidate, split gates, 10 um to 360 um
+     - 91.42 by 9.31
+     - 851.1
+     - 159.0
+   * - ``mirror_nmos_split_w5_l0p5_r2_o8_d1_ring``
+     - NMOS, split gates, 10 um to 40 um
+     - 18.12 by 8.89
+     - 161.1
+     - 20.8
 
 Sign-off
 --------
 
-``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the recalibration of the inductor model and the cut in the coils' rings of issue 10, the 15 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
+``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the recalibration of the inductor model and the cut in the coils' rings of issue 10, the 18 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
 
 .. list-table::
    :header-rows: 1

@@ -60,7 +60,7 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring that is cut once, so that it carries no loop current |
 | `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
 | `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
-| `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion |
+| `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode or `gate` with `gates="split"` | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion. With `gates="split"` the output gates are contacted above the row on their own port `gate`, which you feed from `ref` through a filter outside the cell |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
