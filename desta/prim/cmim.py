@@ -59,26 +59,7 @@ class CmimBank(Primitive):
                       "whose ring ties it (checked inside the block, not alone)", default="ring")
 
     def check(self) -> None:
-        least = kit.rule("Mim_a") * 1e-6
-        most = kit.quantity("cmim_maxLW")
-        for field in ("w", "l"):
-            self.require_length(field, least)
-            value = getattr(self, field)
-            if value > most + 1e-12:
-                self.fail(field, f"must be at most {um(most)} um, the kit's longest MIM side, got {um(value)} um")
-
-        # Unit area and capacitance within MIM.f and the PCell's largest value
-        area = self.w * self.l * 1e12
-        if area < kit.rule("Mim_f") - 1e-9:
-            self.fail("l", f"unit area w x l = {area:.4f} um2 is under the kit's least MIM area of "
-                           f"{kit.rule('Mim_f')} um2 (MIM.f)")
-
-        # The 8 pF of the PCell binds before the 5625 um2 of MIM.g
-        largest = kit.quantity("cmim_maxC")
-        if self.unit_capacitance > largest * (1 + 1e-9):
-            self.fail("l", f"unit capacitance {self.unit_capacitance * 1e12:.3f} pF is over the kit "
-                           f"PCell's largest, {largest * 1e12:g} pF")
-
+        check_unit(self)
         self.require_count("count", least=1)
         self.require_positive("sw_w")
         self.require_gate_length("sw_l")
@@ -148,35 +129,72 @@ class CmimBank(Primitive):
         canvas.rect("Metal1", inner.left, source.bottom, inner.right, source.top)
 
     def _draw_bank(self, canvas: Canvas, middle: int, bus: db.Box) -> None:
-        layout = canvas.layout
-        unit = kit.pcell(layout, "cmim", w=f"{um(self.w)}u", l=f"{um(self.l)}u")
-        mim = db.Region(unit.begin_shapes_rec(kit.layer(layout, "MIM"))).bbox()
-        plate = db.Region(unit.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox()
-
-        # Widen a one-via plate's TopMetal1 to the kit's least width
-        grow = side_growth(nm_rule("TM1_a") - plate.width())
-        strap = db.Box(plate.left - grow, plate.bottom, plate.right + grow, plate.top)
-
-        # Space the units for MIM.b, the TopMetal1 space and MIM.e
-        inset = strap.left - mim.left
-        gap = up(max(nm_rule("Mim_b"), nm_rule("TM1_b") - 2 * inset, nm_rule("Mim_e") - inset))
-        pitch = mim.width() + gap
-        span = self.count * mim.width() + (self.count - 1) * gap
-        left = up(middle - span // 2, kit.GRID)
-        bottom = bus.top + VIA4_CLEAR
-
-        # Place the units and join their top plates above the row
-        rail = bottom + mim.height() + nm_rule("Mim_e")
-        for index in range(self.count):
-            x = left + index * pitch - mim.left
-            y = bottom - mim.bottom
-            canvas.place(unit, x, y)
-            canvas.rect("TopMetal1", x + strap.left, y + strap.bottom, x + strap.right, rail)
-        top = canvas.rect("TopMetal1", left + strap.left - mim.left, rail,
-                          left + (self.count - 1) * pitch + strap.right - mim.left, rail + nm_rule("TM1_a"))
+        units, rail = draw_units(canvas, self.w, self.l, self.count, self.count, middle, bus.top + VIA4_CLEAR)
 
         # Join the bottom plates and the via stack in one Metal5 plate
         enclosure = nm_rule("Mim_c")
-        canvas.rect("Metal5", min(bus.left, left - enclosure), bus.bottom,
-                    max(bus.right, left + span + enclosure), bottom + mim.height() + enclosure)
-        canvas.pin("top", "TopMetal1", top)
+        canvas.rect("Metal5", min(bus.left, units.left - enclosure), bus.bottom,
+                    max(bus.right, units.right + enclosure), units.top + enclosure)
+        canvas.pin("top", "TopMetal1", rail)
+
+
+def check_unit(prim: Primitive) -> None:
+    """Refuse a MIM unit of fields w and l that the kit's cmim PCell cannot draw or the deck refuses."""
+    least = kit.rule("Mim_a") * 1e-6
+    most = kit.quantity("cmim_maxLW")
+    for field in ("w", "l"):
+        prim.require_length(field, least)
+        value = getattr(prim, field)
+        if value > most + 1e-12:
+            prim.fail(field, f"must be at most {um(most)} um, the kit's longest MIM side, got {um(value)} um")
+
+    # Unit area and capacitance within MIM.f and the PCell's largest value
+    area = prim.w * prim.l * 1e12
+    if area < kit.rule("Mim_f") - 1e-9:
+        prim.fail("l", f"unit area w x l = {area:.4f} um2 is under the kit's least MIM area of "
+                       f"{kit.rule('Mim_f')} um2 (MIM.f)")
+
+    # The 8 pF of the PCell binds before the 5625 um2 of MIM.g
+    largest = kit.quantity("cmim_maxC")
+    capacitance = mim_capacitance(prim.w, prim.l)
+    if capacitance > largest * (1 + 1e-9):
+        prim.fail("l", f"unit capacitance {capacitance * 1e12:.3f} pF is over the kit "
+                       f"PCell's largest, {largest * 1e12:g} pF")
+
+
+def draw_units(canvas: Canvas, w: float, l: float, count: int, columns: int, middle: int,
+               bottom: int) -> tuple[db.Box, db.Box]:
+    """Place count kit cmim units in rows of columns, centred on middle and starting at bottom, with
+    every top plate on one TopMetal1 rail above the top row. Returns the MIM extent and the rail."""
+    layout = canvas.layout
+    unit = kit.pcell(layout, "cmim", w=f"{um(w)}u", l=f"{um(l)}u")
+    mim = db.Region(unit.begin_shapes_rec(kit.layer(layout, "MIM"))).bbox()
+    plate = db.Region(unit.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox()
+
+    # Widen a one-via plate's TopMetal1 to the kit's least width
+    grow = side_growth(nm_rule("TM1_a") - plate.width())
+    strap = db.Box(plate.left - grow, plate.bottom, plate.right + grow, plate.top)
+
+    # Space the columns for MIM.b, the TopMetal1 space and MIM.e, and the rows for MIM.b
+    inset = strap.left - mim.left
+    gap = up(max(nm_rule("Mim_b"), nm_rule("TM1_b") - 2 * inset, nm_rule("Mim_e") - inset))
+    pitch = mim.width() + gap
+    rise = mim.height() + up(nm_rule("Mim_b"))
+    rows = -(-count // columns)
+    span = columns * mim.width() + (columns - 1) * gap
+    left = up(middle - span // 2, kit.GRID)
+    units = db.Box(left, bottom, left + span, bottom + (rows - 1) * rise + mim.height())
+
+    # Place the units row by row from the bottom
+    for index in range(count):
+        row, column = divmod(index, columns)
+        canvas.place(unit, left + column * pitch - mim.left, bottom + row * rise - mim.bottom)
+
+    # Join each column's top plates with one strap up to a rail above the top row
+    rail = units.top + nm_rule("Mim_e")
+    for column in range(columns):
+        x = left + column * pitch - mim.left
+        canvas.rect("TopMetal1", x + strap.left, bottom - mim.bottom + strap.bottom, x + strap.right, rail)
+    top = canvas.rect("TopMetal1", left + strap.left - mim.left, rail,
+                      left + (columns - 1) * pitch + strap.right - mim.left, rail + nm_rule("TM1_a"))
+    return units, top
