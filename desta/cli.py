@@ -15,6 +15,7 @@ EXAMPLES = """examples:
   desta prim xpair --w 24u --l 0.13u --nf 12 --guard ring -o build/xpair
   desta prim dpair --w 16u --l 0.13u --nf 8 --polarity nmos -o build/buffer
   desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
+  desta prim mim --w 20u --l 20u --count 4 -o build/mim
   desta prim rppd --r 5k --w 1u -o build/rppd
   desta prim from spec/prims.toml -o build/prims
 
