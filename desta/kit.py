@@ -112,6 +112,22 @@ def rule(name: str) -> float:
 
 
 @cache
+def deck_rules() -> dict:
+    """Rule values of the kit's KLayout DRC deck, which also holds rules that the PCell table lacks (Mim_gR)."""
+    path = klayout_tech() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    if not path.is_file():
+        raise KitError(f"kit DRC rule table missing: {path}")
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def deck_rule(name: str) -> float:
+    table = deck_rules()
+    if name not in table:
+        raise KitError(f"kit rule {name} not found in the DRC deck's rule table")
+    return float(table[name])
+
+
+@cache
 def load_library() -> db.Library:
     """Register the kit's SG13_dev PCell library with klayout.db."""
     lib = db.Library.library_by_name(LIBRARY)

@@ -45,6 +45,7 @@ def views(tmp_path_factory):
 
 @pytest.mark.parametrize("field, changes", [
     pytest.param("count", dict(count=0), id="count-0"),
+    pytest.param("count", dict(w=72.975e-6, l=72.975e-6, count=33), id="mim-over-174800um2"),
     pytest.param("w", dict(w=1.135e-6), id="w-under-1.14u"),
     pytest.param("l", dict(l=1.135e-6), id="l-under-1.14u"),
     pytest.param("w", dict(w=3.6025e-6), id="w-off-grid"),
@@ -74,6 +75,7 @@ def test_past_limit_names_field(field, changes):
 
 @pytest.mark.parametrize("changes", [
     pytest.param(dict(count=1), id="count-1"),
+    pytest.param(dict(w=50e-6, l=58.26e-6, count=60), id="mim-174780um2"),
     pytest.param(dict(w=1.14e-6, l=1.145e-6), id="area-1.305um2"),
     pytest.param(dict(w=72.975e-6, l=72.975e-6), id="unit-under-8pF"),
     pytest.param(dict(w=1.14e-6, l=1e-3), id="l-1mm"),
@@ -91,6 +93,13 @@ def test_limits_come_from_kit():
     assert kit.rule("Mim_f") == pytest.approx(1.3)
     assert kit.quantity("cmim_maxC") == pytest.approx(8e-12)
     assert kit.quantity("cmim_maxLW") == pytest.approx(1e-3)
+
+
+def test_total_area_from_deck():
+    # MIM.gR is a recommended rule for a whole chip, which the deck also reports on a cell alone
+    assert kit.deck_rule("Mim_gR") == pytest.approx(174800)
+    error = rejects("count", w=50e-6, l=58.27e-6, count=60)
+    assert "174810.0 um2" in str(error) and "MIM.gR" in str(error)
 
 
 def test_area_message_names_both_sides():
@@ -202,11 +211,18 @@ def nm(rule: str) -> int:
     return round(kit.rule(rule) * 1000)
 
 
+def wide_metal(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    """Metal outside the MIM wider than 30 um both ways, which Slt.c wants slit."""
+    metal = flat(layout, cell, name) - flat(layout, cell, "MIM")
+    return metal.sized(-3000).sized(-12000).sized(15000)
+
+
 @pytest.mark.parametrize("size", [
     pytest.param(BANK, id="bank-wider-than-switch"),
     pytest.param(dict(w=1.14e-6, l=1.145e-6, count=3, sw_w=0.3e-6, sw_nf=1), id="least-unit-least-switch"),
     pytest.param(dict(w=2.4e-6, l=1.14e-6, count=2, sw_w=3e-6, sw_nf=3), id="two-via-plates"),
     pytest.param(dict(w=7.25e-6, l=7.25e-6, count=1, sw_w=100e-6, sw_nf=10), id="switch-wider-than-bank"),
+    pytest.param(dict(w=2e-6, l=40e-6, count=1, sw_w=30e-6, sw_l=1e-6, sw_nf=60), id="switch-far-wider-than-bank"),
 ])
 def test_layout_spacing(size):
     prim = CmimBank(**size)
@@ -226,6 +242,10 @@ def test_layout_spacing(size):
     assert plate.separation_check(mim, nm("Mim_e")).is_empty()
     assert (flat(layout, cell, "Via4") - bottom).is_empty()
     assert plate.count() == 1, "top plates not joined"
+
+    # Slt.c on the plates outside the MIM
+    for metal in ("Metal5", "TopMetal1"):
+        assert wide_metal(layout, cell, metal).is_empty(), metal
 
     # M1.d on the switch's gate and drain strips
     metal1 = flat(layout, cell, "Metal1")

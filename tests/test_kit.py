@@ -75,6 +75,14 @@ def test_unknown_rule():
         kit.rule("nokit_rule")
 
 
+def test_deck_rules():
+    print(f"MIM.gR {kit.deck_rule('Mim_gR')} um2, MIM.b {kit.deck_rule('Mim_b')} um")
+    assert kit.deck_rule("Mim_gR") == pytest.approx(174800)
+    assert kit.deck_rule("Mim_b") == pytest.approx(kit.rule("Mim_b"))
+    with pytest.raises(kit.KitError, match="nokit_rule"):
+        kit.deck_rule("nokit_rule")
+
+
 def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):

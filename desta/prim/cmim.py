@@ -59,8 +59,7 @@ class CmimBank(Primitive):
                       "whose ring ties it (checked inside the block, not alone)", default="ring")
 
     def check(self) -> None:
-        check_unit(self)
-        self.require_count("count", least=1)
+        check_units(self)
         self.require_positive("sw_w")
         self.require_gate_length("sw_l")
         self.require_count("sw_nf", least=1)
@@ -129,17 +128,18 @@ class CmimBank(Primitive):
         canvas.rect("Metal1", inner.left, source.bottom, inner.right, source.top)
 
     def _draw_bank(self, canvas: Canvas, middle: int, bus: db.Box) -> None:
-        units, rail = draw_units(canvas, self.w, self.l, self.count, self.count, middle, bus.top + VIA4_CLEAR)
+        (units,), rail = draw_units(canvas, self.w, self.l, self.count, self.count, middle, bus.top + VIA4_CLEAR)
 
-        # Join the bottom plates and the via stack in one Metal5 plate
+        # Join the bottom plates and the via stack in one Metal5 plate. Beside the units it keeps to the
+        # bus, because a wide switch would leave Metal5 outside the MIM wider than the 30 um of Slt.c.
         enclosure = nm_rule("Mim_c")
-        canvas.rect("Metal5", min(bus.left, units.left - enclosure), bus.bottom,
-                    max(bus.right, units.right + enclosure), units.top + enclosure)
+        canvas.rect("Metal5", bus.left, bus.bottom, bus.right, bus.top)
+        canvas.rect("Metal5", units.left - enclosure, bus.bottom, units.right + enclosure, units.top + enclosure)
         canvas.pin("top", "TopMetal1", rail)
 
 
-def check_unit(prim: Primitive) -> None:
-    """Refuse a MIM unit of fields w and l that the kit's cmim PCell cannot draw or the deck refuses."""
+def check_units(prim: Primitive) -> None:
+    """Refuse count units of fields w and l that the kit's cmim PCell cannot draw or its deck refuses."""
     least = kit.rule("Mim_a") * 1e-6
     most = kit.quantity("cmim_maxLW")
     for field in ("w", "l"):
@@ -161,11 +161,22 @@ def check_unit(prim: Primitive) -> None:
         prim.fail("l", f"unit capacitance {capacitance * 1e12:.3f} pF is over the kit "
                        f"PCell's largest, {largest * 1e12:g} pF")
 
+    # The deck reports MIM.gR on a cell alone, so the units together must keep within it
+    prim.require_count("count", least=1)
+    total = prim.count * to_nm(prim.w) * to_nm(prim.l)
+    most = kit.deck_rule("Mim_gR")
+    if total > round(most * 1e6):
+        prim.fail("count", f"{prim.count} units hold {total / 1e6:.1f} um2 of MIM, over the kit's "
+                           f"recommended {most:g} um2 for a whole chip (MIM.gR)")
+
 
 def draw_units(canvas: Canvas, w: float, l: float, count: int, columns: int, middle: int,
-               bottom: int) -> tuple[db.Box, db.Box]:
+               bottom: int) -> tuple[list[db.Box], db.Box]:
     """Place count kit cmim units in rows of columns, centred on middle and starting at bottom, with
-    every top plate on one TopMetal1 rail above the top row. Returns the MIM extent and the rail."""
+    every top plate on one TopMetal1 rail above the top row.
+
+    Returns the MIM extent of the bottom row, then that of the full rows above it, and the rail.
+    """
     layout = canvas.layout
     unit = kit.pcell(layout, "cmim", w=f"{um(w)}u", l=f"{um(l)}u")
     mim = db.Region(unit.begin_shapes_rec(kit.layer(layout, "MIM"))).bbox()
@@ -180,21 +191,27 @@ def draw_units(canvas: Canvas, w: float, l: float, count: int, columns: int, mid
     gap = up(max(nm_rule("Mim_b"), nm_rule("TM1_b") - 2 * inset, nm_rule("Mim_e") - inset))
     pitch = mim.width() + gap
     rise = mim.height() + up(nm_rule("Mim_b"))
-    rows = -(-count // columns)
-    span = columns * mim.width() + (columns - 1) * gap
-    left = up(middle - span // 2, kit.GRID)
-    units = db.Box(left, bottom, left + span, bottom + (rows - 1) * rise + mim.height())
+    left = up(middle - (columns * mim.width() + (columns - 1) * gap) // 2, kit.GRID)
 
-    # Place the units row by row from the bottom
-    for index in range(count):
-        row, column = divmod(index, columns)
+    # Leave the empty places in the bottom row, where no strap crosses them. An empty place in a
+    # higher row would put a strap and the bottom plate outside any MIM there, wider than the
+    # 30 um that Slt.c allows without a slit.
+    rows = -(-count // columns)
+    first = count - (rows - 1) * columns
+    places = [(0, column) for column in range(first)]
+    places += [(row, column) for row in range(1, rows) for column in range(columns)]
+    for row, column in places:
         canvas.place(unit, left + column * pitch - mim.left, bottom + row * rise - mim.bottom)
+    blocks = [db.Box(left, bottom, left + first * pitch - gap, bottom + mim.height())]
+    if rows > 1:
+        blocks.append(db.Box(left, bottom + rise, left + columns * pitch - gap, bottom + (rows - 1) * rise + mim.height()))
 
     # Join each column's top plates with one strap up to a rail above the top row
-    rail = units.top + nm_rule("Mim_e")
+    rail = blocks[-1].top + nm_rule("Mim_e")
     for column in range(columns):
         x = left + column * pitch - mim.left
-        canvas.rect("TopMetal1", x + strap.left, bottom - mim.bottom + strap.bottom, x + strap.right, rail)
+        y = bottom + (0 if column < first else rise) - mim.bottom
+        canvas.rect("TopMetal1", x + strap.left, y + strap.bottom, x + strap.right, rail)
     top = canvas.rect("TopMetal1", left + strap.left - mim.left, rail,
                       left + (columns - 1) * pitch + strap.right - mim.left, rail + nm_rule("TM1_a"))
-    return units, top
+    return blocks, top

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from desta import kit
 from desta.prim.base import Primitive, spec
-from desta.prim.cmim import VIA4_CLEAR, check_unit, draw_units, mim_capacitance
+from desta.prim.cmim import VIA4_CLEAR, check_units, draw_units, mim_capacitance
 from desta.units import name_part, um
 from desta.views.draw import Canvas, nm_rule
 
@@ -40,8 +40,7 @@ class Mim(Primitive):
                                "array nearest to square", default=None)
 
     def check(self) -> None:
-        check_unit(self)
-        self.require_count("count", least=1)
+        check_units(self)
         if self.count > MOST_UNITS:
             self.fail("count", f"at most {MOST_UNITS} units, got {self.count}")
         if self.columns is not None:
@@ -78,11 +77,15 @@ class Mim(Primitive):
         return [f"XC{index + 1} top bottom cap_cmim {size}" for index in range(self.count)]
 
     def draw(self, canvas: Canvas) -> None:
-        units, rail = draw_units(canvas, self.w, self.l, self.count, self.array[0], 0, 0)
+        blocks, rail = draw_units(canvas, self.w, self.l, self.count, self.array[0], 0, 0)
         canvas.pin("top", "TopMetal1", rail)
 
-        # Join the bottom plates in one Metal5 plate, with a strip below for the bottom pin
+        # Join the bottom plates in one Metal5 plate, with a strip below the bottom row for the bottom pin
         enclosure = nm_rule("Mim_c")
-        low = units.bottom - VIA4_CLEAR
-        canvas.rect("Metal5", units.left - enclosure, low - STRIP, units.right + enclosure, units.top + enclosure)
-        canvas.pin("bottom", "Metal5", db.Box(units.left - enclosure, low - STRIP, units.right + enclosure, low))
+        low = blocks[0].bottom - VIA4_CLEAR
+        for block in blocks:
+            canvas.rect("Metal5", block.left - enclosure, block.bottom - enclosure, block.right + enclosure,
+                        block.top + enclosure)
+        strip = db.Box(blocks[0].left - enclosure, low - STRIP, blocks[0].right + enclosure, low)
+        canvas.rect("Metal5", strip.left, strip.bottom, strip.right, blocks[0].bottom)
+        canvas.pin("bottom", "Metal5", strip)
