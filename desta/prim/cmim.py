@@ -133,8 +133,12 @@ class CmimBank(Primitive):
         # Join the bottom plates and the via stack in one Metal5 plate. Beside the units it keeps to the
         # bus, because a wide switch would leave Metal5 outside the MIM wider than the 30 um of Slt.c.
         enclosure = nm_rule("Mim_c")
-        canvas.rect("Metal5", bus.left, bus.bottom, bus.right, bus.top)
-        canvas.rect("Metal5", units.left - enclosure, bus.bottom, units.right + enclosure, units.top + enclosure)
+        plate = canvas.rect("Metal5", units.left - enclosure, bus.bottom, units.right + enclosure,
+                            units.top + enclosure)
+        if bus.left < plate.left:
+            canvas.rect("Metal5", bus.left, bus.bottom, plate.left, bus.top)
+        if bus.right > plate.right:
+            canvas.rect("Metal5", plate.right, bus.bottom, bus.right, bus.top)
         canvas.pin("top", "TopMetal1", rail)
 
 
@@ -204,7 +208,8 @@ def draw_units(canvas: Canvas, w: float, l: float, count: int, columns: int, mid
         canvas.place(unit, left + column * pitch - mim.left, bottom + row * rise - mim.bottom)
     blocks = [db.Box(left, bottom, left + first * pitch - gap, bottom + mim.height())]
     if rows > 1:
-        blocks.append(db.Box(left, bottom + rise, left + columns * pitch - gap, bottom + (rows - 1) * rise + mim.height()))
+        upper = bottom + (rows - 1) * rise + mim.height()
+        blocks.append(db.Box(left, bottom + rise, left + columns * pitch - gap, upper))
 
     # Join each column's top plates with one strap up to a rail above the top row
     rail = blocks[-1].top + nm_rule("Mim_e")
