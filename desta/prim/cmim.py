@@ -179,7 +179,8 @@ def draw_units(canvas: Canvas, w: float, l: float, count: int, columns: int, mid
     """Place count kit cmim units in rows of columns, centred on middle and starting at bottom, with
     every top plate on one TopMetal1 rail above the top row.
 
-    Returns the MIM extent of the bottom row, then that of the full rows above it, and the rail.
+    Returns the MIM extent of the array, or of a short bottom row and then of the full rows above
+    it, and the rail.
     """
     layout = canvas.layout
     unit = kit.pcell(layout, "cmim", w=f"{um(w)}u", l=f"{um(l)}u")
@@ -206,10 +207,11 @@ def draw_units(canvas: Canvas, w: float, l: float, count: int, columns: int, mid
     places += [(row, column) for row in range(1, rows) for column in range(columns)]
     for row, column in places:
         canvas.place(unit, left + column * pitch - mim.left, bottom + row * rise - mim.bottom)
-    blocks = [db.Box(left, bottom, left + first * pitch - gap, bottom + mim.height())]
-    if rows > 1:
-        upper = bottom + (rows - 1) * rise + mim.height()
-        blocks.append(db.Box(left, bottom + rise, left + columns * pitch - gap, upper))
+    upper = bottom + (rows - 1) * rise + mim.height()
+    blocks = [db.Box(left, bottom, left + columns * pitch - gap, upper)]
+    if first < columns:
+        blocks = [db.Box(left, bottom, left + first * pitch - gap, bottom + mim.height()),
+                  db.Box(left, bottom + rise, left + columns * pitch - gap, upper)]
 
     # Join each column's top plates with one strap up to a rail above the top row
     rail = blocks[-1].top + nm_rule("Mim_e")
