@@ -14,6 +14,7 @@ CELLS = (
     ("varactor_w60_l0p3_nf12_ring", 1400, 500),
     ("inductor_ct_w8_s2p1_d170_n2_ring", 900, 900),
     ("cmim_w3p6_l3p6_x4_sw30_swl0p13_nf8_ring", 1000, 750),
+    ("mim_w25_l25_x4_c2", 800, 840),
     ("mirror_nmos_casc_w4_l1_r4_o4_d1_ring", 1400, 400),
 )
 
