@@ -55,13 +55,9 @@ class Mim(Primitive):
         return columns, -(-self.count // columns)
 
     @property
-    def unit_capacitance(self) -> float:
-        return mim_capacitance(self.w, self.l)
-
-    @property
     def capacitance(self) -> float:
-        """Nominal capacitance between top and bottom in F."""
-        return self.count * self.unit_capacitance
+        """Nominal capacitance between top and bottom in F, with the area and edge terms of the kit's cap_cmim."""
+        return self.count * mim_capacitance(self.w, self.l)
 
     def name_parts(self) -> list[str]:
         return [f"w{name_part(self.w)}", f"l{name_part(self.l)}", f"x{self.count}", f"c{self.array[0]}"]
