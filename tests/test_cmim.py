@@ -217,6 +217,29 @@ def wide_metal(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
     return metal.sized(-3000).sized(-12000).sized(15000)
 
 
+def check_plates(prim, count: int) -> tuple[db.Layout, db.Cell]:
+    """Check the rules of the MIM units and their plates on a drawn primitive."""
+    print(f"drawing {prim.name}")
+    canvas = prim.drawing
+    layout, cell = canvas.layout, canvas.cell
+    mim = flat(layout, cell, "MIM")
+    plate = flat(layout, cell, "TopMetal1")
+    assert mim.count() == count
+
+    # MIM.b, MIM.c, MIM.e, TM1.a and TM1.b, and the top plates joined
+    assert mim.space_check(nm("Mim_b")).is_empty()
+    assert (mim.sized(nm("Mim_c")) - flat(layout, cell, "Metal5")).is_empty()
+    assert plate.width_check(nm("TM1_a")).is_empty()
+    assert plate.space_check(nm("TM1_b")).is_empty()
+    assert plate.separation_check(mim, nm("Mim_e")).is_empty()
+    assert plate.count() == 1, "top plates not joined"
+
+    # Slt.c on the plates outside the MIM
+    for metal in ("Metal5", "TopMetal1"):
+        assert wide_metal(layout, cell, metal).is_empty(), metal
+    return layout, cell
+
+
 @pytest.mark.parametrize("size", [
     pytest.param(BANK, id="bank-wider-than-switch"),
     pytest.param(dict(w=1.14e-6, l=1.145e-6, count=3, sw_w=0.3e-6, sw_nf=1), id="least-unit-least-switch"),
@@ -225,27 +248,10 @@ def wide_metal(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
     pytest.param(dict(w=2e-6, l=40e-6, count=1, sw_w=30e-6, sw_l=1e-6, sw_nf=60), id="switch-far-wider-than-bank"),
 ])
 def test_layout_spacing(size):
-    prim = CmimBank(**size)
-    print(f"drawing {prim.name}")
-    canvas = prim.drawing
-    layout, cell = canvas.layout, canvas.cell
-    mim = flat(layout, cell, "MIM")
-    plate = flat(layout, cell, "TopMetal1")
-    bottom = flat(layout, cell, "Metal5")
-    assert mim.count() == size["count"]
+    layout, cell = check_plates(CmimBank(**size), size["count"])
 
-    # MIM.b, MIM.c, MIM.e, TM1.a, TM1.b and Via4 inside the bottom plate
-    assert mim.space_check(nm("Mim_b")).is_empty()
-    assert (mim.sized(nm("Mim_c")) - bottom).is_empty()
-    assert plate.width_check(nm("TM1_a")).is_empty()
-    assert plate.space_check(nm("TM1_b")).is_empty()
-    assert plate.separation_check(mim, nm("Mim_e")).is_empty()
-    assert (flat(layout, cell, "Via4") - bottom).is_empty()
-    assert plate.count() == 1, "top plates not joined"
-
-    # Slt.c on the plates outside the MIM
-    for metal in ("Metal5", "TopMetal1"):
-        assert wide_metal(layout, cell, metal).is_empty(), metal
+    # Via4 inside the bottom plate
+    assert (flat(layout, cell, "Via4") - flat(layout, cell, "Metal5")).is_empty()
 
     # M1.d on the switch's gate and drain strips
     metal1 = flat(layout, cell, "Metal1")
@@ -254,16 +260,20 @@ def test_layout_spacing(size):
     assert not small, small
 
 
-def test_shapes_on_grid():
-    prim = build(w=1.14e-6, l=1.145e-6, count=3, sw_w=0.3e-6, sw_nf=1)
+def check_grid(prim, names: tuple[str, ...]) -> None:
     print(f"drawing {prim.name}")
     canvas = prim.drawing
     layout, cell = canvas.layout, canvas.cell
-    for name in ("Cont", "Activ", "Metal1", "Metal2", "Metal5", "TopMetal1", "MIM"):
+    for name in names:
         region = db.Region(cell.begin_shapes_rec(kit.layer(layout, name)))
         for polygon in region.each():
             for point in polygon.each_point_hull():
                 assert point.x % 5 == 0 and point.y % 5 == 0, (name, point)
+
+
+def test_shapes_on_grid():
+    prim = build(w=1.14e-6, l=1.145e-6, count=3, sw_w=0.3e-6, sw_nf=1)
+    check_grid(prim, ("Cont", "Activ", "Metal1", "Metal2", "Metal5", "TopMetal1", "MIM"))
 
 
 # Command line
@@ -272,6 +282,12 @@ def desta(tmp_path, *words):
     print(f"desta {' '.join(words)}")
     return subprocess.run([sys.executable, "-m", "desta.cli", *words], cwd=tmp_path,
                           capture_output=True, text=True, timeout=300)
+
+
+def options(values: dict[str, str], words: list[str]) -> list[str]:
+    """Option words of values, with those of words in their place."""
+    pairs = dict(zip(words[::2], words[1::2]))
+    return [word for key, value in {**values, **pairs}.items() for word in (key, value)]
 
 
 def test_registered():
@@ -300,10 +316,7 @@ def test_help_lists_fields(tmp_path):
     pytest.param(["--sw_w", "2.32u", "--sw_nf", "8"], "sw_w", id="switch-narrow"),
 ])
 def test_bad_value_exits_2(tmp_path, words, field):
-    values = {"--w": "3.6u", "--l": "3.6u", "--sw_w": "30u"}
-    pairs = dict(zip(words[::2], words[1::2]))
-    line = [word for key, value in {**values, **pairs}.items() for word in (key, value)]
-    result = desta(tmp_path, "prim", "cmim", *line)
+    result = desta(tmp_path, "prim", "cmim", *options({"--w": "3.6u", "--l": "3.6u", "--sw_w": "30u"}, words))
     assert result.returncode == 2, result.stderr
     assert f"field '{field}'" in result.stderr
 

@@ -1,19 +1,15 @@
 # Fixed MIM capacitor
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from desta import kit
 from desta.prim import KINDS, Mim
 from desta.prim.cmim import VIA4_CLEAR
 from desta.prim.mim import MOST_UNITS, near_square
 from test_benches import run_deck
-from test_cmim import AREA_FF_UM2, EDGE_FF_UM, flat, nm, wide_metal
+from test_cmim import AREA_FF_UM2, EDGE_FF_UM, check_grid, check_plates, desta, flat, nm, options
 from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice, refuses
 
 # Largest listed size, four 25 um units of about 3.8 pF
@@ -219,7 +215,7 @@ def test_lef_pins(views):
 
 @pytest.mark.parametrize("size", [
     pytest.param(LARGEST, id="square-array"),
-    pytest.param(dict(w=20e-6, l=20e-6, count=3), id="partial-top-row"),
+    pytest.param(dict(w=20e-6, l=20e-6, count=3), id="short-bottom-row"),
     pytest.param(dict(w=1.14e-6, l=1.145e-6, count=5), id="least-unit"),
     pytest.param(dict(w=2.4e-6, l=1.14e-6, count=6, columns=3), id="two-via-plates"),
     pytest.param(dict(w=5e-6, l=12e-6, count=4, columns=1), id="one-column"),
@@ -227,47 +223,15 @@ def test_lef_pins(views):
     pytest.param(dict(w=72.975e-6, l=72.975e-6, count=32), id="most-mim"),
 ])
 def test_layout_spacing(size):
-    prim = Mim(**size)
-    print(f"drawing {prim.name}")
-    canvas = prim.drawing
-    layout, cell = canvas.layout, canvas.cell
-    mim = flat(layout, cell, "MIM")
-    plate = flat(layout, cell, "TopMetal1")
-    bottom = flat(layout, cell, "Metal5")
-    assert mim.count() == size["count"]
-
-    # MIM.b, MIM.c, MIM.e, TM1.a and TM1.b, top plates and bottom plates each one piece
-    assert mim.space_check(nm("Mim_b")).is_empty()
-    assert (mim.sized(nm("Mim_c")) - bottom).is_empty()
-    assert plate.width_check(nm("TM1_a")).is_empty()
-    assert plate.space_check(nm("TM1_b")).is_empty()
-    assert plate.separation_check(mim, nm("Mim_e")).is_empty()
-    assert plate.count() == 1, "top plates not joined"
-    assert bottom.count() == 1, "bottom plates not joined"
-
-    # Slt.c on the plates outside the MIM, where an empty place of the array lies
-    for metal in ("Metal5", "TopMetal1"):
-        assert wide_metal(layout, cell, metal).is_empty(), metal
+    layout, cell = check_plates(Mim(**size), size["count"])
+    assert flat(layout, cell, "Metal5").count() == 1, "bottom plates not joined"
 
 
 def test_shapes_on_grid():
-    prim = Mim(w=1.14e-6, l=1.145e-6, count=5)
-    print(f"drawing {prim.name}")
-    canvas = prim.drawing
-    layout, cell = canvas.layout, canvas.cell
-    for name in ("Metal5", "TopMetal1", "MIM"):
-        for polygon in db.Region(cell.begin_shapes_rec(kit.layer(layout, name))).each():
-            for point in polygon.each_point_hull():
-                assert point.x % 5 == 0 and point.y % 5 == 0, (name, point)
+    check_grid(Mim(w=1.14e-6, l=1.145e-6, count=5), ("Metal5", "TopMetal1", "MIM"))
 
 
 # Command line
-
-def desta(tmp_path, *words):
-    print(f"desta {' '.join(words)}")
-    return subprocess.run([sys.executable, "-m", "desta.cli", *words], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300)
-
 
 def test_registered():
     assert KINDS["mim"] is Mim
@@ -299,10 +263,7 @@ def test_help_lists_fields(tmp_path):
     pytest.param(["--count", "65"], "count", id="count-65"),
 ])
 def test_bad_value_exits_2(tmp_path, words, field):
-    values = {"--w": "20u", "--l": "20u"}
-    pairs = dict(zip(words[::2], words[1::2]))
-    line = [word for key, value in {**values, **pairs}.items() for word in (key, value)]
-    result = desta(tmp_path, "prim", "mim", *line)
+    result = desta(tmp_path, "prim", "mim", *options({"--w": "20u", "--l": "20u"}, words))
     assert result.returncode == 2, result.stderr
     assert f"field '{field}'" in result.stderr
     assert "Traceback" not in result.stderr
