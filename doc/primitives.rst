@@ -1,7 +1,7 @@
 Primitive datasheet
 ===================
 
-The primitives of the library are the VCO core's cross-coupled pair, the buffer's differential pair, the current mirrors of the tails and the charge pump, the tank-1 varactor and switched MIM bank, the bias resistor, the tank coils and the tie ring that encloses each of them. Each is drawn from kit PCells (``nmos``, ``pmos``, ``cmim``, ``rppd``, ``inductor2`` and ``inductor3`` of library SG13_dev) plus straps, vias and rings drawn directly, and each is listed in ``signoff/prims.toml`` at the sizes below.
+The primitives of the library are the VCO core's cross-coupled pair, the buffer's differential pair, the current mirrors of the tails and the charge pump, the tank-1 varactor and switched MIM bank, the fixed MIM capacitors, the bias resistor, the tank coils and the tie ring that encloses each of them. Each is drawn from kit PCells (``nmos``, ``pmos``, ``cmim``, ``rppd``, ``inductor2`` and ``inductor3`` of library SG13_dev) plus straps, vias and rings drawn directly, and each is listed in ``signoff/prims.toml`` at the sizes below.
 
 Sizes that the kit cannot draw are refused by field name. Every MOS primitive refuses a finger wider than 10 um, a gate longer than 10 um and more than 100 gates in one device row, which are the kit's own limits for its ``nmos`` and ``pmos`` PCells. Every shape and every placed PCell lies on the kit's 5 nm drawing grid, and a row of contacts or vias is centred on that grid.
 
@@ -140,11 +140,69 @@ The bank is a row of kit ``cmim`` PCells (model ``cap_cmim``) above one ``sg13_l
 
 The PCell's own figure adds 0.01 um to w and l, but the model does not, so that correction is left out. Neither the switch nor the wiring is counted. The tank-1 bank of four units of 3.6 um by 3.6 um gives 4 × (19.44 + 0.576) = 80.06 fF. The cap corners scale the area term by 1.1 (slow) and 0.9 (fast).
 
-Sizes that the kit cannot draw are refused by field name. Each side of a unit must be at least 1.14 um (MIM.a) and at most 1 mm, on the 5 nm grid. A unit must hold at least 1.3 um2 (MIM.f) and at most 8 pF, the PCell's largest value, which is reached before the 5625 um2 of MIM.g. The switch fingers must be at least 0.3 um on the 10 nm grid, and its length at least 0.13 um. A unit narrower than 2.4 um gets a single column of Vmim cuts from the PCell, whose TopMetal1 plate is then narrower than TM1.a, so the bank widens that plate to 1.64 um and spaces the units for TM1.b.
+Sizes that the kit cannot draw are refused by field name. Each side of a unit must be at least 1.14 um (MIM.a) and at most 1 mm, on the 5 nm grid. A unit must hold at least 1.3 um2 (MIM.f) and at most 8 pF, the PCell's largest value, which is reached before the 5625 um2 of MIM.g. All units together must hold at most 174800 um2 of MIM. That is the kit's recommended total for a chip (MIM.gR), but the deck reports it on a cell alone too. The switch fingers must be at least 0.3 um on the 10 nm grid, and its length at least 0.13 um. A unit narrower than 2.4 um gets a single column of Vmim cuts from the PCell, whose TopMetal1 plate is then narrower than TM1.a, so the bank widens that plate to 1.64 um and spaces the units for TM1.b.
 
 .. figure:: cmim_w3p6_l3p6_x4_sw30_swl0p13_nf8_ring.png
 
    The 80 fF bank with its 30 um switch of eight fingers, drawn by ``doc/layout_plots.py``.
+
+Beside the units, the Metal5 plate keeps to the height of the bus. A switch row with long gates can be far wider than the units, and a plate as wide as the row would leave Metal5 outside the MIM wider than the 30 um that Slt.c allows without a slit.
+
+Fixed MIM
+---------
+
+The fixed MIM is an array of kit ``cmim`` PCells (model ``cap_cmim``) in parallel, for the VCO's fixed tank capacitance, the source capacitors, the tap filter and the RC filter of the tail. A MIM has no substrate terminal, so the cell has no ring and no ``guard`` field, and signoff checks it alone. Each subcircuit line names the top plate first (``XC1 top bottom cap_cmim w=20u l=20u``), as the LVS of signoff expects.
+
+The units stand in rows and columns. The columns are spaced as the units of the switched bank (MIM.b, the TopMetal1 space and MIM.e), and the rows 0.6 um apart (MIM.b). The top plates of each column are joined by one TopMetal1 strap, and the straps end on a TopMetal1 rail above the top row, which is the port ``top``. Every bottom plate lies on one Metal5 plate that encloses each unit by 0.6 um (MIM.c). Below the bottom row the plate carries a strip 1 um high for the port ``bottom``. The strip is 0.81 um clear of the MIM, so that a router can land Via4 on it (MIM.i in Magic's rules).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Net
+   * - ``top``
+     - TopMetal1, rail above the units
+     - Top plates (the first terminal of each ``cap_cmim``)
+   * - ``bottom``
+     - Metal5, strip below the bottom row
+     - Bottom plates
+
+Unless you give ``columns``, the primitive takes the number of columns that gives the array the shortest longest side, counting each unit as its MIM plus 0.6 um, and the more columns on a tie. Square units therefore form a near-square array. Four 20 um units (2.41 pF) stand in two rows of two, 41.8 um by 44.65 um, where a single row would be 83 um long. When the count does not fill the array, the empty places are left at the right end of the bottom row, under no strap. An empty place in a higher row would put a strap and the bottom plate outside any MIM there, which Slt.c refuses for units over about 30 um.
+
+``Mim.capacitance`` is n times the unit capacitance of the switched bank, with the same area and edge terms of the kit. The four 25 um units give 4 × (937.5 + 4.0) = 3766 fF, and ngspice reads the same on the schematic with the kit's ``cap_typ`` library. Magic's extraction of one 20 um unit adds 5.8 fF from ``bottom`` and 3.1 fF from ``top`` to the substrate, so connect ``bottom`` to the node that tolerates that load, for instance ground or a supply.
+
+A unit is refused by field name as in the switched bank: each side from 1.14 um to 1 mm on the 5 nm grid, at least 1.3 um2, at most 8 pF, and at most 174800 um2 of MIM in all units (MIM.gR). The count must be from 1 to 64, which keeps the sign-off of one cell within minutes, and ``columns`` from 1 to the count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Capacitance (fF)
+     - Size (um)
+   * - ``mim_w20_l20_x1_c1``
+     - 1 of 20 um by 20 um
+     - 603.2
+     - 21.2 by 24.05
+   * - ``mim_w10_l10_x1_c1``
+     - 1 of 10 um by 10 um
+     - 151.6
+     - 11.2 by 14.05
+   * - ``mim_w8_l8_x2_c2``
+     - 2 of 8 um by 8 um in one row
+     - 194.6
+     - 18.4 by 12.05
+   * - ``mim_w25_l25_x4_c2``
+     - 4 of 25 um by 25 um in two rows
+     - 3766.0
+     - 51.8 by 54.65
+
+The 20 um unit is the size of the fixed tank capacitance and the source capacitors (about 0.6 pF), and the four 25 um units are the largest that the tail's RC filter may need. All four cells pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml``.
+
+.. figure:: mim_w25_l25_x4_c2.png
+
+   The four 25 um units in two rows of two, with the ``top`` rail above and the ``bottom`` strip below, drawn by ``doc/layout_plots.py``.
 
 Resistor
 --------
@@ -263,7 +321,7 @@ The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.tom
 Sign-off
 --------
 
-``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the recalibration of the inductor model and the cut in the coils' rings of issue 10, the 15 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
+``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the recalibration of the inductor model, the cut in the coils' rings of issue 10 and the addition of the fixed MIM, the 21 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +387,22 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 19.46 by 14.61
      - 284.3
      - 12.9
+   * - ``mim_w20_l20_x1_c1``
+     - 21.2 by 24.05
+     - 509.9
+     - 10.9
+   * - ``mim_w10_l10_x1_c1``
+     - 11.2 by 14.05
+     - 157.4
+     - 5.3
+   * - ``mim_w8_l8_x2_c2``
+     - 18.4 by 12.05
+     - 221.7
+     - 7.2
+   * - ``mim_w25_l25_x4_c2``
+     - 51.8 by 54.65
+     - 2830.9
+     - 41.3
    * - ``rppd_w1_l9p46_s2_ring``
      - 5.28 by 12.74
      - 67.3

@@ -23,6 +23,8 @@ It installs what it needs, builds every view with `make`, runs `make test`, runs
 
 A review draws primitives of random legal sizes and runs them through `signoff run`, so every size that `desta prim` accepts must either pass drc, lvs, pex and lef alone or be refused with an error that names the field. When a size fails, fix the generator at its cause, list that cell in `spec/prims.toml` and `signoff/prims.toml` so that CI keeps checking it, and add a test of the generator.
 
+`signoff run` checks all listed cells in one layout, and the kit's deck reports MIM.gR on the total MIM of that layout (174800 um2). Split a probe of large MIM sizes into runs whose units stay under that total together, and keep the MIM of `spec/prims.toml` well under it.
+
 ## Field-solver study
 
 The spiral model's calibration (`CALIBRATION` in `desta/analysis/inductor.py`) is fitted to the field-solver table in `tests/cases/em`, which CI reads but does not make. When you change a coil's drawing, the study file `spec/em.toml` or the model's form, run the study again and refit:

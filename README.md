@@ -44,6 +44,7 @@ desta prim dpair --w 16u --l 0.13u --nf 8 --polarity nmos -o build/buffer
 desta prim varactor --w 60u --l 0.3u --nf 12 -o build/varactor
 desta prim inductor --model inductor3 --w 8u --s 2.1u --d 170u --turns 2 -o build/coil
 desta prim cmim --w 3.6u --l 3.6u --count 4 --sw_w 30u --sw_nf 8 -o build/bank
+desta prim mim --w 20u --l 20u --count 4 -o build/mim
 desta prim rppd --r 5k --w 1u -o build/bias
 desta prim mirror --polarity pmos --w 5u --l 0.5u --reference 2 --output 200 -o build/tail
 desta prim from spec/prims.toml -o build/prims
@@ -59,12 +60,13 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `GuardRing` (Python only) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring that is cut once, so that it carries no loop current |
 | `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
+| `Mim` (`mim`) | kit `cmim` PCells (`cap_cmim`) | `top bottom` | Near-square array of MIM units, top plates on a TopMetal1 rail above it, bottom plates on one Metal5 plate with a pin strip below it, no ring |
 | `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
 | `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
-With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS primitive by an ntap ring in NWell tied to `vdd`. Every cell that `desta prim` writes is complete alone, and signoff checks it alone.
+With `guard="ring"` a MOS primitive is enclosed by a `GuardRing` tied to `vss`, and a PMOS primitive by an ntap ring in NWell tied to `vdd`. Every cell that `desta prim` writes is complete alone, and signoff checks it alone. A MIM has no substrate terminal, so the fixed `Mim` has no ring and no `guard` field.
 
 A cell drawn with `guard="none"` has no substrate tie of its own. It is complete only inside a block whose ring ties the substrate, so it is checked inside that block and not alone, and `desta prim` refuses it. Only the NMOS pairs, the NMOS mirror and the switched bank take `"none"`, because their `vss` port is drawn metal without the ring (the dummies, the source track, the switch's source strap), which the block wires to its own ring. Such a cell's subcircuit and description (`"checked": "inside a block"`) say so. The varactor, the resistor and the inductor refuse `"none"`, because their ring is their only `vss` metal and the port would have no drawn shape. A lone `GuardRing` holds no device for LVS to match, so `desta prim` does not write it either, and it is drawn by the primitives that it encloses. In Python:
 
