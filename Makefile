@@ -10,7 +10,7 @@ INSTALL := PYTHONWARNINGS="ignore:Editable installation" $(PYTHON) -m pip instal
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard plots study models em test signoff clean
+.PHONY: all install views gds lef pex check-guard plots study tail models em test signoff clean
 
 all: install views pex
 
@@ -23,9 +23,10 @@ $(VENV)/.installed: pyproject.toml
 	$(INSTALL) -e '.[test]'
 	touch $@
 
-# Write SPICE, GDS, LEF and description of every listed primitive
+# Write SPICE, GDS, LEF and description of every listed primitive, and the VCO's netlist
 views: install
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.cli prim from $(DESIGN) -o $(PRIMS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.cli block ftvco --spec spec/ftvco.toml -o build/ftvco
 
 gds lef: views
 
@@ -61,11 +62,17 @@ study: install
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_plots.py doc
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_tables.py doc/em
 
+# Study the VCO tail: peak tank voltage at fast with 10 % more ibias, and the tail's noise
+# at the tap with and without its low-pass
+tail: install
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.tail
+
 test: install
 	$(PYTHON) -m pytest -q
 
 signoff: views
 	signoff run signoff/prims.toml
+	signoff run signoff/ftvco.toml
 
 clean:
 	rm -rf build

@@ -1,18 +1,18 @@
-* Varactor admittance at 8 GHz: channel inverted, collapsed tap, and vtune high
+* Varactor of the VCO at 8 GHz: channel inverted, collapsed tap, and vtune high
 
-* Gate at the tank-1 tap of 0.73 V, control at 0 V: inverted channel
-Xon gon con vss varactor_w60_l0p3_nf12_ring
-Vgon gon 0 dc 0.73 ac 1
+* Gate at the tank-1 tap of 0.57 V, control at 0 V: inverted channel
+Xon gon con vss varactor_w120_l0p25_nf24_ring
+Vgon gon 0 dc 0.57 ac 1
 Vcon con 0 dc 0
 
 * Gate at 0 V, as with ibias at zero: no channel
-Xoff goff coff vss varactor_w60_l0p3_nf12_ring
+Xoff goff coff vss varactor_w120_l0p25_nf24_ring
 Vgoff goff 0 dc 0 ac 1
 Vcoff coff 0 dc 0
 
-* Gate at 0.73 V, control at 1.2 V: the low end of the capacitance
-Xlow glow clow vss varactor_w60_l0p3_nf12_ring
-Vglow glow 0 dc 0.73 ac 1
+* Gate at 0.57 V, control at 1.2 V: the low end of the capacitance
+Xlow glow clow vss varactor_w120_l0p25_nf24_ring
+Vglow glow 0 dc 0.57 ac 1
 Vclow clow 0 dc 1.2
 
 Vss vss 0 0

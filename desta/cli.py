@@ -7,6 +7,7 @@ import tomllib
 import typing
 from pathlib import Path
 
+from desta.block import BLOCKS, DesignError, read_design
 from desta.prim import KINDS, ParameterError, Primitive
 from desta.prim.base import plain
 from desta.units import parse_si
@@ -18,6 +19,7 @@ EXAMPLES = """examples:
   desta prim mim --w 20u --l 20u --count 4 -o build/mim
   desta prim rppd --r 5k --w 1u -o build/rppd
   desta prim from spec/prims.toml -o build/prims
+  desta block ftvco --spec spec/ftvco.toml -o build/ftvco
 
 Every cell that desta prim writes is complete alone, so signoff checks it
 alone. A primitive with guard none has no substrate tie of its own: it is
@@ -117,6 +119,14 @@ def parser() -> argparse.ArgumentParser:
     batch.add_argument("design", type=Path, help="TOML file with [[prim]] tables (kind plus fields)")
     batch.add_argument("-o", "--out", metavar="DIR", default="build/prims", help="output folder (default build/prims)")
     batch.set_defaults(kind="from")
+
+    block = commands.add_parser("block", help="write the views of a block from its design file",
+                                description="Write NAME.spice and NAME.json of a block from a design file that "
+                                            "holds the sizes of its primitives, one table for each part.")
+    block.add_argument("block", choices=sorted(BLOCKS), help="block name")
+    block.add_argument("--spec", type=Path, required=True, metavar="FILE",
+                       help="design file, for example spec/ftvco.toml")
+    block.add_argument("-o", "--out", metavar="DIR", default=None, help="output folder (default build/NAME)")
     return top
 
 
@@ -154,6 +164,19 @@ def run_batch(design: Path, out: Path) -> None:
         write(prim, out, None)
 
 
+def run_block(name: str, design: Path, out: Path | None) -> None:
+    cls = BLOCKS[name]
+    vco = read_design(cls, design)
+    folder = out or Path("build") / name
+    print(f"read {design}: {len(vco.wired())} instances of {len(vco.primitives())} primitives")
+    for path in (vco.write_spice(folder), vco.write_description(folder)):
+        print(f"wrote {path}")
+    unused, reason = vco.waiting
+    if unused:
+        print(f"block {name}: ports {' '.join(unused)} are not connected yet, because {reason}")
+    print(f"not built yet: {', '.join(vco.unbuilt)}")
+
+
 def main(argv: list[str] | None = None) -> int:
     top = parser()
     argv = sys.argv[1:] if argv is None else argv
@@ -162,6 +185,9 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     args = top.parse_args(argv)
     try:
+        if args.command == "block":
+            run_block(args.block, args.spec, Path(args.out) if args.out else None)
+            return 0
         if args.command != "prim" or args.kind is None:
             top.print_help()
             return 2
@@ -174,7 +200,7 @@ def main(argv: list[str] | None = None) -> int:
         folder = Path(args.out) if args.out else Path("build") / prim.name
         write(prim, folder, folder.name if args.out else None)
         return 0
-    except (ParameterError, UsageError) as error:
+    except (ParameterError, UsageError, DesignError) as error:
         print(f"desta: error: {error}", file=sys.stderr)
         return 2
 

@@ -10,7 +10,7 @@ import pytest
 
 from desta import kit
 from desta.prim import KINDS, CmimBank, ParameterError
-from desta.prim.cmim import mim_density
+from desta.prim.cmim import VIA4_CLEAR, mim_density
 from test_benches import run_deck, stand_in
 from test_prims import kit_models, labels, params, pin_boxes, read_gds, read_lef, read_spice, refuses
 
@@ -190,6 +190,36 @@ def test_lef_pins(views):
     assert list(lef["pins"]["sw"]) == ["Metal1"]
     assert list(lef["pins"]["vss"]) == ["Metal1"]
     assert "USE GROUND" in lef["text"].split("PIN vss")[1].split("END vss")[0]
+
+
+def test_bottom_port(tmp_path):
+    prim = build(sw_w=60e-6, sw_nf=16, bottom="port")
+    print(f"writing {prim.name}")
+    assert prim.name == "cmim_w3p6_l3p6_x4_sw60_swl0p13_nf16_bp_ring"
+    assert prim.ports == ("top", "bottom", "sw", "vss")
+    assert ".subckt cmim_w3p6_l3p6_x4_sw60_swl0p13_nf16_bp_ring top bottom sw vss" in prim.spice()
+    assert "XS bottom sw vss vss" in prim.spice()
+
+    # Pin the bottom plates on Metal5, clear of every MIM by the Via4 space
+    layout = read_gds(prim.write_gds(tmp_path))
+    top = layout.top_cell()
+    found = {text: metal for text, metal, _ in labels(layout, top)}
+    assert found["bottom"] == "Metal5"
+    mims = db.Region(top.begin_shapes_rec(kit.layer(layout, "MIM")))
+    for box in pin_boxes(layout, top, "Metal5"):
+        assert (mims & db.Region(box.enlarged(VIA4_CLEAR - 1, VIA4_CLEAR - 1))).is_empty()
+    lef = read_lef(prim.write_lef(tmp_path))
+    assert list(lef["pins"]) == ["top", "bottom", "sw", "vss"]
+    assert list(lef["pins"]["bottom"]) == ["Metal5"]
+
+
+def test_bottom_inner_keeps_cell():
+    assert build(bottom="inner") == build()
+    assert build().ports == ("top", "sw", "vss")
+
+
+def test_bottom_choice_refused():
+    rejects("bottom", bottom="plate")
 
 
 def test_no_ring_pins_source_strap(tmp_path):

@@ -23,6 +23,8 @@ VIA4_CLEAR = 810
 
 GRID = 10
 
+BOTTOMS = ("inner", "port")
+
 
 def mim_density() -> tuple[float, float]:
     """The kit's MIM capacitance per area in F/m2 and per edge length in F/m."""
@@ -47,7 +49,6 @@ def least_length(width: int) -> int:
 @dataclass(frozen=True)
 class CmimBank(Primitive):
     kind = "cmim"
-    ports = ("top", "sw", "vss")
 
     w: float = spec("width of each MIM unit in m")
     l: float = spec("length of each MIM unit in m")
@@ -57,6 +58,13 @@ class CmimBank(Primitive):
     sw_nf: int = spec("fingers of the switch", default=2)
     guard: str = spec("ring: enclose in a substrate-tie ring tied to vss; none: no tie, for a block "
                       "whose ring ties it (checked inside the block, not alone)", default="ring")
+    bottom: str = spec("inner: the bottom plates reach only the switch; port: also a port, for a resistor "
+                       "that gives them a DC path while the switch is off", default="inner")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        plate = ("bottom",) if self.bottom == "port" else ()
+        return ("top", *plate, "sw", "vss")
 
     def check(self) -> None:
         check_units(self)
@@ -65,6 +73,7 @@ class CmimBank(Primitive):
         self.require_count("sw_nf", least=1)
         self.require_gates("sw_nf", self.sw_nf)
         self.require_choice("guard", GUARDS)
+        self.require_choice("bottom", BOTTOMS)
         self.require_finger("sw_w", self.sw_w / self.sw_nf)
 
     @property
@@ -78,7 +87,8 @@ class CmimBank(Primitive):
 
     def name_parts(self) -> list[str]:
         return [f"w{name_part(self.w)}", f"l{name_part(self.l)}", f"x{self.count}", f"sw{name_part(self.sw_w)}",
-                f"swl{name_part(self.sw_l)}", f"nf{self.sw_nf}", self.guard]
+                f"swl{name_part(self.sw_l)}", f"nf{self.sw_nf}", *(["bp"] if self.bottom == "port" else []),
+                self.guard]
 
     def devices(self) -> list[str]:
         size = f"w={um(self.w)}u l={um(self.l)}u"
@@ -140,6 +150,10 @@ class CmimBank(Primitive):
         if bus.right > plate.right:
             canvas.rect("Metal5", plate.right, bus.bottom, bus.right, bus.top)
         canvas.pin("top", "TopMetal1", rail)
+
+        # Pin the bottom plates where the plate runs over the bus, clear of the MIM for Via4
+        if self.bottom == "port":
+            canvas.pin("bottom", "Metal5", db.Box(plate.left, bus.bottom, plate.right, bus.top))
 
 
 def check_units(prim: Primitive) -> None:

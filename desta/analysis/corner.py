@@ -1,0 +1,94 @@
+# Kit corners and ngspice runs for studies outside signoff
+
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from desta import kit
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "ftvco.limits.toml"
+MODELS = ROOT / "models" / "inductors.lib"
+
+# Kit PSP, resistor and varactor models that the corner libraries call
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# Longest study run, in ngspice's own count of seconds
+RUN_LIMIT = 1800
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    params: dict
+
+    def header(self) -> str:
+        """Kit libraries, temperature, supply and metal parameters, as signoff writes them for a run."""
+        models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
+        lines = [f"* corner {self.name}: {self.process}, {self.vdd:g} V, {self.temp:g} C, res {self.res}, "
+                 f"cap {self.cap}",
+                 f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}",
+                 f".lib {models / 'cornerMOShv.lib'} mos_{self.process}",
+                 f".lib {models / 'cornerRES.lib'} res_{self.res}",
+                 f".lib {models / 'cornerCAP.lib'} cap_{self.cap}",
+                 f".lib {models / 'cornerHBT.lib'} hbt_typ",
+                 f".lib {models / 'cornerDIO.lib'} dio_{self.process}",
+                 f".include {models / 'sg13g2_bondpad.lib'}",
+                 f".temp {self.temp:g}",
+                 f".param vdd={self.vdd:g}"]
+        lines += [f".param {name}={value:g}" for name, value in self.params.items()]
+        lines.append(f'.include "{MODELS}"')
+        return "\n".join(lines) + "\n"
+
+
+def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
+    """Every [[corner]] of a limits file, with the kit's typical passives where it names none."""
+    if not path.is_file():
+        raise ValueError(f"limits file missing: {path}")
+    tables = tomllib.loads(path.read_text()).get("corner") or []
+    corners = {}
+    for table in tables:
+        name = table.get("name")
+        try:
+            corners[name] = Corner(name, table["process"], float(table["vdd"]), float(table["temp"]),
+                                   table.get("res", "typ"), table.get("cap", "typ"), dict(table.get("params", {})))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{path}: corner {name!r} is incomplete: {error}")
+    if not corners:
+        raise ValueError(f"{path}: no [[corner]] table")
+    return corners
+
+
+def spiceinit() -> str:
+    lines = ["set num_threads=1"]
+    for name in OSDI:
+        path = kit.pdk_root() / "libs.tech" / "ngspice" / "osdi" / name
+        if not path.is_file():
+            raise kit.KitError(f"kit model missing: {path}")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck: str, folder: Path, name: str = "run") -> str:
+    """Run one deck in ngspice batch mode in its own folder; any error fails."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=RUN_LIMIT)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error|simulation interrupted|aborted", output,
+                                           re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp; see {folder / name}.log")
+    return output

@@ -1,0 +1,209 @@
+# VCO block generator, design file and command
+
+import dataclasses
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from desta.analysis.corner import read_corners, run
+from desta.block import BLOCKS, DesignError, FtVco, read_design
+from desta.cli import make
+from desta.prim import CrossPair, Mirror, Varactor
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "spec" / "ftvco.toml"
+PRIMS = ROOT / "spec" / "prims.toml"
+SIGNOFF = ROOT / "signoff" / "prims.toml"
+
+
+@pytest.fixture(scope="module")
+def vco() -> FtVco:
+    return read_design(FtVco, DESIGN)
+
+
+def desta(folder: Path, *words):
+    print(f"desta {' '.join(words)}")
+    return subprocess.run([sys.executable, "-m", "desta.cli", *words], cwd=folder, capture_output=True,
+                          text=True, timeout=300)
+
+
+def subcircuits(text: str) -> dict[str, list[str]]:
+    """Ports of every .subckt in a netlist."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            name, *ports = line.split()[1:]
+            assert name not in found, f"{name} defined twice"
+            found[name] = ports
+    return found
+
+
+def test_ports_in_plan_order(vco):
+    print("block ports")
+    assert FtVco.ports == ("vdd", "vddb", "vss", "vtune", "sw", "ibias", "out3p", "out3n", "t1p", "t1n")
+    assert subcircuits(vco.spice())["ftvco"] == list(FtVco.ports)
+
+
+def test_every_instance_calls_its_primitive_subcircuit(vco):
+    print("instances against the primitives' own subcircuits")
+    text = vco.spice()
+    cells = subcircuits(text)
+    body = text.split(".subckt ftvco", 1)[1].split(".ends ftvco")[0].splitlines()[1:]
+    assert len(body) == len(vco.wired()) == 17
+    for line, instance in zip(body, vco.wired()):
+        words = line.split()
+        assert words[0] == instance.name
+        assert words[-1] == instance.part.name
+        assert len(words) - 2 == len(cells[instance.part.name])
+        assert instance.part.spice() in text
+
+
+def test_core_nets(vco):
+    print("core nets: pair, tanks, tail and filter")
+    lines = {instance.name: instance.nets for instance in vco.wired()}
+    assert lines["Xcore"] == {"da": "t1p", "db": "t1n", "sa": "s1p", "sb": "s1n", "vss": "vss"}
+    assert lines["Xtank1"]["lc"] == "tap" and lines["Xtank2"]["lc"] == "vss"
+    assert lines["Xtail"] == {"ref": "ibias", "out": "tap", "gate": "tailg", "vdd": "vdd"}
+    assert lines["Xfilter_r"]["a"] == "ibias" and lines["Xfilter_r"]["b"] == "tailg"
+    assert lines["Xfilter_c"] == {"top": "tailg", "bottom": "vdd"}
+    for side in "pn":
+        assert lines[f"Xvaractor_{side}"] == {"g": f"t1{side}", "c": "vtune", "vss": "vss"}
+        assert lines[f"Xbank_{side}"]["bottom"] == lines[f"Xbleed_{side}"]["a"] == f"bp{side}"
+        assert lines[f"Xcs_{side}"]["top"] == f"s1{side}"
+
+
+def test_header_names_unconnected_buffer_ports(vco):
+    print("netlist header")
+    text = vco.spice()
+    assert "* ports vddb out3p out3n are not connected yet: the 3f0 buffer is not built yet" in text
+    body = text.split(".subckt ftvco", 1)[1].split(".ends ftvco")[0]
+    for port in ("vddb", "out3p", "out3n"):
+        assert len(re.findall(rf"\b{port}\b", body)) == 1, port
+
+
+def test_design_file_primitives_are_signed_off(vco):
+    print("every primitive of the VCO listed in spec/prims.toml and signoff/prims.toml")
+    listed = set()
+    for entry in tomllib.loads(PRIMS.read_text())["prim"]:
+        values = dict(entry)
+        listed.add(make(values.pop("kind"), values).name)
+    cells = {cell["name"] for cell in tomllib.loads(SIGNOFF.read_text())["cell"]}
+    for part in vco.primitives():
+        assert part.name in listed, part.name
+        assert part.name in cells, part.name
+
+
+@pytest.mark.parametrize("field, value, message", [
+    pytest.param("core", Varactor(w=60e-6, nf=12), "expected a CrossPair", id="wrong-kind"),
+    pytest.param("tank1", "inductor", "expected a Inductor", id="not-a-primitive"),
+    pytest.param("tail", Mirror(w=5e-6, output=80, polarity="pmos", gates="joined"), "own port", id="tail-joined"),
+    pytest.param("tail", Mirror(w=5e-6, output=80, polarity="nmos", gates="split"), "pmos", id="tail-nmos"),
+])
+def test_block_refuses_parts(vco, field, value, message):
+    print(f"refuse {field} = {value!r}")
+    with pytest.raises(DesignError, match=message) as caught:
+        dataclasses.replace(vco, **{field: value})
+    assert caught.value.field == field
+
+
+def test_block_refuses_two_terminal_coil(vco):
+    print("refuse an inductor2 for tank 1")
+    coil = dataclasses.replace(vco.tank1, model="inductor2")
+    with pytest.raises(DesignError, match="centre tap"):
+        dataclasses.replace(vco, tank1=coil)
+
+
+def test_block_refuses_bank_without_bottom_port(vco):
+    print("refuse a bank whose bottom plates have no port")
+    with pytest.raises(DesignError, match="bleed"):
+        dataclasses.replace(vco, bank=dataclasses.replace(vco.bank, bottom="inner"))
+
+
+def test_command_writes_netlist_and_description(tmp_path):
+    result = desta(tmp_path, "block", "ftvco", "--spec", str(DESIGN), "-o", "out")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "wrote out/ftvco.spice" in result.stdout
+    assert "wrote out/ftvco.json" in result.stdout
+    assert "not built yet: GDS, LEF, extracted netlist" in result.stdout
+    assert (tmp_path / "out" / "ftvco.spice").read_text() == read_design(FtVco, DESIGN).spice()
+
+
+def bad_design(tmp_path: Path, old: str, new: str) -> str:
+    text = DESIGN.read_text()
+    assert old in text, old
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new, 1))
+    return str(path)
+
+
+@pytest.mark.parametrize("old, new, field", [
+    pytest.param('w = "64u"', 'w = "64q"', "core.w", id="garbled-value"),
+    pytest.param("nf = 32", "nf = 30", "core.nf", id="nf-not-multiple-of-4"),
+    pytest.param("nf = 32", "nf = 32.0", "core.nf", id="float-for-int"),
+    pytest.param('d = "170u"', 'd = "10u"', "tank1.d", id="coil-under-least-diameter"),
+    pytest.param('w = "9.2u"', 'w = "1.13u"', "cs.w", id="mim-just-under-least-side"),
+    pytest.param('r = "20k"', 'r = "-20k"', "bleed.r", id="negative-resistor"),
+    pytest.param('gates = "split"', 'gates = "joined"', "tail", id="tail-joined"),
+    pytest.param('bottom = "port"', 'bottom = "plate"', "bank.bottom", id="unknown-choice"),
+    pytest.param("[tap_c]", "[tap_cap]", "tap_cap", id="unknown-table"),
+    pytest.param('sw_nf = 16', 'sw_nf = 16\nswitch = "60u"', "bank.switch", id="unknown-field"),
+    pytest.param('[fixed]\nw = "6u"', '[fixed]', "fixed.w", id="missing-field"),
+    pytest.param("[tap_c]", "[tap_c", "design", id="garbled-toml"),
+])
+def test_command_refuses_bad_design(tmp_path, old, new, field):
+    result = desta(tmp_path, "block", "ftvco", "--spec", bad_design(tmp_path, old, new), "-o", "out")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert f"field '{field}'" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_refuses_missing_table(tmp_path):
+    text = DESIGN.read_text()
+    start = text.index("[tap_c]")
+    path = tmp_path / "design.toml"
+    path.write_text(text[:start])
+    result = desta(tmp_path, "block", "ftvco", "--spec", str(path), "-o", "out")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "field 'tap_c'" in result.stderr and "missing table" in result.stderr
+
+
+def test_command_refuses_missing_file(tmp_path):
+    result = desta(tmp_path, "block", "ftvco", "--spec", "nofile.toml")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "design file not found" in result.stderr
+
+
+def test_command_refuses_unknown_block(tmp_path):
+    result = desta(tmp_path, "block", "nokit", "--spec", str(DESIGN))
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "invalid choice" in result.stderr
+
+
+def test_blocks_registry():
+    assert BLOCKS == {"ftvco": FtVco}
+
+
+def test_operating_point_at_slow(vco, tmp_path):
+    print("operating point at slow: tail ratio and headroom")
+    corner = read_corners()["slow"]
+    deck = (f"* op\n{corner.header()}{vco.spice()}\n"
+            "Xdut vdd vddb vss vtune sw ibias out3p out3n t1p t1n ftvco\n"
+            "Vdd vdd 0 {vdd}\nVddb vddb 0 {vdd}\nVss vss 0 0\nVtune vtune 0 0\nVsw sw 0 {vdd}\nIbias ibias 0 50u\n"
+            ".control\nop\nprint v(xdut.tap) i(vdd)\n.endc\n.end\n")
+    output = run(deck, tmp_path, "op")
+    values = dict(re.findall(r"^(v\(xdut\.tap\)|i\(vdd\)) = ([-+0-9.eE]+)$", output, re.MULTILINE))
+    tap, supply = float(values["v(xdut.tap)"]), -float(values["i(vdd)"])
+    ratio = vco.tail.output / vco.tail.reference
+    print(f"tap {tap:.3f} V, supply current {supply * 1e3:.3f} mA, ratio {ratio:g}")
+    assert supply == pytest.approx((ratio + 1) * 50e-6, rel=0.05)
+    assert corner.vdd - tap > 0.4
