@@ -10,7 +10,7 @@ INSTALL := PYTHONWARNINGS="ignore:Editable installation" $(PYTHON) -m pip instal
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard plots study tail models em test signoff clean
+.PHONY: all install views gds lef pex check-guard plots study vco-study models em test signoff clean
 
 all: install views pex
 
@@ -62,10 +62,12 @@ study: install
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_plots.py doc
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_tables.py doc/em
 
-# Study the VCO tail: peak tank voltage at fast with 10 % more ibias, and the tail's noise
-# at the tap with and without its low-pass
-tail: install
+# Studies of the VCO core behind its datasheet: the tail ratio against stress and margin and
+# the tail's noise, the band against tank wiring, and the margin with RF-model varactors
+vco-study: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.tail
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.band
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.margin
 
 test: install
 	$(PYTHON) -m pytest -q

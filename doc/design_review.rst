@@ -13,8 +13,10 @@ extraction and the Re{Yin} study.
 (``coil_tank1_q`` and ``varactor_c_ratio``) at every corner on the extracted cells. Its ``pair`` bench
 prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, and its ``cmim`` bench the
 switched bank.
-None of the VCO benches exist yet, so most rows below name a test that is not built yet.
-Every part that is missing stands in ``signoff/pending`` with its reason.
+The VCO core is built at schematic level (VCO datasheet): ``signoff run signoff/ftvco.toml`` runs its
+``tune`` and ``startup`` benches on the schematic at every corner. The 3f0 buffer, the ``edges`` and
+``pnoise`` benches and the layout are not built yet, so some rows below name a test that does not exist
+yet. Every part that is missing stands in ``signoff/pending`` with its reason.
 
 First design review
 -------------------
@@ -39,7 +41,10 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - The pair is 48 um / 0.13 um (0.72 V at slow, 0.40 V left for the PMOS), fed by a simple PMOS
        mirror of about 1000 um / 0.5 um.
      - ``pair.vgs_v`` in ``signoff run signoff/prims.toml`` prints the pair's Vgs at each corner.
-       The ``tap_v`` figure of the ``startup`` bench is not built yet.
+       The VCO takes a 64 um pair at 1 mA a side, and the ``startup`` bench of ``signoff run
+       signoff/ftvco.toml`` prints ``tap_v`` as 0.575 V at tt, 0.581 V at slow and 0.555 V at fast.
+       ``tests/test_ftvco.py::test_operating_point_at_slow`` holds the 1:40 tail to its ratio with
+       more than 0.4 V across it at slow.
    * - R2
      - At slow, vtune 0 and switch on (f0 6.86 GHz), the coil's series resistance is 1.81 times its tt
        value (14.5 against 11 mΩ/sq, and 3800 ppm/K over 98 K). A Q of 10 at tt falls to 4.7, and the
@@ -47,8 +52,9 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - high
      - Tank-1 model Q of 15 to 20 at 8 GHz at tt. The loss budget counts the varactors and the switch,
        and the margin is budgeted at slow and the lowest f0.
-     - ``spec:startup_margin`` at slow, in CI. Not built yet: the ``startup`` bench of the VCO.
-       The tank-1 coil model, calibrated against the field solver, reads Q 16.6 at tt, inside the
+     - ``spec:startup_margin_corners`` in CI, whose schematic item reads 3.27 at slow, vtune 0 and
+       switch on, the worst of the four settings (``signoff run signoff/ftvco.toml``). The extracted
+       row waits for the layout. The tank-1 coil model, calibrated against the field solver, reads Q 16.6 at tt, inside the
        field solver's bracket of 14.8 to 20.0, and the ``coil`` bench of ``signoff run
        signoff/prims.toml`` reads 16.5 at tt and 12.4 at slow on the extracted coil with its metal
        capacitance (inductor datasheet).
@@ -87,14 +93,19 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - medium
      - The pair is cut to a quarter (1.45 at slow). The cut is chosen from the measured worst-corner
        margin, and the design is not weakened to make it fail.
-     - The width-cut ``[[fault]]`` of the VCO, in CI. Not built yet.
+     - The ``width_cut`` ``[[fault]]`` of ``signoff/ftvco.toml``, in CI. The tail holds the core
+       current, so gm falls only about as the square root of the width, and a quarter of the 64 um
+       pair still reads 3.32 at tt and 2.07 at slow. The fault cuts the pair to a sixteenth (1.51 at
+       tt, 0.80 at slow), because the row's mismatch samples run at tt. It is judged on the
+       schematic item until the layout exists.
    * - R7
      - With the core on, the admittance already holds the tank. At tt, Re Yon is -3.81 mS and Goff
        1.46 mS, so the margin is (1.46 + 3.81) / 1.46 = 3.60, while the plain ratio reads 2.60.
      - medium
      - The margin is (Goff - Re Yon) / Goff. An ideal tank with a negative conductance of three times
        its loss must read exactly 3.
-     - Unit test of the start-up measurement. Not built yet.
+     - ``tests/test_startup.py``: an ideal tank with a negative conductance of three times its loss
+       reads 3 and one of twice reads 2, within 0.1 %, through the whole command.
    * - R8
      - With the design's tank 2, Re{Yin} crosses zero near 21.7 and 27 GHz. At 24 GHz ngspice gives
        +0.14 mS and the hand form -0.66 mS, and adding gds alone takes the error past 10 % at 143 of
@@ -117,7 +128,9 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
        and a band top of 7.68 GHz at slow.
      - medium
      - The varactor width sets the band width, and fixed MIM only centres it.
-     - ``spec:band_low`` and ``spec:band_high``. Not built yet: the ``tune`` bench of the VCO.
+     - ``spec:band_low`` and ``spec:band_high``, whose schematic items read 7.38 GHz at slow and
+       8.81 GHz at fast with a range of 18.7 % or more. The varactor (120 um at 0.25 um) sets the
+       width, and 55 fF of fixed MIM a side centres the band.
 
 Second review of the plan
 -------------------------
@@ -125,7 +138,8 @@ Second review of the plan
 "Cases from a second review of the plan" (issue 7) adds five cases found by reading the plan and
 the specification. None of the parts they concern exists yet, so the numbers below were checked by
 calculation, and only case 3 has a short simulation, of the varactor primitive alone. Every case holds for the plan as written, and
-each stands in ``signoff/pending`` as a ``case`` row of its part with the rule below.
+each stands in ``signoff/pending`` as a ``case`` row of its part with the rule below. The VCO core now
+covers cases 3 and 5, and their rows are gone from the list. The part column says what shows each.
 
 .. list-table::
    :header-rows: 1
@@ -170,10 +184,15 @@ each stands in ``signoff/pending`` as a ``case`` row of its part with the rule b
        quasi-static model leaves out the channel's distributed resistance, so its 0.069 mS is well
        under the 1.0 mS that the case assumes. A channel of about 4.6 Ω in series with 200 fF alone
        would give about 0.46 mS.
-     - ``startup`` bench of the VCO, not built yet.
+     - ``startup`` bench of the VCO. Goff holds the varactors and the switch at their running bias:
+       the tap is held at its core-on voltage, and only the pair's gates are moved to ground, in the
+       command's own flattened netlist. A test holds this Goff within 2 % of a run with the pair
+       removed. The kit's quasi-static model still leaves out the channel resistance, so the VCO
+       datasheet repeats the bench with the varactors in the kit's RF model, which reads 2.36 at slow
+       against 3.27.
      - Goff is taken with the varactors and the switch at their on-state voltages. ``ibias`` is zero,
-       the tap is held at its voltage with the core on, and a bench-only threshold shift keeps the pair
-       off. The ideal RLC test cannot show this, because its loss does not depend on bias.
+       the tap is held at its voltage with the core on, and the pair alone is turned off. The ideal
+       RLC test cannot show this, because its loss does not depend on bias.
    * - Case 4. Pump currents drift apart at the rails
      - At 125 °C kT/q is 34.3 mV, so a device needs about 4 kT/q = 137 mV to saturate even in weak
        inversion. With the output at 0.9 V at slow, the PMOS mirror, cascode and switch share
@@ -190,10 +209,69 @@ each stands in ``signoff/pending`` as a ``case`` row of its part with the rule b
        8 GHz over 1.2 V) this is 4.96 Hz/√Hz of frequency noise, or -109.1 dBc/Hz at 1 MHz (-109.9 to
        -108.1 over the γ range) against the -110 dBc/Hz stretch row, before flicker and tank noise.
        A tap capacitor would need 9.4 nF to reach 17 Ω at 1 MHz.
-     - Tail mirror of the VCO, not built yet.
+     - Tail mirror of the VCO, with its output gate on a port of its own. A 560 kOhm ``Rppd`` and
+       4.39 pF of MIM put the corner at 45 kHz. A ``.noise`` run at tt reads 9.61 nV/√Hz of tail
+       noise at the tap at 1 MHz without the filter and 3.21 nV/√Hz with it. Through the tap's
+       measured tuning gain of -2.96 GHz/V, more than twice the case's 1.27 GHz/V, these give -93.9
+       and -103.5 dBc/Hz (VCO datasheet).
      - An RC low-pass with its corner well below 1 MHz sits between the reference gate and the tail
        gate (a 100 kHz corner takes 20 dB off at 1 MHz). The transient benches preset the filtered
        node.
+
+Review of the VCO step plan
+---------------------------
+
+"Review of the VCO step plan" checked the plan's VCO section again after the primitives were built,
+with schematic-level runs on the project's primitives and inductor model. This table restates its four
+findings and names what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 37 7 26 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The listed 10:1000 tail gives 4.5 mA from 50 uA, with a 2.23 V pair peak at tt and 2.68 V at
+       fast, against the 1.65 V rating. At 2 mA the fast high end already reads 1.625 V.
+     - high
+     - The ratio is chosen from the peak tank voltage at fast and the band's high end with 10 % more
+       ``ibias``.
+     - ``python -m desta.analysis.tail``: at 1:40 (2.0 mA) the peak is 1.462 V there and the margin
+       at slow 3.27. 1:44 reads 1.515 V. The ``tune`` bench prints ``peak_tank_v`` at every corner
+       (1.410 V at fast, nominal ``ibias``). Not built yet: ``spec:device_stress`` in the ``edges``
+       bench.
+   * - S2
+     - A large ``.ic`` kick drives about 0.23 A through the coil in the operating point and raises the
+       pair's peak to 1.708 V and the switch's Vds to 1.781 V in the measurement window. The off
+       bank's bottom plate holds its charge for microseconds.
+     - high
+     - A gentle start, a DC path for the bottom plates, and a run that fails when two adjacent windows
+       differ by more than 1 %.
+     - The ``tune`` bench starts each run with 2 mA for 100 ps, and a 20 kOhm ``Rppd`` ties each
+       bank's bottom plates to ``vss``. ``tests/test_tune.py`` fails windows 1.1 % apart in f0 or
+       amplitude, a growing and a decaying envelope, and passes 0.9 %.
+   * - S3
+     - A trnoise transient of 3 us costs about 47 minutes at schematic level and 3.3 hours extracted,
+       past a signoff run's 30 minutes and CI's 60.
+     - high
+     - Phase noise in CI from the impulse sensitivity function with white and 1/f densities from
+       ``.noise``, checked by a trnoise run of at least 3 us outside CI.
+     - Not built yet. The rule stands in the ``unbuilt:ftvco:bench:pnoise`` row of
+       ``signoff/pending``.
+   * - S4
+     - A deck can shift only every NMOS, which moves the varactors and the switch with the pair. At
+       slow, a true margin of 3.03 read 3.64, and a true 1.80 would read 2.04.
+     - medium
+     - The ``startup`` bench rewrites only the pair's instances, found by their nets, in signoff's
+       command form.
+     - ``python -m desta.measure.startup`` as the ``startup`` bench. ``tests/test_startup.py`` finds
+       exactly the pair in the hierarchical schematic and in a flat netlist with pieces, holds Goff
+       within 2 % of a run with the pair removed at tt and slow, and shows that a shift of every NMOS
+       moves Goff by more than 10 %.
 
 Field-solver check of the spiral model
 --------------------------------------

@@ -116,6 +116,8 @@ Switched MIM bank
 
 The bank is a row of kit ``cmim`` PCells (model ``cap_cmim``) above one ``sg13_lv_nmos`` switch. The top plates of all units are joined on TopMetal1 by a rail above the row, which is the port ``top``. The bottom plates share one Metal5 plate that reaches down over the switch, where a stack of vias meets the Metal2 bus of the drains. The gate fingers are contacted below the switch row, and the sources go to a Metal1 strap above it, which is tied to the ring on both sides. With ``sw`` high, the units are grounded through the switch and add their capacitance to ``top``. With ``sw`` low, they are in series with the switch's drain capacitance, and only a small part of them remains.
 
+With ``bottom="port"`` the bottom plates are a port of their own, pinned on Metal5 where the plate runs over the drain bus, 0.81 um clear of the MIM. The VCO ties a high-value ``Rppd`` from it to ``vss``, because with the switch off nothing else holds the plates' DC voltage, and a start-up transient would charge them through the drain junction for microseconds. The cell name then carries ``bp``. The default ``bottom="inner"`` draws the cell as before.
+
 .. list-table::
    :header-rows: 1
 
@@ -125,6 +127,9 @@ The bank is a row of kit ``cmim`` PCells (model ``cap_cmim``) above one ``sg13_l
    * - ``top``
      - TopMetal1, rail above the units
      - Top plates (the first terminal of each ``cap_cmim``)
+   * - ``bottom``
+     - Metal5, over the drain bus (``bottom="port"`` only)
+     - Bottom plates and switch drain
    * - ``sw``
      - Metal1, below the switch row
      - Switch gate, high to add the bank
@@ -292,7 +297,7 @@ A finger must be at least 0.66 um wide in a simple mirror, so that each source l
 
    The NMOS cascode mirror of the charge pump (4 um fingers, 1 um long, 4 to 4 fingers) in ORRO order with a dummy unit at each end, drawn by ``doc/layout_plots.py``.
 
-The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml`` (signoff 1.6c, run on 2026-12-20). The VCO tail copies the 50 uA ``ibias`` at 1:100. The buffer tail copies a 50 uA branch at 1:40 to the buffer's 2 mA, at the same 5 uA per um of width as the core tail. The cascodes are the charge pump's 100 uA current sources. The two PMOS mirrors with split gates are the VCO tail candidates at 1:36, of which the VCO sizing will choose one, and the NMOS one is a small mirror with split gates.
+The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml`` (signoff 1.6c, run on 2026-12-20). The first PMOS mirror is the plan's 1:100 tail. The VCO's tail is the PMOS mirror with split gates at 1:40, which gives the core 2.0 mA from the 50 uA ``ibias`` (VCO datasheet). The buffer tail copies a 50 uA branch at 1:40 to the buffer's 2 mA, at the same 5 uA per um of width as the core tail. The cascodes are the charge pump's 100 uA current sources, and the NMOS mirror with split gates is a small example.
 
 .. list-table::
    :header-rows: 1
@@ -322,16 +327,11 @@ The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.tom
      - 38.41 by 7.89
      - 303.1
      - 48.6
-   * - ``mirror_pmos_split_w5_l0p5_r4_o144_d1_ring``
-     - VCO tail candidate, split gates, 20 um to 720 um
-     - 175.4 by 9.31
-     - 1633.1
-     - 316.9
-   * - ``mirror_pmos_split_w5_l0p5_r2_o72_d1_ring``
-     - VCO tail candidate, split gates, 10 um to 360 um
-     - 91.42 by 9.31
-     - 851.1
-     - 159.0
+   * - ``mirror_pmos_split_w5_l0p5_r2_o80_d1_ring``
+     - VCO core tail, split gates, 10 um to 400 um
+     - 100.5 by 9.31
+     - 935.7
+     - 176.1
    * - ``mirror_nmos_split_w5_l0p5_r2_o8_d1_ring``
      - NMOS, split gates, 10 um to 40 um
      - 18.12 by 8.89
@@ -341,7 +341,7 @@ The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.tom
 Sign-off
 --------
 
-``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the recalibration of the inductor model, the cut in the coils' rings of issue 10 and the addition of the fixed MIM, the 21 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
+``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the VCO core was sized, the 32 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -361,9 +361,9 @@ Sign-off
    * - ``varactor_c_ratio``
      - ``varactor.c_ratio``
      - at least 2
-     - 2.79
-     - 2.69
-     - 2.89
+     - 2.33
+     - 2.24
+     - 2.44
 
 The coil's Q is that of the model calibrated against the field solver Palace. At tt it lies inside the field solver's bracket for the coil as drawn, 14.8 with the metal meshed as volume and 20.0 with surface impedance (inductor datasheet).
 
@@ -395,6 +395,18 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 10.52 by 8.29
      - 87.2
      - 7.3
+   * - ``xpair_w64_l0p13_nf32_d1_ring``
+     - 53.87 by 5.62
+     - 302.7
+     - 109.0
+   * - ``varactor_w120_l0p25_nf24_ring``
+     - 17.48 by 8.29
+     - 144.9
+     - 12.4
+   * - ``cmim_w3p6_l3p6_x4_sw60_swl0p13_nf16_bp_ring``
+     - 19.46 by 14.61
+     - 284.3
+     - 19.8
    * - ``inductor_ct_w8_s2p1_d170_n2_ring``
      - 268.3 by 269.3
      - 72253
@@ -427,6 +439,30 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 5.28 by 12.74
      - 67.3
      - 4.5
+   * - ``rppd_w0p5_l9p57_s4_ring``
+     - 6.92 by 12.85
+     - 88.9
+     - 6.2
+   * - ``rppd_w0p5_l21p78_s50_ring``
+     - 67.64 by 25.06
+     - 1695.1
+     - 141.2
+   * - ``mim_w6_l6_x1_c1``
+     - 7.2 by 10.05
+     - 72.4
+     - 2.8
+   * - ``mim_w9p2_l9p2_x1_c1``
+     - 10.4 by 13.25
+     - 137.8
+     - 4.7
+   * - ``mim_w25_l25_x1_c1``
+     - 26.2 by 29.05
+     - 761.1
+     - 14.5
+   * - ``mim_w27_l27_x4_c2``
+     - 56.3 by 58.65
+     - 3302.0
+     - 48.4
 
 The ``pair`` bench forces 2.5 mA into each drain of the 48 um pair. With both drains at one voltage, each side is diode-connected through the other, so the drain voltage is the Vgs that sets the tank-1 centre tap.
 
@@ -444,7 +480,7 @@ The ``pair`` bench forces 2.5 mA into each drain of the 48 um pair. With both dr
 
 At the slow corner this leaves the PMOS tail 1.14 - 0.72 = 0.42 V, as the design review's finding R1 expects.
 
-The ``varactor`` bench drives three copies of the 60 um varactor at 8 GHz: with the gate at the 0.73 V tap and the control at 0 V (channel inverted), with the gate at 0 V (the tap collapsed, as with ``ibias`` at zero), and with the gate at 0.73 V and the control at 1.2 V (the low end of the capacitance). The figures come from ``signoff sim signoff/prims.toml varactor --corner CORNER``, run on 2026-12-20.
+The ``varactor`` bench drives three copies of the VCO's varactor (120 um, 0.25 um, 24 fingers) at 8 GHz: with the gate at the 0.57 V tap and the control at 0 V (channel inverted), with the gate at 0 V (the tap collapsed, as with ``ibias`` at zero), and with the gate at 0.57 V and the control at 1.2 V (the low end of the capacitance). The figures come from ``signoff run signoff/prims.toml``, run on 2026-12-20 on the extracted cell. Until the VCO was sized the bench drove the 60 um varactor of 0.3 um at a 0.73 V tap, which read a ratio of 2.69 at slow. The VCO's shorter gate gives a higher Q in the kit's RF model, and a 0.2 um gate was tried first but read 1.89 at slow on the extracted cell, under the row's 2, so the VCO takes 0.25 um.
 
 .. list-table::
    :header-rows: 1
@@ -457,26 +493,26 @@ The ``varactor`` bench drives three copies of the 60 um varactor at 8 GHz: with 
      - C, gate at 0 V (fF)
      - G, gate at 0 V (mS)
    * - tt
-     - 211.2
-     - 0.077
-     - 75.8
-     - 2.79
-     - 83.3
-     - 0.011
+     - 332.3
+     - 0.114
+     - 142.5
+     - 2.33
+     - 156.1
+     - 0.023
    * - slow
-     - 200.3
-     - 0.069
-     - 74.5
-     - 2.69
-     - 82.3
-     - 0.011
+     - 314.3
+     - 0.102
+     - 140.4
+     - 2.24
+     - 153.7
+     - 0.023
    * - fast
-     - 222.8
-     - 0.086
-     - 77.1
-     - 2.89
-     - 84.9
-     - 0.011
+     - 353.6
+     - 0.129
+     - 144.9
+     - 2.44
+     - 159.3
+     - 0.024
 
 Note that the kit's MOS model is quasi-static, so the loss of the inverted channel's distributed resistance is not in these conductances. Budget the varactor loss of the tank from the channel resistance, not from this bench.
 

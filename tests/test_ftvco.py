@@ -12,7 +12,7 @@ import pytest
 from desta.analysis.corner import read_corners, run
 from desta.block import BLOCKS, DesignError, FtVco, read_design
 from desta.cli import make
-from desta.prim import CrossPair, Mirror, Varactor
+from desta.prim import Mirror, Varactor
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "spec" / "ftvco.toml"

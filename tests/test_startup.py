@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from desta import kit
+from desta.analysis.corner import read_corners
 from desta.block import FtVco, read_design
 from desta.measure import startup
 from desta.measure.startup import Setting, StartupError
@@ -39,23 +39,8 @@ SHIFTED_VFBO = 0.3
 
 def corner_header(name: str, folder: Path, seed: int | None = None) -> Path:
     """The corner header that signoff writes, from a corner of the limits file."""
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    corner = corners[name]
-    models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
-    end = "_mismatch" if seed else ""
-    process = corner["process"]
-    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
-                "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
-                "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
-                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
-    lines = [f"* {name}{f' sample {seed}' if seed else ''}"]
-    lines += [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={seed or 1}", f".temp {corner['temp']}",
-              f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
-    lines.append(f'.include "{ROOT / "models" / "inductors.lib"}"')
     path = folder / f"header_{name}{f'_{seed}' if seed else ''}.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(read_corners(LIMITS)[name].header(seed))
     return path
 
 
@@ -207,9 +192,10 @@ def test_missing_tap_fails(tmp_path):
 @pytest.mark.parametrize("name, message", [
     ("ac_missing.txt", "wrote no"),
     ("ac_empty.txt", "is empty"),
-    ("ac_header_only.txt", "is empty"),
-    ("ac_no_names.txt", "not with the names frequency yre yim"),
-    ("ac_truncated.txt", "has 2 values, not 3"),
+    ("ac_header_only.txt", "has 0 rows, not 1201"),
+    ("ac_no_names.txt", "no column frequency"),
+    ("ac_swapped_names.txt", "not with the names frequency yre yim"),
+    ("ac_truncated.txt", "has 2 values for 3 columns"),
     ("ac_short.txt", "has 4 rows, not 1201"),
     ("ac_garbled.txt", "garbled"),
     ("ac_nan.txt", "not finite"),

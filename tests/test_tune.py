@@ -375,13 +375,13 @@ def spoil(path: Path, case: str) -> None:
 
 
 REFUSALS = {
-    "missing": "no waveform file",
+    "missing": "wrote no such file",
     "empty": "empty",
     "header-only": "too few",
     "no-t1n": r"no column v\(t1n\)",
     "no-time": "no column time",
     "truncated": "has 3 values for 4 columns",
-    "garbled": "not numbers",
+    "garbled": "garbled",
     "nan": "not finite",
     "time-repeats": "time does not increase",
     "time-falls": "time does not increase",

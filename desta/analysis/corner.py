@@ -30,18 +30,22 @@ class Corner:
     cap: str
     params: dict
 
-    def header(self) -> str:
-        """Kit libraries, temperature, supply and metal parameters, as signoff writes them for a run."""
+    def header(self, seed: int | None = None) -> str:
+        """Kit libraries, temperature, supply and metal parameters, as signoff writes them for a run;
+        with a seed, the libraries' mismatch sections."""
         models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
-        lines = [f"* corner {self.name}: {self.process}, {self.vdd:g} V, {self.temp:g} C, res {self.res}, "
-                 f"cap {self.cap}",
-                 f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}",
-                 f".lib {models / 'cornerMOShv.lib'} mos_{self.process}",
-                 f".lib {models / 'cornerRES.lib'} res_{self.res}",
-                 f".lib {models / 'cornerCAP.lib'} cap_{self.cap}",
-                 f".lib {models / 'cornerHBT.lib'} hbt_typ",
+        end = "_mismatch" if seed else ""
+        sample = f", sample {seed}" if seed else ""
+        lines = [f"* corner {self.name}{sample}: {self.process}, {self.vdd:g} V, {self.temp:g} C, "
+                 f"res {self.res}, cap {self.cap}",
+                 f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}{end}",
+                 f".lib {models / 'cornerMOShv.lib'} mos_{self.process}{end}",
+                 f".lib {models / 'cornerRES.lib'} res_{self.res}{end}",
+                 f".lib {models / 'cornerCAP.lib'} cap_{self.cap}{end}",
+                 f".lib {models / 'cornerHBT.lib'} hbt_typ{end}",
                  f".lib {models / 'cornerDIO.lib'} dio_{self.process}",
                  f".include {models / 'sg13g2_bondpad.lib'}",
+                 f".option seed={seed or 1}",
                  f".temp {self.temp:g}",
                  f".param vdd={self.vdd:g}"]
         lines += [f".param {name}={value:g}" for name, value in self.params.items()]

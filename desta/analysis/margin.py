@@ -1,6 +1,7 @@
 # Start-up margin with the varactors in the kit's RF model
 
 import argparse
+import dataclasses
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +10,8 @@ from pathlib import Path
 from desta.analysis.corner import ROOT, read_corners
 from desta.block import FtVco, read_design
 from desta.measure import startup
+from desta.prim import CrossPair
+from desta.units import parse_si
 
 DESIGN = ROOT / "spec" / "ftvco.toml"
 
@@ -42,9 +45,15 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="The startup bench at every corner with the varactors in the "
                                                  "kit's quasi-static model (as signed off) and in its RF model.")
     parser.add_argument("--design", type=Path, default=DESIGN)
+    parser.add_argument("--core", metavar="W,NF", default=None,
+                        help="replace the cross pair, for example 16u,8 for a quarter of its width")
     parser.add_argument("-o", "--out", type=Path, default=ROOT / "build" / "study" / "margin")
     args = parser.parse_args(argv)
     vco = read_design(FtVco, args.design)
+    if args.core:
+        width, fingers = args.core.split(",")
+        vco = dataclasses.replace(vco, core=CrossPair(w=parse_si(width), nf=int(fingers)))
+        print(f"cross pair replaced by {vco.core.name}")
     models = {"quasi-static": vco.spice(), "rf": rf_varactors(vco.spice(), vco)}
 
     # Run each corner and model in its own folder

@@ -1,15 +1,15 @@
 # Shared block interface
 
 import dataclasses
-import json
 import tomllib
 import typing
 from dataclasses import dataclass
 from pathlib import Path
 from typing import ClassVar
 
-from desta.prim.base import ParameterError, Primitive, plain, spec
+from desta.prim.base import ParameterError, Primitive, plain
 from desta.units import parse_si
+from desta.views.text import TextViews
 
 
 class DesignError(ValueError):
@@ -34,7 +34,7 @@ class Instance:
 
 
 @dataclass(frozen=True)
-class Block:
+class Block(TextViews):
     name: ClassVar[str]
     ports: ClassVar[tuple[str, ...]]
 
@@ -109,20 +109,6 @@ class Block:
                           for instance in self.wired()],
         }
 
-    def _target(self, folder, stem: str | None, suffix: str) -> Path:
-        path = Path(folder)
-        path.mkdir(parents=True, exist_ok=True)
-        return path / f"{stem or self.name}{suffix}"
-
-    def write_spice(self, folder=".", stem: str | None = None) -> Path:
-        path = self._target(folder, stem, ".spice")
-        path.write_text(self.spice())
-        return path
-
-    def write_description(self, folder=".", stem: str | None = None) -> Path:
-        path = self._target(folder, stem, ".json")
-        path.write_text(json.dumps(self.description(), indent=2) + "\n")
-        return path
 
 
 def read_design(cls: type[Block], path: Path) -> Block:

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-from desta.block.base import Block, Instance, spec
-from desta.prim import CmimBank, CrossPair, Inductor, Mirror, Rppd, Varactor
-from desta.prim.mim import Mim
+from desta.block.base import Block, Instance
+from desta.prim import CmimBank, CrossPair, Inductor, Mim, Mirror, Rppd, Varactor
+from desta.prim.base import spec
 
 
 @dataclass(frozen=True)

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from desta import kit
+from desta.measure.wrdata import MeasureError, read_columns
 
 TOP = "ftvco"
 PORTS = ("vdd", "vddb", "vss", "vtune", "sw", "ibias", "out3p", "out3n", "t1p", "t1n")
@@ -46,7 +47,7 @@ OUTPUT_PROBLEMS = re.compile(
     r"^warning from checkvalid|^warning: (upper|lower) limit|^warning : ic on non-existent node")
 
 
-class StartupError(RuntimeError):
+class StartupError(MeasureError):
     pass
 
 
@@ -393,26 +394,13 @@ def run_ngspice(text: str, folder: Path, name: str) -> str:
 # Output reading
 
 def read_table(path: Path, names: tuple[str, ...], rows: int) -> np.ndarray:
-    """A wrdata file under its line of names: every value finite, the shape as asked."""
-    if not path.is_file():
-        raise StartupError(f"ngspice wrote no {path.name}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise StartupError(f"{path.name} is empty")
-    if tuple(lines[0].split()) != names:
-        raise StartupError(f"{path.name} starts {lines[0].strip()!r}, not with the names {' '.join(names)}")
-    table = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise StartupError(f"{path.name} line {number} has {len(fields)} values, not {len(names)}")
-        try:
-            table.append([float(field) for field in fields])
-        except ValueError:
-            raise StartupError(f"{path.name} line {number} is garbled: {line.strip()!r}")
-    values = np.array(table)
-    if not np.all(np.isfinite(values)):
-        raise StartupError(f"{path.name} holds a value that is not finite")
+    """A wrdata file under exactly these names, with the number of rows asked."""
+    try:
+        found, values = read_columns(path, names)
+    except MeasureError as error:
+        raise StartupError(str(error))
+    if tuple(found) != names:
+        raise StartupError(f"{path.name} starts {' '.join(found)!r}, not with the names {' '.join(names)}")
     if len(values) != rows:
         raise StartupError(f"{path.name} has {len(values)} rows, not {rows}")
     return values

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from desta.measure.wrdata import MeasureError, read_columns
+
 # Settings of the bench, in the order it runs them: file tag, vtune, switch on
 SETTINGS = (("v0_on", 0.0, True), ("v1_on", 1.2, True), ("v1_off", 1.2, False), ("v0_off", 0.0, False))
 
@@ -20,10 +22,6 @@ SETTLE_LIMIT = 0.01
 
 # A rising crossing counts only after the signal has been under this share of the amplitude below zero
 HYSTERESIS = 0.25
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -48,30 +46,10 @@ class Oscillation:
 
 
 def read_waveform(path: Path) -> tuple[np.ndarray, np.ndarray]:
-    """Time and v(t1p) - v(t1n) from an ngspice wrdata file with its vector names."""
-    if not path.is_file():
-        raise MeasureError(f"{path.name}: no waveform file; the transient did not run or did not write it")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasureError(f"{path.name}: the waveform file is empty")
-    names = lines[0].split()
-    for wanted in ("time", "v(t1p)", "v(t1n)"):
-        if wanted not in names:
-            raise MeasureError(f"{path.name}: no column {wanted} in the header {' '.join(names)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f"{path.name}: line {number} has {len(words)} values for {len(names)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path.name}: line {number} is not numbers: {line.strip()!r}")
-    data = np.array(rows)
+    """Time and v(t1p) - v(t1n) from the bench's wrdata file."""
+    names, data = read_columns(path, ("time", "v(t1p)", "v(t1n)"))
     if len(data) < 3:
         raise MeasureError(f"{path.name}: {len(data)} rows, too few for a waveform")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name}: a value is not finite")
     time = data[:, names.index("time")]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path.name}: time does not increase")

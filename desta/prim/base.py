@@ -1,7 +1,6 @@
 # Shared primitive interface
 
 import dataclasses
-import json
 import math
 import types
 import typing
@@ -16,6 +15,7 @@ from desta import kit
 from desta.units import um
 from desta.views import lef
 from desta.views.draw import Canvas
+from desta.views.text import TextViews
 
 GUARDS = ("ring", "none")
 
@@ -44,7 +44,7 @@ def spec(help: str, **kwargs):
 
 
 @dataclass(frozen=True)
-class Primitive:
+class Primitive(TextViews):
     kind: ClassVar[str]
     ports: ClassVar[tuple[str, ...]]
 
@@ -199,16 +199,6 @@ class Primitive:
         ]
         return "\n".join(lines)
 
-    def _target(self, folder, stem: str | None, suffix: str) -> Path:
-        path = Path(folder)
-        path.mkdir(parents=True, exist_ok=True)
-        return path / f"{stem or self.name}{suffix}"
-
-    def write_spice(self, folder=".", stem: str | None = None) -> Path:
-        path = self._target(folder, stem, ".spice")
-        path.write_text(self.spice())
-        return path
-
     def write_gds(self, folder=".", stem: str | None = None) -> Path:
         path = self._target(folder, stem, ".gds")
         canvas = self.drawing
@@ -222,11 +212,6 @@ class Primitive:
         path = self._target(folder, stem, ".lef")
         canvas = self.drawing
         lef.write(path, canvas.layout, canvas.cell, self.ports, canvas.pins)
-        return path
-
-    def write_description(self, folder=".", stem: str | None = None) -> Path:
-        path = self._target(folder, stem, ".json")
-        path.write_text(json.dumps(self.description(), indent=2) + "\n")
         return path
 
     def write_all(self, folder=".", stem: str | None = None) -> list[Path]:

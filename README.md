@@ -59,7 +59,7 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `Varactor` (`varactor`) | `sg13_lv_nmos`, drain and source tied | `g c vss` | One finger row, gate strap above and control strap below |
 | `GuardRing` (Python only) | substrate ties | `vss` | Closed ring of Activ, pSD, contacts and Metal1 |
 | `Inductor` (`inductor`) | kit `inductor2` or `inductor3` PCell | `la lb vss`, or `la lc lb vss` with the centre tap | Kit spiral in a substrate-tie ring that is cut once, so that it carries no loop current |
-| `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
+| `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss`, or `top bottom sw vss` with `--bottom port` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
 | `Mim` (`mim`) | kit `cmim` PCells (`cap_cmim`) | `top bottom` | Near-square array of MIM units, top plates on a TopMetal1 rail above it, bottom plates on one Metal5 plate with a pin strip below it, no ring |
 | `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
 | `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode or `gate` with `gates="split"` | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion. With `gates="split"` the output gates are contacted above the row on their own port `gate`, which you feed from `ref` through a filter outside the cell |
@@ -76,11 +76,34 @@ pair = CrossPair(w=48e-6, l=0.13e-6, nf=24)
 pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 ```
 
+## Blocks
+
+A block is composed of primitives and writes its SPICE subcircuit by instantiating each primitive's own subcircuit under its cell name. The first block is the frequency-tripling VCO `ftvco`. Its design file `spec/ftvco.toml` holds sizes only, one table for each part with that primitive's fields:
+
+```
+desta block ftvco --spec spec/ftvco.toml -o build/ftvco
+```
+
+The command writes `build/ftvco/ftvco.spice` and `ftvco.json` (the description) and says which views are not built yet. The 3f0 buffer is the next step, so the ports `vddb`, `out3p` and `out3n` are not connected yet, and the netlist's header says so. A missing, garbled or out-of-range design file stops the command with status 2 and names the field, for example `core.nf`. In Python:
+
+```python
+import dataclasses
+from pathlib import Path
+from desta.block import FtVco, read_design
+from desta.prim import CrossPair
+
+vco = read_design(FtVco, Path("spec/ftvco.toml"))
+wider = dataclasses.replace(vco, core=CrossPair(w=96e-6, nf=48))
+wider.write_spice("build/ftvco_wide")
+```
+
+`signoff/ftvco.toml` runs the `tune` and `startup` benches on the schematic until the layout exists. The VCO datasheet gives the design, its figures and the runs that made them.
+
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make` | Install and write every view of `spec/prims.toml` |
+| `make` | Install, write every view of `spec/prims.toml` and the VCO's netlist, and extract the coils |
 | `make test` | Run the tests |
 | `make gds lef` | Write the views |
 | `make models` | Regenerate `models/inductors.lib` from `desta/analysis/inductor.py` |
@@ -88,13 +111,14 @@ pair.write_spice("build"); pair.write_gds("build"); pair.write_lef("build")
 | `make check-guard` | Require a closed tie ring (ptap, or ntap in NWell around PMOS) around every primitive created with one; an inductor's ring may be cut once, by at most 2 um |
 | `make study` | Install matplotlib and redraw the plots of the Re{Yin} study |
 | `make em` | Install the field solver and run the inductor study of `spec/em.toml` from scratch (outside CI) |
-| `make signoff` | `signoff run signoff/prims.toml` |
+| `make vco-study` | Run the studies behind the VCO datasheet: tail ratio, tail noise, band against wiring, margin with RF-model varactors |
+| `make signoff` | `signoff run` on `signoff/prims.toml` and `signoff/ftvco.toml` |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `desta/` | The package: kit access, primitives, view writers, the inductor model, own extraction, checks, command line |
+| `desta/` | The package: kit access, primitives, blocks, view writers, the inductor model and studies, bench measurements, own extraction, checks, command line |
 | `models/` | Generated inductor model that the benches include |
 | `spec/` | Design files (sizes) |
 | `benches/` | ngspice decks that `signoff` runs, and the half-circuit deck of the Re{Yin} study, which `desta.analysis.yin` runs |
