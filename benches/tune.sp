@@ -8,6 +8,7 @@ Vtune vtune 0 0
 Vsw sw 0 {vdd}
 Ibias ibias 0 50u
 
+* Each run starts from its operating point, which also sets the tail's filtered gate.
 * Start the tank with 2 mA into t1p for 100 ps, 20 ps after the operating point
 Ikick t1n t1p pulse(0 2m 20p 10p 10p 100p 1)
 

@@ -98,8 +98,8 @@ def test_design_file_primitives_are_signed_off(vco):
 
 
 @pytest.mark.parametrize("field, value, message", [
-    pytest.param("core", Varactor(w=60e-6, nf=12), "expected a CrossPair", id="wrong-kind"),
-    pytest.param("tank1", "inductor", "expected a Inductor", id="not-a-primitive"),
+    pytest.param("core", Varactor(w=60e-6, nf=12), "expected CrossPair", id="wrong-kind"),
+    pytest.param("tank1", "inductor", "expected Inductor", id="not-a-primitive"),
     pytest.param("tail", Mirror(w=5e-6, output=80, polarity="pmos", gates="joined"), "own port", id="tail-joined"),
     pytest.param("tail", Mirror(w=5e-6, output=80, polarity="nmos", gates="split"), "pmos", id="tail-nmos"),
 ])
@@ -207,3 +207,26 @@ def test_operating_point_at_slow(vco, tmp_path):
     print(f"tap {tap:.3f} V, supply current {supply * 1e3:.3f} mA, ratio {ratio:g}")
     assert supply == pytest.approx((ratio + 1) * 50e-6, rel=0.05)
     assert corner.vdd - tap > 0.4
+
+
+def test_wiring_refuses_missing_port_and_repeated_name(vco):
+    print("instances must wire every port once, under names of their own")
+
+    class Loose(FtVco):
+        def instances(self):
+            parts = super().instances()
+            core = parts[0]
+            return [dataclasses.replace(core, nets={key: net for key, net in core.nets.items() if key != "sa"}),
+                    *parts[1:]]
+
+    class Twice(FtVco):
+        def instances(self):
+            parts = super().instances()
+            return [*parts, parts[-1]]
+
+    fields = {item.name: getattr(vco, item.name) for item in dataclasses.fields(vco)}
+    with pytest.raises(DesignError, match="has ports") as caught:
+        Loose(**fields).spice()
+    assert caught.value.field == "Xcore"
+    with pytest.raises(DesignError, match="used twice"):
+        Twice(**fields).spice()

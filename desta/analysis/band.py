@@ -17,15 +17,19 @@ TUNE = ROOT / "benches" / "tune.sp"
 WIRING = (0.0, 25e-15, 50e-15, 75e-15)
 
 
+def deck(netlist: str, corner: Corner, wiring: float, bench: Path = TUNE) -> str:
+    """The tune bench at one corner with a capacitor of wiring F from each tank-1 node to ground."""
+    title, _, body = bench.read_text().partition("\n")
+    extra = f"\nCwire_p t1p 0 {wiring:g}\nCwire_n t1n 0 {wiring:g}" if wiring else ""
+    body, count = re.subn(r"^(Ibias ibias 0 \S+)$", lambda match: match.group(1) + extra, body, flags=re.MULTILINE)
+    if count != 1:
+        raise RuntimeError(f"{bench}: expected one 'Ibias ibias 0 ...' line")
+    return f"{title}\n{corner.header()}{netlist}\n{body.replace('{vdd}', f'{corner.vdd:g}')}"
+
+
 def band(netlist: str, corner: Corner, wiring: float, folder: Path) -> dict[str, float]:
     """The tune bench's figures with an extra capacitor on each tank-1 node."""
-    title, _, body = TUNE.read_text().partition("\n")
-    extra = f"Cwire_p t1p 0 {wiring:g}\nCwire_n t1n 0 {wiring:g}\n" if wiring else ""
-    body, count = re.subn(r"^(Ibias ibias 0 \S+)$", lambda match: match.group(1) + "\n" + extra, body,
-                          flags=re.MULTILINE)
-    if count != 1:
-        raise RuntimeError(f"{TUNE}: expected one 'Ibias ibias 0 ...' line")
-    run(f"{title}\n{corner.header()}{netlist}\n{body.replace('{vdd}', f'{corner.vdd:g}')}", folder, "tune")
+    run(deck(netlist, corner, wiring), folder, "tune")
     return dict(tune.measure(folder))
 
 

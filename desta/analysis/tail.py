@@ -1,6 +1,7 @@
 # VCO tail study: stress against the core current, and the tail's noise at the tap
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
@@ -9,8 +10,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-
-import dataclasses
 
 from desta.analysis.corner import ROOT, Corner, read_corners, run
 from desta.analysis.margin import sample
@@ -94,7 +93,7 @@ def filter_corner(netlist: str, corner: Corner, folder: Path) -> float:
     top = TOP.format(vtune=VTUNE, ibias=IBIAS).replace(f"Ibias ibias 0 {IBIAS}", f"Ibias ibias 0 dc {IBIAS} ac 1e-6")
     deck = f"""* tail filter corner
 {corner.header()}{netlist}
-{top.replace("dc 0.6 ac 1", "dc 0.6")}.control
+{top.replace(f"dc {VTUNE} ac 1", f"dc {VTUNE}")}.control
 set num_threads=1
 ac dec 100 1k 100meg
 let gain = abs(v(xdut.tailg) / v(ibias))
@@ -103,11 +102,29 @@ print corner
 .endc
 .end
 """
-    output = run(deck, folder, "corner")
+    # A gain that never falls 3 dB fails the meas line, which run reports as an ngspice error
+    try:
+        output = run(deck, folder, "corner")
+    except RuntimeError as error:
+        log = folder / "corner.log"
+        if log.is_file() and "out of interval" in log.read_text():
+            raise RuntimeError(f"{folder}: the gain from ibias to tailg does not fall 3 dB between 1 kHz and "
+                               "100 MHz") from error
+        raise
     match = re.search(r"^corner\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
     if not match:
         raise RuntimeError(f"{folder}: the filter's corner was not found")
     return float(match.group(1))
+
+
+def tuning_gain(low: dict, high: dict) -> float:
+    """The tap's tuning gain in Hz/V from two oscillate results."""
+    return (high["f0"] - low["f0"]) / (high["tap"] - low["tap"])
+
+
+def phase_noise(gain: float, density: float, offset: float = OFFSET) -> float:
+    """Phase noise in dBc/Hz at offset that a tap noise density in V/sqrt(Hz) implies through gain in Hz/V."""
+    return 10 * math.log10((gain * density) ** 2 / (2 * offset ** 2))
 
 
 def oscillate(netlist: str, corner: Corner, ibias: float, folder: Path, settings=None) -> dict:
@@ -185,11 +202,11 @@ def main(argv: list[str] | None = None) -> int:
     print(f"tail low-pass at tt: {vco.filter_r.resistance / 1e3:.0f} kOhm, {vco.filter_c.capacitance * 1e12:.2f} pF "
           f"of MIM plus the tail's gate capacitance, corner {frequency / 1e3:.1f} kHz")
     low, high = results[("gain", -STEP)], results[("gain", STEP)]
-    gain = (high["f0"] - low["f0"]) / (high["tap"] - low["tap"])
+    gain = tuning_gain(low, high)
     print(f"tap tuning gain at tt, vtune {VTUNE} V, switch on: f0 {low['f0'] / 1e9:.4f} -> {high['f0'] / 1e9:.4f} GHz "
           f"for tap {low['tap']:.4f} -> {high['tap']:.4f} V, {gain / 1e9:.3f} GHz/V")
     for name, result in noise.items():
-        phase = 10 * math.log10((gain * result.tail) ** 2 / (2 * OFFSET ** 2))
+        phase = phase_noise(gain, result.tail)
         print(f"{name}: tap noise at 1 MHz {result.total * 1e9:.2f} nV/rtHz in all, {result.tail * 1e9:.2f} "
               f"nV/rtHz from the tail, which gives {phase:.1f} dBc/Hz of f0 phase noise")
     return 0

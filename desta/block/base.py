@@ -50,7 +50,7 @@ class Block(TextViews):
             wanted = plain(hints[item.name])
             value = getattr(self, item.name)
             if not isinstance(value, wanted):
-                self.fail(item.name, f"expected a {wanted.__name__}, got {type(value).__name__} {value!r}")
+                self.fail(item.name, f"expected {wanted.__name__}, got {type(value).__name__} {value!r}")
         self.check()
 
     def fail(self, field: str, problem: str) -> typing.NoReturn:
