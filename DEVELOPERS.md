@@ -36,3 +36,7 @@ make models study
 ```
 
 `python -m desta.analysis.em --reuse --only NAME` runs part of the study while you work and keeps each finished run whose order (coil drawing, mesh, model box, solver settings and versions) has not changed. Only a whole run writes the tables. A model test that misses its tolerance after a refit stays in as a `miss:tests` row of `signoff/pending` with its figure.
+
+## VCO benches and studies
+
+`signoff sim signoff/ftvco.toml tune --corner slow --schematic` runs one bench at one corner while you size the VCO, and `--samples 0` leaves out the mismatch samples of a row that has them. Give each parallel run its own `--out` folder. The studies behind the VCO datasheet (the tail ratio against stress and margin, the tail's noise, the band against tank wiring, and the margin with the varactors in the kit's RF model) run with `make vco-study`, in `build/study`. When you change `spec/ftvco.toml`, run them again and update the datasheet's tables, which name the run that made them.
