@@ -207,7 +207,7 @@ def test_band_deck_needs_ibias_line(tt, tmp_path):
     bench = tmp_path / "tune.sp"
     bench.write_text(re.sub(r"^Ibias ibias 0 \S+\n", "", band.TUNE.read_text(), flags=re.MULTILINE))
     with pytest.raises(RuntimeError, match="expected one 'Ibias ibias 0") as caught:
-        band.deck("* netlist\n", tt, 25e-15, bench)
+        band.deck("* netlist\n", tt, 25e-15, bench=bench)
     print(f"bench without Ibias: {caught.value}")
 
 

@@ -17,11 +17,17 @@ TUNE = ROOT / "benches" / "tune.sp"
 WIRING = (0.0, 25e-15, 50e-15, 75e-15)
 
 
-def deck(netlist: str, corner: Corner, wiring: float, bench: Path = TUNE) -> str:
-    """The tune bench at one corner with a capacitor of wiring F from each tank-1 node to ground."""
+def deck(netlist: str, corner: Corner, wiring: float = 0.0, ibias: float | None = None, bench: Path = TUNE) -> str:
+    """The tune bench at one corner with a capacitor of wiring F from each tank-1 node to ground, and
+    with ibias in A where given."""
     title, _, body = bench.read_text().partition("\n")
     extra = f"\nCwire_p t1p 0 {wiring:g}\nCwire_n t1n 0 {wiring:g}" if wiring else ""
-    body, count = re.subn(r"^(Ibias ibias 0 \S+)$", lambda match: match.group(1) + extra, body, flags=re.MULTILINE)
+
+    def source(match: re.Match) -> str:
+        line = match.group(1) if ibias is None else f"Ibias ibias 0 {ibias:g}"
+        return line + extra
+
+    body, count = re.subn(r"^(Ibias ibias 0 \S+)$", source, body, flags=re.MULTILINE)
     if count != 1:
         raise RuntimeError(f"{bench}: expected one 'Ibias ibias 0 ...' line")
     return f"{title}\n{corner.header()}{netlist}\n{body.replace('{vdd}', f'{corner.vdd:g}')}"

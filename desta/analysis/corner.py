@@ -1,5 +1,6 @@
 # Kit corners and ngspice runs for studies outside signoff
 
+import os
 import re
 import shutil
 import subprocess
@@ -16,8 +17,15 @@ MODELS = ROOT / "models" / "inductors.lib"
 # Kit PSP, resistor and varactor models that the corner libraries call
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# Longest study run, in ngspice's own count of seconds
+# Longest run before it counts as hung, in s
 RUN_LIMIT = 1800
+
+# Output lines that void a run
+PROBLEMS = re.compile(
+    r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such (vector|command)|singular matrix|is not a valid .* line|undefined parameter|unable to open|"
+    r"unknown model type|unknown subckt|could not find|too (few|many) parameters|cannot open|"
+    r"^warning from checkvalid|^warning: (upper|lower) limit|^warning : ic on non-existent node")
 
 
 @dataclass(frozen=True)
@@ -81,18 +89,33 @@ def spiceinit() -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(deck: str, folder: Path, name: str = "run") -> str:
-    """Run one deck in ngspice batch mode in its own folder; any error fails."""
+def environment(folder: Path) -> dict[str, str]:
+    """The environment for ngspice: signoff's start-up file where it gives one, else the kit's models here."""
+    found = dict(os.environ)
+    if found.get("SPICE_USERINIT_DIR"):
+        return found
+    (folder / ".spiceinit").write_text(spiceinit())
+    found["SPICE_USERINIT_DIR"] = str(folder)
+    return found
+
+
+def run(deck: str, folder: Path, name: str = "run", limit: int = RUN_LIMIT) -> str:
+    """Run one deck in ngspice batch mode in its own folder; an error line or a nonzero exit raises."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=RUN_LIMIT)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=limit, env=environment(folder))
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice ran over {limit} s on {path}")
     output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error|simulation interrupted|aborted", output,
-                                           re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice failed on {folder / name}.sp; see {folder / name}.log")
+    log.write_text(output)
+    problems = [line.strip() for line in output.splitlines() if PROBLEMS.search(line)]
+    if problems:
+        raise RuntimeError(f"ngspice failed on {path.name}: {problems[0][:200]}; see {log}")
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode} on {path.name}; see {log}")
     return output

@@ -11,13 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
+from desta.analysis import band
 from desta.analysis.corner import ROOT, Corner, read_corners, run
 from desta.analysis.margin import sample
 from desta.block import FtVco, read_design
 from desta.measure import startup, tune
 
 DESIGN = ROOT / "spec" / "ftvco.toml"
-TUNE = ROOT / "benches" / "tune.sp"
 IBIAS = 50e-6
 
 # Offset of the phase-noise figures, and the ibias step that measures the tap's tuning gain
@@ -151,12 +151,7 @@ wrdata wave.txt v(t1p) v(t1n) v(xdut.tap)
 
 def stress(netlist: str, corner: Corner, ibias: float, folder: Path) -> list[tuple[str, float]]:
     """The tune bench at one corner and ibias: its figures, peak tank voltages included."""
-    title, _, body = TUNE.read_text().partition("\n")
-    body, count = re.subn(r"^Ibias ibias 0 \S+", f"Ibias ibias 0 {ibias:g}", body, flags=re.MULTILINE)
-    if count != 1:
-        raise RuntimeError(f"{TUNE}: expected one 'Ibias ibias 0 ...' line")
-    body = body.replace("{vdd}", f"{corner.vdd:g}")
-    run(f"{title}\n{corner.header()}{netlist}\n{body}", folder, "tune")
+    run(band.deck(netlist, corner, ibias=ibias), folder, "tune")
     return tune.measure(folder)
 
 

@@ -15,6 +15,7 @@ import numpy as np
 
 from desta import kit
 from desta.analysis import is_number
+from desta.analysis.corner import spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "yin_half.sp"
@@ -266,17 +267,6 @@ def bench_deck(ls: float, cs: float, corner: dict, deck: Path = DECK) -> str:
               f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}\n"
               f".temp {corner['temp']}\n")
     return f"{title}\n{header}{body}"
-
-
-def spiceinit() -> str:
-    """One thread and the kit's compiled PSP models, quasi-static and NQS, which its library names."""
-    lines = ["set num_threads=1"]
-    for name in ("psp103.osdi", "psp103_nqs.osdi"):
-        osdi = kit.pdk_root() / "libs.tech" / "ngspice" / "osdi" / name
-        if not osdi.is_file():
-            raise kit.KitError(f"kit PSP model missing: {osdi}")
-        lines.append(f"osdi {osdi}")
-    return "\n".join(lines) + "\n"
 
 
 def read_operating_point(text: str) -> dict[str, float]:

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from desta import kit
+from desta.analysis.corner import run
 from desta.measure.wrdata import MeasureError, read_columns
 
 TOP = "ftvco"
@@ -39,13 +39,6 @@ TIMEOUT = 300
 
 # Elements that may sit inside a nested cell, and their node counts
 NESTED_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "m": 4}
-
-OUTPUT_PROBLEMS = re.compile(
-    r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such (vector|command)|singular matrix|is not a valid .* line|undefined parameter|unable to open|"
-    r"unknown model type|unknown subckt|could not find|too (few|many) parameters|cannot open|"
-    r"^warning from checkvalid|^warning: (upper|lower) limit|^warning : ic on non-existent node")
-
 
 class StartupError(MeasureError):
     pass
@@ -353,42 +346,15 @@ def deck(header: Path, cells: Path, vdd: float, taps: dict[str, float] | None = 
     return "\n".join(lines)
 
 
-def spiceinit(folder: Path) -> dict[str, str]:
-    """The environment for ngspice: signoff's start-up file when it gives one, else the kit's models here."""
-    environment = dict(os.environ)
-    if environment.get("SPICE_USERINIT_DIR"):
-        return environment
-    osdi = sorted((kit.pdk_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise StartupError("the kit has no compiled models (osdi)")
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {path}" for path in osdi)]) + "\n")
-    environment["SPICE_USERINIT_DIR"] = str(folder)
-    return environment
-
-
 def run_ngspice(text: str, folder: Path, name: str) -> str:
-    """Run a deck in batch mode in the folder; any error, or a nonzero exit, raises."""
+    """Run a deck in batch mode in the folder, after clearing the tables an earlier run left."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck_path.write_text(text)
     for stale in [*folder.glob(f"{name}_op_*.txt"), *folder.glob(f"{name}_ac_*.txt")]:
         stale.unlink()
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env=spiceinit(folder))
-    except FileNotFoundError:
-        raise StartupError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise StartupError(f"ngspice ran over {TIMEOUT} s on {deck_path}")
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    problems = [line.strip() for line in output.splitlines() if OUTPUT_PROBLEMS.search(line)]
-    if problems:
-        raise StartupError(f"ngspice failed on {deck_path.name}: {problems[0][:200]}; see {log}")
-    if result.returncode != 0:
-        raise StartupError(f"ngspice exited with {result.returncode} on {deck_path.name}; see {log}")
-    return output
+        return run(text, folder, name, TIMEOUT)
+    except RuntimeError as error:
+        raise StartupError(str(error))
 
 
 # Output reading

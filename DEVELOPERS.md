@@ -39,4 +39,4 @@ make models study
 
 ## VCO benches and studies
 
-`signoff sim signoff/ftvco.toml tune --corner slow --schematic` runs one bench at one corner while you size the VCO, and `--samples 0` leaves out the mismatch samples of a row that has them. Give each parallel run its own `--out` folder. The studies behind the VCO datasheet (the tail ratio against stress and margin, the tail's noise, the band against tank wiring, and the margin with the varactors in the kit's RF model) run with `make vco-study`, in `build/study`. When you change `spec/ftvco.toml`, run them again and update the datasheet's tables, which name the run that made them.
+`signoff sim signoff/ftvco.toml tune --corner slow --schematic` runs one bench at one corner while you size the VCO, and `--samples 0` leaves out the mismatch samples of a row that has them. Give each parallel run its own `--out` folder. The studies behind the VCO datasheet (the tail ratio against stress and margin, the tail's noise, the band against tank wiring, and the margin with the varactors in the kit's RF model) run with `make vco-study`, in `build/study`. When you change `spec/ftvco.toml`, run them again and update the datasheet's tables, which name the run that made them. The committed netlist and description in `views/` must equal the fresh build (a `[[rebuilt]]` check of `signoff/ftvco.toml`), so write them again with `desta block ftvco --spec spec/ftvco.toml -o views` after any change to the design file or a primitive it uses.

@@ -120,6 +120,7 @@ wider.write_spice("build/ftvco_wide")
 |---|---|
 | `desta/` | The package: kit access, primitives, blocks, view writers, the inductor model and studies, bench measurements, own extraction, checks, command line |
 | `models/` | Generated inductor model that the benches include |
+| `views/` | The VCO's netlist and description as `desta block` writes them, committed for users and held equal to the build by signoff |
 | `spec/` | Design files (sizes) |
 | `benches/` | ngspice decks that `signoff` runs, and the half-circuit deck of the Re{Yin} study, which `desta.analysis.yin` runs |
 | `signoff/` | Sign-off configurations, the locked limits files and `pending` |
