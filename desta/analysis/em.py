@@ -26,7 +26,7 @@ from desta import kit
 from desta.analysis.em_model import SETTINGS
 from desta.checks.guard import bridged
 from desta.prim.guard import INDUCTOR_CUT
-from desta.prim.inductor import Inductor
+from desta.prim.inductor import Inductor, spiral_centre
 from desta.units import parse_si, um
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -289,16 +289,6 @@ def layout_digest(inductor: Inductor) -> str:
     """SHA-256 of the coil's GDS, so that a run of an older drawing is never reused."""
     with tempfile.TemporaryDirectory() as folder:
         return hashlib.sha256(inductor.write_gds(folder).read_bytes()).hexdigest()
-
-
-def spiral_centre(inductor: Inductor) -> db.Point:
-    """Centre of the octagon in the cell's coordinates, in nm: the middle of the ring across,
-    and the top of the outer turn less half the outer diameter along y."""
-    canvas = inductor.drawing
-    metal = kit.layer(canvas.layout, "TopMetal2")
-    top = db.Region(canvas.cell.begin_shapes_rec(metal)).bbox().top
-    outer = inductor.d + 2 * inductor.turns * inductor.w + 2 * (inductor.turns - 1) * inductor.s
-    return db.Point(canvas.cell.bbox().center().x, top - round(outer * 1e9 / 2))
 
 
 def port_box(inductor: Inductor) -> tuple[str, db.Box]:

@@ -112,7 +112,8 @@ class Block(TextViews):
 
 
 def read_design(cls: type[Block], path: Path) -> Block:
-    """Build a block from a design file of one table for each field, holding that primitive's sizes."""
+    """Build a block from a design file of one table for each field, holding that primitive's sizes, or what
+    the field's own from_design reads."""
     if not path.is_file():
         raise DesignError(cls.name, "design", f"design file not found: {path}")
     try:
@@ -131,7 +132,9 @@ def read_design(cls: type[Block], path: Path) -> Block:
         table = data[name]
         if not isinstance(table, dict):
             raise DesignError(cls.name, name, f"{path}: expected a table [{name}], got {table!r}")
-        parts[name] = primitive(plain(hints[name]), table, name, cls.name)
+        kind = plain(hints[name])
+        reader = getattr(kind, "from_design", None)
+        parts[name] = reader(table, name, cls.name) if reader else primitive(kind, table, name, cls.name)
     missing = [name for name in fields if name not in data]
     if missing:
         raise DesignError(cls.name, missing[0], f"{path}: missing table [{missing[0]}]")

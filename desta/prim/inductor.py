@@ -132,3 +132,12 @@ def terminal_pin(layout: db.Layout, spiral: db.Cell, terminal: str) -> tuple[str
         raise kit.KitError(f"kit {spiral.name}: {terminal} label is on {len(found)} pin shapes")
     return found[0]
 
+
+def spiral_centre(inductor: Inductor) -> db.Point:
+    """Centre of the octagon in the cell's coordinates, in nm: the middle of the ring across,
+    and the top of the outer turn less half the outer diameter along y."""
+    canvas = inductor.drawing
+    metal = kit.layer(canvas.layout, "TopMetal2")
+    top = db.Region(canvas.cell.begin_shapes_rec(metal)).bbox().top
+    outer = inductor.d + 2 * inductor.turns * inductor.w + 2 * (inductor.turns - 1) * inductor.s
+    return db.Point(canvas.cell.bbox().center().x, top - round(outer * 1e9 / 2))
