@@ -53,7 +53,7 @@ def test_every_instance_calls_its_primitive_subcircuit(vco):
     text = vco.spice()
     cells = subcircuits(text)
     body = text.split(".subckt ftvco", 1)[1].split(".ends ftvco")[0].splitlines()[1:]
-    assert len(body) == len(vco.wired()) == 17
+    assert len(body) == len(vco.wired()) == 27
     for line, instance in zip(body, vco.wired()):
         words = line.split()
         assert words[0] == instance.name
@@ -76,13 +76,27 @@ def test_core_nets(vco):
         assert lines[f"Xcs_{side}"]["top"] == f"s1{side}"
 
 
-def test_header_names_unconnected_buffer_ports(vco):
-    print("netlist header")
+def test_buffer_nets(vco):
+    print("3f0 path nets: buffer pair, its tail and bias, gate coupling and bias, load")
+    lines = {instance.name: instance.nets for instance in vco.wired()}
+    assert lines["Xbias"] == {"ref": "ibias", "out": "bref", "vdd": "vdd"}
+    assert lines["Xbuffer_tail"] == {"ref": "bref", "out": "btail", "vss": "vss"}
+    assert lines["Xbuffer"] == {"da": "out3p", "db": "out3n", "ga": "bgn", "gb": "bgp", "tail": "btail",
+                                "vss": "vss"}
+    assert lines["Xload"] == {"la": "out3p", "lc": "vddb", "lb": "out3n", "vss": "vss"}
+    for side in "pn":
+        assert lines[f"Xcoupling_{side}"] == {"top": f"bg{side}", "bottom": f"s1{side}"}
+        assert lines[f"Xgate_bias_{side}"] == {"a": "vddb", "b": f"bg{side}", "vss": "vss"}
+        assert lines[f"Xload_r_{side}"] == {"a": f"out3{side}", "b": "vddb", "vss": "vss"}
+
+
+def test_every_port_is_connected(vco):
+    print("netlist header and port use")
     text = vco.spice()
-    assert "* ports vddb out3p out3n are not connected yet: the 3f0 buffer is not built yet" in text
+    assert "not connected" not in text
     body = text.split(".subckt ftvco", 1)[1].split(".ends ftvco")[0]
-    for port in ("vddb", "out3p", "out3n"):
-        assert len(re.findall(rf"\b{port}\b", body)) == 1, port
+    for port in FtVco.ports:
+        assert len(re.findall(rf"\b{port}\b", body)) > 1, port
 
 
 def test_design_file_primitives_are_signed_off(vco):
@@ -146,7 +160,7 @@ def bad_design(tmp_path: Path, old: str, new: str) -> str:
     pytest.param("nf = 32", "nf = 30", "core.nf", id="nf-not-multiple-of-4"),
     pytest.param("nf = 32", "nf = 32.0", "core.nf", id="float-for-int"),
     pytest.param('d = "170u"', 'd = "10u"', "tank1.d", id="coil-under-least-diameter"),
-    pytest.param('w = "9.2u"', 'w = "1.13u"', "cs.w", id="mim-just-under-least-side"),
+    pytest.param('w = "8.6u"', 'w = "1.13u"', "cs.w", id="mim-just-under-least-side"),
     pytest.param('r = "20k"', 'r = "-20k"', "bleed.r", id="negative-resistor"),
     pytest.param('gates = "split"', 'gates = "joined"', "tail", id="tail-joined"),
     pytest.param('bottom = "port"', 'bottom = "plate"', "bank.bottom", id="unknown-choice"),
@@ -154,6 +168,14 @@ def bad_design(tmp_path: Path, old: str, new: str) -> str:
     pytest.param('sw_nf = 16', 'sw_nf = 16\nswitch = "60u"', "bank.switch", id="unknown-field"),
     pytest.param('[fixed]\nw = "6u"', '[fixed]', "fixed.w", id="missing-field"),
     pytest.param("[tap_c]", "[tap_c", "design", id="garbled-toml"),
+    pytest.param('load = { x = "0u", y = "-550u", angle = 180 }', "", "placement.load", id="coil-not-placed"),
+    pytest.param('load = { x = "0u"', 'buffer = { x = "0u"', "placement.buffer", id="unknown-coil"),
+    pytest.param('y = "-550u", angle = 180', 'y = "-550u", angle = 45', "placement.load.angle", id="bad-angle"),
+    pytest.param('y = "-550u", angle = 180', 'y = "-550x", angle = 180', "placement.load.y", id="garbled-place"),
+    pytest.param('load = { x = "0u", y = "-550u"', 'load = { y = "-550u"', "placement.load.x", id="no-x"),
+    pytest.param('y = "-550u", angle = 180', 'y = "-550u", angle = 180, flip = true', "placement.load.flip",
+                 id="unknown-place-field"),
+    pytest.param('y = "-250u", angle = 180', 'y = "-200u", angle = 180', "placement", id="coils-overlap"),
 ])
 def test_command_refuses_bad_design(tmp_path, old, new, field):
     result = desta(tmp_path, "block", "ftvco", "--spec", bad_design(tmp_path, old, new), "-o", "out")
@@ -203,10 +225,34 @@ def test_operating_point_at_slow(vco, tmp_path):
     output = run(deck, tmp_path, "op")
     values = dict(re.findall(r"^(v\(xdut\.tap\)|i\(vdd\)) = ([-+0-9.eE]+)$", output, re.MULTILINE))
     tap, supply = float(values["v(xdut.tap)"]), -float(values["i(vdd)"])
-    ratio = vco.tail.output / vco.tail.reference
-    print(f"tap {tap:.3f} V, supply current {supply * 1e3:.3f} mA, ratio {ratio:g}")
-    assert supply == pytest.approx((ratio + 1) * 50e-6, rel=0.05)
+
+    # Share ibias between the tail's and the bias mirror's references, and add it and the bias output
+    references = vco.tail.reference + vco.bias.reference
+    expected = 50e-6 * (1 + (vco.tail.output + vco.bias.output) / references)
+    print(f"tap {tap:.3f} V, supply current {supply * 1e3:.3f} mA against {expected * 1e3:.3f} mA by the ratios")
+    assert supply == pytest.approx(expected, rel=0.05)
     assert corner.vdd - tap > 0.4
+
+
+@pytest.mark.parametrize("name", ["tt", "slow", "fast"])
+def test_buffer_tail_holds_its_current(vco, tmp_path, name):
+    print(f"buffer bias at {name}: its tail mirror's copy and the tail node above ground")
+    corner = read_corners()[name]
+    deck = (f"* op\n{corner.header()}{vco.spice()}\n"
+            "Xdut vdd vddb vss vtune sw ibias out3p out3n t1p t1n ftvco\n"
+            "Vdd vdd 0 {vdd}\nVddb vddb 0 {vdd}\nVss vss 0 0\nVtune vtune 0 0\nVsw sw 0 {vdd}\nIbias ibias 0 50u\n"
+            ".control\nop\nprint v(xdut.btail) i(vddb)\n.endc\n.end\n")
+    output = run(deck, tmp_path, "op")
+    values = dict(re.findall(r"^(v\(xdut\.btail\)|i\(vddb\)) = ([-+0-9.eE]+)$", output, re.MULTILINE))
+    node, buffer = float(values["v(xdut.btail)"]), -float(values["i(vddb)"])
+
+    # A tail mirror out of saturation would copy far less than its ratio. Both mirrors' outputs sit at a
+    # larger drain voltage than their diodes, so channel-length modulation adds up to 14 % at fast.
+    copy = 50e-6 * vco.bias.output / (vco.tail.reference + vco.bias.reference)
+    expected = copy * vco.buffer_tail.output / vco.buffer_tail.reference
+    print(f"tail node {node:.3f} V, buffer current {buffer * 1e3:.3f} mA against {expected * 1e3:.3f} mA")
+    assert 0.95 * expected < buffer < 1.2 * expected
+    assert node > 0.25
 
 
 def test_wiring_refuses_missing_port_and_repeated_name(vco):

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from desta.analysis import band, corner, margin, tail
-from desta.analysis.corner import read_corners
+from desta.analysis.corner import read_corners, spice_options
 from desta.block import FtVco, read_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -236,7 +236,7 @@ def test_header_holds_corner(name):
     assert f"res_{table.get('res', 'typ')}\n" in header and f"cap_{table.get('cap', 'typ')}\n" in header
     assert f".temp {table['temp']:g}\n" in header
     assert f".param vdd={table['vdd']:g}\n" in header
-    assert ".option seed=1\n" in header and "_mismatch" not in header
+    assert f".option seed=1 {spice_options()}\n" in header and "_mismatch" not in header
     for param, value in table["params"].items():
         assert f".param {param}={value:g}\n" in header
 
@@ -249,11 +249,26 @@ def test_header_with_seed_takes_mismatch():
     header = read_corners(LIMITS)["slow"].header(seed=7)
     sections = re.findall(r"^\.lib \S+ (\S+)$", header, re.MULTILINE)
     print(f"seed 7: {sections}")
-    assert ".option seed=7\n" in header
+    assert f".option seed=7 {spice_options()}\n" in header
     assert sections == ["mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch",
                         "hbt_typ_mismatch", "dio_ss"]
     for path, section in re.findall(r"^\.lib (\S+) (\S+)$", header, re.MULTILINE):
         assert re.search(rf"^\.LIB {section}\s*$", Path(path).read_text(), re.IGNORECASE | re.MULTILINE), section
+
+
+def test_header_takes_signoff_options(tmp_path):
+    print(f"options of signoff/ftvco.toml: {spice_options()!r}")
+    assert "noopiter" in spice_options()
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n')
+    assert spice_options(config) == "reltol=1e-4"
+    config.write_text("[spice]\n")
+    assert spice_options(config) == ""
+    config.write_text("[spice]\noptions = 3\n")
+    with pytest.raises(ValueError, match="must be a string"):
+        spice_options(config)
+    with pytest.raises(ValueError, match="missing"):
+        spice_options(tmp_path / "none.toml")
 
 
 def test_run_reads_clean_deck(tmp_path):

@@ -12,6 +12,7 @@ from desta import kit
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ftvco.limits.toml"
+CONFIG = ROOT / "signoff" / "ftvco.toml"
 MODELS = ROOT / "models" / "inductors.lib"
 
 # Kit PSP, resistor and varactor models that the corner libraries call
@@ -53,12 +54,22 @@ class Corner:
                  f".lib {models / 'cornerHBT.lib'} hbt_typ{end}",
                  f".lib {models / 'cornerDIO.lib'} dio_{self.process}",
                  f".include {models / 'sg13g2_bondpad.lib'}",
-                 f".option seed={seed or 1}",
+                 f".option seed={seed or 1} {spice_options()}".rstrip(),
                  f".temp {self.temp:g}",
                  f".param vdd={self.vdd:g}"]
         lines += [f".param {name}={value:g}" for name, value in self.params.items()]
         lines.append(f'.include "{MODELS}"')
         return "\n".join(lines) + "\n"
+
+
+def spice_options(path: Path = CONFIG) -> str:
+    """The [spice] options of the VCO's signoff configuration, which signoff adds to every run's .option line."""
+    if not path.is_file():
+        raise ValueError(f"signoff configuration missing: {path}")
+    options = tomllib.loads(path.read_text()).get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise ValueError(f"{path}: [spice] options must be a string, got {options!r}")
+    return options
 
 
 def read_corners(path: Path = LIMITS) -> dict[str, Corner]:

@@ -27,7 +27,8 @@ STEP = 0.05
 # Setting of the noise and gain runs: mid-band, switch on
 VTUNE = 0.6
 
-# Tail ratios compared, output to reference fingers
+# Core current over ibias compared. The tail's reference shares ibias with the buffer's bias mirror, so a
+# ratio is the tail's output fingers over both references' fingers.
 RATIOS = (36, 40, 44)
 
 TOP = """Xdut vdd vddb vss vtune sw ibias out3p out3n t1p t1n ftvco
@@ -80,7 +81,7 @@ print all
         raise RuntimeError(f"{folder}: the noise run printed no total")
 
     # Sum each tail device's total, leaving out its parts (NAME_flicker, NAME_body thermal noise)
-    names = [name for name in values if re.search(r"\.x(tail|filter_r)\.", name)]
+    names = [name for name in values if re.search(r"\.x(tail|filter_r|bias)\.", name)]
     totals = [name for name in names if " " not in name
               and not any(name.startswith(other + "_") for other in names if other != name)]
     if not totals:
@@ -171,9 +172,10 @@ def main(argv: list[str] | None = None) -> int:
     print(f"tail ratios {', '.join(map(str, RATIOS))}: tune bench at fast with ibias {1.1 * IBIAS * 1e6:g} uA, "
           "startup bench at slow", flush=True)
     jobs = {}
+    references = vco.tail.reference + vco.bias.reference
     with ThreadPoolExecutor(6) as pool:
         for ratio in RATIOS:
-            tail = dataclasses.replace(vco.tail, output=ratio * vco.tail.reference)
+            tail = dataclasses.replace(vco.tail, output=ratio * references)
             text = dataclasses.replace(vco, tail=tail).spice()
             jobs[("stress", ratio)] = pool.submit(stress, text, corners["fast"], 1.1 * IBIAS,
                                                   args.out / f"stress_{ratio}")
@@ -191,7 +193,7 @@ def main(argv: list[str] | None = None) -> int:
     for ratio in RATIOS:
         peak = dict(results[("stress", ratio)])["peak_tank_v"]
         margin = startup.worst(results[("margin", ratio)]).margin
-        marker = "  (design)" if ratio * vco.tail.reference == vco.tail.output else ""
+        marker = "  (design)" if ratio * references == vco.tail.output else ""
         print(f"{ratio:5d}  {ratio * IBIAS * 1e3:17.2f}  {peak:42.3f}  {margin:14.2f}{marker}")
 
     print(f"tail low-pass at tt: {vco.filter_r.resistance / 1e3:.0f} kOhm, {vco.filter_c.capacitance * 1e12:.2f} pF "
