@@ -62,12 +62,20 @@ study: install
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_plots.py doc
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inductor_tables.py doc/em
 
-# Studies of the VCO core behind its datasheet: the tail ratio against stress and margin and
-# the tail's noise, the band against tank wiring, and the margin with RF-model varactors
+# Studies of the VCO behind its datasheet: the tail ratio against stress and margin and the
+# tail's noise, the band against tank wiring, the margin with RF-model varactors, the coils'
+# coupling and its signs, and the rejection and 3f0 swing against vtune with their plot
+JOBS ?= 2
+
 vco-study: views
+	$(INSTALL) -e '.[doc]'
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.tail
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.band
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.margin
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.coupling --check benches/edges.sp
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.rejection --signs --corners tt,slow,fast --jobs $(JOBS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.rejection --corners tt,slow --jobs $(JOBS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/rejection_plots.py build/study/rejection/rejection.csv doc/ftvco_rejection.png
 
 test: install
 	$(PYTHON) -m pytest -q
