@@ -13,10 +13,10 @@ extraction and the Re{Yin} study.
 (``coil_tank1_q`` and ``varactor_c_ratio``) at every corner on the extracted cells. Its ``pair`` bench
 prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, and its ``cmim`` bench the
 switched bank.
-The VCO core is built at schematic level (VCO datasheet): ``signoff run signoff/ftvco.toml`` runs its
-``tune`` and ``startup`` benches on the schematic at every corner. The 3f0 buffer, the ``edges`` and
-``pnoise`` benches and the layout are not built yet, so some rows below name a test that does not exist
-yet. Every part that is missing stands in ``signoff/pending`` with its reason.
+The VCO is built at schematic level (VCO datasheet): ``signoff run signoff/ftvco.toml`` runs its
+``tune``, ``startup`` and ``edges`` benches on the schematic at every corner. The ``pnoise`` bench and the
+layout are not built yet, so some rows below name a test that does not exist yet. Every part that is
+missing stands in ``signoff/pending`` with its reason.
 
 First design review
 -------------------
@@ -65,7 +65,8 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - high
      - A binding ``device_stress`` row (at most 1.65 V), the peaks printed by the ``edges`` bench, and a
        lower tap from the wider pair.
-     - ``spec:device_stress``. Not built yet: the ``edges`` bench of the VCO.
+     - ``spec:device_stress`` on the schematic at every corner: 1.411 V at most, at fast, on the pair's
+       Vgs (``edges`` bench, 2026-12-21).
    * - R4
      - At slow, vtune 0 and switch on, Q_tt = 10 gives 9.9 dB of f0 rejection and 81 mVpp of 3f0 at the
        buffer output. Retuning Cs or the buffer load does not recover it, and the mismatch run covers
@@ -73,8 +74,9 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - high
      - The Q target of R2, with tank 2 and the buffer load centred on 3f0 at the slow corner's low
        band end.
-     - ``spec:f0_rejection`` and ``spec:swing_3f0`` at slow. Not built yet: the ``edges`` bench of the
-       VCO.
+     - ``spec:f0_rejection``, ``f0_rejection_corners`` and ``spec:swing_3f0`` on the schematic: at slow
+       27.31 dB and 261 mVpp, the least of every corner, at the low band end, with the coils' coupling
+       (``edges`` bench, 2026-12-21).
    * - R5
      - Magic reads a spiral as plain TopMetal2 (3.233 aF/um², 31.175 aF/um), about 124 fF for the
        tank-1 spiral. A netlist of the terminal stubs alone holds 5 fF of it (4 %), under the half that
@@ -138,8 +140,8 @@ Second review of the plan
 "Cases from a second review of the plan" (issue 7) adds five cases found by reading the plan and
 the specification. None of the parts they concern exists yet, so the numbers below were checked by
 calculation, and only case 3 has a short simulation, of the varactor primitive alone. Every case holds for the plan as written, and
-each stands in ``signoff/pending`` as a ``case`` row of its part with the rule below. The VCO core now
-covers cases 3 and 5, and their rows are gone from the list. The part column says what shows each.
+each stands in ``signoff/pending`` as a ``case`` row of its part with the rule below. The VCO now
+covers cases 2, 3 and 5, and their rows are gone from the list. The part column says what shows each.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +170,17 @@ covers cases 3 and 5, and their rows are gone from the list. The part column say
        15 dB. The case holds narrowly and depends strongly on spacing, since M is 4.2 pH at 180 um.
        The tank-1 coil as built has two turns of 8 um at 188 um mean diameter, because the kit's
        odd-turn ``inductor3`` fails drc and lvs, so M must be recomputed for it.
-     - Layout and ``edges`` bench of the VCO, not built yet.
+
+       Recomputed for the coils as built (``desta.analysis.coupling``, Neumann's formula over the drawn
+       tracks), the tank-1 coil cannot sit 140 um from the 0.56 nH study load coil, because their tracks
+       would overlap. At 180 um M is -18.9 pH (k -0.021, the dipole form gives -11.4 pH), at 250 um
+       -5.3 pH (k -0.0059) and at 300 um -2.9 pH (k -0.0032), so the case holds more strongly for the
+       larger coil. The design places the load coil, 0.97 nH, 550 um from tank 1 with tank 2 between
+       them, where M is -0.98 pH (k -0.0008). The ``edges`` bench holds the three mutual inductances
+       with the signs that lower rejection, and reads 27.31 dB at slow, 1.65 dB under the same bench
+       without coupling (VCO datasheet).
+     - Coil placement in ``spec/ftvco.toml``, ``desta.analysis.coupling`` and the ``edges`` bench of
+       the VCO at schematic level. The layout must draw the coils where the design file places them.
      - The rejection bench holds the mutual inductances of the placed coils with the worst sign. Coil
        spacing and orientation are chosen from that before the layout is drawn.
    * - Case 3. Goff leaves out the varactor loss
@@ -240,10 +252,10 @@ findings and names what covers each.
      - high
      - The ratio is chosen from the peak tank voltage at fast and the band's high end with 10 % more
        ``ibias``.
-     - ``python -m desta.analysis.tail``: at 1:40 (2.0 mA) the peak is 1.462 V there and the margin
-       at slow 3.27. 1:44 reads 1.515 V. The ``tune`` bench prints ``peak_tank_v`` at every corner
-       (1.410 V at fast, nominal ``ibias``). Not built yet: ``spec:device_stress`` in the ``edges``
-       bench.
+     - ``python -m desta.analysis.tail`` (2026-12-21): at 1:40 (2.0 mA) the peak is 1.451 V there and
+       the margin at slow 3.28. 1:44 reads 1.511 V. The ``tune`` bench prints ``peak_tank_v`` at every
+       corner (1.398 V at fast, nominal ``ibias``), and ``spec:device_stress`` in the ``edges`` bench
+       reads 1.411 V at fast.
    * - S2
      - A large ``.ic`` kick drives about 0.23 A through the coil in the operating point and raises the
        pair's peak to 1.708 V and the switch's Vds to 1.781 V in the measurement window. The off
@@ -251,9 +263,10 @@ findings and names what covers each.
      - high
      - A gentle start, a DC path for the bottom plates, and a run that fails when two adjacent windows
        differ by more than 1 %.
-     - The ``tune`` bench starts each run with 2 mA for 100 ps, and a 20 kOhm ``Rppd`` ties each
-       bank's bottom plates to ``vss``. ``tests/test_tune.py`` fails windows 1.1 % apart in f0 or
-       amplitude, a growing and a decaying envelope, and passes 0.9 %.
+     - The ``tune`` and ``edges`` benches start each run with 2 mA for 100 ps, and a 20 kOhm ``Rppd``
+       ties each bank's bottom plates to ``vss``. ``tests/test_tune.py`` fails windows 1.1 % apart in f0
+       or amplitude, a growing and a decaying envelope, and passes 0.9 %. ``tests/test_edges.py`` does
+       the same for the output's f0 and 3f0 amplitudes.
    * - S3
      - A trnoise transient of 3 us costs about 47 minutes at schematic level and 3.3 hours extracted,
        past a signoff run's 30 minutes and CI's 60.

@@ -148,7 +148,7 @@ Coupling reference
 
 .. include:: em/coupling.rst
 
-The two coils lie side by side with their leads on the same side, and the centre spacing is that of the two octagons' centres along x. M is the mean of Im Z12 and Im Z21 over ω, and its sign follows the two ports' directions. The VCO generator will compute the mutual inductance of its placed coils from their drawn segments, and it must meet this figure within 10 %.
+The two coils lie side by side with their leads on the same side, and the centre spacing is that of the two octagons' centres along x. M is the mean of Im Z12 and Im Z21 over ω, and its sign follows the two ports' directions. ``desta.analysis.coupling`` computes the mutual inductance of placed coils from their drawn tracks by Neumann's formula, and its test holds it to this figure within 10 %. It reads -2.86 pH, so the test stands as a listed miss. The figure is the study box's more than the coils'. The same pair solved in a box of 600 um margin and 600 um of air, outside the study's tables (Palace 0.18.1, 2026-12-21), reads -2.90 pH at 1 GHz and -3.24 pH at 8 GHz, so the absorbing boundary 50 um from the coils nearly doubles M. The pair is to be run again in that larger box in the study's next whole run.
 
 Cost of the runs
 ~~~~~~~~~~~~~~~~

@@ -84,7 +84,7 @@ A block is composed of primitives and writes its SPICE subcircuit by instantiati
 desta block ftvco --spec spec/ftvco.toml -o build/ftvco
 ```
 
-The command writes `build/ftvco/ftvco.spice` and `ftvco.json` (the description) and says which views are not built yet. The 3f0 buffer is the next step, so the ports `vddb`, `out3p` and `out3n` are not connected yet, and the netlist's header says so. A missing, garbled or out-of-range design file stops the command with status 2 and names the field, for example `core.nf`. In Python:
+The command writes `build/ftvco/ftvco.spice` and `ftvco.json` (the description) and says which views are not built yet. The netlist holds the whole VCO: the core, tank 2, and the 3f0 buffer with its load coil on `vddb`. The design file's `[placement]` table gives the centre, turn and mirror of each coil, from which `python -m desta.analysis.coupling` computes their mutual inductances for the `edges` bench. A missing, garbled or out-of-range design file stops the command with status 2 and names the field, for example `core.nf` or `placement.load.angle`. In Python:
 
 ```python
 import dataclasses
@@ -97,7 +97,7 @@ wider = dataclasses.replace(vco, core=CrossPair(w=96e-6, nf=48))
 wider.write_spice("build/ftvco_wide")
 ```
 
-`signoff/ftvco.toml` runs the `tune` and `startup` benches on the schematic until the layout exists. The VCO datasheet gives the design, its figures and the runs that made them.
+`signoff/ftvco.toml` runs the `tune`, `startup` and `edges` benches on the schematic until the layout exists. The VCO datasheet gives the design, its figures and the runs that made them.
 
 ## Make targets
 
@@ -111,7 +111,7 @@ wider.write_spice("build/ftvco_wide")
 | `make check-guard` | Require a closed tie ring (ptap, or ntap in NWell around PMOS) around every primitive created with one; an inductor's ring may be cut once, by at most 2 um |
 | `make study` | Install matplotlib and redraw the plots of the Re{Yin} study |
 | `make em` | Install the field solver and run the inductor study of `spec/em.toml` from scratch (outside CI) |
-| `make vco-study` | Run the studies behind the VCO datasheet: tail ratio, tail noise, band against wiring, margin with RF-model varactors |
+| `make vco-study` | Run the studies behind the VCO datasheet: tail ratio, tail noise, band against wiring, margin with RF-model varactors, coil coupling and its signs, rejection and 3f0 swing against vtune with their plot (`JOBS=N` runs N simulations at once) |
 | `make signoff` | `signoff run` on `signoff/prims.toml` and `signoff/ftvco.toml` |
 
 ## Layout of the repository
