@@ -12,7 +12,7 @@ import pytest
 from desta.analysis.corner import read_corners, run
 from desta.block import BLOCKS, DesignError, FtVco, read_design
 from desta.cli import make
-from desta.prim import Mirror, Varactor
+from desta.prim import DiffPair, Mirror, Varactor
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "spec" / "ftvco.toml"
@@ -116,6 +116,12 @@ def test_design_file_primitives_are_signed_off(vco):
     pytest.param("tank1", "inductor", "expected Inductor", id="not-a-primitive"),
     pytest.param("tail", Mirror(w=5e-6, output=80, polarity="pmos", gates="joined"), "own port", id="tail-joined"),
     pytest.param("tail", Mirror(w=5e-6, output=80, polarity="nmos", gates="split"), "pmos", id="tail-nmos"),
+    pytest.param("bias", Mirror(w=5e-6, output=4, polarity="nmos"), "pmos", id="bias-nmos"),
+    pytest.param("bias", Mirror(w=5e-6, output=4, polarity="pmos", gates="split"), "joined", id="bias-split"),
+    pytest.param("buffer_tail", Mirror(w=5e-6, output=80, polarity="nmos", cascode="cascode"), "simple",
+                 id="buffer-tail-cascode"),
+    pytest.param("buffer_tail", Mirror(w=5e-6, output=80, polarity="pmos"), "nmos", id="buffer-tail-pmos"),
+    pytest.param("buffer", DiffPair(w=16e-6, nf=8, polarity="pmos"), "nmos", id="buffer-pmos"),
 ])
 def test_block_refuses_parts(vco, field, value, message):
     print(f"refuse {field} = {value!r}")

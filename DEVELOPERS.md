@@ -17,7 +17,7 @@ git clone . ../ciclone && cd ../ciclone
 HOME=$(mktemp -d) bash .ci/run
 ```
 
-It installs what it needs, builds every view with `make`, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It must end with status 0 within 60 minutes on two cores.
+It installs what it needs, builds every view with `make`, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It must end with status 0 within 60 minutes on two cores. A run on two cores (`taskset -c 0,1`, 2026-12-21) took 31 minutes: 3 for the tests, 11 for the VCO's spec rows, of which the 30 mismatch samples of `startup_margin` and `f0_rejection` are most, 14 for its two faults, which rerun those rows' samples, and 4 for the primitives.
 
 ## Sizes that the command line accepts
 
