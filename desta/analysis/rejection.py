@@ -12,6 +12,7 @@ from desta.analysis import band, coupling
 from desta.analysis.corner import ROOT, Corner, read_corners, run
 from desta.block import FtVco, read_design
 from desta.measure import edges
+from desta.measure.wrdata import read_record
 
 DESIGN = ROOT / "spec" / "ftvco.toml"
 EDGES = ROOT / "benches" / "edges.sp"
@@ -49,7 +50,7 @@ def point(netlist: str, corner: Corner, vtune: float, switch: bool, folder: Path
     folder.mkdir(parents=True, exist_ok=True)
     (folder / edges.CELLS).write_text(netlist)
     run(deck(netlist, corner, vtune, switch), folder, "edges")
-    time, table = edges.read_record(folder / "edges_run.txt", edges.FIXED)
+    time, table = read_record(folder / "edges_run.txt", edges.FIXED)
     name = f"{corner.name}, vtune {vtune:g} V, switch {'on' if switch else 'off'}"
     return edges.band_end(name, time, table, edges.read_devices(folder))
 

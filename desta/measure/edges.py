@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from desta.measure import startup, tune
-from desta.measure.wrdata import MeasureError, read_columns
+from desta.measure.wrdata import MeasureError, read_record
 
 # Band ends in the order the bench runs them: file tag, vtune, switch on
 SETTINGS = (("low", 0.0, True), ("high", 1.2, False))
@@ -116,17 +116,6 @@ def read_devices(folder: Path) -> list[Device]:
 
 
 # Waveforms
-
-def read_record(path: Path, needed: tuple[str, ...]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """Time and every column of a wrdata file, which must hold the needed ones."""
-    names, data = read_columns(path, needed)
-    if len(data) < 3:
-        raise MeasureError(f"{path.name}: {len(data)} rows, too few for a waveform")
-    time = data[:, names.index("time")]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path.name}: time does not increase")
-    return time, {name: data[:, index] for index, name in enumerate(names)}
-
 
 def span(time: np.ndarray, signal: np.ndarray, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
     """The samples inside start..stop, with the two ends interpolated."""

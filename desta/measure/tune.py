@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from desta.measure.wrdata import MeasureError, read_columns
+from desta.measure.wrdata import MeasureError, read_record
 
 # Settings of the bench, in the order it runs them: file tag, vtune, switch on
 SETTINGS = (("v0_on", 0.0, True), ("v1_on", 1.2, True), ("v1_off", 1.2, False), ("v0_off", 0.0, False))
@@ -47,13 +47,8 @@ class Oscillation:
 
 def read_waveform(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """Time and v(t1p) - v(t1n) from the bench's wrdata file."""
-    names, data = read_columns(path, ("time", "v(t1p)", "v(t1n)"))
-    if len(data) < 3:
-        raise MeasureError(f"{path.name}: {len(data)} rows, too few for a waveform")
-    time = data[:, names.index("time")]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path.name}: time does not increase")
-    return time, data[:, names.index("v(t1p)")] - data[:, names.index("v(t1n)")]
+    time, table = read_record(path, ("v(t1p)", "v(t1n)"))
+    return time, table["v(t1p)"] - table["v(t1n)"]
 
 
 def rising_crossings(time: np.ndarray, signal: np.ndarray, threshold: float) -> np.ndarray:

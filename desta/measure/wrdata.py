@@ -33,3 +33,15 @@ def read_columns(path: Path, needed: tuple[str, ...]) -> tuple[list[str], np.nda
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path.name}: a value is not finite")
     return names, data
+
+
+def read_record(path: Path, needed: tuple[str, ...]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Time and every column of a transient's wrdata file, which must hold the needed ones and at least three
+    rows in rising time."""
+    names, data = read_columns(path, ("time", *needed))
+    if len(data) < 3:
+        raise MeasureError(f"{path.name}: {len(data)} rows, too few for a waveform")
+    time = data[:, names.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path.name}: time does not increase")
+    return time, {name: data[:, index] for index, name in enumerate(names)}
