@@ -1,8 +1,6 @@
 # Output spectrum, core current and device stress from the edges bench
 
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -10,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from desta.measure import startup, tune
+from desta.measure import post, startup, tune
 from desta.measure.wrdata import MeasureError, read_record
 
 # Band ends in the order the bench runs them: file tag, vtune, switch on
@@ -275,29 +273,7 @@ def measure(folder: Path) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Read f0 rejection, 3f0 swing, core current and device stress "
-                                                 "from the edges bench's waveforms.")
-    parser.add_argument("folder", nargs="?", type=Path, default=None,
-                        help=f"run folder with edges_*.txt and {CELLS} (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None)
-    if folder is None:
-        print("edges: error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"edges: error: {error}", file=sys.stderr)
-        return 1
-
-    # Check every figure before printing any, so a failed run leaves none behind
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"edges: error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("edges", "Read f0 rejection, 3f0 swing, core current and device stress from the edges bench's waveforms.", f"edges_*.txt and {CELLS}", measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 # Oscillation frequency and band from the tune bench
 
-import argparse
-import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from desta.measure import post
 from desta.measure.wrdata import MeasureError, read_record
 
 # Settings of the bench, in the order it runs them: file tag, vtune, switch on
@@ -139,29 +137,7 @@ def measure(folder: Path) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Read f0, the band and the peak tank voltage from the tune "
-                                                 "bench's waveforms.")
-    parser.add_argument("folder", nargs="?", type=Path, default=None,
-                        help="run folder with tune_*.txt (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None)
-    if folder is None:
-        print("tune: error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"tune: error: {error}", file=sys.stderr)
-        return 1
-
-    # Check every figure before printing any, so a failed run leaves none behind
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"tune: error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("tune", "Read f0, the band and the peak tank voltage from the tune bench's waveforms.", "tune_*.txt", measure, argv)
 
 
 if __name__ == "__main__":
