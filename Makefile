@@ -23,7 +23,8 @@ $(VENV)/.installed: pyproject.toml
 	$(INSTALL) -e '.[test]'
 	touch $@
 
-# Write SPICE, GDS, LEF and description of every listed primitive, and the VCO's netlist
+# Write SPICE, GDS, LEF and description of every listed primitive, and every view of the VCO with
+# its own extraction (build/ftvco/pex/ftvco.spice)
 views: install
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.cli prim from $(DESIGN) -o $(PRIMS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.cli block ftvco --spec spec/ftvco.toml -o build/ftvco
@@ -35,7 +36,7 @@ pex: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.extract $(PRIMS) -o build/pex
 
 check-guard: views
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.checks.guard $(PRIMS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.checks.guard $(PRIMS) --block build/ftvco/ftvco.json
 
 # Regenerate the inductor models from desta.analysis.inductor
 models: install

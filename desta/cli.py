@@ -3,10 +3,12 @@
 import argparse
 import dataclasses
 import sys
+import time
 import tomllib
 import typing
 from pathlib import Path
 
+from desta import extract, kit
 from desta.block import BLOCKS, DesignError, read_design
 from desta.prim import KINDS, ParameterError, Primitive
 from desta.prim.base import plain
@@ -127,6 +129,8 @@ def parser() -> argparse.ArgumentParser:
     block.add_argument("--spec", type=Path, required=True, metavar="FILE",
                        help="design file, for example spec/ftvco.toml")
     block.add_argument("-o", "--out", metavar="DIR", default=None, help="output folder (default build/NAME)")
+    block.add_argument("--no-pex", action="store_true", help="write SPICE, GDS, LEF and description only, "
+                                                              "without the extracted netlist")
     return top
 
 
@@ -164,7 +168,7 @@ def run_batch(design: Path, out: Path) -> None:
         write(prim, out, None)
 
 
-def run_block(name: str, design: Path, out: Path | None) -> None:
+def run_block(name: str, design: Path, out: Path | None, pex: bool = True) -> None:
     cls = BLOCKS[name]
     vco = read_design(cls, design)
     folder = out or Path("build") / name
@@ -174,7 +178,25 @@ def run_block(name: str, design: Path, out: Path | None) -> None:
     unused, reason = vco.waiting
     if unused:
         print(f"block {name}: ports {' '.join(unused)} are not connected yet, because {reason}")
-    print(f"not built yet: {', '.join(vco.unbuilt)}")
+
+    # Layout, abstract and extraction, each timed
+    start = time.perf_counter()
+    gds = vco.write_gds(folder)
+    print(f"wrote {gds} in {time.perf_counter() - start:.1f} s", flush=True)
+    start = time.perf_counter()
+    print(f"wrote {vco.write_lef(folder)} in {time.perf_counter() - start:.1f} s", flush=True)
+    if not pex:
+        print("extraction left out (--no-pex)")
+        return
+    start = time.perf_counter()
+    print("extracting with Magic, wire resistance included (a few minutes) ...", flush=True)
+    extracted = folder / "pex" / f"{name}.spice"
+    try:
+        extract.extract(gds, name, folder / f"{name}.spice", extracted, folder / "pex" / "work", "vss",
+                        resistance=True)
+    except (extract.ExtractError, kit.KitError) as error:
+        raise UsageError(f"extraction of {name} failed: {error}")
+    print(f"wrote {extracted} in {time.perf_counter() - start:.1f} s")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -186,7 +208,7 @@ def main(argv: list[str] | None = None) -> int:
     args = top.parse_args(argv)
     try:
         if args.command == "block":
-            run_block(args.block, args.spec, Path(args.out) if args.out else None)
+            run_block(args.block, args.spec, Path(args.out) if args.out else None, not args.no_pex)
             return 0
         if args.command != "prim" or args.kind is None:
             top.print_help()

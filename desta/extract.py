@@ -1,6 +1,8 @@
 # Own extraction of cells that hold spiral inductors
 
 import argparse
+import heapq
+import math
 import re
 import subprocess
 import sys
@@ -12,6 +14,7 @@ import klayout.db as db
 from desta import kit
 from desta.analysis.inductor import CALIBRATION
 from desta.prim.inductor import TERMINALS, terminal_pin
+from desta.units import parse_si
 
 INDUCTORS = tuple(TERMINALS)
 
@@ -22,6 +25,18 @@ PRE_LAYOUT = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MAGIC_LIMIT = 900
 
 FLAT = "flat"
+
+# GDS property that holds a placed primitive's schematic instance name
+INSTANCE_PROPERTY = 1
+
+# A node with d neighbours becomes up to d(d-1)/2 resistors, so busier nodes are kept
+DEGREE_LIMIT = 16
+
+# Magic can write a tiny resistance as 0, which has no finite conductance; it is taken as this, in ohm
+LEAST_OHM = 1e-6
+
+# Farthest a label may lie from the node that stands for it, in nm, where Magic gives it none of its own
+LABEL_REACH = 5000
 
 MAGIC_SCRIPT = """crashbackups stop
 if {{[catch {{
@@ -40,9 +55,23 @@ extract no resistance
 extract do aliases
 extract all
 ext2spice -o {cell}.spice
-}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
+{resistance}}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
 quit -noprompt
 """
+
+# Magic's own simplification stalls on via arrays, so its whole network is read and reduced here
+RESISTANCE_STEPS = """extresist threshold 0
+extresist tolerance 1e-6
+extresist simplify off
+extresist all
+ext2spice extresist on
+ext2spice -o {cell}_rc.spice
+"""
+
+# Line keywords of Magic's .ext format
+EXT_KEYWORDS = ("timestamp", "version", "tech", "style", "scale", "resistclasses", "parameters", "node",
+                "substrate", "equiv", "cap", "device", "fet", "port", "attr", "use", "merge", "killnode",
+                "abstract", "subcap", "distance", "resist")
 
 
 class ExtractError(RuntimeError):
@@ -58,6 +87,7 @@ class Spiral:
     params: dict
     stubs: list = field(default_factory=list)     # (terminal, metal, box in top coordinates)
     metal: dict = field(default_factory=dict)     # metal: (area um2, perimeter um), stubs left out
+    instance: str | None = None                   # schematic instance of the primitive that holds it
 
     def capacitance(self) -> float:
         """Capacitance of the spiral's metal to substrate in F, from Magic's own coefficients."""
@@ -67,10 +97,40 @@ class Spiral:
             total += (per_area * area + per_edge * perimeter) * 1e-18
         return total
 
-    def device(self, nets: dict[str, str], ground: str) -> str:
+    def values(self) -> str:
+        return " ".join(f"{key}={self.params[key]}" for key in ("w", "s", "d", "nr_r"))
+
+    def wrapper(self, cell: str) -> str:
+        return f"{cell}_{self.instance.lower()}"
+
+    def device(self, nets: dict[str, str], ground: str, cell: str) -> str:
         terminals = " ".join(nets[terminal] for terminal in TERMINALS[self.model])
-        values = " ".join(f"{key}={self.params[key]}" for key in ("w", "s", "d", "nr_r"))
-        return f"X{self.name} {terminals} {ground} {self.model} {values} shunt=0"
+        if self.instance:
+            return f"{self.instance} {terminals} {ground} {self.wrapper(cell)}"
+        return f"X{self.name} {terminals} {ground} {self.model} {self.values()} shunt=0"
+
+    def wrapper_lines(self, cell: str) -> list[str]:
+        """The subcircuit that gives the model device its schematic path, instance.XL1."""
+        pins = " ".join(terminal.lower() for terminal in TERMINALS[self.model])
+        return [f".subckt {self.wrapper(cell)} {pins} sub",
+                f"XL1 {pins} sub {self.model} {self.values()} shunt=0",
+                f".ends {self.wrapper(cell)}",
+                ""]
+
+
+@dataclass
+class Label:
+    """A label of the flat layout: Magic's text, what it stands for and where it sits."""
+
+    text: str
+    meaning: str        # port:NAME, net:NAME or stub:L1:LA
+    layer: int          # GDS layer number of its metal
+    position: db.Point
+
+    @property
+    def name(self) -> str | None:
+        kind, _, rest = self.meaning.partition(":")
+        return rest if kind in ("port", "net") else None
 
 
 def read_layout(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
@@ -98,6 +158,14 @@ def find_spirals(layout: db.Layout, top: db.Cell) -> list[Spiral]:
             spiral = Spiral(f"L{len(spirals) + 1}", model, {key: values[key] for key in ("w", "s", "d", "nr_r")})
             place = walk.trans() * element.specific_cplx_trans()
             variant = layout.cell(instance.cell_index)
+
+            # Name the spiral after the primitive instance that holds it
+            owner = walk.path()
+            if owner:
+                named = owner[0].inst().property(INSTANCE_PROPERTY)
+                spiral.instance = None if named is None else str(named)
+            if spiral.instance and any(other.instance == spiral.instance for other in spirals):
+                raise ExtractError(f"instance {spiral.instance} holds more than one spiral")
 
             # Record the stubs and the metal that they leave out
             cut = {}
@@ -129,13 +197,15 @@ def port_labels(layout: db.Layout, top: db.Cell) -> list[tuple[str, int, db.Poin
     return labels
 
 
-def stub_layout(layout: db.Layout, top: db.Cell, spirals: list[Spiral], path: Path) -> dict[str, str]:
-    """Write the flat layout with each spiral cut to its stubs; return label -> meaning.
+def stub_layout(layout: db.Layout, top: db.Cell, spirals: list[Spiral], path: Path,
+                ports: list[str]) -> list[Label]:
+    """Write the flat layout with each spiral cut to its stubs; return its labels.
 
     Every label is renamed, so that the names Magic gives can be mapped back: a port
-    label becomes 'port:NAME' and a stub label 'stub:L1:LA'.
+    label stands for 'port:NAME', any other top-cell label for 'net:NAME' and a stub
+    label for 'stub:L1:LA'.
     """
-    meaning = {}
+    labels = []
     flat = kit.new_layout()
     cell = flat.create_cell(FLAT)
 
@@ -157,29 +227,48 @@ def stub_layout(layout: db.Layout, top: db.Cell, spirals: list[Spiral], path: Pa
         if not region.is_empty():
             cell.shapes(flat.layer(info.layer, info.datatype)).insert(region)
 
-    # Label the ports, then the stubs
+    # Label the ports and inner nets, then the stubs
     used = set()
     for text, number, position in port_labels(layout, top):
-        if ("port", text) in used:
+        if text in used:
             continue
-        used.add(("port", text))
-        label = f"label{len(meaning)}x"
-        meaning[label] = f"port:{text}"
-        cell.shapes(flat.layer(number, kit.TEXT_DATATYPE)).insert(db.Text(label, position.x, position.y))
+        used.add(text)
+        kind = "port" if text in ports else "net"
+        labels.append(Label(f"label{len(labels)}x", f"{kind}:{text}", number, position))
     for spiral in spirals:
         for terminal, metal, box in spiral.stubs:
             number, _ = kit.LAYERS[metal]
             cell.shapes(flat.layer(number, 0)).insert(box)
-            label = f"label{len(meaning)}x"
-            meaning[label] = f"stub:{spiral.name}:{terminal}"
-            centre = box.center()
-            cell.shapes(flat.layer(number, kit.TEXT_DATATYPE)).insert(db.Text(label, centre.x, centre.y))
+            labels.append(Label(f"label{len(labels)}x", f"stub:{spiral.name}:{terminal}", number, box.center()))
+    for label in labels:
+        text = db.Text(label.text, label.position.x, label.position.y)
+        cell.shapes(flat.layer(label.layer, kit.TEXT_DATATYPE)).insert(text)
 
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False
     flat.write(str(path), options)
-    return meaning
+    return labels
+
+
+def mark_ports(source: Path, target: Path, texts: set[str]) -> None:
+    """Copy the flat layout with the named labels moved to the pin datatype, which Magic reads as ports."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell(FLAT)
+    for index in list(layout.layer_indexes()):
+        info = layout.get_info(index)
+        if info.datatype != kit.TEXT_DATATYPE:
+            continue
+        pins = layout.layer(info.layer, kit.PIN_DATATYPE)
+        for shape in list(cell.shapes(index).each()):
+            if shape.is_text() and shape.text_string in texts:
+                cell.shapes(pins).insert(shape.text)
+                cell.shapes(index).erase(shape)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(target), options)
 
 
 def walk_instances(top: db.Cell):
@@ -194,9 +283,11 @@ def is_spiral(instance: db.Instance) -> bool:
     return declaration is not None and declaration.name() in INDUCTORS
 
 
-def run_magic(folder: Path) -> Path:
+def run_magic(folder: Path, resistance: bool = False) -> Path:
+    """Run Magic on folder/flat.gds; return its netlist, with flat_rc.spice beside it for resistance."""
     script = folder / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=(folder / f"{FLAT}.gds").resolve(), cell=FLAT))
+    steps = RESISTANCE_STEPS.format(cell=FLAT) if resistance else ""
+    script.write_text(MAGIC_SCRIPT.format(gds=(folder / f"{FLAT}.gds").resolve(), cell=FLAT, resistance=steps))
     rc = kit.pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script.resolve())]
     log = folder / "extract.log"
@@ -211,10 +302,11 @@ def run_magic(folder: Path) -> Path:
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "SCRIPT FINISHED" not in text:
         problem = next((line for line in text.splitlines() if line.startswith("Error")), "no finish line")
-        raise ExtractError(f"Magic extraction failed ({problem}); see {log}")
+        raise ExtractError(f"Magic extraction failed ({problem}, exit status {done.returncode}); see {log}")
     netlist = folder / f"{FLAT}.spice"
-    if not netlist.is_file():
-        raise ExtractError(f"Magic wrote no netlist; see {log}")
+    for path in [netlist, folder / f"{FLAT}_rc.spice"] if resistance else [netlist]:
+        if not path.is_file():
+            raise ExtractError(f"Magic wrote no {path.name}; see {log}")
     return netlist
 
 
@@ -222,10 +314,11 @@ def run_magic(folder: Path) -> Path:
 class MagicNetlist:
     devices: list = field(default_factory=list)    # (name, nets, model, params)
     capacitors: list = field(default_factory=list)  # (net, net, farad)
+    resistors: list = field(default_factory=list)   # (node, node, ohm)
 
 
-def read_magic(path: Path) -> MagicNetlist:
-    """Devices and capacitors of Magic's flat netlist; any other line is an error."""
+def read_magic(path: Path, resistance: bool = False) -> MagicNetlist:
+    """Devices and capacitors of Magic's flat netlist, and resistors where asked; any other line is an error."""
     if not path.is_file():
         raise ExtractError(f"Magic netlist missing: {path}")
     lines = []
@@ -260,6 +353,8 @@ def read_magic(path: Path) -> MagicNetlist:
             raise ExtractError(f"{path}: unexpected line outside the subcircuit: {line}")
         if head.startswith("c") and len(words) == 4:
             netlist.capacitors.append((words[1], words[2], parse_farad(words[3], path)))
+        elif resistance and head.startswith("r") and len(words) == 4:
+            netlist.resistors.append((words[1], words[2], parse_ohm(words[3], path)))
         elif head.startswith("x"):
             params = [word for word in words[1:] if "=" in word]
             nodes = [word for word in words[1:] if "=" not in word]
@@ -281,6 +376,150 @@ def parse_farad(text: str, path: Path) -> float:
     return float(match[1]) * scale
 
 
+def parse_ohm(text: str, path: Path) -> float:
+    try:
+        ohm = parse_si(text)
+    except ValueError:
+        raise ExtractError(f"{path}: resistance not understood: {text}") from None
+    if ohm < 0:
+        raise ExtractError(f"{path}: negative resistance: {text}")
+    return max(ohm, LEAST_OHM)
+
+
+def unquote(word: str) -> str:
+    return word[1:-1] if len(word) >= 2 and word[0] == word[-1] == '"' else word
+
+
+def read_ext(path: Path) -> dict[str, str]:
+    """Every node name and alias of Magic's .ext file, mapped to the name of its node."""
+    if not path.is_file():
+        raise ExtractError(f"Magic wrote no {path}, so the nets of the labels cannot be found")
+    nodes = []
+    pairs = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] not in EXT_KEYWORDS:
+            raise ExtractError(f"{path}:{number}: line not understood: {line}")
+        if words[0] in ("node", "substrate"):
+            if len(words) < 2:
+                raise ExtractError(f"{path}:{number}: node without a name: {line}")
+            nodes.append(unquote(words[1]))
+        elif words[0] == "equiv":
+            if len(words) != 3:
+                raise ExtractError(f"{path}:{number}: equiv line not understood: {line}")
+            pairs.append((unquote(words[1]), unquote(words[2])))
+
+    # Join the aliases, then name each group after its node
+    parent = {name: name for name in nodes}
+
+    def root(name: str) -> str:
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    for first, second in pairs:
+        parent[root(first)] = root(second)
+    owner = {}
+    for name in nodes:
+        if owner.setdefault(root(name), name) != name:
+            raise ExtractError(f"{path}: nodes {owner[root(name)]} and {name} are aliases of each other")
+    aliases = {}
+    for name in list(parent):
+        if root(name) not in owner:
+            raise ExtractError(f"{path}: alias {name} belongs to no node")
+        aliases[name] = owner[root(name)]
+    return aliases
+
+
+@dataclass
+class Resistance:
+    """Magic's .res.ext: size of its unit in nm, node positions in units and resistors in ohm."""
+
+    unit: float
+    positions: dict
+    resistors: list
+
+
+def read_resistance(path: Path) -> Resistance:
+    """Nodes and resistors of Magic's .res.ext file; any other kind of line is an error."""
+    if not path.is_file():
+        raise ExtractError(f"Magic wrote no {path}; its resistance extraction did not run")
+    unit = None
+    positions = {}
+    resistors = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if not words:
+                continue
+            if words[0] == "scale" and len(words) == 4:
+                unit = float(words[3]) * 10
+            elif words[0] == "rnode" and len(words) == 7:
+                positions[unquote(words[1])] = (int(words[4]), int(words[5]))
+            elif words[0] == "resist" and len(words) == 4:
+                resistors.append((unquote(words[1]), unquote(words[2]), parse_ohm(words[3], path)))
+            elif not (words[0] == "device" or words[0] == "killnode" and len(words) == 2):
+                raise ValueError
+        except (ValueError, ExtractError):
+            raise ExtractError(f"{path}:{number}: line not understood: {line}") from None
+    if unit is None:
+        raise ExtractError(f"{path}: no scale line")
+    return Resistance(unit, positions, resistors)
+
+
+def reduce_network(resistors: list, keep: set, limit: int = DEGREE_LIMIT) -> list[tuple[str, str, float]]:
+    """Eliminate every node outside keep by star-mesh transformation; return the resistors left.
+
+    Nodes go fewest neighbours first, and a node with more than limit neighbours stays.
+    """
+    links = {}
+    order = {}
+    for first, second, ohm in resistors:
+        for node in (first, second):
+            order.setdefault(node, len(order))
+            links.setdefault(node, {})
+        if first == second:
+            continue
+        links[first][second] = links[first].get(second, 0.0) + 1 / ohm
+        links[second][first] = links[second].get(first, 0.0) + 1 / ohm
+
+    queue = [(len(links[node]), order[node], node) for node in links if node not in keep]
+    heapq.heapify(queue)
+    while queue:
+        degree, _, node = heapq.heappop(queue)
+        neighbours = links.get(node)
+        if neighbours is None or degree != len(neighbours):
+            continue
+        if degree > limit:
+            break
+
+        # Replace the star around node by the mesh between its neighbours
+        del links[node]
+        total = sum(neighbours.values())
+        around = list(neighbours)
+        for other in around:
+            del links[other][node]
+        for index, first in enumerate(around):
+            for second in around[index + 1:]:
+                share = neighbours[first] * neighbours[second] / total
+                links[first][second] = links[first].get(second, 0.0) + share
+                links[second][first] = links[second].get(first, 0.0) + share
+        for other in around:
+            if other not in keep:
+                heapq.heappush(queue, (len(links[other]), order[other], other))
+
+    left = []
+    for first in sorted(links, key=order.get):
+        for second, conductance in links[first].items():
+            if order[first] < order[second]:
+                left.append((first, second, 1 / conductance))
+    return left
+
+
 def schematic_ports(path: Path, cell: str) -> list[str]:
     if not path.is_file():
         raise ExtractError(f"schematic missing: {path}")
@@ -295,7 +534,228 @@ def net_name(name: str) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, ground: str = "vss") -> dict:
+def net_of(label: Label, aliases: dict[str, str]) -> str:
+    if label.text not in aliases:
+        raise ExtractError(f"label {label.meaning} is on no net of Magic's extraction")
+    return aliases[label.text]
+
+
+@dataclass
+class Wiring:
+    """What Magic found, named for the netlist."""
+
+    devices: list          # (name, names of nodes, model, params)
+    capacitors: list       # (name, name, farad)
+    stubs: dict            # stub:L1:LA -> name
+    resistors: list = field(default_factory=list)  # (name, name, ohm)
+    given: int = 0         # resistors that Magic wrote
+
+
+def lumped(labels: list[Label], magic: MagicNetlist, aliases: dict[str, str]) -> Wiring:
+    """Name each net after its label; two names on one net fail, because one node cannot hold both."""
+    names = {}
+    for label in labels:
+        if label.name is not None:
+            net = net_of(label, aliases)
+            if names.setdefault(net, label.name) != label.name:
+                raise ExtractError(f"labels {names[net]} and {label.name} are on one net of the layout")
+
+    def rename(net: str) -> str:
+        return names.get(aliases.get(net, net), net_name(net))
+
+    devices = [(name, [rename(net) for net in nets], model, params) for name, nets, model, params in magic.devices]
+    capacitors = [(rename(first), rename(second), farad) for first, second, farad in magic.capacitors]
+    stubs = {label.meaning: rename(net_of(label, aliases)) for label in labels if label.meaning.startswith("stub:")}
+    return Wiring(devices, capacitors, stubs)
+
+
+def drive_labels(labels: list[Label], aliases: dict[str, str]) -> set[str]:
+    """One label of every labelled net, a stub before a port before an inner net.
+
+    Magic's extresist starts a net without a transistor at a port, and a second port
+    on the same net crashes it, so exactly one label of each net becomes a port.
+    Magic does not give every other label a node of its own, and the stub is
+    where the spiral joins, so the stub gets the port.
+    """
+    rank = {"stub": 0, "port": 1, "net": 2}
+    chosen = {}
+    for label in sorted(labels, key=lambda label: rank[label.meaning.split(":")[0]]):
+        chosen.setdefault(net_of(label, aliases), label.text)
+    return set(chosen.values())
+
+
+def resistive(labels: list[Label], work: Path) -> Wiring:
+    """Run Magic's resistance extraction and reduce its network to the nodes that matter."""
+    folder = work / "rc"
+    folder.mkdir(parents=True, exist_ok=True)
+    mark_ports(work / f"{FLAT}.gds", folder / f"{FLAT}.gds", drive_labels(labels, read_ext(work / f"{FLAT}.ext")))
+    netlist = run_magic(folder, resistance=True)
+    magic = read_magic(netlist)
+    wired = read_magic(folder / f"{FLAT}_rc.spice", resistance=True)
+    aliases = read_ext(folder / f"{FLAT}.ext")
+    network = read_resistance(folder / f"{FLAT}.res.ext")
+
+    # Both netlists must hold the same devices; their diffusion areas may differ
+    def signature(netlist: MagicNetlist) -> list:
+        return sorted((name, model) for name, _, model, _ in netlist.devices)
+    if signature(magic) != signature(wired):
+        raise ExtractError(f"Magic's netlists with and without resistance hold different devices; see {folder}")
+
+    # The resistors are read from the .res.ext, because ext2spice drops those between two labels of one
+    # net; its netlist must still hold some, or it did not read the .res.ext
+    if network.resistors and not wired.resistors:
+        raise ExtractError(f"Magic's netlist with resistance holds no resistor; see {folder}")
+
+    # Find the net of every node of the resistance network
+    def net_of_node(node: str) -> str:
+        stem = node.split(".", 1)[0]
+        for name in (node, stem, stem + "#"):
+            if name in aliases:
+                return aliases[name]
+        raise ExtractError(f"node {node} of Magic's resistance network is on no net of its extraction")
+
+    seen = {}
+    for _, nodes, _, _ in wired.devices:
+        for node in nodes:
+            seen.setdefault(node, net_of_node(node))
+    for first, second, _ in network.resistors:
+        for node in (first, second):
+            seen.setdefault(node, net_of_node(node))
+    placed = {node: net_of_node(node) for node in network.positions}
+    extracted = set(placed.values())
+
+    # Put each net's capacitance on its own node, or else on its first node
+    holder = {}
+    for node, net in seen.items():
+        if node == net or node + "#" == net:
+            holder[net] = node
+    for node, net in seen.items():
+        holder.setdefault(net, node)
+
+    def carrier(net: str) -> str:
+        return holder.get(aliases.get(net, net), net)
+
+    capacitors = [(carrier(first), carrier(second), farad) for first, second, farad in magic.capacitors]
+
+    # Note the nets that carry two names, which only their resistance keeps apart
+    shared = {}
+    for label in labels:
+        if label.name is not None:
+            shared.setdefault(net_of(label, aliases), []).append(label.name)
+    for names in shared.values():
+        if len(names) > 1:
+            print(f"labels {' and '.join(names)} are on one net of the layout")
+
+    # Find the node at each label, by name or else by position
+    at_label = {}
+    for label in labels:
+        net = net_of(label, aliases)
+        if label.text in seen:
+            at_label[label.text] = label.text
+        elif net in extracted:
+            at_label[label.text] = node_at(label, net, network, placed)
+        else:
+            at_label[label.text] = carrier(net)
+
+    # Keep the device terminals, labels and capacitor nodes
+    keep = {node for _, nodes, _, _ in wired.devices for node in nodes}
+    keep |= set(at_label.values())
+    keep |= {node for first, second, _ in capacitors for node in (first, second)}
+
+    # Magic numbers its nodes differently from run to run, so reduce them in order of position
+    def place(node: str) -> tuple:
+        x, y = network.positions.get(node, (sys.maxsize, sys.maxsize))
+        return x, y, node
+
+    ordered = [(*sorted((first, second), key=place), ohm) for first, second, ohm in network.resistors]
+    ordered.sort(key=lambda resistor: (place(resistor[0]), place(resistor[1]), resistor[2]))
+    left = reduce_network(ordered, keep)
+    check_joined(left, keep, net_of_node, extracted)
+
+    # Name the label nodes, then number the other pieces of each net
+    names = {}
+    for label in labels:
+        node = at_label[label.text]
+        if label.name is not None and names.setdefault(node, label.name) != label.name:
+            raise ExtractError(f"labels {names[node]} and {label.name} share one node of the layout")
+    primary = {}
+    for label in labels:
+        if label.name is not None:
+            net = net_of(label, aliases)
+            if label.text == net or net not in primary:
+                primary[net] = label.name
+    counts = {}
+
+    def name(node: str) -> str:
+        if node not in names:
+            net = net_of_node(node)
+            base = primary.get(net, net_name(net))
+            counts[base] = counts.get(base, 0) + 1
+            names[node] = f"{base}__{counts[base]}"
+        return names[node]
+
+    devices = [(device, [name(node) for node in nodes], model, params)
+               for device, nodes, model, params in sorted(wired.devices, key=lambda device: natural(device[0]))]
+    stubs = {label.meaning: name(at_label[label.text]) for label in labels if label.meaning.startswith("stub:")}
+    for node in sorted({node for first, second, _ in [*capacitors, *left] for node in (first, second)}, key=place):
+        name(node)
+    return Wiring(devices,
+                  [(names[first], names[second], farad) for first, second, farad in capacitors],
+                  stubs,
+                  sorted(((*sorted((names[first], names[second]), key=natural), ohm) for first, second, ohm in left),
+                         key=lambda resistor: (natural(resistor[0]), natural(resistor[1]), resistor[2])),
+                  len(network.resistors))
+
+
+def natural(name: str) -> tuple:
+    """Sort key that puts X2 before X10 and vss__2 before vss__10."""
+    return tuple(int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name))
+
+
+def node_at(label: Label, net: str, network: Resistance, nets: dict[str, str]) -> str:
+    """The node of Magic's network at a label, or else the nearest node of its net within LABEL_REACH."""
+    found = []
+    for node, (x, y) in network.positions.items():
+        if nets[node] == net:
+            distance = math.hypot(x * network.unit - label.position.x, y * network.unit - label.position.y)
+            found.append((distance, node))
+    if not found:
+        raise ExtractError(f"label {label.meaning}: its net {net} has no node in Magic's resistance network")
+    distance, node = min(found)
+    if distance > LABEL_REACH:
+        raise ExtractError(f"label {label.meaning} lies {distance / 1000:.2f} um from the nearest node of its net "
+                           f"in Magic's resistance network, over the {LABEL_REACH / 1000:g} um allowed")
+    if distance > network.unit:
+        print(f"label {label.meaning} has no node of its own and joins the nearest node of its net, "
+              f"{distance / 1000:.2f} um away")
+    return node
+
+
+def check_joined(resistors: list, keep: set, net_of_node, extracted: set) -> None:
+    """Every kept node of a net with resistance must still reach the others through resistors."""
+    parent = {}
+
+    def root(node: str) -> str:
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second, _ in resistors:
+        parent[root(first)] = root(second)
+    pieces = {}
+    for node in keep:
+        net = net_of_node(node)
+        if net in extracted:
+            pieces.setdefault(net, set()).add(root(node))
+    for net, roots in sorted(pieces.items()):
+        if len(roots) > 1:
+            raise ExtractError(f"the resistance network of net {net} falls apart into {len(roots)} pieces")
+
+
+def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, ground: str = "vss",
+            resistance: bool = False) -> dict:
     """Write the extracted netlist of cell; return a summary of what it holds."""
     ports = schematic_ports(schematic, cell)
     if ground not in ports:
@@ -303,52 +763,41 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
     layout, top = read_layout(gds, cell)
     spirals = find_spirals(layout, top)
     print(f"{cell}: {len(spirals)} spiral(s): " +
-          ", ".join(f"{spiral.name} {spiral.model} {spiral.params}" for spiral in spirals))
+          ", ".join(f"{spiral.name}{' in ' + spiral.instance if spiral.instance else ''} {spiral.model} "
+                    f"{spiral.params}" for spiral in spirals))
 
     # Extract the layout with each spiral cut to its stubs
     work.mkdir(parents=True, exist_ok=True)
-    meaning = stub_layout(layout, top, spirals, work / f"{FLAT}.gds")
-    magic = read_magic(run_magic(work))
-
-    # Name every net: ports by their own names, the rest as Magic gave them
-    names = {}
-    for label, what in meaning.items():
-        if what.startswith("port:"):
-            names[label] = what.split(":", 1)[1]
-    missing = [name for name in ports if name not in names.values()]
+    labels = stub_layout(layout, top, spirals, work / f"{FLAT}.gds", ports)
+    labelled = {label.name for label in labels if label.meaning.startswith("port:")}
+    missing = [name for name in ports if name not in labelled]
     if missing:
         raise ExtractError(f"{cell}: port(s) {' '.join(missing)} have no label in the layout's top cell")
-
-    def rename(net: str) -> str:
-        return names.get(net, net_name(net))
-
-    nets_seen = {net for _, nodes, _, _ in magic.devices for net in nodes}
-    nets_seen |= {net for first, second, _ in magic.capacitors for net in (first, second)}
-    stub_nets = {}
-    for label, what in meaning.items():
-        if what.startswith("stub:"):
-            if label not in nets_seen and label not in names:
-                stub_nets[what] = None
-            else:
-                stub_nets[what] = rename(label)
-    unnamed = [what for what, net in stub_nets.items() if net is None]
-    if unnamed:
-        stub_nets.update(resolve_aliases(work, meaning, names, unnamed))
+    magic = read_magic(run_magic(work))
+    if resistance:
+        wiring = resistive(labels, work)
+    else:
+        wiring = lumped(labels, magic, read_ext(work / f"{FLAT}.ext"))
 
     lines = [f"* {cell}, extracted by desta.extract: Magic with each spiral cut to its stubs,",
-             "* the spirals as model devices (shunt=0) and their metal's end shares as capacitors to ground",
-             f".subckt {cell} {' '.join(ports)}"]
-    for name, nodes, model, params in magic.devices:
+             "* the spirals as model devices (shunt=0) and their metal's end shares as capacitors to ground"]
+    if resistance:
+        lines.append(f"* wire resistance from Magic's extresist: {wiring.given} resistors from Magic, "
+                     f"{len(wiring.resistors)} left after the reduction")
+    lines.append(f".subckt {cell} {' '.join(ports)}")
+    for name, nodes, model, params in wiring.devices:
         extra = ["pre_layout=0"] if model in PRE_LAYOUT else []
-        lines.append(" ".join([name, *map(rename, nodes), model, *params, *extra]))
-    wiring = 0.0
-    for number, (first, second, farad) in enumerate(magic.capacitors):
-        lines.append(f"Cw{number} {rename(first)} {rename(second)} {farad:.6g}")
-        wiring += farad
+        lines.append(" ".join([name, *nodes, model, *params, *extra]))
+    wiring_farad = 0.0
+    for number, (first, second, farad) in enumerate(sorted(wiring.capacitors, key=capacitor_order)):
+        lines.append(f"Cw{number} {first} {second} {farad:.6g}")
+        wiring_farad += farad
+    for number, (first, second, ohm) in enumerate(wiring.resistors):
+        lines.append(f"Rw{number} {first} {second} {ohm:.6g}")
     spiral_total = 0.0
     for spiral in spirals:
-        nets = {terminal: stub_nets[f"stub:{spiral.name}:{terminal}"] for terminal, _, _ in spiral.stubs}
-        lines.append(spiral.device(nets, ground))
+        nets = {terminal: wiring.stubs[f"stub:{spiral.name}:{terminal}"] for terminal, _, _ in spiral.stubs}
+        lines.append(spiral.device(nets, ground, cell))
 
         # The model keeps the middle share of the metal's capacitance with shunt=0
         end = spiral.capacitance() * CALIBRATION["end_share"]
@@ -358,34 +807,26 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
         spiral_total += 2 * end
     lines += [f".ends {cell}", ""]
 
+    # Wrap each spiral of a named instance, so that its inductors keep their schematic path
+    for spiral in spirals:
+        if spiral.instance:
+            lines += spiral.wrapper_lines(cell)
+
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines))
-    summary = {"cell": cell, "spirals": len(spirals), "magic_fF": wiring * 1e15, "spiral_fF": spiral_total * 1e15}
-    print(f"wrote {output}: {len(magic.devices)} device(s) from Magic, {len(spirals)} spiral(s), "
-          f"{summary['magic_fF']:.2f} fF from Magic and {summary['spiral_fF']:.2f} fF of spiral metal")
+    summary = {"cell": cell, "spirals": len(spirals), "magic_fF": wiring_farad * 1e15,
+               "spiral_fF": spiral_total * 1e15, "resistance": resistance}
+    if resistance:
+        summary.update(magic_resistors=wiring.given, resistors=len(wiring.resistors))
+    print(f"wrote {output}: {len(wiring.devices)} device(s) from Magic, {len(spirals)} spiral(s), "
+          f"{summary['magic_fF']:.2f} fF from Magic and {summary['spiral_fF']:.2f} fF of spiral metal"
+          + (f", {wiring.given} resistors from Magic reduced to {len(wiring.resistors)}" if resistance else ""))
     return summary
 
 
-def resolve_aliases(work: Path, meaning: dict, names: dict, unnamed: list) -> dict:
-    """Nets of stub labels that Magic merged into another label, from its .ext aliases."""
-    ext = work / f"{FLAT}.ext"
-    if not ext.is_file():
-        raise ExtractError(f"Magic wrote no {ext}, so the stubs' nets cannot be found")
-    alias = {}
-    for line in ext.read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "equiv":
-            first, second = (word.strip('"') for word in words[1:])
-            alias[first] = second
-            alias[second] = first
-    labels = {what: label for label, what in meaning.items()}
-    found = {}
-    for what in unnamed:
-        other = alias.get(labels[what])
-        if other is None:
-            raise ExtractError(f"the net of {what} is not in Magic's netlist or aliases")
-        found[what] = names.get(other, net_name(other))
-    return found
+def capacitor_order(capacitor: tuple) -> tuple:
+    first, second, farad = capacitor
+    return (*sorted((natural(first), natural(second))), farad)
 
 
 def main(argv=None) -> int:
@@ -395,6 +836,7 @@ def main(argv=None) -> int:
     parser.add_argument("cells", nargs="*", help="cells to extract (default: every cell that holds a spiral)")
     parser.add_argument("-o", "--out", type=Path, default=Path("build/pex"), help="output folder")
     parser.add_argument("--ground", default="vss", help="net of the substrate and spiral capacitance")
+    parser.add_argument("--resistance", action="store_true", help="also extract the wire resistance of every net")
     args = parser.parse_args(argv)
 
     try:
@@ -403,7 +845,7 @@ def main(argv=None) -> int:
             raise ExtractError(f"no cell in {args.folder} holds a spiral inductor")
         for cell in cells:
             extract(args.folder / f"{cell}.gds", cell, args.folder / f"{cell}.spice",
-                    args.out / f"{cell}.spice", args.out / cell, args.ground)
+                    args.out / f"{cell}.spice", args.out / cell, args.ground, args.resistance)
     except (ExtractError, kit.KitError) as error:
         print(f"desta.extract: error: {error}", file=sys.stderr)
         return 1

@@ -3,13 +3,14 @@
 import json
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from desta import kit
 from desta.checks import guard
-from desta.prim import CrossPair, GuardRing, Inductor, Mirror, Rppd, Varactor
+from desta.prim import CrossPair, GuardRing, Inductor, Mim, Mirror, Rppd, Varactor
 from desta.prim.guard import INDUCTOR_CUT
 
 PAIR = CrossPair(w=24e-6, nf=12)
@@ -646,3 +647,394 @@ def test_cli_passes_pmos_and_nmos_mirrors(tmp_path):
     done = run(tmp_path)
     assert done.returncode == 0
     assert "2 descriptions, 2 passed, 0 failed, 0 errors" in done.stdout
+
+
+# Blocks
+
+CASES = Path(__file__).resolve().parent / "cases" / "guard_block"
+SMALL_PAIR = CrossPair(w=8e-6, nf=8)
+BARE_PAIR = CrossPair(w=8e-6, nf=8, guard="none")
+SMALL_TAIL = Mirror(w=2e-6, l=0.5e-6, reference=2, output=4, polarity="pmos")
+FIXED = Mim(w=6e-6, l=6e-6)
+
+# Space between placed cells, and between the cells and a block ring
+SPACE = 3000
+
+
+def place(layout, top, prim, name, x, y=0, cell_name=None, turn=0, mirror=False):
+    """Copy the primitive's drawing into the block once and place it, named by property 1 unless name is None."""
+    cell_name = cell_name or prim.name
+    cell = layout.cell(cell_name)
+    if cell is None:
+        cell = layout.create_cell(cell_name)
+        cell.copy_tree(prim.drawing.cell)
+    instance = top.insert(db.CellInstArray(cell.cell_index(), db.Trans(turn, mirror, x, y)))
+    if name is not None:
+        instance.set_property(1, name)
+    return instance
+
+
+def block_files(folder, layout, described, stem="hand_block"):
+    """Write the block's GDS and its description of described (instance name, primitive) pairs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f"{stem}.gds"))
+    parts = {f"part{index}": prim.description() for index, (_, prim) in enumerate(described)}
+    parts["placement"] = {"tank1": {"x_um": 0.0, "y_um": 0.0, "angle": 0, "mirror": False}}
+    description = {
+        "class": "HandBlock",
+        "cell": "hand_block",
+        "ports": ["vss"],
+        "parts": parts,
+        "instances": [{"name": name, "cell": prim.name, "nets": {}} for name, prim in described],
+    }
+    path = folder / f"{stem}.json"
+    path.write_text(json.dumps(description))
+    return path
+
+
+def hand_block(folder, placed, described=None):
+    """A block of (name, drawn primitive, cell name) placed left to right; described defaults to the drawn."""
+    layout = kit.new_layout()
+    top = layout.create_cell("hand_block")
+    x = 0
+    for name, prim, cell_name in placed:
+        instance = place(layout, top, prim, name, x, cell_name=cell_name)
+        x = instance.bbox().right + SPACE
+    if described is None:
+        described = [(name, prim) for name, prim, _ in placed if name is not None]
+    return layout, top, block_files(folder, layout, described)
+
+
+def device_box(layout, instance):
+    """Bounding box of an NMOS instance's active and poly, in the block."""
+    shapes = guard.flatten(layout, instance.cell, instance.cplx_trans)
+    return (shapes["Activ"] + shapes["GatPoly"]).bbox()
+
+
+def block_ring(layout, top, hole, sides=SIDES):
+    """A 500 nm ptap ring in the top cell around hole, one contact mid-side."""
+    outer = hole.enlarged(RING, RING)
+    boxes = {
+        "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+        "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+        "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+    }
+    middle = hole.center()
+    middles = {"left": (hole.left - RING // 2, middle.y), "bottom": (middle.x, hole.bottom - RING // 2),
+               "right": (hole.right + RING // 2, middle.y), "top": (middle.x, hole.top + RING // 2)}
+    for side in sides:
+        for layer in ("Activ", "pSD", "Metal1"):
+            top.shapes(kit.layer(layout, layer)).insert(boxes[side])
+        x, y = middles[side]
+        top.shapes(kit.layer(layout, "Cont")).insert(db.Box(x - 80, y - 80, x + 80, y + 80))
+
+
+def lines(path):
+    results = list(guard.check_block(path))
+    for result in results:
+        print(result.line())
+    return {result.cell: result for result in results}
+
+
+def run_block(*paths, targets=()):
+    return run(*targets, *(item for path in paths for item in ("--block", path)))
+
+
+# Rings of the placed copies
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_block_rings_pass(tmp_path, order):
+    placed = [("Xcore", SMALL_PAIR, None), ("Xtail", SMALL_TAIL, None)]
+    placed = [placed[index] for index in order]
+    print(f"check: block of {', '.join(name for name, _, _ in placed)}, each with its ring")
+    _, _, path = hand_block(tmp_path, placed)
+    results = lines(path)
+    assert list(results) == ["Xcore", "Xtail"] if order == (0, 1) else ["Xtail", "Xcore"]
+    for result in results.values():
+        assert result.ok and (result.rings, result.sides) == (1, 4)
+        assert result.line().endswith("ring closed, 1 ring, 4 sides contacted")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_block_pair_drawn_without_its_ring_fails(tmp_path, order):
+    placed = [("Xcore", BARE_PAIR, None), ("Xtail", SMALL_TAIL, None)]
+    placed = [placed[index] for index in order]
+    print(f"check: {BARE_PAIR.name} placed as Xcore, described as {SMALL_PAIR.name}")
+    _, _, path = hand_block(tmp_path, placed, described=[("Xcore", SMALL_PAIR), ("Xtail", SMALL_TAIL)])
+    results = lines(path)
+    assert results["Xtail"].ok
+    problems = results["Xcore"].problems
+    assert problems[0] == f"placed cell {BARE_PAIR.name} is not the described {SMALL_PAIR.name}"
+    assert problems[1].startswith(OPEN)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_block_pair_without_its_ring_under_the_ring_name_fails(tmp_path, order):
+    placed = [("Xcore", BARE_PAIR, SMALL_PAIR.name), ("Xtail", SMALL_TAIL, None)]
+    placed = [placed[index] for index in order]
+    print(f"check: {BARE_PAIR.name} drawn in a cell named {SMALL_PAIR.name}")
+    _, _, path = hand_block(tmp_path, placed, described=[("Xcore", SMALL_PAIR), ("Xtail", SMALL_TAIL)])
+    results = lines(path)
+    assert results["Xtail"].ok
+    assert len(results["Xcore"].problems) == 1
+    assert results["Xcore"].problems[0].startswith(OPEN)
+
+
+def test_block_ring_does_not_stand_in_for_an_asked_ring(tmp_path):
+    layout, top, _ = hand_block(tmp_path, [("Xcore", BARE_PAIR, SMALL_PAIR.name)])
+    print("check: pair drawn without its ring, inside a block ring, described with its own ring")
+    block_ring(layout, top, top.bbox().enlarged(SPACE, SPACE))
+    path = block_files(tmp_path, layout, [("Xcore", SMALL_PAIR)])
+    assert OPEN in lines(path)["Xcore"].line()
+
+
+def test_turned_and_mirrored_copy_passes(tmp_path):
+    layout = kit.new_layout()
+    top = layout.create_cell("hand_block")
+    for index, (turn, mirror) in enumerate([(1, False), (2, True), (3, True)]):
+        place(layout, top, SMALL_TAIL, f"Xtail{index}", index * 40000, turn=turn, mirror=mirror)
+    print("check: three copies of the tail, turned by 90, 180 and 270 degrees, two mirrored")
+    path = block_files(tmp_path, layout, [(f"Xtail{index}", SMALL_TAIL) for index in range(3)])
+    for result in lines(path).values():
+        assert result.ok and (result.rings, result.sides) == (1, 4)
+
+
+def test_cut_in_one_copy_fails_only_that_copy(tmp_path):
+    layout, top, _ = hand_block(tmp_path, [("Xleft", SMALL_PAIR, None)])
+    print("add: a second copy of the pair in a cell of its own, the ring's Metal1 cut on the left")
+    cell = layout.cell(SMALL_PAIR.name)
+    cut_cell = layout.create_cell("xpair_cut")
+    cut_cell.copy_tree(cell)
+    metal = cut_cell.shapes(kit.layer(layout, "Metal1"))
+    outer = db.Region(cut_cell.begin_shapes_rec(kit.layer(layout, "Activ"))).bbox()
+    kept = db.Region(metal) - db.Region(db.Box(outer.left - 10, 2000, outer.left + RING, 2600))
+    metal.clear()
+    metal.insert(kept)
+    instance = top.insert(db.CellInstArray(cut_cell.cell_index(), db.Trans(top.bbox().right + SPACE, 0)))
+    instance.set_property(1, "Xright")
+    path = block_files(tmp_path, layout, [("Xleft", SMALL_PAIR), ("Xright", SMALL_PAIR)])
+    results = lines(path)
+    assert results["Xleft"].ok
+    assert "placed cell xpair_cut is not" in results["Xright"].line()
+    assert "ring Metal1 is not closed around the devices" in results["Xright"].line()
+
+
+def test_part_without_a_guard_field(tmp_path):
+    print(f"check: {FIXED.name} placed, no ring asked")
+    _, _, path = hand_block(tmp_path, [("Xfixed", FIXED, None), ("Xcore", SMALL_PAIR, None)])
+    results = lines(path)
+    assert results["Xfixed"].ok and not results["Xfixed"].asked
+    assert results["Xfixed"].line() == "check-guard: Xfixed no ring asked"
+    assert results["Xcore"].ok
+
+
+# Untied primitives in a block ring
+
+def untied_block(folder, grow=(0, 0, 0, 0), sides=SIDES):
+    """The bare pair, described with guard none, in a block ring whose hole is its devices' box grown by grow."""
+    layout = kit.new_layout()
+    top = layout.create_cell("hand_block")
+    instance = place(layout, top, BARE_PAIR, "Xcore", 0)
+    if sides:
+        box = device_box(layout, instance)
+        left, bottom, right, top_side = grow
+        hole = db.Box(box.left - left, box.bottom - bottom, box.right + right, box.top + top_side)
+        block_ring(layout, top, hole, sides)
+    return block_files(folder, layout, [("Xcore", BARE_PAIR)])
+
+
+def test_untied_pair_in_a_block_ring_passes(tmp_path):
+    print("check: bare pair, guard none, in a block ring 1 um clear")
+    result = lines(untied_block(tmp_path, grow=(1000, 1000, 1000, 1000)))["Xcore"]
+    assert result.ok and result.tied
+    assert result.line() == "check-guard: Xcore tied by the block's ring, 1 ring, 4 sides contacted"
+
+
+# An end diffusion that runs under the ring's pSD reads as tie, so only the gate ends give a limit
+@pytest.mark.parametrize("grow, passes", [
+    ((0, 0, 0, 0), True),
+    ((0, -5, 0, 0), False),
+    ((0, 0, 0, -5), False),
+])
+def test_untied_pair_reaching_the_block_ring(tmp_path, grow, passes):
+    print(f"check: block ring hole at the pair's active and poly box grown by {grow} nm (left, bottom, right, top)")
+    result = lines(untied_block(tmp_path, grow=grow))["Xcore"]
+    assert result.ok is passes, result.line()
+
+
+def test_untied_pair_without_a_block_ring_fails(tmp_path):
+    print("check: bare pair, guard none, no block ring")
+    result = lines(untied_block(tmp_path, sides=()))["Xcore"]
+    assert result.problems[0].startswith(f"guard none and the block's ring: {OPEN}")
+
+
+def test_untied_pair_in_a_three_sided_block_ring_fails(tmp_path):
+    print("check: bare pair in a block ring without its top side")
+    result = lines(untied_block(tmp_path, grow=(1000, 1000, 1000, 1000), sides=("left", "bottom", "right")))["Xcore"]
+    assert OPEN in result.line()
+
+
+def test_untied_pair_tied_only_by_another_instance_fails(tmp_path):
+    layout = kit.new_layout()
+    top = layout.create_cell("hand_block")
+    print("check: bare pair inside the ring of a placed guard ring primitive, no ring in the top cell")
+    frame = GuardRing(width=60e-6, height=30e-6)
+    place(layout, top, frame, "Xframe", 0)
+    place(layout, top, BARE_PAIR, "Xcore", 5000, 5000)
+    path = block_files(tmp_path, layout, [("Xframe", frame), ("Xcore", BARE_PAIR)])
+    results = lines(path)
+    assert results["Xframe"].ok and not results["Xframe"].asked
+    assert OPEN in results["Xcore"].line()
+
+
+# Placements that the description cannot account for
+
+def test_instance_not_placed_fails(tmp_path):
+    print("check: Xtail described but not placed")
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None)],
+                            described=[("Xcore", SMALL_PAIR), ("Xtail", SMALL_TAIL)])
+    results = lines(path)
+    assert results["Xcore"].ok
+    assert results["Xtail"].problems == ["not placed in hand_block"]
+
+
+def test_placement_without_a_name_fails(tmp_path):
+    print("check: a second pair placed with no property 1")
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None), (None, SMALL_PAIR, None)])
+    results = lines(path)
+    assert results["Xcore"].ok
+    stray = [result for name, result in results.items() if name.startswith(f"{SMALL_PAIR.name} at (")]
+    assert len(stray) == 1
+    assert stray[0].problems == ["placed without an instance name (GDS property 1)"]
+
+
+def test_placement_with_an_unknown_name_fails(tmp_path):
+    print("check: a pair placed as Xghost, which the description lacks")
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None), ("Xghost", SMALL_PAIR, None)],
+                            described=[("Xcore", SMALL_PAIR)])
+    results = lines(path)
+    assert results["Xcore"].ok
+    assert results["Xghost"].problems == [f"placed ({SMALL_PAIR.name}) but not an instance of the description"]
+
+
+def test_instance_placed_twice_fails(tmp_path):
+    print("check: Xcore placed at two places")
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None), ("Xcore", SMALL_PAIR, None)],
+                            described=[("Xcore", SMALL_PAIR)])
+    assert lines(path)["Xcore"].problems == ["placed 2 times"]
+
+
+def test_instance_placed_as_an_array_fails(tmp_path):
+    layout = kit.new_layout()
+    top = layout.create_cell("hand_block")
+    cell = layout.create_cell(SMALL_PAIR.name)
+    cell.copy_tree(SMALL_PAIR.drawing.cell)
+    print("check: Xcore placed as a 1 by 3 array")
+    step = cell.bbox().width() + SPACE
+    array = top.insert(db.CellInstArray(cell.cell_index(), db.Trans(), db.Vector(step, 0), db.Vector(0, 0), 3, 1))
+    array.set_property(1, "Xcore")
+    path = block_files(tmp_path, layout, [("Xcore", SMALL_PAIR)])
+    assert lines(path)["Xcore"].problems == ["placed 3 times"]
+
+
+def test_placed_cell_of_another_primitive_fails(tmp_path):
+    print(f"check: Xcore placed as {SMALL_TAIL.name}")
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_TAIL, None)], described=[("Xcore", SMALL_PAIR)])
+    result = lines(path)["Xcore"]
+    assert result.problems[0] == f"placed cell {SMALL_TAIL.name} is not the described {SMALL_PAIR.name}"
+
+
+def test_unplaced_part_without_a_guard_field_fails(tmp_path):
+    print(f"check: {FIXED.name} described, not placed")
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None)],
+                            described=[("Xcore", SMALL_PAIR), ("Xfixed", FIXED)])
+    result = lines(path)["Xfixed"]
+    assert result.line() == "check-guard: FAIL Xfixed: not placed in hand_block"
+
+
+# Unreadable blocks
+
+@pytest.mark.parametrize("name, problem", [
+    ("missing.json", "unreadable description"),
+    ("garbled.json", "unreadable description"),
+    ("not_an_object.json", "not a JSON object"),
+    ("no_instances.json", "block description lacks instances"),
+    ("no_parts.json", "block description lacks parts"),
+    ("empty_instances.json", "no instances"),
+    ("instances_object.json", "instances must be a JSON array"),
+    ("unnamed_instance.json", "instance 1 needs a name and a cell"),
+    ("described_twice.json", "instance Xfixed described twice"),
+    ("unknown_cell.json", "cell mim_w8_l8_x1_c1 is none of the parts"),
+    ("garbled_part.json", "part fixed: unknown guard"),
+    ("conflicting_parts.json", "part cs: cell mim_w6_l6_x1_c1 described twice with other params"),
+    ("lost.json", "GDS missing"),
+])
+def test_unreadable_block_fails(name, problem):
+    print(f"check: {name}, expect '{problem}'")
+    with pytest.raises(guard.InputError, match=problem):
+        list(guard.check_block(CASES / name))
+
+
+def test_block_gds_without_its_top_cell_fails(tmp_path):
+    layout, top, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None)])
+    top.name = "other"
+    layout.write(str(path.with_suffix(".gds")))
+    print("check: block GDS whose top cell is not hand_block")
+    with pytest.raises(guard.InputError, match="no top cell hand_block"):
+        list(guard.check_block(path))
+
+
+def test_garbled_block_gds_fails(tmp_path):
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None)])
+    path.with_suffix(".gds").write_bytes(b"not a stream file")
+    print("check: garbled block GDS")
+    with pytest.raises(guard.InputError, match="unreadable GDS"):
+        list(guard.check_block(path))
+
+
+# Block command line
+
+def test_cli_block_passes(tmp_path):
+    _, _, path = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None), ("Xtail", SMALL_TAIL, None)])
+    done = run_block(path)
+    assert done.returncode == 0
+    assert "check-guard: Xcore ring closed, 1 ring, 4 sides contacted" in done.stdout
+    assert "check-guard: 1 block, 2 instances, 2 passed, 0 failed, 0 errors" in done.stdout
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cli_block_fails_the_bare_pair(tmp_path, order):
+    placed = [("Xcore", BARE_PAIR, None), ("Xtail", SMALL_TAIL, None)]
+    _, _, path = hand_block(tmp_path, [placed[index] for index in order],
+                            described=[("Xcore", SMALL_PAIR), ("Xtail", SMALL_TAIL)])
+    done = run_block(path)
+    assert done.returncode == 1
+    assert "check-guard: FAIL Xcore: placed cell" in done.stdout
+    assert "check-guard: Xtail ring closed" in done.stdout
+    assert "1 block, 2 instances, 1 passed, 1 failed, 0 errors" in done.stdout
+
+
+def test_cli_block_and_cells_together(tmp_path):
+    _, _, path = hand_block(tmp_path / "block", [("Xcore", SMALL_PAIR, None)])
+    write(VARACTOR, tmp_path / "prims")
+    done = run_block(path, targets=(tmp_path / "prims",))
+    assert done.returncode == 0
+    assert "check-guard: 1 descriptions, 1 block, 1 instances, 2 passed, 0 failed, 0 errors" in done.stdout
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("missing.json", "unreadable description"),
+    ("garbled.json", "unreadable description"),
+    ("no_instances.json", "lacks instances"),
+    ("lost.json", "GDS missing"),
+])
+def test_cli_unreadable_block_exits_2(tmp_path, name, problem):
+    _, _, good = hand_block(tmp_path, [("Xcore", SMALL_PAIR, None)])
+    for paths in ((CASES / name,), (good, CASES / name), (CASES / name, good)):
+        print(f"run: {' '.join(path.name for path in paths)}")
+        done = run_block(*paths)
+        assert done.returncode == 2
+        assert f"check-guard: ERROR {CASES / Path(name).stem}." in done.stdout
+        assert problem in done.stdout
+        assert "1 errors" in done.stdout

@@ -13,6 +13,7 @@ from desta.measure.wrdata import MeasureError
 from test_benches import FIGURE
 
 CASES = Path(__file__).resolve().parent / "cases" / "edges"
+EXTRACTED = Path(__file__).resolve().parent / "cases" / "extracted_vco" / "ftvco.spice"
 
 # Stand-in run of each band end: f0, tank, output tones in V, core current in A
 F0 = {"low": 7.9e9, "high": 8.6e9}
@@ -32,6 +33,9 @@ NETS = ("v(vdd)", "v(vddb)", "v(vss)", "v(vtune)", "v(sw)", "v(ibias)", "v(xdut.
 # alone carries the largest value. At low that is the varactor's, over vtune at 0. At high the varactor sees
 # at most 0.61 V, and the pair's drain-source on the p side, over s1p at 0.1 V, is the largest.
 STRESS = {"low": ("xvaractor_p.xv", "Vg-Vsd", 1.21), "high": ("xcore.xma", "Vds", 1.11)}
+
+# The same at each end on the extracted netlist, where the devices are renumbered and sit on net pieces
+EXTRACTED_STRESS = {"low": ("xm5", "Vg-Vsd", 1.21), "high": ("xm1", "Vds", 1.11)}
 
 
 def grid(stop: float = STOP, seed: int = 7) -> np.ndarray:
@@ -405,6 +409,32 @@ def test_stand_in_devices():
         ("v(out3n)", "v(xdut.xbuf.xsn.mid)", "v(vss)")}
 
 
+@pytest.mark.parametrize("net, expected", [("t1p__2", "v(t1p)"), ("S1P__12", "v(xdut.s1p)"), ("vss__1", "v(vss)"),
+                                           ("tap", "v(xdut.tap)"), ("t1p__x", "v(xdut.t1p__x)"),
+                                           ("t1p__2__3", "v(xdut.t1p__2)"), ("0", "")])
+def test_piece_reads_its_net(net, expected):
+    found = edges.column(net, set())
+    print(f"{net} -> {found or 'ground'}")
+    assert found == expected
+
+
+def test_extracted_devices():
+    found = edges.devices(startup.read_flat(EXTRACTED))
+    for device in found:
+        print(f"{device.name}: {' '.join(device.nets)} -> {' '.join(device.columns)}")
+    assert [device.name for device in found] == [f"xm{number}" for number in range(1, 10)]
+    nets = {device.name: device.nets for device in found}
+    columns = {device.name: device.columns for device in found}
+    assert nets["xm1"] == ("t1p__1", "t1n__2", "s1p__1")
+    assert columns["xm1"] == ("v(t1p)", "v(t1n)", "v(xdut.s1p)")
+    assert columns["xm4"] == ("v(t1n)", "v(t1p)", "v(xdut.s1n)")
+    assert columns["xm7"] == ("v(xdut.tap)", "v(xdut.tailg)", "v(vdd)")
+
+    # Expect a varactor with its drain and source on two pieces of vtune to count as joined
+    assert [device.name for device in found if device.varactor] == ["xm5", "xm6", "xm8"]
+    assert {column for device in found for column in device.columns} <= set(edges.FIXED) | set(NETS)
+
+
 # Worst of both ends
 
 def end(tag: str, rejection: float = 16.0, swing: float = 150.0, current: float = 6.0,
@@ -589,6 +619,55 @@ def test_bad_folder_fails(records, tmp_path, capsys, case):
     assert status == 1
     assert captured.err.startswith("edges: error: ")
     assert re.search(REFUSALS[case], captured.err, re.IGNORECASE)
+    assert figures(captured.out) == {}
+
+
+# Extracted netlist in place of the schematic's
+
+def extracted_folder(records: Path, folder: Path, pattern: str = "", replacement: str = "") -> Path:
+    good_folder(records, folder)
+    shutil.copy(EXTRACTED, folder / "cells.spice")
+    if pattern:
+        edit_cells(folder, pattern, replacement)
+    return folder
+
+
+def test_main_on_extracted_netlist(records, tmp_path, capsys):
+    status = edges.main([str(extracted_folder(records, tmp_path))])
+    captured = capsys.readouterr()
+    print(captured.out)
+    assert status == 0, captured.err
+    assert "edges: 9 MOS devices in cells.spice, 3 of them with drain and source joined" in captured.out
+    read = figures(captured.out)
+    for tag, _, _ in edges.SETTINGS:
+        device, kind, value = EXTRACTED_STRESS[tag]
+        assert read[f"stress_{tag}_v"] == pytest.approx(value, abs=2e-4)
+        line = re.search(rf"^stress at {tag}: {device} {kind} ([0-9.]+) V$", captured.out, re.M)
+        assert line and float(line[1]) == pytest.approx(value, abs=1e-3)
+        assert read[f"rejection_{tag}_db"] == pytest.approx(REJECTION[tag], abs=0.01)
+
+
+EXTRACTED_REFUSALS = {
+    "piece-of-unwritten-net": (r"^XM8 vss vss vss vss", "XM8 bpp__1 sw vss vss",
+                               r"xm8 drain net bpp__1 \(no v\(xdut.bpp\)\)"),
+    "unwritten-net": (r"^XM8 vss vss vss vss", "XM8 a_n120_340_ sw vss vss",
+                      r"xm8 drain net a_n120_340_ \(no v\(xdut.a_n120_340_\)\)"),
+    "not-a-piece": (r"^XM7 tap__1 ", "XM7 tap__a ", r"xm7 drain net tap__a \(no v\(xdut.tap__a\)\)"),
+    "cut-short": (r"^(XM3 \S+ \S+ \S+ vss) sg13_lv_nmos.*", r"\1", "names its net vss as its cell"),
+    "three-node-mos": (r"^XM7 tap__1 tailg vdd vdd", "XM7 tap__1 tailg vdd", "xm7 .* has 3 nodes"),
+    "unbalanced": (r"^(XM2 .*)w=32u", r"\1w={32u", "unbalanced braces"),
+    "wrapper-short": (r"^Xtank1 t1p tap t1n vss", "Xtank1 t1p tap t1n", "gives 3 nodes to ftvco_xtank1"),
+}
+
+
+@pytest.mark.parametrize("case", list(EXTRACTED_REFUSALS))
+def test_bad_extracted_netlist_fails(records, tmp_path, capsys, case):
+    pattern, replacement, message = EXTRACTED_REFUSALS[case]
+    status = edges.main([str(extracted_folder(records, tmp_path, pattern, replacement))])
+    captured = capsys.readouterr()
+    print(f"{case}: status {status}, {captured.err.strip()}")
+    assert status == 1
+    assert re.search(message, captured.err, re.IGNORECASE)
     assert figures(captured.out) == {}
 
 

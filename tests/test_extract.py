@@ -1,16 +1,19 @@
 # Own extraction of spiral cells
 
 import importlib.util
+import re
 import shutil
 import subprocess
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from desta import extract, kit
+from desta.analysis import corner
 from desta.analysis.inductor import CALIBRATION, Geometry, substrate_cap
 from desta.prim import GuardRing, Inductor
 from desta.prim.inductor import TERMINALS
@@ -42,23 +45,43 @@ class Netlist:
     ports: list
     devices: dict     # name: (nets, model, params)
     capacitors: dict  # name: (net, net, farad)
+    resistors: dict = field(default_factory=dict)  # name: (node, node, ohm)
+    wrappers: dict = field(default_factory=dict)   # subcircuit: (ports, lines)
 
 
 def parse_netlist(path: Path) -> Netlist:
-    """Read an extracted netlist; any line that is not a comment, subckt, X or C line fails."""
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    body = [line for line in lines if not line.startswith("*")]
-    head = body[0].split()
-    assert head[0] == ".subckt" and len(head) >= 3, f"{path}: first line is not .subckt: {body[0]}"
-    assert body[-1].split() == [".ends", head[1]], f"{path}: last line is not .ends {head[1]}: {body[-1]}"
+    """Read an extracted netlist; in the top subcircuit any line that is not X, C or R fails."""
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    blocks = []
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            assert len(words) >= 3, f"{path}: subcircuit without ports: {line}"
+            blocks.append([line])
+        else:
+            assert blocks and blocks[-1][-1].split()[0] != ".ends", f"{path}: line outside a subcircuit: {line}"
+            blocks[-1].append(line)
+    assert blocks, f"{path}: no subcircuit"
+    for block in blocks:
+        name = block[0].split()[1]
+        assert block[-1].split() == [".ends", name], f"{path}: {name} does not end with .ends {name}"
+
+    head = blocks[0][0].split()
     netlist = Netlist(head[1], head[2:], {}, {})
-    for line in body[1:-1]:
+    for block in blocks[1:]:
+        words = block[0].split()
+        netlist.wrappers[words[1]] = (words[2:], block[1:-1])
+    for line in blocks[0][1:-1]:
         words = line.split()
         name = words[0]
-        assert name not in netlist.devices and name not in netlist.capacitors, f"{path}: {name} twice"
+        assert all(name not in table for table in (netlist.devices, netlist.capacitors, netlist.resistors)), \
+            f"{path}: {name} twice"
         if name[0] in "Cc":
             assert len(words) == 4, f"{path}: capacitor line not understood: {line}"
             netlist.capacitors[name] = (words[1], words[2], parse_si(words[3]))
+        elif name[0] in "Rr":
+            assert len(words) == 4, f"{path}: resistor line not understood: {line}"
+            netlist.resistors[name] = (words[1], words[2], parse_si(words[3]))
         elif name[0] in "Xx":
             nodes = [word for word in words[1:] if "=" not in word]
             values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
@@ -388,3 +411,381 @@ def test_fault_spiral_cap_dropped(runs, tmp_path):
 
     # The checkout itself is left as it was
     assert "C{spiral.name}a" in (ROOT / "desta" / "extract.py").read_text()
+
+
+# Wire resistance
+
+RC = ROOT / "tests" / "cases" / "extract_rc"
+RC_CELL = "rc_case"
+RC_PORTS = ["wa", "wb", "da", "db", "ga", "gb", "la", "lc", "lb", "vss"]
+INNER = "tail"
+WRAPPER = f"{RC_CELL}_xcoil"
+
+
+@dataclass
+class Wired:
+    output: Path
+    seconds: float
+
+
+@pytest.fixture(scope="module")
+def wired(tmp_path_factory) -> Wired:
+    folder = tmp_path_factory.mktemp("extract_rc")
+    print(f"extracting {RC_CELL} with wire resistance into {folder}")
+    start = time.monotonic()
+    status = extract.main([str(RC), RC_CELL, "-o", str(folder), "--resistance"])
+    seconds = time.monotonic() - start
+    assert status == 0, f"python -m desta.extract {RC} {RC_CELL} --resistance ended with status {status}"
+    return Wired(folder / f"{RC_CELL}.spice", seconds)
+
+
+def connected(resistors: list, start: str) -> set:
+    reach, todo = {start}, [start]
+    while todo:
+        node = todo.pop()
+        for first, second, _ in resistors:
+            for here, there in ((first, second), (second, first)):
+                if here == node and there not in reach:
+                    reach.add(there)
+                    todo.append(there)
+    return reach
+
+
+def effective(resistors: list, first: str, second: str) -> float:
+    """Resistance between two nodes of a resistor network, by nodal analysis."""
+    resistors = [resistor for resistor in resistors if resistor[0] != resistor[1]]
+    nodes = sorted(connected(resistors, first))
+    assert second in nodes, f"{second} is not connected to {first}"
+    index = {node: number for number, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for one, other, ohm in resistors:
+        if one in index:
+            i, j = index[one], index[other]
+            matrix[i, i] += 1 / ohm
+            matrix[j, j] += 1 / ohm
+            matrix[i, j] -= 1 / ohm
+            matrix[j, i] -= 1 / ohm
+
+    # Ground the second node and drive 1 A into the first
+    rest = [index[node] for node in nodes if node != second]
+    current = np.zeros(len(rest))
+    current[rest.index(index[first])] = 1.0
+    voltage = np.linalg.solve(matrix[np.ix_(rest, rest)], current)
+    return float(voltage[rest.index(index[first])])
+
+
+def case_wire() -> tuple[float, float, float]:
+    """Width and length of the case's TopMetal1 wire and the distance between its labels, in um."""
+    layout = db.Layout()
+    layout.read(str(RC / f"{RC_CELL}.gds"))
+    top = layout.cell(RC_CELL)
+    number, _ = kit.LAYERS["TopMetal1"]
+    boxes = [shape.bbox() for shape in top.shapes(layout.layer(number, 0)).each()]
+    assert len(boxes) == 1, f"{RC_CELL}: {len(boxes)} TopMetal1 shapes in the top cell"
+    texts = {shape.text_string: shape.text_pos for shape in top.shapes(layout.layer(number, kit.TEXT_DATATYPE)).each()
+             if shape.is_text()}
+    distance = (texts["wb"] - texts["wa"]).length() * layout.dbu
+    return boxes[0].height() * layout.dbu, boxes[0].width() * layout.dbu, distance
+
+
+def sheet_resistance(metal: str) -> tuple[float, int, str]:
+    """Nominal sheet resistance in ohm of a metal in the kit's Magic extraction rules, with its line."""
+    name = kit.MAGIC_METALS[metal]
+    path = kit.magic_extract_file()
+    found = []
+    nominal = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if words[:1] == ["variants"]:
+            nominal = "()" in words[1].split(",")
+            continue
+        if nominal and len(words) == 3 and words[0] == "resist" and words[1].endswith(f"/{name}"):
+            found.append((float(words[2]) / 1000, number, line.strip()))
+    assert len(found) == 1, f"{path}: {len(found)} nominal resist lines for {name}"
+    return found[0]
+
+
+def test_rc_extraction_runs(wired):
+    netlist = parse_netlist(wired.output)
+    header = [line for line in wired.output.read_text().splitlines() if line.startswith("* wire resistance")]
+    print(f"{RC_CELL}: {wired.seconds:.1f} s; {header}")
+    assert len(header) == 1
+    match = re.search(r"(\d+) resistors from Magic, (\d+) left after the reduction", header[0])
+    assert match, header[0]
+    given, left = int(match[1]), int(match[2])
+    assert left == len(netlist.resistors)
+    assert 0 < left < given
+    assert netlist.ports == RC_PORTS
+    assert all(ohm > 0 for _, _, ohm in netlist.resistors.values())
+
+
+def test_rc_wire_by_hand(wired):
+    netlist = parse_netlist(wired.output)
+    width, length, distance = case_wire()
+    sheet, line, text = sheet_resistance("TopMetal1")
+    per_area, per_edge = kit.magic_substrate_cap("TopMetal1")
+    print(f"TopMetal1 wire {width:g} um x {length:g} um, labels {distance:g} um apart; "
+          f"sheet resistance {sheet * 1e3:g} mohm/sq from line {line} of {kit.magic_extract_file().name}: {text}")
+
+    # Resistance between the two labels
+    hand_ohm = sheet * distance / width
+    resistors = list(netlist.resistors.values())
+    ohm = effective(resistors, "wa", "wb")
+    print(f"R: hand {sheet:g} x {distance:g} / {width:g} = {hand_ohm:.4f} ohm, extracted {ohm:.4f} ohm")
+    assert ohm == pytest.approx(hand_ohm, rel=0.2)
+
+    # Capacitance of the wire's nodes to vss
+    area, perimeter = width * length, 2 * (width + length)
+    hand_farad = (per_area * area + per_edge * perimeter) * 1e-18
+    wire = connected(resistors, "wa")
+    farad = sum(value for first, second, value in netlist.capacitors.values()
+                if {first, second} & wire and {first, second} - wire == {"vss"})
+    print(f"C: hand {area:g} um2 x {per_area} aF/um2 + {perimeter:g} um x {per_edge} aF/um = "
+          f"{hand_farad * 1e15:.3f} fF, extracted {farad * 1e15:.3f} fF")
+    assert farad == pytest.approx(hand_farad, rel=0.2)
+    assert not [name for name, (first, second, _) in netlist.capacitors.items()
+                if {first, second} & wire and {first, second} - wire - {"vss"}]
+
+
+def test_rc_net_names(wired):
+    netlist = parse_netlist(wired.output)
+    nodes = {node for nets, _, _ in netlist.devices.values() for node in nets}
+    nodes |= {node for first, second, _ in [*netlist.capacitors.values(), *netlist.resistors.values()]
+              for node in (first, second)}
+    pieces = sorted(node for node in nodes if "__" in node)
+    print(f"{len(nodes)} nodes: {sorted(nodes - set(pieces))} and {len(pieces)} numbered pieces")
+
+    # Ports and the inner net keep their names, other pieces are NAME__k
+    assert set(RC_PORTS) | {INNER} <= nodes
+    for node in pieces:
+        base, number = node.split("__")
+        assert base in [*RC_PORTS, INNER] and number.isdigit(), node
+    assert effective(list(netlist.resistors.values()), "wa", "wb") > 0
+    assert {"tail__1", "da__1", "vss__1"} <= nodes
+
+
+def test_rc_spiral_wrapper(wired):
+    netlist = parse_netlist(wired.output)
+    nets, model, values = netlist.devices["Xcoil"]
+    ports, lines = netlist.wrappers[WRAPPER]
+    print(f"Xcoil {' '.join(nets)} {model}; .subckt {WRAPPER} {' '.join(ports)}: {lines}")
+    assert (nets, model, values) == (["la", "lc", "lb", "vss"], WRAPPER, {})
+    assert ports == ["la", "lc", "lb", "sub"]
+    assert list(netlist.wrappers) == [WRAPPER]
+
+    # The wrapped device is the schematic's XL1 with the shunt capacitance off
+    _, device = schematic_line(RC / f"{RC_CELL}.spice")
+    drawn = " ".join(device[5:])
+    assert lines == [f"XL1 la lc lb sub {drawn} shunt=0"]
+    assert [name for name in netlist.devices if name.upper() == "XL1"] == []
+    assert netlist.capacitors["CL1a"][:2] == ("la", "vss")
+    assert netlist.capacitors["CL1b"][:2] == ("lb", "vss")
+
+
+def bench(netlist: Path, coupled: str) -> str:
+    return "\n".join([
+        "* extracted rc_case with a coupling to its spiral's inner inductors",
+        f'.include "{netlist}"',
+        f"X1 {' '.join(RC_PORTS)} {RC_CELL}",
+        f"K1 l.x1.{coupled}.xl1.l1 l.x1.{coupled}.xl1.l2 0.005",
+        "Vss vss 0 0", "Vwa wa 0 0.1", "Vda da 0 0.6", "Vdb db 0 0.6", "Vga ga 0 0.7", "Vgb gb 0 0.7", "Vlc lc 0 0",
+        ".control", "set num_threads=1", "op", f"print v(x1.{INNER}) v(wb)", ".endc", ".end", ""])
+
+
+def test_rc_wrapper_in_ngspice(wired, tmp_path):
+    header = corner.read_corners()["tt"].header()
+    output = corner.run(header + bench(wired.output, "xcoil"), tmp_path / "wrapped")
+    probed = re.search(rf"v\(x1\.{INNER}\)\s*=\s*(\S+)", output)
+    print(f"K1 on l.x1.xcoil.xl1.l1 and .l2: v(x1.{INNER}) = {probed[1] if probed else 'missing'}")
+    assert probed, output[-2000:]
+    assert 0 < float(probed[1]) < 0.7
+
+    # An inductor that the netlist does not hold stops ngspice
+    with pytest.raises(RuntimeError, match="non-existent inductor") as caught:
+        corner.run(header + bench(wired.output, "xnocoil"), tmp_path / "unwrapped")
+    print(f"K1 on l.x1.xnocoil.xl1.l1: {caught.value}")
+
+
+def test_lumped_refuses_shorted_labels(tmp_path):
+    print(f"extracting {RC_CELL} without resistance, where wa and wb are one wire")
+    with pytest.raises(extract.ExtractError, match="labels wa and wb are on one net") as caught:
+        extract.extract(RC / f"{RC_CELL}.gds", RC_CELL, RC / f"{RC_CELL}.spice", tmp_path / "out.spice",
+                        tmp_path / "work")
+    print(caught.value)
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_lumped_names_inner_net(tmp_path):
+    layout = db.Layout()
+    layout.read(str(RC / f"{RC_CELL}.gds"))
+    top = layout.cell(RC_CELL)
+
+    # Drop the wire and its labels, which lie above both cells, and wa and wb from the schematic
+    number, _ = kit.LAYERS["TopMetal1"]
+    above = max(layout.cell(instance.cell_index).bbox().top for instance in top.each_inst())
+    dropped = 0
+    for datatype in (0, kit.PIN_DATATYPE, kit.TEXT_DATATYPE):
+        shapes = top.shapes(layout.layer(number, datatype))
+        for shape in [shape for shape in shapes.each() if shape.bbox().bottom > above]:
+            shapes.erase(shape)
+            dropped += 1
+    assert dropped == 5, f"{dropped} shapes of the wire dropped"
+    gds = tmp_path / f"{RC_CELL}.gds"
+    layout.write(str(gds))
+    schematic = tmp_path / f"{RC_CELL}.spice"
+    schematic.write_text((RC / f"{RC_CELL}.spice").read_text().replace(".subckt rc_case wa wb ", ".subckt rc_case "))
+
+    output = tmp_path / "pex" / f"{RC_CELL}.spice"
+    summary = extract.extract(gds, RC_CELL, schematic, output, tmp_path / "work")
+    netlist = parse_netlist(output)
+    nodes = {node for nets, _, _ in netlist.devices.values() for node in nets}
+    print(f"{summary}: device nodes {sorted(nodes)}")
+    assert INNER in nodes
+    assert nodes <= set(RC_PORTS) | {INNER}
+    assert not netlist.resistors
+    assert netlist.devices["Xcoil"][:2] == (["la", "lc", "lb", "vss"], WRAPPER)
+
+
+# Reduction of a resistor network
+
+@pytest.mark.parametrize("values", [(1.0, 2.0, 5.0), (5.0, 2.0, 1.0)], ids=["rising", "falling"])
+def test_reduce_star(values):
+    first, second, third = values
+    star = [("a", "o", first), ("b", "o", second), ("c", "o", third)]
+    left = extract.reduce_network(star, {"a", "b", "c"})
+    print(f"star {values} -> {left}")
+    assert {frozenset(resistor[:2]) for resistor in left} == {frozenset("ab"), frozenset("bc"), frozenset("ac")}
+    total = first * second + second * third + third * first
+    mesh = {frozenset(resistor[:2]): resistor[2] for resistor in left}
+    assert mesh[frozenset("ab")] == pytest.approx(total / third, rel=1e-12)
+    assert mesh[frozenset("bc")] == pytest.approx(total / first, rel=1e-12)
+
+    # Series through the centre with c open, then with c shorted to b
+    assert effective(left, "a", "b") == pytest.approx(first + second, rel=1e-12)
+    shorted = [tuple("b" if node == "c" else node for node in resistor[:2]) + (resistor[2],) for resistor in left]
+    assert effective(shorted, "a", "b") == pytest.approx(first + second * third / (second + third), rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(1.0, 2.0, 3.0, 4.0, 5.0), (5.0, 4.0, 3.0, 2.0, 1.0)],
+                         ids=["rising", "falling"])
+def test_reduce_ladder(values):
+    series1, series2, series3, shunt1, shunt2 = values
+    ladder = [("in", "m1", series1), ("m1", "m2", series2), ("m2", "out", series3),
+              ("m1", "gnd", shunt1), ("m2", "gnd", shunt2)]
+    left = extract.reduce_network(ladder, {"in", "out", "gnd"})
+    print(f"ladder {values} -> {left}")
+    assert {node for resistor in left for node in resistor[:2]} == {"in", "out", "gnd"}
+
+    def parallel(one: float, other: float) -> float:
+        return one * other / (one + other)
+
+    assert effective(left, "in", "gnd") == pytest.approx(series1 + parallel(shunt1, series2 + shunt2), rel=1e-12)
+    assert effective(left, "in", "out") == pytest.approx(series1 + parallel(series2, shunt1 + shunt2) + series3,
+                                                         rel=1e-12)
+
+
+def test_reduce_parallel_and_limit():
+    parallel = extract.reduce_network([("a", "b", 2.0), ("a", "b", 3.0)], {"a", "b"})
+    print(f"2 ohm || 3 ohm -> {parallel}")
+    assert len(parallel) == 1 and parallel[0][2] == pytest.approx(1.2, rel=1e-12)
+
+    # A centre with more neighbours than the limit stays
+    star = [("a", "o", 1.0), ("b", "o", 2.0), ("c", "o", 5.0)]
+    kept = extract.reduce_network(star, {"a", "b", "c"}, limit=2)
+    gone = extract.reduce_network(star, {"a", "b", "c"}, limit=3)
+    print(f"limit 2 -> {kept}; limit 3 -> {gone}")
+    assert {(frozenset(resistor[:2]), resistor[2]) for resistor in kept} == \
+        {(frozenset(resistor[:2]), resistor[2]) for resistor in star}
+    assert "o" not in {node for resistor in gone for node in resistor[:2]}
+
+
+# Bad inputs of the resistance extraction
+
+def test_read_resistance_good_case():
+    network = extract.read_resistance(RC / "good.res.ext")
+    print(f"good.res.ext: {network}")
+    assert network.unit == pytest.approx(5.0)
+    assert network.positions == {"label0x": (200, 400), "label0x.n0": (1200, 400), "label0x.t0": (2200, 400)}
+    assert network.resistors == [("label0x", "label0x.n0", 1.8), ("label0x.n0", "label0x.t0", extract.LEAST_OHM)]
+
+
+@pytest.mark.parametrize("name, message", [
+    pytest.param("garbled.res.ext", "line not understood", id="garbled"),
+    pytest.param("bad_ohm.res.ext", "line not understood: resist", id="bad-value"),
+    pytest.param("no_scale.res.ext", "no scale line", id="no-scale"),
+    pytest.param("missing.res.ext", "its resistance extraction did not run", id="missing"),
+])
+def test_read_resistance_refuses(name, message):
+    print(f"reading {name}")
+    with pytest.raises(extract.ExtractError, match=message) as caught:
+        extract.read_resistance(RC / name)
+    print(caught.value)
+
+
+def test_read_ext_good_case():
+    aliases = extract.read_ext(RC / "good.ext")
+    print(f"good.ext: {aliases}")
+    assert aliases == {"label8x": "label8x", "label9x": "label8x", "a_512_524#": "a_512_524#",
+                       "label0x": "label0x", "label11x": "label0x"}
+
+
+@pytest.mark.parametrize("name, message", [
+    pytest.param("garbled.ext", "line not understood: label8x is a wire", id="garbled"),
+    pytest.param("stray_alias.ext", "alias label1[23]x belongs to no node", id="stray-alias"),
+    pytest.param("missing.ext", "Magic wrote no", id="missing"),
+])
+def test_read_ext_refuses(name, message):
+    print(f"reading {name}")
+    with pytest.raises(extract.ExtractError, match=message) as caught:
+        extract.read_ext(RC / name)
+    print(caught.value)
+
+
+def test_read_magic_resistors():
+    netlist = extract.read_magic(RC / "good_rc.spice", resistance=True)
+    print(f"good_rc.spice: {netlist}")
+    assert netlist.resistors == [("label1x.t0", "label1x", 17.8335), ("label1x", "label1x.t1", 1200.0)]
+    with pytest.raises(extract.ExtractError, match="resistance not understood: 17.8q"):
+        extract.read_magic(RC / "bad_ohm.spice", resistance=True)
+    with pytest.raises(extract.ExtractError, match="line not understood: R0"):
+        extract.read_magic(RC / "good_rc.spice")
+
+
+def test_missing_magic(tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    print(f"extracting {RC_CELL} with PATH={empty}")
+    with pytest.raises(extract.ExtractError, match="magic is not on PATH") as caught:
+        extract.extract(RC / f"{RC_CELL}.gds", RC_CELL, RC / f"{RC_CELL}.spice", tmp_path / "out.spice",
+                        tmp_path / "work", resistance=True)
+    print(caught.value)
+
+
+# Node of a label that Magic gives none of its own
+
+def label_at_origin() -> extract.Label:
+    return extract.Label("label0x", "net:tap", 134, db.Point(0, 0))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["near-first", "far-first"])
+def test_node_at_picks_nearest(order):
+    places = [("n.a", (980, 0)), ("n.b", (0, 990)), ("m.c", (100, 0))]
+    network = extract.Resistance(5.0, dict(places[:2][::order] + places[2:]), [])
+    nets = {"n.a": "n", "n.b": "n", "m.c": "m"}
+    node = extract.node_at(label_at_origin(), "n", network, nets)
+    print(f"nodes {list(network.positions)}: label at the origin joins {node}")
+    assert node == "n.a"
+
+
+def test_node_at_reach():
+    nets = {"n.a": "n"}
+    inside = extract.Resistance(5.0, {"n.a": (990, 0)}, [])
+    outside = extract.Resistance(5.0, {"n.a": (1010, 0)}, [])
+    print(f"reach {extract.LABEL_REACH} nm: node at 4.95 um joins, node at 5.05 um fails")
+    assert extract.node_at(label_at_origin(), "n", inside, nets) == "n.a"
+    with pytest.raises(extract.ExtractError, match="lies 5.05 um from the nearest node of its net") as caught:
+        extract.node_at(label_at_origin(), "n", outside, nets)
+    print(caught.value)
+    with pytest.raises(extract.ExtractError, match="its net m has no node"):
+        extract.node_at(label_at_origin(), "m", inside, nets)

@@ -12,7 +12,8 @@ import pytest
 from desta import kit
 from desta.checks import guard
 from desta.prim import KINDS, Mirror, ParameterError
-from desta.prim.mirror import centroid_pattern
+from desta.prim.mirror import POLARITIES, centroid_pattern
+from desta.views.draw import nm_rule
 from test_prims import (kit_models, labels, params, pin_boxes, read_gds,
                         read_lef, read_spice, refuses, ring_region, write_views)
 
@@ -30,6 +31,15 @@ CASES = {
 }
 
 SUPPLY = {"nmos": "vss", "pmos": "vdd"}
+
+# Metal of each port's pin; the supply's follows the guard
+PORT_METALS = {"ref": "Metal2", "out": "Metal2", "casc": "Metal1", "gate": "Metal4"}
+
+
+def port_metal(prim: Mirror, port: str) -> str:
+    if port == prim.supply:
+        return "Metal1" if prim.guard == "ring" else "Metal3"
+    return PORT_METALS[port]
 
 
 def rejects(field: str, **changes) -> ParameterError:
@@ -356,10 +366,8 @@ def test_gds_labels_on_port_metal(views, key):
     found = labels(layout, top)
     print(f"{prim.name}: labels {[(text, metal) for text, metal, _ in found]}")
     assert sorted(text for text, _, _ in found) == sorted(prim.ports)
-    supply_metal = "Metal1" if prim.guard == "ring" else "Metal3"
-    wanted = {"ref": "Metal2", "out": "Metal2", "casc": "Metal1", "gate": "Metal1", prim.supply: supply_metal}
     for text, metal, point in found:
-        assert metal == wanted[text], text
+        assert metal == port_metal(prim, text), text
         boxes = [box for box in pin_boxes(layout, top, metal) if box.contains(point)]
         assert boxes, f"label {text} on {metal} has no pin shape under it"
         drawn = flat(layout, top, metal)
@@ -429,6 +437,8 @@ def test_lef(views, key):
     assert lef["size"] == pytest.approx((box.width() * layout.dbu, box.height() * layout.dbu), abs=5e-4)
     assert list(lef["pins"]) == list(prim.ports)
     assert "\n  OBS\n" in lef["text"]
+    for port in prim.ports:
+        assert list(lef["pins"][port]) == [port_metal(prim, port)], port
 
     # Each pin is its label's pin shape
     for text, metal, point in labels(layout, top):
@@ -471,18 +481,74 @@ def geometry_digest(layout: db.Layout, top: db.Cell) -> str:
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
 
 
-def connectivity(layout: db.Layout, top: db.Cell) -> tuple[db.LayoutToNetlist, dict[str, int]]:
-    """Nets of poly, contacts, Metal1, Via1 and Metal2, with the layer index of each in the extractor."""
+# Poly up to Metal4, each layer joined to the next
+STACK = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+
+
+def connectivity(layout: db.Layout, top: db.Cell) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
+    """Nets of the stack from poly to Metal4, with each layer's region in the extractor."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    names = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2"]
-    layers = {name: extractor.make_layer(kit.layer(layout, name), name) for name in names}
-    for name in names:
+    layers = {name: extractor.make_layer(kit.layer(layout, name), name) for name in STACK}
+    for name in STACK:
         extractor.connect(layers[name])
-    for lower, cut, upper in (("GatPoly", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2")):
-        extractor.connect(layers[lower], layers[cut])
-        extractor.connect(layers[cut], layers[upper])
+    for lower, upper in zip(STACK, STACK[1:]):
+        extractor.connect(layers[lower], layers[upper])
     extractor.extract_netlist()
     return extractor, layers
+
+
+def port_nets(extractor: db.LayoutToNetlist, layers: dict[str, db.Region], layout: db.Layout,
+              top: db.Cell) -> dict[str, int]:
+    """Net of each port label on a metal of the stack."""
+    nets = {}
+    for text, metal, point in labels(layout, top):
+        if metal in layers:
+            net = extractor.probe_net(layers[metal], point)
+            assert net is not None, f"label {text} on {metal} is on no net"
+            nets[text] = net.cluster_id
+    return nets
+
+
+def output_strap(layout: db.Layout, top: db.Cell) -> tuple[db.Polygon, db.Region]:
+    """The one Metal1 shape under every gate contact of the output units, and those contacts."""
+    poly = flat(layout, top, "GatPoly")
+    contacts = flat(layout, top, "Cont")
+    bars = db.Region()
+    output = [unit for role, unit in zip(roles(layout, top), units(layout, top)) if role == "O"]
+    for unit in output:
+        bar = contacts.interacting(poly.interacting(db.Region(unit) & poly))
+        assert not bar.is_empty(), f"output unit at {unit} has no gate contact"
+        bars += bar
+    straps = list(flat(layout, top, "Metal1").interacting(bars).each())
+    assert len(straps) == 1, f"output gate contacts on {len(straps)} Metal1 shapes"
+    assert (bars - db.Region(straps[0])).is_empty(), "an output gate contact is off the strap"
+    print(f"gate contacts of {len(output)} output units on the strap {straps[0].bbox()}")
+    return straps[0], bars
+
+
+def check_gate_reaches_strap(layout: db.Layout, top: db.Cell) -> None:
+    """The Metal4 gate pin sits on a via stack down to the strap, on a net of its own."""
+    strap, contacts = output_strap(layout, top)
+    pins = {text: [box for box in pin_boxes(layout, top, metal) if box.contains(point)]
+            for text, metal, point in labels(layout, top)}
+    assert len(pins["gate"]) == 1, f"gate label on {len(pins['gate'])} pin shapes"
+    pin = db.Region(pins["gate"][0])
+
+    # Cuts of every via under the pin, Via1 on the strap
+    for cut in ("Via1", "Via2", "Via3"):
+        under = flat(layout, top, cut) & pin
+        print(f"{cut}: {under.count()} cuts under the gate pin")
+        assert not under.is_empty(), f"no {cut} under the gate pin"
+    assert ((flat(layout, top, "Via1") & pin) - db.Region(strap)).is_empty(), "Via1 under the pin is off the strap"
+
+    # Pin and strap on one net, apart from ref and out
+    extractor, layers = connectivity(layout, top)
+    nets = port_nets(extractor, layers, layout, top)
+    point = next(contacts.each()).bbox().center()
+    strap_net = extractor.probe_net(layers["Metal1"], point).cluster_id
+    print(f"nets by port {nets}, strap {strap_net}")
+    assert nets["gate"] == strap_net
+    assert strap_net not in (nets["ref"], nets["out"])
 
 
 def gate_points(layout: db.Layout, top: db.Cell, unit: db.Box) -> list[db.Point]:
@@ -511,19 +577,17 @@ def test_split_gate_strap_above_row(views, key):
     row = units(layout, top)
     row_top = max(unit.top for unit in row)
     row_bottom = min(unit.bottom for unit in row)
-    gate = boxes["gate"]
-    print(f"{prim.name}: gate strap {gate}, Activ from {row_bottom} to {row_top} nm, out track {boxes['out']}")
+    strap = output_strap(layout, top)[0].bbox()
+    print(f"{prim.name}: gate strap {strap}, Activ from {row_bottom} to {row_top} nm, out track {boxes['out']}")
 
-    # Strap between the row and the out track, over every output gate contact
-    assert gate.bottom > row_top and gate.top <= boxes["out"].bottom
+    # Strap between the row and the out track, at least one Metal2 space under the track
+    assert strap.bottom > row_top
+    assert boxes["out"].bottom - strap.top >= nm_rule("Mn_b")
     assert boxes["ref"].top < row_bottom
-    poly = flat(layout, top, "GatPoly")
-    contacts = flat(layout, top, "Cont")
-    output = [unit for role, unit in zip(roles(layout, top), row) if role == "O"]
-    for unit in output:
-        bar = contacts.interacting(poly.interacting(db.Region(unit) & poly))
-        assert not bar.is_empty() and (bar - db.Region(gate)).is_empty(), f"output unit at {unit}"
-    print(f"{prim.name}: gate contacts of {len(output)} output units on the strap")
+
+    # Gate pin on Metal4 over the strap's via stack
+    assert boxes["gate"] in pin_boxes(layout, top, "Metal4")
+    check_gate_reaches_strap(layout, top)
 
 
 @pytest.mark.parametrize("key", SPLIT)
@@ -534,12 +598,9 @@ def test_split_gates_apart(views, key):
     extractor, layers = connectivity(layout, top)
 
     # Each port is its own net
-    nets = {}
-    for text, metal, point in labels(layout, top):
-        if metal in layers:
-            nets[text] = extractor.probe_net(layers[metal], point).cluster_id
+    nets = port_nets(extractor, layers, layout, top)
     print(f"{prim.name}: nets by port {nets}")
-    assert {"ref", "out", "gate"} <= set(nets)
+    assert set(nets) == set(prim.ports)
     assert len(set(nets.values())) == len(nets)
 
     # Output poly on gate, reference poly on ref, and no output poly under a contact below the row
@@ -558,6 +619,20 @@ def test_split_gates_apart(views, key):
             fingers = poly.interacting(db.Region(unit) & poly)
             assert contacts.interacting(fingers).is_empty(), f"output unit at {unit} contacted below the row"
     print(f"{prim.name}: {prim.output} output and {prim.reference} reference fingers on their own gate nets")
+
+
+# Legal split sizes from the least finger and gate length up
+SPREAD = [Mirror(w=w, l=l, reference=2, output=output, polarity=polarity, dummies=dummies, gates="split")
+          for w in (0.66e-6, 1e-6, 5e-6) for l in (0.13e-6, 0.5e-6, 2e-6) for polarity in POLARITIES
+          for dummies in (1, 2) for output in (4, 160)]
+
+
+@pytest.mark.parametrize("prim", [pytest.param(prim, id=prim.name) for prim in SPREAD])
+def test_split_gate_pin_on_strap_net(prim):
+    print(f"drawing {prim.name}")
+    canvas = prim.drawing
+    assert [pin.port for pin in canvas.pins if pin.metal == "Metal4"] == ["gate"]
+    check_gate_reaches_strap(canvas.layout, canvas.cell)
 
 
 # Command line

@@ -18,6 +18,7 @@ from desta.measure.startup import Setting, StartupError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "startup"
+EXTRACTED = Path(__file__).resolve().parent / "cases" / "extracted_vco" / "ftvco.spice"
 LIMITS = ROOT / "signoff" / "ftvco.limits.toml"
 
 # Stand-in tank across t1p/t1n: 1 kOhm, 2 nH and 198 fF, resonant at 8.0 GHz
@@ -306,6 +307,77 @@ def test_pair_refused(tmp_path, pattern, replacement, message):
     print(f"refused: {failure.value}")
 
 
+# Extracted netlist: flat devices on net pieces, spirals in wrapper cells
+
+def extracted(tmp_path, pattern: str, replacement: str) -> Path:
+    path = tmp_path / "extracted.spice"
+    text, count = re.subn(pattern, replacement, EXTRACTED.read_text(), flags=re.M)
+    assert count, pattern
+    path.write_text(text)
+    return path
+
+
+def test_pair_on_extracted_pieces():
+    flat = startup.read_flat(EXTRACTED)
+    forward, backward = startup.find_pair(flat)
+    print(f"extracted: pair {names(flat, forward)} and {names(flat, backward)}")
+    assert names(flat, forward) == ["XM1", "XM2"]
+    assert names(flat, backward) == ["XM3", "XM4"]
+
+    # Check that only the pair's gates go to ground
+    off = startup.pair_off(flat)
+    changed = [index for index, (on, after) in enumerate(zip(flat.cards, off.cards)) if on != after]
+    assert changed == forward + backward
+    assert [off.cards[index].nodes[1] for index in changed] == ["0"] * 4
+
+
+def test_extracted_spirals_flattened():
+    flat = startup.read_flat(EXTRACTED)
+    cards = {leaf.name: leaf for leaf in flat.cards}
+    for name in ("Xtank1.XL1", "Xtank2.XL1"):
+        print(f"{name}: {cards[name].text()}")
+    assert cards["Xtank1.XL1"].nodes == ("t1p", "tap", "t1n", "vss")
+    assert cards["Xtank1.XL1"].model == "inductor3"
+    assert cards["Xtank2.XL1"].nodes == ("s1p", "vss", "s1n", "vss")
+    assert not {leaf.model.lower() for leaf in flat.cards} & {"ftvco_xtank1", "ftvco_xtank2"}
+    assert startup.TAP in flat.nets()
+
+
+def test_pair_on_extracted_plain_nets(tmp_path):
+    flat = startup.read_flat(extracted(tmp_path, r"__\d+\b", ""))
+    forward, backward = startup.find_pair(flat)
+    print(f"pieces joined: {flat.cards[0].text()}; pair {names(flat, forward)} and {names(flat, backward)}")
+    assert not any("__" in net for net in flat.nets())
+    assert names(flat, forward) == ["XM1", "XM2"]
+    assert names(flat, backward) == ["XM3", "XM4"]
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_pair_with_drain_and_source_swapped(tmp_path, side):
+    # Turn one device of a side around, as an extractor may name a symmetric device's ends
+    pattern, replacement = {"p": (r"^XM2 t1p__2 t1n__1 s1p ", "XM2 s1p t1n__1 t1p__2 "),
+                            "n": (r"^XM4 t1n__2 t1p__1 s1n ", "XM4 s1n t1p__1 t1n__2 ")}[side]
+    flat = startup.read_flat(extracted(tmp_path, pattern, replacement))
+    forward, backward = startup.find_pair(flat)
+    print(f"{side} side turned: pair {names(flat, forward)} and {names(flat, backward)}")
+    assert names(flat, forward) == ["XM1", "XM2"]
+    assert names(flat, backward) == ["XM3", "XM4"]
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^XM4 .*\n", "", "lopsided pair: 2 .* 1 the other way"),
+    (r"^(XM3 \S+ \S+ \S+ vss) sg13_lv_nmos.*", r"\1", "names its net vss as its cell"),
+    (r"^(XM1 \S+ \S+ \S+) vss (sg13_lv_nmos)", r"\1 \2", "XM1 .* has 3 nodes"),
+    (r"^(XM2 .*)w=32u", r"\1w={32u", "unbalanced braces"),
+    (r"^Xtank1 t1p tap t1n vss", "Xtank1 t1p tap t1n", "gives 3 nodes to ftvco_xtank1"),
+    (r"^\.ends ftvco_xtank2\n", "", "nested .subckt"),
+])
+def test_extracted_refused(tmp_path, pattern, replacement, message):
+    with pytest.raises(StartupError, match=message) as failure:
+        startup.find_pair(startup.read_flat(extracted(tmp_path, pattern, replacement)))
+    print(f"refused: {failure.value}")
+
+
 # Same mismatch sample in both runs
 
 def draws(flat_text: str, header: Path, folder: Path, name: str) -> dict[str, float]:
@@ -423,3 +495,15 @@ def test_command_needs_its_files(tmp_path):
     done = command({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""})
     print(done.stderr)
     assert done.returncode != 0 and "startup failed" in done.stderr
+
+
+def test_command_on_extracted_netlist(tmp_path):
+    done = command({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(corner_header("tt", tmp_path)),
+                    "SIGNOFF_NETLIST": str(EXTRACTED)})
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"^startup: \d+ leaves, 0 removed and 4 rewritten for the off run$", done.stdout, re.M)
+    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.match, done.stdout.splitlines()) if match}
+    assert figures["margin"] > 0
+    flattened = (tmp_path / "off_cells.spice").read_text()
+    assert re.search(r"^Xtank1\.XL1 t1p tap t1n vss inductor3 ", flattened, re.M)

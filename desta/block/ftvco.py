@@ -3,6 +3,7 @@
 import dataclasses
 from dataclasses import dataclass
 
+from desta.block import ftvco_draw
 from desta.block.base import Block, DesignError, Instance
 from desta.block.place import Place, PlaceError, read_place
 from desta.prim import CmimBank, CrossPair, DiffPair, Inductor, Mim, Mirror, Rppd, Varactor
@@ -41,7 +42,6 @@ class CoilPlacement:
 class FtVco(Block):
     name = "ftvco"
     ports = ("vdd", "vddb", "vss", "vtune", "sw", "ibias", "out3p", "out3n", "t1p", "t1n")
-    unbuilt = ("GDS", "LEF", "extracted netlist (the layout is a later step)")
 
     core: CrossPair = spec("cross-coupled pair between the tank-1 nodes, sources on tank 2")
     tank1: Inductor = spec("tank-1 coil between the drains, its centre tap fed by the tail")
@@ -90,6 +90,9 @@ class FtVco(Block):
                     self.fail("placement", f"the cells of {first} and {second} overlap as placed")
         if self.bank.bottom != "port":
             self.fail("bank", "the bottom plates need their port (bottom port) for the bleed resistor")
+
+    def draw(self, board) -> None:
+        ftvco_draw.draw(self, board)
 
     def instances(self) -> list[Instance]:
         parts = [

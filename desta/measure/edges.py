@@ -43,7 +43,8 @@ class Device:
 
     @property
     def varactor(self) -> bool:
-        return self.nets[0] == self.nets[2]
+        """Drain and source on one net, or on two pieces of one extracted net."""
+        return self.columns[0] == self.columns[2]
 
 
 @dataclass(frozen=True)
@@ -75,7 +76,9 @@ class BandEnd:
 
 def column(net: str, shared: set[str]) -> str:
     """The wrdata column of a flattened net, or "" for ground."""
-    net = net.lower()
+    # Read a piece NET__k of an extracted net at NET, the piece that the bench writes. This leaves out the IR
+    # drop along the wire, millivolts at these currents.
+    net = startup.whole_net(net.lower())
     if net == "0":
         return ""
     if net in startup.PORTS or net in shared:

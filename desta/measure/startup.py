@@ -207,6 +207,9 @@ def flatten(cells: Cells, top: str = TOP) -> Flat:
     leaves: list[Card] = []
 
     def expand(subckt: Subckt, nodes: dict[str, str], path: tuple[str, ...], stack: tuple[str, ...]):
+        own_nets = {node.lower() for node in subckt.ports} | {node.lower() for item in subckt.cards
+                                                              for node in item.nodes}
+
         def net(node: str) -> str:
             if node.lower() in nodes:
                 return nodes[node.lower()]
@@ -231,6 +234,10 @@ def flatten(cells: Cells, top: str = TOP) -> Flat:
                 inner = {port.lower(): net(node) for port, node in zip(child.ports, item.nodes)}
                 expand(child, inner, path + (item.name,), stack + (child.name.lower(),))
                 continue
+            # Refuse a line cut short before its cell, whose last node would pass for the cell
+            if item.letter == "x" and item.model.lower() in own_nets:
+                raise StartupError(f"instance {item.name} in {subckt.name} names its net {item.model} as its cell; "
+                                   f"the line is cut short or garbled")
             if not path:
                 leaves.append(item)
                 continue
@@ -251,9 +258,15 @@ def read_flat(path: Path) -> Flat:
 
 # Pair finding
 
+def whole_net(net: str) -> str:
+    """The net of an extracted piece NET__N, or the net itself."""
+    match = re.fullmatch(r"(.+)__\d+", net)
+    return match[1] if match else net
+
+
 def piece_of(net: str, name: str) -> bool:
     """True for the net itself and for its extracted pieces NET__N."""
-    return re.fullmatch(rf"{re.escape(name)}(__\d+)?", net.lower()) is not None
+    return whole_net(net.lower()) == name
 
 
 def is_mos(leaf: Card) -> bool:
@@ -261,15 +274,20 @@ def is_mos(leaf: Card) -> bool:
 
 
 def find_pair(flat: Flat) -> tuple[list[int], list[int]]:
-    """Indices of the cross-coupled devices: drain on t1p and gate on t1n, and the reverse."""
+    """Indices of the cross-coupled devices: gate on t1n and drain or source on t1p, and the reverse."""
     forward, backward = [], []
     for index, leaf in enumerate(flat.cards):
-        if not is_mos(leaf) or len(leaf.nodes) < 4:
+        if not is_mos(leaf):
             continue
-        drain, gate = leaf.nodes[0], leaf.nodes[1]
-        if piece_of(drain, "t1p") and piece_of(gate, "t1n"):
+        if len(leaf.nodes) != 4:
+            raise StartupError(f"{leaf.name} ({leaf.model}) has {len(leaf.nodes)} nodes, not drain, gate, source "
+                               f"and body")
+
+        # Take drain or source, because an extractor can't tell the two apart on a symmetric device
+        drain, gate, source = leaf.nodes[:3]
+        if piece_of(gate, "t1n") and (piece_of(drain, "t1p") or piece_of(source, "t1p")):
             forward.append(index)
-        elif piece_of(drain, "t1n") and piece_of(gate, "t1p"):
+        elif piece_of(gate, "t1p") and (piece_of(drain, "t1n") or piece_of(source, "t1n")):
             backward.append(index)
         else:
             continue
@@ -277,11 +295,11 @@ def find_pair(flat: Flat) -> tuple[list[int], list[int]]:
             raise StartupError(f"{leaf.name} ({leaf.model}) is cross-coupled on t1p/t1n but is a PMOS, "
                                f"which a gate at 0 V would turn on")
     if not forward or not backward:
-        raise StartupError(f"no cross-coupled pair on t1p/t1n: {len(forward)} device(s) with drain on t1p "
-                           f"and gate on t1n, {len(backward)} the other way")
+        raise StartupError(f"no cross-coupled pair on t1p/t1n: {len(forward)} device(s) with drain or source on "
+                           f"t1p and gate on t1n, {len(backward)} the other way")
     if len(forward) != len(backward):
-        raise StartupError(f"lopsided pair: {len(forward)} device(s) with drain on t1p and gate on t1n, "
-                           f"{len(backward)} the other way")
+        raise StartupError(f"lopsided pair: {len(forward)} device(s) with drain or source on t1p and gate on "
+                           f"t1n, {len(backward)} the other way")
     return forward, backward
 
 

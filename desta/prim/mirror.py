@@ -182,12 +182,14 @@ class Mirror(Primitive):
         track_ref = canvas.rect("Metal2", row_left, -STRAP_GAP - TRACK, row_right, -STRAP_GAP)
         canvas.via("Metal1", gate_strap)
 
-        # Cascode or output gate strap above the row, output track above both
+        # Cascode or output gate strap above the row, output track above both. A split strap keeps
+        # the output track one space away, so that its own Metal2 landing fits between the drains.
         top = height + STRAP_GAP
         if cascode or split:
             upper = canvas.rect("Metal1", row_left, top, row_right, height + reach)
-            top = upper.top
-            canvas.pin("casc" if cascode else "gate", "Metal1", upper)
+            top = upper.top + (nm_rule("Mn_b") if split else 0)
+            if cascode:
+                canvas.pin("casc", "Metal1", upper)
         track_out = canvas.rect("Metal2", row_left, top, row_right, top + TRACK)
 
         # Metal3 tracks over the row: the supply, and in a cascode the two inner nodes
@@ -230,12 +232,38 @@ class Mirror(Primitive):
 
         canvas.pin("ref", "Metal2", track_ref)
         canvas.pin("out", "Metal2", track_out)
+        if split:
+            drains = [placed.strips[self.per_unit // 2].center().x for role, placed in units if role == "O"]
+            self._gate_access(canvas, upper, drains, pad)
         self._draw_supply(canvas, dummies, tracks["supply"], height)
+
+    def _gate_access(self, canvas: Canvas, strap: db.Box, drains: list[int], pad: int) -> None:
+        """Bring the split gate strap up to a Metal4 pin through the widest gap between output drain stubs,
+        which always holds a reference unit."""
+        gap = nm_rule("Mn_b")
+        edges = sorted([strap.left - gap, strap.right + gap] + [x + sign * (pad // 2) for x in drains
+                                                                for sign in (-1, 1)])
+        spans = [(edges[index], edges[index + 1]) for index in range(0, len(edges), 2)]
+        left, right = max(spans, key=lambda span: (span[1] - span[0], span[0]))
+        left, right = left + gap, right - gap
+        least = mosrow.via_width("Metal2") + 2 * nm_rule("Vn_c1")
+        middle = (left + right) // 2
+        half = max(least, 600) // 2
+        landing = db.Box(max(left, middle - half), strap.bottom, min(right, middle + half), strap.top)
+        for metal in ("Metal2", "Metal3"):
+            canvas.rect(metal, landing.left, landing.bottom, landing.right, landing.top)
+        canvas.via("Metal1", landing)
+        canvas.via("Metal2", landing)
+        pin = canvas.rect("Metal4", middle - 300, strap.bottom, middle + 300, strap.bottom + 600)
+        canvas.via("Metal3", landing)
+        canvas.pin("gate", "Metal4", pin)
 
     def _tracks(self, canvas: Canvas, height: int, left: int, right: int, end_left: int,
                 end_right: int) -> dict[str, db.Box]:
         if self.cascode == "none":
-            return {"supply": canvas.rect("Metal3", end_left, 0, end_right, height)}
+            # A split mirror's slab stops short of the row's top, one space from the gate landing
+            top = height - LANDING_INSET if self.gates == "split" else height
+            return {"supply": canvas.rect("Metal3", end_left, 0, end_right, top)}
 
         # Split the row's height in three, the supply in the middle
         gap = nm_rule("Mn_b")
