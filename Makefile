@@ -54,6 +54,7 @@ em: install
 # Redraw the layout pictures of doc/primitives.rst
 plots: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_plots.py $(PRIMS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/vco_layout_plot.py build/ftvco/ftvco.gds
 
 # Redraw the plots of the Re{Yin} study and the inductor datasheet, which need matplotlib,
 # and write the datasheet's tables of the field-solver study

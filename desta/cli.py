@@ -189,11 +189,11 @@ def run_block(name: str, design: Path, out: Path | None, pex: bool = True) -> No
         print("extraction left out (--no-pex)")
         return
     start = time.perf_counter()
-    print("extracting with Magic, wire resistance included (a few minutes) ...", flush=True)
+    print("extracting with Magic, wire resistance included (about a minute) ...", flush=True)
     extracted = folder / "pex" / f"{name}.spice"
     try:
         extract.extract(gds, name, folder / f"{name}.spice", extracted, folder / "pex" / "work", "vss",
-                        resistance=True)
+                        resistance=True, joined=True)
     except (extract.ExtractError, kit.KitError) as error:
         raise UsageError(f"extraction of {name} failed: {error}")
     print(f"wrote {extracted} in {time.perf_counter() - start:.1f} s")

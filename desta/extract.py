@@ -21,6 +21,9 @@ INDUCTORS = tuple(TERMINALS)
 # Kit MOS models whose pre_layout estimate must be off in an extracted netlist
 PRE_LAYOUT = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
+# Resistance to ground of metal that no device or wire ties, in ohm
+FLOAT_OHM = 1e15
+
 # Longest Magic run before the extraction is given up as failed, in s
 MAGIC_LIMIT = 900
 
@@ -755,7 +758,7 @@ def check_joined(resistors: list, keep: set, net_of_node, extracted: set) -> Non
 
 
 def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, ground: str = "vss",
-            resistance: bool = False) -> dict:
+            resistance: bool = False, joined: bool = False) -> dict:
     """Write the extracted netlist of cell; return a summary of what it holds."""
     ports = schematic_ports(schematic, cell)
     if ground not in ports:
@@ -776,6 +779,8 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
     magic = read_magic(run_magic(work))
     if resistance:
         wiring = resistive(labels, work)
+        if joined:
+            wiring = join_fingers(wiring, {label.name for label in labels if label.name})
     else:
         wiring = lumped(labels, magic, read_ext(work / f"{FLAT}.ext"))
 
@@ -794,6 +799,14 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
         wiring_farad += farad
     for number, (first, second, ohm) in enumerate(wiring.resistors):
         lines.append(f"Rw{number} {first} {second} {ohm:.6g}")
+
+    # Give metal that only capacitors touch, such as a resistor's body, a DC path for the operating point
+    held = {node for _, nodes, _, _ in wiring.devices for node in nodes}
+    held |= {node for first, second, _ in wiring.resistors for node in (first, second)}
+    held |= set(ports) | set(wiring.stubs.values())
+    loose = sorted({node for first, second, _ in wiring.capacitors for node in (first, second)} - held,
+                   key=natural)
+    lines += [f"Rfloat{number} {node} {ground} {FLOAT_OHM:g}" for number, node in enumerate(loose)]
     spiral_total = 0.0
     for spiral in spirals:
         nets = {terminal: wiring.stubs[f"stub:{spiral.name}:{terminal}"] for terminal, _, _ in spiral.stubs}
@@ -822,6 +835,63 @@ def extract(gds: Path, cell: str, schematic: Path, output: Path, work: Path, gro
           f"{summary['magic_fF']:.2f} fF from Magic and {summary['spiral_fF']:.2f} fF of spiral metal"
           + (f", {wiring.given} resistors from Magic reduced to {len(wiring.resistors)}" if resistance else ""))
     return summary
+
+
+def base_net(node: str) -> str:
+    """The net of a piece NET__k, or the node itself."""
+    match = re.fullmatch(r"(.+?)__\d+", node)
+    return match[1] if match else node
+
+
+def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
+    """Wiring for simulation with the fingers of each MOS device joined into one.
+
+    The fingers of one device (same model, length and nets) become one device of their total width and
+    finger count on the first finger's pieces, as the schematic draws it. That leaves out the wire
+    resistance between fingers inside a primitive, and the model's per-finger edge terms.
+    """
+    def node(name: str) -> str:
+        return name
+
+    # Join the fingers
+    groups = {}
+    for name, nodes, model, params in wiring.devices:
+        values = dict(word.split("=", 1) for word in params)
+        if not model.startswith("sg13_") or "w" not in values:
+            groups[(name,)] = [(name, nodes, model, params)]
+            continue
+        drain, gate, source, body = (base_net(item) for item in nodes)
+        key = (model, values.get("l"), gate, body, *sorted((drain, source)))
+        groups.setdefault(key, []).append((name, nodes, model, params))
+    devices = []
+    for members in groups.values():
+        name, nodes, model, params = members[0]
+        if len(members) > 1:
+            total = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            for _, _, _, words in members:
+                values = dict(word.split("=", 1) for word in words)
+                for key in total:
+                    total[key] += parse_si(values.get(key, "0"))
+            values = dict(word.split("=", 1) for word in params)
+            values.update({key: f"{value:.6g}" for key, value in total.items()}, ng=str(len(members)))
+            params = [f"{key}={value}" for key, value in values.items()]
+        devices.append((name, [node(item) for item in nodes], model, params))
+
+    # Keep the pieces that devices, labels and stubs hold, and reduce the rest away exactly
+    held = {item for _, nodes, _, _ in devices for item in nodes} | set(keep) | set(wiring.stubs.values())
+    capacitors = [(node(first), node(second), farad) for first, second, farad in wiring.capacitors]
+    capacitors = [(first, second, farad) for first, second, farad in capacitors if first != second]
+    held |= {item for first, second, _ in capacitors for item in (first, second)}
+    resistors = reduce_network(wiring.resistors, held)
+    stubs = {stub: node(name) for stub, name in wiring.stubs.items()}
+    return Wiring(devices, capacitors, stubs, resistors, wiring.given)
+
+
+def parse_si(text: str) -> float:
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnumk]?)", text)
+    if not match:
+        raise ExtractError(f"device value not understood: {text}")
+    return float(match[1]) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[match[2]]
 
 
 def capacitor_order(capacitor: tuple) -> tuple:

@@ -144,13 +144,56 @@ def test_block_refuses_bank_without_bottom_port(vco):
 
 
 def test_command_writes_netlist_and_description(tmp_path):
-    result = desta(tmp_path, "block", "ftvco", "--spec", str(DESIGN), "-o", "out")
+    result = desta(tmp_path, "block", "ftvco", "--spec", str(DESIGN), "-o", "out", "--no-pex")
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert "wrote out/ftvco.spice" in result.stdout
-    assert "wrote out/ftvco.json" in result.stdout
-    assert "not built yet: GDS, LEF, extracted netlist" in result.stdout
-    assert (tmp_path / "out" / "ftvco.spice").read_text() == read_design(FtVco, DESIGN).spice()
+    folder = tmp_path / "out"
+    for suffix in ("spice", "json", "gds", "lef"):
+        assert re.search(rf"^wrote out/ftvco\.{suffix}\b", result.stdout, re.MULTILINE), suffix
+        assert (folder / f"ftvco.{suffix}").is_file(), suffix
+    assert "extraction left out (--no-pex)" in result.stdout
+    assert not (folder / "pex").exists()
+    assert (folder / "ftvco.spice").read_text() == read_design(FtVco, DESIGN).spice()
+    assert "MACRO ftvco" in (folder / "ftvco.lef").read_text()
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory) -> tuple[subprocess.CompletedProcess, Path]:
+    folder = tmp_path_factory.mktemp("ftvco_pex")
+    result = desta(folder, "block", "ftvco", "--spec", str(DESIGN), "-o", "out")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    return result, folder / "out" / "pex" / "ftvco.spice"
+
+
+def test_command_extracts_with_wire_resistance(extracted):
+    result, netlist = extracted
+    assert netlist.is_file(), netlist
+    text = netlist.read_text()
+
+    # Print the timed steps
+    steps = re.findall(r"^wrote (out/ftvco\.gds|out/ftvco\.lef|out/pex/ftvco\.spice) in (\d+\.\d) s$",
+                       result.stdout, re.MULTILINE)
+    print(f"timed steps: {steps}")
+    assert [path for path, _ in steps] == ["out/ftvco.gds", "out/ftvco.lef", "out/pex/ftvco.spice"]
+    assert "extracting with Magic, wire resistance included" in result.stdout
+    assert "extraction left out" not in result.stdout
+
+    # Ports of the schematic, the three spirals in their wrappers, and wire resistors
+    assert subcircuits(text)["ftvco"] == list(FtVco.ports)
+    lines = {line.split()[0]: line.split() for line in text.split(".subckt ftvco", 1)[1].split(".ends ftvco")[0]
+             .splitlines()[1:] if line.strip()}
+    schematic = {instance.name: instance.nets for instance in read_design(FtVco, DESIGN).wired()}
+    for name in ("Xtank1", "Xtank2", "Xload"):
+        print(" ".join(lines[name]))
+        assert lines[name][-1] == f"ftvco_{name.lower()}"
+        nets = [node.split("__")[0] for node in lines[name][1:-1]]
+        assert nets == [schematic[name][port] for port in ("la", "lc", "lb", "vss")], name
+        assert f".subckt ftvco_{name.lower()} la lc lb sub" in text
+    resistors = [name for name in lines if name.startswith("Rw")]
+    print(f"{len(resistors)} wire resistors, {len(lines)} lines in .subckt ftvco")
+    assert resistors
+    assert re.search(r"^\* wire resistance from Magic's extresist: \d+ resistors", text, re.MULTILINE)
 
 
 def bad_design(tmp_path: Path, old: str, new: str) -> str:

@@ -17,10 +17,6 @@ TOP_VIAS = {
     "TopMetal1": ("TopVia2", "TV2_a", "TV2_b", "TV2_c", "TV2_d"),
 }
 
-# Least width of each metal's pads, in nm
-PAD = {"Metal1": 300, "Metal2": 380, "Metal3": 380, "Metal4": 380, "Metal5": 380,
-       "TopMetal1": 1640, "TopMetal2": 2000}
-
 
 def nm(value_um: float) -> int:
     """um to nm on the drawing grid."""
@@ -55,9 +51,13 @@ class Board:
     def part_cell(self, part) -> tuple[db.Cell, list[Pin]]:
         """The primitive's own cell, drawn once into this layout and moved to the origin."""
         if part.name not in self.cells:
-            cell = self.layout.create_cell(part.name)
-            canvas = Canvas(self.layout, cell)
-            part.draw(canvas)
+            # Copy a drawing that the part already holds, such as a coil drawn for its placement box
+            drawn = vars(part).get("drawing")
+            canvas = drawn.copy_to(self.layout, part.name) if drawn else None
+            if canvas is None:
+                canvas = Canvas(self.layout, self.layout.create_cell(part.name))
+                part.draw(canvas)
+            cell = canvas.cell
             box = cell.bbox()
             cell.transform(db.Trans(-box.left, -box.bottom))
             pins = [Pin(pin.port, pin.metal, pin.box.moved(-box.left, -box.bottom)) for pin in canvas.pins]
@@ -66,6 +66,8 @@ class Board:
 
     def place(self, instance: Instance, x: float, y: float, turn: int = 0, mirror: bool = False) -> Placed:
         """Place an instance with its cell's lower-left corner, after turn and mirror, at (x, y) um."""
+        if instance.name in self.placed:
+            raise ValueError(f"{instance.name} placed twice")
         cell, pins = self.part_cell(instance.part)
         orient = db.Trans(turn // 90, mirror, 0, 0)
         moved = cell.bbox().transformed(orient)
@@ -75,8 +77,6 @@ class Board:
         placed = Placed(instance, cell.bbox().transformed(trans))
         for pin in pins:
             placed.pins.setdefault(pin.port, []).append(Pin(pin.port, pin.metal, pin.box.transformed(trans)))
-        if instance.name in self.placed:
-            raise ValueError(f"{instance.name} placed twice")
         self.placed[instance.name] = placed
         return placed
 
@@ -122,7 +122,7 @@ class Board:
         self.cell.shapes(self.layout.layer(number, kit.TEXT_DATATYPE)).insert(db.Text(net, centre.x, centre.y))
 
     def finish(self) -> None:
-        """Move the block's lower-left corner to the origin."""
+        """Move the block's lower-left corner to the origin; the placed records keep the drawing's frame."""
         box = self.cell.bbox()
         self.cell.transform(db.Trans(-box.left, -box.bottom))
         for pin in self.canvas.pins:

@@ -19,14 +19,21 @@ class Canvas:
     layout: db.Layout
     cell: db.Cell
     pins: list[Pin] = field(default_factory=list)
+    layers: dict[str, db.Shapes] = field(default_factory=dict, init=False, repr=False, compare=False)
+    stamps: dict[tuple, tuple[db.Shapes, int]] = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def rect(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
-        off = [value for value in (x1, y1, x2, y2) if value % kit.GRID]
-        if off:
+        if x1 % kit.GRID or y1 % kit.GRID or x2 % kit.GRID or y2 % kit.GRID:
             raise ValueError(f"{layer} box ({x1}, {y1}; {x2}, {y2}) nm is off the {kit.GRID} nm drawing grid")
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(kit.layer(self.layout, layer)).insert(box)
+        self.shapes(layer).insert_box(box)
         return box
+
+    def shapes(self, layer: str) -> db.Shapes:
+        shapes = self.layers.get(layer)
+        if shapes is None:
+            shapes = self.layers[layer] = self.cell.shapes(kit.layer(self.layout, layer))
+        return shapes
 
     def place(self, child: db.Cell, x: int = 0, y: int = 0) -> db.CellInstArray:
         if x % kit.GRID or y % kit.GRID:
@@ -38,14 +45,20 @@ class Canvas:
         if box.empty():
             raise ValueError(f"no room for a {layer} cut: empty box")
         across_y = margin if margin_y is None else margin_y
-        xs = cut_starts(box.left + margin, box.right - margin, size, space)
-        ys = cut_starts(box.bottom + across_y, box.top - across_y, size, space)
-        if not xs or not ys:
-            raise ValueError(f"no room for a {layer} cut in {box}")
-        for x in xs:
-            for y in ys:
-                self.rect(layer, x, y, x + size, y + size)
-        return len(xs) * len(ys)
+
+        # Reuse the cuts of an equal box drawn before, shifted by whole stamp periods
+        left = box.left - box.left % STAMP_PERIOD
+        bottom = box.bottom - box.bottom % STAMP_PERIOD
+        key = (size, space, margin, across_y, box.left - left, box.bottom - bottom, box.width(), box.height())
+        stamp = self.stamps.get(key)
+        if stamp is None:
+            xs = cut_starts(box.left + margin, box.right - margin, size, space)
+            ys = cut_starts(box.bottom + across_y, box.top - across_y, size, space)
+            if not xs or not ys:
+                raise ValueError(f"no room for a {layer} cut in {box}")
+            stamp = self.stamps[key] = (cut_array(xs, ys, size, space, -left, -bottom), len(xs) * len(ys))
+        self.shapes(layer).insert(stamp[0], db.Trans(left, bottom))
+        return stamp[1]
 
     def contacts(self, box: db.Box, margin: int | None = None) -> int:
         size = nm_rule("Cnt_a")
@@ -65,12 +78,93 @@ class Canvas:
             return self.cuts(cut, box, size, space, narrow, endcap)
         return self.cuts(cut, box, size, space, endcap, narrow)
 
+    def copy_to(self, layout: db.Layout, name: str) -> "Canvas | None":
+        """This drawing again as a new cell of another layout, or None where a child is not a kit PCell.
+
+        Each PCell child is made again from its library with the same parameters, so that it stays a
+        PCell. Cell.copy_tree would turn it into a plain cell, and the extraction finds the spirals by
+        their PCell declaration.
+        """
+        children = list(self.cell.each_inst())
+        if not all(child.is_pcell() and child.cell.library() for child in children):
+            return None
+        cell = layout.create_cell(name)
+        for index in self.layout.layer_indexes():
+            shapes = self.cell.shapes(index)
+            if not shapes.is_empty():
+                cell.shapes(layout.layer(self.layout.get_info(index))).insert(shapes)
+        for child in children:
+            variant = layout.create_cell(child.pcell_declaration().name(), child.cell.library().name(),
+                                         child.pcell_parameters_by_name())
+            array = child.cell_inst.dup()
+            array.cell_index = variant.cell_index()
+            cell.insert(array)
+        return Canvas(layout, cell, [Pin(pin.port, pin.metal, db.Box(pin.box)) for pin in self.pins])
+
     def pin(self, port: str, metal: str, box: db.Box) -> None:
         number, _ = kit.LAYERS[metal]
-        self.cell.shapes(self.layout.layer(number, kit.PIN_DATATYPE)).insert(box)
+        self.cell.shapes(self.layout.layer(number, kit.PIN_DATATYPE)).insert_box(box)
         text = db.Text(port, db.Trans(box.center().x, box.center().y))
-        self.cell.shapes(self.layout.layer(number, kit.TEXT_DATATYPE)).insert(text)
+        self.cell.shapes(self.layout.layer(number, kit.TEXT_DATATYPE)).insert_text(text)
         self.pins.append(Pin(port, metal, box))
+
+
+def cut_array(xs: list[int], ys: list[int], size: int, space: int, dx: int, dy: int) -> db.Shapes:
+    """Cuts at every pair of lower-left corners, moved by (dx, dy), in the order of x, then y."""
+    cuts = db.Shapes()
+    pitch = size + space
+    if len(ys) == 1:
+        cut_line(cuts, xs[0] + dx, ys[0] + dy, len(xs), size, pitch, False)
+    else:
+        for x in xs:
+            cut_line(cuts, x + dx, ys[0] + dy, len(ys), size, pitch, True)
+    return cuts
+
+
+def cut_line(shapes: db.Shapes, x: int, y: int, count: int, size: int, pitch: int, vertical: bool) -> None:
+    """Insert a line of count cuts from (x, y), copying blocks of cuts where the line is long.
+
+    KLayout takes microseconds for each box made and inserted from Python, and the rings hold tens of
+    thousands of cuts. A block is copied in one call, so a long line costs a few calls.
+    """
+    step_x, step_y = (0, pitch) if vertical else (pitch, 0)
+    done = 0
+    while count - done >= SHORTEST_BLOCK:
+        length = min(1 << (count - done).bit_length() - 1, LONGEST_BLOCK)
+        shapes.insert(cut_block(size, pitch, vertical, length), db.Trans(x + done * step_x, y + done * step_y))
+        done += length
+    for index in range(done, count):
+        left, bottom = x + index * step_x, y + index * step_y
+        shapes.insert_box(db.Box(left, bottom, left + size, bottom + size))
+
+
+# Cut arrays repeat at shifts of this many nm, because cut_starts rounds halves to even grid steps
+STAMP_PERIOD = 2 * kit.GRID
+
+# Lengths of the copied blocks, powers of two; shorter lines are quicker box by box
+SHORTEST_BLOCK = 16
+LONGEST_BLOCK = 1024
+
+_blocks: dict[tuple[int, int, bool, int], db.Shapes] = {}
+
+
+def cut_block(size: int, pitch: int, vertical: bool, length: int) -> db.Shapes:
+    """A line of length cuts from the origin, built by doubling and kept for reuse."""
+    key = (size, pitch, vertical, length)
+    if key not in _blocks:
+        block = db.Shapes()
+        if length == SHORTEST_BLOCK:
+            for index in range(length):
+                offset = index * pitch
+                block.insert_box(db.Box(0, offset, size, offset + size) if vertical
+                                 else db.Box(offset, 0, offset + size, size))
+        else:
+            half = cut_block(size, pitch, vertical, length // 2)
+            shift = length // 2 * pitch
+            block.insert(half)
+            block.insert(half, db.Trans(0, shift) if vertical else db.Trans(shift, 0))
+        _blocks[key] = block
+    return _blocks[key]
 
 
 def side_growth(shortfall: int) -> int:
