@@ -871,7 +871,7 @@ def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
             for _, _, _, words in members:
                 values = dict(word.split("=", 1) for word in words)
                 for key in total:
-                    total[key] += parse_si(values.get(key, "0"))
+                    total[key] += device_value(values.get(key, "0"))
             values = dict(word.split("=", 1) for word in params)
             values.update({key: f"{value:.6g}" for key, value in total.items()}, ng=str(len(members)))
             params = [f"{key}={value}" for key, value in values.items()]
@@ -887,7 +887,7 @@ def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
     return Wiring(devices, capacitors, stubs, resistors, wiring.given)
 
 
-def parse_si(text: str) -> float:
+def device_value(text: str) -> float:
     match = re.fullmatch(r"([0-9.eE+-]+)([fpnumk]?)", text)
     if not match:
         raise ExtractError(f"device value not understood: {text}")
@@ -907,7 +907,11 @@ def main(argv=None) -> int:
     parser.add_argument("-o", "--out", type=Path, default=Path("build/pex"), help="output folder")
     parser.add_argument("--ground", default="vss", help="net of the substrate and spiral capacitance")
     parser.add_argument("--resistance", action="store_true", help="also extract the wire resistance of every net")
+    parser.add_argument("--join-fingers", action="store_true",
+                        help="with --resistance, join each MOS device's fingers into one, as the schematic has it")
     args = parser.parse_args(argv)
+    if args.join_fingers and not args.resistance:
+        parser.error("--join-fingers needs --resistance")
 
     try:
         cells = args.cells or [path.stem for path in sorted(args.folder.glob("*.gds")) if holds_spiral(path)]
@@ -915,7 +919,7 @@ def main(argv=None) -> int:
             raise ExtractError(f"no cell in {args.folder} holds a spiral inductor")
         for cell in cells:
             extract(args.folder / f"{cell}.gds", cell, args.folder / f"{cell}.spice",
-                    args.out / f"{cell}.spice", args.out / cell, args.ground, args.resistance)
+                    args.out / f"{cell}.spice", args.out / cell, args.ground, args.resistance, args.join_fingers)
     except (ExtractError, kit.KitError) as error:
         print(f"desta.extract: error: {error}", file=sys.stderr)
         return 1

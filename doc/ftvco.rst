@@ -7,7 +7,7 @@ The core is top-biased. A PMOS mirror feeds the tank-1 centre tap from ``vdd``, 
 
 The 3f0 buffer is an NMOS differential pair on an NMOS tail mirror, with a centre-tapped load coil on its own supply ``vddb``. Its gates take the tank-2 voltage through MIM capacitors and sit at ``vddb`` through ``Rppd`` resistors. The bias mirror copies its 25 uA share of ``ibias`` at 1:2 into the tail mirror's reference, and the tail mirror copies that at 1:40, so the buffer runs at 2.0 mA. The load is de-Qed by an ``Rppd`` across each half, so it holds 3f0 over the whole band.
 
-This page covers the VCO at schematic level. The layout follows in the next step.
+The layout, its own extraction and the figures after extraction are covered under Layout and Figures after extraction below. The extracted rows are measured there once; meeting them is the next step.
 
 Ports
 -----
@@ -42,6 +42,75 @@ Ports
    * - ``t1p``, ``t1n``
      - output
      - Tank-1 nodes
+
+Layout
+------
+
+.. image:: ftvco_layout.png
+   :width: 300
+
+``desta block ftvco`` writes the whole VCO as one top cell ``ftvco`` of 304.15 by 781.3 um (237,630 um2, over the 150,000 um2 stretch row), composed of the primitives' own cells, each placed once for its schematic instance and tagged with the instance name (GDS property 1). Only kit PCells lie under the primitives. The three coils stand in one column as the design file's ``[placement]`` puts them, and everything else lies in the two bands between them and in a column left of tank 2.
+
+- The core band, 38.7 um tall between the tank-1 coil and tank 2, holds the PMOS tail mirror right under the tank-1 feed and the cross pair under the tail. The pair's drains leave at its two ends on Metal2 and climb to TopMetal1 columns that join the feed buses. Its sources leave on Metal3 and drop on TopMetal1 over Cs to the tank-2 feed, so each side's route is the mirror image of the other. Each tank-1 node's bank, bleed resistor, varactor and fixed MIM stand in a row on its side under one TopMetal1 run.
+- The buffer band between tank 2 and the load holds the buffer pair right at the load's feed, its tail mirror above it, and each side's load resistor, gate resistor and coupling capacitor beside it. ``vddb`` comes from the load's centre tap on a TopMetal2 bar over the buffer.
+- The left column holds the tap capacitor under the tap's TopMetal2 drop, the tail's filter capacitor and resistor, and the bias mirror.
+
+Every MOS primitive and every resistor keeps its own guard ring. ``make check-guard`` runs the guard-ring check on the block too (``python -m desta.checks.guard --block build/ftvco/ftvco.json``). It finds each asked ring around the devices of the placed copy that carries the instance's name.
+
+.. image:: ftvco_layout_core.png
+   :width: 700
+
+Pins
+~~~~
+
+The low-frequency ports are pins at the block's left edge, and the RF ports are pins on their own TopMetal1 routes, where a router reaches them from TopMetal2. The LEF's pins and obstructions are read from the same drawing, and signoff's lef check holds them to the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Place
+   * - ``vdd``
+     - Metal3
+     - left edge
+   * - ``vss``
+     - Metal2
+     - left edge, on the buffer band's rail
+   * - ``ibias``, ``vtune``
+     - Metal4
+     - left edge
+   * - ``sw``
+     - Metal3
+     - left edge
+   * - ``vddb``
+     - TopMetal1
+     - left edge
+   * - ``t1p``, ``t1n``
+     - TopMetal1
+     - on the tank-1 feed columns, under the coil
+   * - ``out3p``, ``out3n``
+     - TopMetal1
+     - on the load's feed routes
+
+Tank routes
+~~~~~~~~~~~
+
+The tank nets run on TopMetal1 at the width of their coil's track: 8 um for tank 1, 6 um from the pair's sources to tank 2, and 4 um for the load. The tank-1 route from the coil's ``la`` stub to the bank's top plate is 8.0 squares of TopMetal1 (three corners counted as 0.56 square each). By hand that is 144 mOhm at 18 mOhm per square, and its 665.8 um2 and 182.5 um of edge give 10.58 fF. Extracted alone by the project's extraction it reads 141 mOhm and 10.58 fF (``tests/test_ftvco_layout.py::test_tank1_route_by_hand``). The two sides add 0.28 Ohm to the tank-1 coil's own 3.03 Ohm at 8 GHz and tt, about 9 %. With the design review's 19 mA peak of tank current the 8 um route carries 2.4 mA/um. The kit's electromigration limit for TopMetal1 was not compared: the process specification on this machine is a PDF that no tool here reads as text.
+
+The tail mirror's split gate is reached through a Metal4 pin in the widest gap between its output drains (the mirror primitive's ``gate`` pin), since the output track lies on the gate strap.
+
+Views time
+~~~~~~~~~~
+
+Writing all views of the VCO (SPICE, GDS, LEF and description, without extraction) is timed against KLayout alone placing the same 263 uses of 17 kit PCell variants by ``tools/views_time.py``. VIEWS_TIME_FIGURE
+
+Extraction
+~~~~~~~~~~
+
+``desta block ftvco`` extracts the block with ``desta.extract`` into ``build/ftvco/pex/ftvco.spice`` (about 35 s), and ``signoff/ftvco.toml`` names that netlist as the cell's ``extracted``. Magic extracts the layout with each spiral cut to its stubs, first for the devices and capacitances, then with ``extresist`` for the wire resistance of every net. The spirals come back as the project's model with their metal capacitance, each inside a small subcircuit named after its instance, so that the ``edges`` bench's coupling lines (``l.xdut.xtank1.xl1.l1``) find them as in the schematic. Each MOS device's fingers are joined into one device of their total width and finger count on the first finger's wire pieces, as the schematic draws them, and Magic's resistor network (33,947 resistors) is reduced exactly to about 1,000 between the nodes that devices, labels and stubs hold. Metal that only capacitors touch, such as a resistor's body, is tied to ``vss`` through 1e15 Ohm.
+
+The extracted netlist holds the devices, the wiring capacitance to substrate and between nets, the wire resistance of every net, and the spirals with their metal capacitance. It leaves out the coils' coupling to each other (the ``edges`` bench adds it as K elements), the inductance of the routes, the resistance between the fingers of one device inside its primitive, and the kit model's per-finger edge terms. Joining the fingers was measured against the netlist that keeps every finger on its own wire piece, at tt: EXTRACTION_DIFFERENCE
 
 Schematic
 ---------

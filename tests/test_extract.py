@@ -789,3 +789,72 @@ def test_node_at_reach():
     print(caught.value)
     with pytest.raises(extract.ExtractError, match="its net m has no node"):
         extract.node_at(label_at_origin(), "m", inside, nets)
+
+
+# Fingers joined for simulation
+
+def finger(name, drain, gate, source, width):
+    return (name, [drain, gate, source, "vss__1"], "sg13_lv_nmos",
+            [f"ad={width * 0.2:.3g}p", "pd=1u", "as=0", "ps=0", f"w={width}u", "l=0.13u"])
+
+
+@pytest.mark.parametrize("widths", [(5, 3), (3, 5)], ids=["wide-first", "narrow-first"])
+def test_fingers_joined(widths):
+    """Two fingers of one device, drain and source swapped on the second, become one device of the
+    total width and two fingers on the first finger's pieces; a third device on other nets stays."""
+    wiring = extract.Wiring(
+        devices=[finger("X1", "d__1", "g", "s__1", widths[0]), finger("X2", "s__2", "g", "d__2", widths[1]),
+                 finger("X3", "d__1", "h", "s__1", 4)],
+        capacitors=[("d__1", "vss", 1e-15)], stubs={},
+        resistors=[("d__1", "d__2", 2.0), ("s__1", "s__2", 3.0)])
+    joined = extract.join_fingers(wiring, {"g"})
+    print(f"widths {widths}: {joined.devices}")
+    assert len(joined.devices) == 2
+    name, nodes, model, params = joined.devices[0]
+    values = dict(word.split("=") for word in params)
+    assert (name, nodes) == ("X1", ["d__1", "g", "s__1", "vss__1"])
+    assert float(values["w"]) == pytest.approx((widths[0] + widths[1]) * 1e-6)
+    assert values["ng"] == "2" and values["l"] == "0.13u"
+    assert float(values["ad"]) == pytest.approx(widths[0] * 0.2e-12 + widths[1] * 0.2e-12)
+    assert joined.devices[1][0] == "X3"
+
+    # The pieces that no device holds any longer are reduced away
+    assert joined.resistors == []
+
+
+def test_fingers_of_other_lengths_stay_apart():
+    first = finger("X1", "d", "g", "s", 2)
+    second = ("X2", ["d", "g", "s", "vss__1"], "sg13_lv_nmos", ["w=2u", "l=0.5u"])
+    joined = extract.join_fingers(extract.Wiring([first, second], [], {}), set())
+    print(f"l 0.13u and 0.5u: {len(joined.devices)} devices")
+    assert len(joined.devices) == 2
+
+
+def test_garbled_finger_width_fails():
+    bad = ("X1", ["d", "g", "s", "b"], "sg13_lv_nmos", ["w=5q", "l=0.13u"])
+    wiring = extract.Wiring([bad, finger("X2", "d", "g", "s", 1)], [], {})
+    wiring.devices[1] = ("X2", ["d", "g", "s", "b"], "sg13_lv_nmos", ["w=1u", "l=0.13u"])
+    with pytest.raises(extract.ExtractError, match="not understood: 5q"):
+        extract.join_fingers(wiring, set())
+
+
+def test_base_net():
+    print("pieces to nets: t1p__3, a_728_75712___1, vss")
+    assert extract.base_net("t1p__3") == "t1p"
+    assert extract.base_net("a_728_75712___1") == "a_728_75712_"
+    assert extract.base_net("vss") == "vss"
+
+
+def test_floating_metal_gets_a_path(wired):
+    """Metal that only capacitors touch (a resistor's body) gets a resistor to ground, so that the
+    operating point has a DC path; every other node is held by a device or a wire."""
+    text = wired.output.read_text()
+    lines = [line.split() for line in text.splitlines() if line and line[0] in "RCX"]
+    loose = [words for words in lines if words[0].startswith("Rfloat")]
+    held = {node for words in lines if not words[0].startswith(("C", "Rfloat"))
+            for node in words[1:] if "=" not in node}
+    capacitor_nodes = {node for words in lines if words[0].startswith("C") for node in words[1:3]}
+    print(f"{len(loose)} floating nodes tied, {len(capacitor_nodes)} capacitor nodes")
+    for words in loose:
+        assert float(words[3]) == extract.FLOAT_OHM
+    assert capacitor_nodes <= held | {words[1] for words in loose}

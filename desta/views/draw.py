@@ -25,7 +25,7 @@ class Canvas:
     def rect(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
         if x1 % kit.GRID or y1 % kit.GRID or x2 % kit.GRID or y2 % kit.GRID:
             raise ValueError(f"{layer} box ({x1}, {y1}; {x2}, {y2}) nm is off the {kit.GRID} nm drawing grid")
-        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        box = db.Box(x1, y1, x2, y2)
         self.shapes(layer).insert_box(box)
         return box
 
@@ -79,14 +79,15 @@ class Canvas:
         return self.cuts(cut, box, size, space, endcap, narrow)
 
     def copy_to(self, layout: db.Layout, name: str) -> "Canvas | None":
-        """This drawing again as a new cell of another layout, or None where a child is not a kit PCell.
+        """This drawing again as a new cell of another layout, or None where a child is not a kit PCell
+        or the database units differ.
 
         Each PCell child is made again from its library with the same parameters, so that it stays a
         PCell. Cell.copy_tree would turn it into a plain cell, and the extraction finds the spirals by
         their PCell declaration.
         """
         children = list(self.cell.each_inst())
-        if not all(child.is_pcell() and child.cell.library() for child in children):
+        if layout.dbu != self.layout.dbu or not all(child.is_pcell() and child.cell.library() for child in children):
             return None
         cell = layout.create_cell(name)
         for index in self.layout.layer_indexes():

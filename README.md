@@ -62,7 +62,7 @@ The first command writes `build/xpair/xpair.spice`, `.gds`, `.lef` and `.json` (
 | `CmimBank` (`cmim`) | kit `cmim` PCells (`cap_cmim`) and an `sg13_lv_nmos` switch | `top sw vss`, or `top bottom sw vss` with `--bottom port` | Row of MIM units joined on TopMetal1 above one switch row, bottom plates on Metal5 to the switch drain |
 | `Mim` (`mim`) | kit `cmim` PCells (`cap_cmim`) | `top bottom` | Near-square array of MIM units, top plates on a TopMetal1 rail above it, bottom plates on one Metal5 plate with a pin strip below it, no ring |
 | `Rppd` (`rppd`) | kit `rppd` PCell segments | `a b vss` | Straight segments side by side, joined in series by Metal1 straps at alternate ends, from a target `r` or from `l` and `segments` |
-| `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode or `gate` with `gates="split"` | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion. With `gates="split"` the output gates are contacted above the row on their own port `gate`, which you feed from `ref` through a filter outside the cell |
+| `Mirror` (`mirror`) | `sg13_lv_nmos` or `sg13_lv_pmos` | `ref out vss` or `ref out vdd`, with `casc` before the supply in a cascode or `gate` with `gates="split"` | Reference units spread through the output units about one centroid, dummies at both ends, cascode fingers in the same diffusion. With `gates="split"` the output gates are contacted above the row on their own port `gate`, a Metal4 pin in the widest gap between the output drains, which you feed from `ref` through a filter outside the cell |
 
 The kit has no model for its spirals, so `models/inductors.lib` holds the project's own, described in the inductor datasheet. Magic cannot extract them either, so `desta/extract.py` writes the extracted netlist of every cell that holds one.
 
@@ -84,7 +84,7 @@ A block is composed of primitives and writes its SPICE subcircuit by instantiati
 desta block ftvco --spec spec/ftvco.toml -o build/ftvco
 ```
 
-The command writes `build/ftvco/ftvco.spice` and `ftvco.json` (the description) and says which views are not built yet. The netlist holds the whole VCO: the core, tank 2, and the 3f0 buffer with its load coil on `vddb`. The design file's `[placement]` table gives the centre, turn and mirror of each coil, from which `python -m desta.analysis.coupling` computes their mutual inductances for the `edges` bench. A missing, garbled or out-of-range design file stops the command with status 2 and names the field, for example `core.nf` or `placement.load.angle`. In Python:
+The command writes `build/ftvco/ftvco.spice`, `ftvco.json` (the description), `ftvco.gds` and `ftvco.lef`, then extracts the layout with its wire resistance into `build/ftvco/pex/ftvco.spice` (about 35 s; `--no-pex` leaves that out). It prints the time of each slow step. The netlist holds the whole VCO: the core, tank 2, and the 3f0 buffer with its load coil on `vddb`. The design file's `[placement]` table gives the centre, turn and mirror of each coil, from which `python -m desta.analysis.coupling` computes their mutual inductances for the `edges` bench. A missing, garbled or out-of-range design file stops the command with status 2 and names the field, for example `core.nf` or `placement.load.angle`. In Python:
 
 ```python
 import dataclasses
@@ -97,18 +97,18 @@ wider = dataclasses.replace(vco, core=CrossPair(w=96e-6, nf=48))
 wider.write_spice("build/ftvco_wide")
 ```
 
-`signoff/ftvco.toml` runs the `tune`, `startup` and `edges` benches on the schematic until the layout exists. The VCO datasheet gives the design, its figures and the runs that made them.
+`signoff/ftvco.toml` runs drc, lvs, lef and pex on the `ftvco` cell and the `tune`, `startup` and `edges` benches on its extracted netlist. The VCO datasheet gives the design, its figures and the runs that made them.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make` | Install, write every view of `spec/prims.toml` and the VCO's netlist, and extract the coils |
+| `make` | Install, write every view of `spec/prims.toml` and of the VCO, and extract the cells with coils and the VCO |
 | `make test` | Run the tests |
-| `make gds lef` | Write the views |
+| `make gds lef` | Write the views of every primitive and block |
 | `make models` | Regenerate `models/inductors.lib` from `desta/analysis/inductor.py` |
-| `make pex` | Extract every cell that holds a spiral inductor into `build/pex` |
-| `make check-guard` | Require a closed tie ring (ptap, or ntap in NWell around PMOS) around every primitive created with one; an inductor's ring may be cut once, by at most 2 um |
+| `make pex` | Extract every primitive that holds a spiral inductor into `build/pex`; the VCO is extracted with its views |
+| `make check-guard` | Require a closed tie ring (ptap, or ntap in NWell around PMOS) around every primitive created with one; an inductor's ring may be cut once, by at most 2 um; on the VCO, around each placed primitive that its description asks a ring of |
 | `make study` | Install matplotlib and redraw the plots of the Re{Yin} study |
 | `make em` | Install the field solver and run the inductor study of `spec/em.toml` from scratch (outside CI) |
 | `make vco-study` | Run the studies behind the VCO datasheet: tail ratio, tail noise, band against wiring, margin with RF-model varactors, coil coupling and its signs, rejection and 3f0 swing against vtune with their plot (`JOBS=N` runs N simulations at once) |
