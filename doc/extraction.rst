@@ -6,9 +6,9 @@ Magic cannot extract the kit's spiral inductors, so ``desta.extract`` writes the
 You run it on a folder that holds ``CELL.gds`` and the schematic ``CELL.spice``::
 
    python -m desta.extract build/prims -o build/pex                 # every cell with a spiral
-   python -m desta.extract build/ftvco ftvco -o build/ftvco/pex --resistance
+   python -m desta.extract build/ftvco ftvco -o build/ftvco/pex --resistance --join-fingers
 
-From Python, ``extract(gds, cell, schematic, output, work, ground="vss", resistance=False)`` does the same for one cell and returns a summary of what the netlist holds.
+From Python, ``extract(gds, cell, schematic, output, work, ground="vss", resistance=False, joined=False)`` does the same for one cell and returns a summary of what the netlist holds. ``desta block ftvco`` runs it on the VCO with resistance and joined fingers.
 
 What the netlist holds
 ----------------------
@@ -46,6 +46,8 @@ At 8 and 24 GHz the resistance of the tank's routes is loss, so ``--resistance``
 
 Magic writes thousands of small resistors for a via array or a guard ring. They are reduced to the nodes that matter (device terminals, spiral stubs, labels and capacitor nodes) by exact star-mesh elimination, fewest neighbours first. A node with more than 16 neighbours is kept, so that the reduction stays fast. The header of the netlist gives both counts.
 
+With ``--join-fingers`` the fingers of each MOS device (same model, length and nets, with drain and source taken either way round) become one device of their total width and finger count, on the first finger's wire pieces, as the schematic draws them. The network is then reduced again to the nodes that the joined devices hold. That leaves out the wire resistance between the fingers of one device inside its primitive, and the kit model's per-finger edge terms; the VCO datasheet gives the difference that this makes. Metal that only capacitors touch, such as the body of a resistor, is tied to ground through 1e15 ohm, so that the operating point has a DC path.
+
 The piece of a net at its label keeps the net's name, and the other pieces are numbered ``NET__1``, ``NET__2`` and so on. Ports keep their names, so the netlist still fits the schematic's instance line.
 
 What it leaves out
@@ -56,6 +58,7 @@ What it leaves out
 * Inductance of the routes. Only their resistance and capacitance are extracted.
 * The spread of a net's capacitance along its resistance, which sits at one node of each net.
 * Resistance of a net with neither a label nor a transistor's source or drain, such as an unlabelled gate net, which stays one node.
+* With ``--join-fingers``, the resistance between the fingers of one device.
 
 Hand check
 ----------

@@ -103,14 +103,14 @@ The tail mirror's split gate is reached through a Metal4 pin in the widest gap b
 Views time
 ~~~~~~~~~~
 
-Writing all views of the VCO (SPICE, GDS, LEF and description, without extraction) is timed against KLayout alone placing the same 263 uses of 17 kit PCell variants by ``tools/views_time.py``. VIEWS_TIME_FIGURE
+Writing all views of the VCO (SPICE, GDS, LEF and description, without extraction) is timed against KLayout alone placing the same 263 uses of 17 kit PCell variants by ``tools/views_time.py``, which alternates the two and takes the least of five repeats of each. On 2026-12-21 (commit after f373a0d, eight cores, other work running) the views took 0.359 s and KLayout alone 0.133 s, a ratio of 2.7 against the aim of at most 3. Four more runs gave 2.65 to 2.90, and runs on a quiet machine before the repeats alternated went up to 3.4, because KLayout alone gains more from a quiet machine. Most of the views' own time is the kit's PCells, the cut arrays of the guard rings and mirrors, and the LEF writer.
 
 Extraction
 ~~~~~~~~~~
 
 ``desta block ftvco`` extracts the block with ``desta.extract`` into ``build/ftvco/pex/ftvco.spice`` (about 35 s), and ``signoff/ftvco.toml`` names that netlist as the cell's ``extracted``. Magic extracts the layout with each spiral cut to its stubs, first for the devices and capacitances, then with ``extresist`` for the wire resistance of every net. The spirals come back as the project's model with their metal capacitance, each inside a small subcircuit named after its instance, so that the ``edges`` bench's coupling lines (``l.xdut.xtank1.xl1.l1``) find them as in the schematic. Each MOS device's fingers are joined into one device of their total width and finger count on the first finger's wire pieces, as the schematic draws them, and Magic's resistor network (33,947 resistors) is reduced exactly to about 1,000 between the nodes that devices, labels and stubs hold. Metal that only capacitors touch, such as a resistor's body, is tied to ``vss`` through 1e15 Ohm.
 
-The extracted netlist holds the devices, the wiring capacitance to substrate and between nets, the wire resistance of every net, and the spirals with their metal capacitance. It leaves out the coils' coupling to each other (the ``edges`` bench adds it as K elements), the inductance of the routes, the resistance between the fingers of one device inside its primitive, and the kit model's per-finger edge terms. Joining the fingers was measured against the netlist that keeps every finger on its own wire piece, at tt: EXTRACTION_DIFFERENCE
+The extracted netlist holds the devices, the wiring capacitance to substrate and between nets, the wire resistance of every net, and the spirals with their metal capacitance. It leaves out the coils' coupling to each other (the ``edges`` bench adds it as K elements), the inductance of the routes, the resistance between the fingers of one device inside its primitive, and the kit model's per-finger edge terms. Joining the fingers was measured against the netlist that keeps every finger on its own wire piece, with the start-up bench at tt, vtune 0 and the switch on (``signoff sim signoff/ftvco.toml startup --corner tt --samples 0``, 2026-12-21). The joined netlist gives a margin of 1.54 and a resonance of 7.02 GHz, the per-finger one 1.79 and 6.54 GHz. The kit's model gives every finger its own edge capacitance, so the per-finger netlist holds more varactor and pair capacitance and resonates 7 % lower. One start-up run of the per-finger netlist (517 devices, 6,477 resistors) takes about 130 s against 18 s joined, and the joined netlist is the one that CI can run over 30 mismatch samples. The next step must meet the band with this difference in hand.
 
 Schematic
 ---------
@@ -328,6 +328,49 @@ The design therefore allows for 50 fF of wiring a side before the band's top fal
 The buffer pair's gates take the tank-2 voltage through 152 fF of MIM, several times their own capacitance, and sit at ``vddb`` through 5 kOhm. The coupling corner, about 0.2 GHz, lies far below f0. With its gates at the supply, the pair's sources sit one Vgs under ``vddb``, so the tail mirror's output keeps 0.35 V at slow and 0.49 V at fast at the operating point (``tests/test_ftvco.py``). The plan's sketch biased the gates at 0.55 V, where the tail node sat below ground. The drains sit at ``vddb`` through the load coil's centre tap, so each pair device has about 0.8 V of Vds at rest, and output swings of a few hundred mVpp keep it in saturation.
 
 The tail mirror copies its reference at 1:40, but both it and the bias mirror see more drain voltage at their outputs than at their diodes, so the buffer draws 2.0 mA at slow, 2.1 mA at tt and 2.3 mA at fast.
+
+Figures after extraction
+------------------------
+
+These are the rows measured once on the extracted netlist, from ``signoff run signoff/ftvco.toml`` (signoff 1.6c, run on 2026-12-21 on commit ffa333b, with the extraction described under Layout). The schematic figures are those of the tables above. The band, tuning range, core current and stress rows pass after extraction; start-up margin, rejection and 3f0 swing do not, and stand in ``signoff/pending`` with these figures. Meeting them is the next step.
+
+.. list-table:: Schematic to extracted, each corner without mismatch
+   :header-rows: 1
+
+   * - Corner
+     - f0 low (GHz)
+     - f0 high (GHz)
+     - Tuning range (%)
+     - Start-up margin
+     - Rejection low / high (dB)
+     - 3f0 swing low / high (mVpp)
+   * - tt
+     - 7.279 to 7.291
+     - 8.856 to 8.696
+     - 19.56 to 17.57
+     - 5.07 to 1.54
+     - 31.55 / 30.02 to 2.52 / 12.31
+     - 466 / 575 to 11.9 / 58.3
+   * - slow
+     - 7.362 to 7.193
+     - 8.906 to 8.699
+     - 18.98 to 18.95
+     - 3.28 to 1.26
+     - 27.31 / 27.53 to 0.03 / 7.61
+     - 261 / 394 to 6.5 / 30.2
+   * - fast
+     - 7.200 to 7.304
+     - 8.813 to 8.672
+     - 20.15 to 17.12
+     - 6.69 to 1.68
+     - 33.69 / 30.55 to 7.17 / 15.12
+     - 605 / 653 to 22.6 / 83.4
+
+Over 30 mismatch samples at tt the start-up margin reads 1.51 to 1.57 and the rejection 1.15 to 3.95 dB after extraction. The core current reads 1.94 to 1.96 mA at 1.2 V and the largest stress 1.273 V at fast, both within their rows.
+
+Two shifts dominate. The start-up margin falls because the varactors' differential current flows from one side's control bar to the other's through the 0.6 um Metal4 ``vtune`` line along the core band, about 25 Ohm by its drawn width and length. Extracting the same layout with ``vtune`` as one node gives a margin of 3.13 at tt instead of 1.54, and a loss conductance of 1.20 mS instead of 2.40 mS (``signoff sim ... startup --corner tt --samples 0``, 2026-12-21). The ``vss`` rail and the bank's bottom plates cost little in the same test (1.58 and 1.56). Tank 2 leaves 3f0 because the source routes and the TopMetal2 lanes around tank 2 to the coupling capacitors load the sources, so the rejection and the 3f0 swing collapse at every corner. The fixes belong to the next step: a wide, short connection between the two varactors' control bars, and coupling capacitors and Cs sized with the extracted wiring.
+
+The band stays inside its rows: f0's low end reads 7.19 to 7.30 GHz and the high end 8.67 to 8.70 GHz after extraction, against the 8.0 and 8.0 GHz limits.
 
 Tank 2 and the load over the band
 ---------------------------------

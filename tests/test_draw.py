@@ -197,6 +197,15 @@ def test_rect_off_grid_refused(corner):
     assert drawing.cell.is_empty()
 
 
+@pytest.mark.parametrize("corners", [(-20, 0, 100, 50), (100, 50, -20, 0), (-20, 50, 100, 0), (100, 0, -20, 50)])
+def test_rect_corners_in_any_order(corners):
+    drawing = canvas()
+    box = drawing.rect("Metal1", *corners)
+    drawn = [shape.box for shape in drawing.shapes("Metal1").each()]
+    print(f"corners {corners}: {box}")
+    assert box == db.Box(-20, 0, 100, 50) and drawn == [box]
+
+
 def test_place_off_grid_refused():
     drawing = canvas()
     child = drawing.layout.create_cell("child")

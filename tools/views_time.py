@@ -17,7 +17,7 @@ from desta.block import DesignError, FtVco, read_design
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "ftvco.toml"
-REPEATS = 3
+REPEATS = 5
 
 # Largest ratio of the views' time to KLayout's that the requirement allows. It is printed, not enforced.
 LIMIT = 3.0
@@ -135,16 +135,9 @@ def measure(spec: Path, folder: Path, repeats: int) -> dict:
     gc.collect()
     print(f"views_time: {FtVco.name} from {spec}, least of {repeats} repeat(s), kit library loaded beforehand")
 
-    # Write the views, each repeat from a new VCO whose layouts are freed before the next
-    views, built = [], []
-    for repeat in range(1, repeats + 1):
-        seconds, count = write_views(spec, folder / f"repeat{repeat}")
-        gc.collect()
-        views.append(seconds)
-        built.append(count)
-        print(f"views: repeat {repeat}, {seconds:.3f} s to build and write all, {count} kit PCell variants built")
-
-    # Collect the PCells of the written layout
+    # Collect the PCells of a first written layout
+    seconds, count = write_views(spec, folder / "repeat1")
+    gc.collect()
     gds = folder / "repeat1" / f"{FtVco.name}.gds"
     uses = pcell_uses(gds, FtVco.name)
     gc.collect()
@@ -152,20 +145,26 @@ def measure(spec: Path, folder: Path, repeats: int) -> dict:
     kinds = Counter(use.name for use in uses)
     print(f"pcells: {len(uses)} uses of {variants} variants in {gds.name} "
           f"({', '.join(f'{name} {count}' for name, count in sorted(kinds.items()))})")
-    for repeat, count in enumerate(built, 1):
-        require_built(f"views repeat {repeat}", count, variants)
 
-    # Place the same PCells with KLayout alone
-    klayout = []
+    # Alternate the two, so that a change of the machine's load bears on both alike; each views repeat
+    # builds a new VCO whose layouts are freed before the next
+    views, klayout = [], []
     for repeat in range(1, repeats + 1):
-        seconds, held, count = place_pcells(uses)
+        if repeat > 1:
+            seconds, count = write_views(spec, folder / f"repeat{repeat}")
+            gc.collect()
+        require_built(f"views repeat {repeat}", count, variants)
+        views.append(seconds)
+        print(f"views: repeat {repeat}, {seconds:.3f} s to build and write all, {count} kit PCell variants built")
+
+        seconds_alone, held, built = place_pcells(uses)
         gc.collect()
         if held != variants:
             raise BenchmarkError(f"klayout repeat {repeat}: the layout holds {held} variants, not the {variants} "
                                  f"of {gds.name}")
-        require_built(f"klayout repeat {repeat}", count, variants)
-        klayout.append(seconds)
-        print(f"klayout: repeat {repeat}, {seconds:.3f} s, {count} kit PCell variants built")
+        require_built(f"klayout repeat {repeat}", built, variants)
+        klayout.append(seconds_alone)
+        print(f"klayout: repeat {repeat}, {seconds_alone:.3f} s, {built} kit PCell variants built")
 
     result = summary(views, klayout)
     return {"cell": FtVco.name, "spec": str(spec), "writer": f"{FtVco.__name__}.write_all", "repeats": repeats,

@@ -20,10 +20,8 @@ def rects(region: db.Region, clear: db.Region) -> list[db.Box]:
 
     A piece with slanted edges, such as a spiral turn, is covered by its bounding box.
     """
-    covered = db.Region()
-    for polygon in region.each_merged():
-        covered.insert(polygon if polygon.is_rectilinear() else polygon.bbox())
-    covered = (covered - clear).merged()
+    merged = region.merged()
+    covered = (merged.rectilinear() + merged.non_rectilinear().extents() - clear).merged()
     boxes = []
     for piece in covered.decompose_convex():
         if piece.area() != piece.bbox().area():

@@ -125,4 +125,5 @@ wider.write_spice("build/ftvco_wide")
 | `benches/` | ngspice decks that `signoff` runs, and the half-circuit deck of the Re{Yin} study, which `desta.analysis.yin` runs |
 | `signoff/` | Sign-off configurations, the locked limits files and `pending` |
 | `tests/` | Tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `doc/` | Design review table, datasheets and studies |
+| `doc/` | Design review table, datasheets (`ftvco.rst` with its layout, `extraction.rst` for the own extraction) and studies |
+| `tools/` | `views_time.py`, which times writing the VCO's views against KLayout placing the same PCells |
