@@ -13,10 +13,11 @@ extraction and the Re{Yin} study.
 (``coil_tank1_q`` and ``varactor_c_ratio``) at every corner on the extracted cells. Its ``pair`` bench
 prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, and its ``cmim`` bench the
 switched bank.
-The VCO is built at schematic level (VCO datasheet): ``signoff run signoff/ftvco.toml`` runs its
-``tune``, ``startup`` and ``edges`` benches on the schematic at every corner. The ``pnoise`` bench and the
-layout are not built yet, so some rows below name a test that does not exist yet. Every part that is
-missing stands in ``signoff/pending`` with its reason.
+The VCO is laid out (VCO datasheet, Layout): ``signoff run signoff/ftvco.toml`` runs drc, lvs, lef and
+pex on the ``ftvco`` cell and its ``tune``, ``startup`` and ``edges`` benches on the own extracted netlist at
+every corner. The start-up margin, rejection and 3f0 swing rows miss after extraction and stand in
+``signoff/pending`` with their figures. The ``pnoise`` bench is not built yet, so some rows below name a
+test that does not exist yet. Every part that is missing stands in ``signoff/pending`` with its reason.
 
 First design review
 -------------------

@@ -103,7 +103,7 @@ The tail mirror's split gate is reached through a Metal4 pin in the widest gap b
 Views time
 ~~~~~~~~~~
 
-Writing all views of the VCO (SPICE, GDS, LEF and description, without extraction) is timed against KLayout alone placing the same 263 uses of 17 kit PCell variants by ``tools/views_time.py``, which alternates the two and takes the least of five repeats of each. On 2026-12-21 (commit after f373a0d, eight cores, other work running) the views took 0.359 s and KLayout alone 0.133 s, a ratio of 2.7 against the aim of at most 3. Four more runs gave 2.65 to 2.90, and runs on a quiet machine before the repeats alternated went up to 3.4, because KLayout alone gains more from a quiet machine. Most of the views' own time is the kit's PCells, the cut arrays of the guard rings and mirrors, and the LEF writer.
+Writing all views of the VCO (SPICE, GDS, LEF and description, without extraction) is timed against KLayout alone placing the same 263 uses of 17 kit PCell variants by ``tools/views_time.py``, which alternates the two and takes the least of five repeats of each. On 2026-12-21 (the code of commit c86d9ea, eight cores, other work running) the views took 0.359 s and KLayout alone 0.133 s, a ratio of 2.7 against the aim of at most 3. Four more runs gave 2.65 to 2.90, and runs on a quiet machine before the repeats alternated went up to 3.4, because KLayout alone gains more from a quiet machine. Most of the views' own time is the kit's PCells, the cut arrays of the guard rings and mirrors, and the LEF writer.
 
 Extraction
 ~~~~~~~~~~

@@ -83,6 +83,17 @@ def test_place_refuses_name_twice():
         board.place(resistor(), X + 20, Y)
 
 
+def test_place_refuses_overlap():
+    board = Board("block")
+    first = board.place(resistor("Xone"), X, Y)
+    width = first.box.width() / 1000
+    print(f"cells {width:g} um wide, the second placed 5 nm into the first and then touching it")
+    with pytest.raises(ValueError, match="Xtwo would overlap Xone"):
+        board.place(resistor("Xtwo"), X + width - 0.005, Y)
+    assert len(list(board.cell.each_inst())) == 1
+    board.place(resistor("Xtwo"), X + width, Y)
+
+
 def test_part_cell_drawn_once():
     board = Board("block")
     board.place(resistor("Xone"), X, Y)

@@ -384,3 +384,34 @@ def test_tank1_route_by_hand(views, tmp_path):
                 if {first, second} & wire and {first, second} - wire - {"vss"}]
     assert ohm == pytest.approx(hand_ohm, rel=0.2)
     assert farad == pytest.approx(hand_farad, rel=0.2)
+
+
+# Design files whose layout must still build, or be refused by name
+
+def variant(tmp_path: Path, old: str, new: str) -> Path:
+    text = DESIGN.read_text()
+    assert old in text, old
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    pytest.param('w = "64u"\nl = "0.13u"\nnf = 32', 'w = "4u"\nl = "0.13u"\nnf = 4', id="pair-a-sixteenth"),
+    pytest.param('w = "8.6u"\nl = "8.6u"\n', 'w = "8.6u"\nl = "8.6u"\ncount = 4\ncolumns = 4\n', id="cs-four-in-a-row"),
+])
+def test_variant_builds_without_overlap(tmp_path, old, new):
+    """The pair's and Cs's routes follow their cells' sizes, so the faults' designs still draw."""
+    vco = read_design(FtVco, variant(tmp_path, old, new))
+    board = vco.drawing
+    boxes = {name: placed.box for name, placed in board.placed.items()}
+    print(f"{len(boxes)} cells placed, block {board.cell.bbox().width() / 1000:g} by "
+          f"{board.cell.bbox().height() / 1000:g} um")
+    assert set(boxes) == {instance.name for instance in vco.wired()}
+
+
+def test_cs_too_tall_refused(tmp_path):
+    vco = read_design(FtVco, variant(tmp_path, 'w = "8.6u"\nl = "8.6u"\n', 'w = "17.2u"\nl = "17.2u"\n'))
+    with pytest.raises(Exception, match="field 'layout': Cs .* does not fit between the pair and tank 2"):
+        vco.drawing
+    print("a 17.2 um Cs is refused by name")

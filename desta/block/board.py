@@ -72,9 +72,13 @@ class Board:
         orient = db.Trans(turn // 90, mirror, 0, 0)
         moved = cell.bbox().transformed(orient)
         trans = db.Trans(turn // 90, mirror, nm(x) - moved.left, nm(y) - moved.bottom)
+        placed = Placed(instance, cell.bbox().transformed(trans))
+        for other in self.placed.values():
+            common = placed.box & other.box
+            if not common.empty() and common.area() > 0:
+                raise ValueError(f"{instance.name} would overlap {other.instance.name} as placed")
         placed_instance = self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
         placed_instance.set_property(INSTANCE_KEY, instance.name)
-        placed = Placed(instance, cell.bbox().transformed(trans))
         for pin in pins:
             placed.pins.setdefault(pin.port, []).append(Pin(pin.port, pin.metal, pin.box.transformed(trans)))
         self.placed[instance.name] = placed

@@ -92,7 +92,10 @@ class FtVco(Block):
             self.fail("bank", "the bottom plates need their port (bottom port) for the bleed resistor")
 
     def draw(self, board) -> None:
-        ftvco_draw.draw(self, board)
+        try:
+            ftvco_draw.draw(self, board)
+        except ValueError as error:
+            raise DesignError(self.name, "layout", str(error)) from None
 
     def instances(self) -> list[Instance]:
         parts = [

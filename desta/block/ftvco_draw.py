@@ -12,16 +12,16 @@ LOAD_ROUTE = 4.0
 # Spacing kept between placed cells, in um
 GAP = 2.5
 
-# Block's left edge, where the low-frequency ports are, and the tank-1 ring's strap to vss, in um
-# from the tank-1 centre
-LEFT_EDGE = -170.0
-LEFT_STRAP = -120.0
+# Least distance of each source capacitor from the block's centre line, in um
+CS_INNER = 14.0
 
-# Columns in um of the tap's drop to its capacitor, the tail gate's, the bias current's and the supply's
-TAP_X = -95.0
-TAILG_X = -112.5
-IBIAS_X = -130.0
-VDD_X = -124.0
+# Block's left edge, where the low-frequency ports are, the tank-1 ring's strap to vss, and the columns
+# of the tap's drop to its capacitor, the tail gate, the bias current and the supply, in um from the
+# tank-1 centre. They are laid out for a tank-1 row that ends at ROW_WEST; a longer row moves them left.
+ROW_WEST = -105.0
+LEFT = {"edge": -170.0, "strap": -120.0, "tap": -95.0, "tailg": -112.5, "ibias": -130.0, "vdd": -124.0}
+
+# Column of vddb's rise from its bar to the left edge, in um
 VDDB_X = -8.0
 
 
@@ -30,7 +30,10 @@ def draw(vco, board: Board) -> None:
     coils = place_coils(vco, board, parts)
     core = draw_core(board, parts, coils)
     draw_tank1_sides(board, parts, core)
-    draw_core_wiring(board, core, coils, LEFT_EDGE)
+    shift = min(0.0, core["row_p"]["fixed"].box.left / 1000 - ROW_WEST)
+    left = {name: x + shift for name, x in LEFT.items()}
+    core["left"] = left
+    draw_core_wiring(board, core, coils, left["edge"])
     buffer = draw_buffer(board, parts, coils)
     draw_bias(board, parts, core, buffer, coils)
     draw_links(board, core, buffer, coils)
@@ -61,10 +64,14 @@ def draw_core(board: Board, parts: dict, coils: dict) -> dict[str, Placed]:
 
     # Source capacitors between the pair and tank 2, beside the tank-2 feed
     cs_cell = board.part_cell(parts["Xcs_p"].part)[0].bbox()
+    if floor + cs_cell.height() / 1000 > core.box.bottom / 1000 - GAP:
+        raise ValueError(f"Cs ({cs_cell.height() / 1000:g} um tall) does not fit between the pair and tank 2, "
+                         f"{core.box.bottom / 1000 - GAP - floor:g} um")
+    cs_inner = max(CS_INNER, tank2.pin("la").right / 1000 + GAP)
     for side, sign in (("p", 1), ("n", -1)):
-        inner = 14.0
-        x = inner if sign > 0 else -inner - cs_cell.width() / 1000
+        x = cs_inner if sign > 0 else -cs_inner - cs_cell.width() / 1000
         placed[f"cs_{side}"] = board.place(parts[f"Xcs_{side}"], x, floor, 0, False)
+    cs_outer = cs_inner + cs_cell.width() / 1000
 
     # Tank-1 feeds down to the t1 buses over the tail
     bus_top = top + GAP - 1.0
@@ -80,8 +87,11 @@ def draw_core(board: Board, parts: dict, coils: dict) -> dict[str, Placed]:
         source = core.pin("sb" if sign < 0 else "sa")
         end_drain = drain.left if sign < 0 else drain.right
         end_source = source.left if sign < 0 else source.right
-        source_stack = (end_source / 1000 + sign * 3.5, end_source / 1000 + sign * 6.5)
-        drain_stack = (end_drain / 1000 + sign * 11.5, end_drain / 1000 + sign * 14.5)
+        # Stacks past the pair's ends, the sources' beyond Cs and the drains' beyond the sources'
+        source_inner = max(abs(end_source) / 1000 + 3.5, cs_outer + 0.5)
+        drain_inner = max(abs(end_drain) / 1000 + 11.5, source_inner + 7.7)
+        source_stack = (sign * source_inner, sign * (source_inner + 3.0))
+        drain_stack = (sign * drain_inner, sign * (drain_inner + 3.0))
 
         # Drain: Metal2 past the source stack, then a stack to TopMetal1 and up to the bus
         middle = drain.center().y / 1000
@@ -124,7 +134,9 @@ def draw_tank1_sides(board: Board, parts: dict, core: dict) -> None:
     pair = core["core"].box
     for side, sign in (("p", -1), ("n", 1)):
         turn, mirror = (0, False) if sign < 0 else (180, True)
-        edge = pair.left / 1000 - 19.5 if sign < 0 else pair.right / 1000 + 19.5
+        column = core[f"column_{side}"]
+        reach = max(abs(pair.left if sign < 0 else pair.right) / 1000 + 19.5, max(map(abs, column)) + 2.6)
+        edge = sign * reach
         row = core.setdefault(f"row_{side}", {})
         for field in ("bank", "bleed", "varactor", "fixed"):
             cell = board.part_cell(parts[f"X{field}_{side}"].part)[0].bbox()
@@ -136,7 +148,6 @@ def draw_tank1_sides(board: Board, parts: dict, core: dict) -> None:
         # One TopMetal1 run over the row, joined to the drain column, with the varactor gates stacked up
         fixed = row["fixed"].box
         outer = fixed.left / 1000 if sign < 0 else fixed.right / 1000
-        column = core[f"column_{side}"]
         inner = column[1] if sign < 0 else column[0]
         gate = row["varactor"].pin("g")
         middle = gate.center().y / 1000
@@ -162,7 +173,8 @@ def draw_core_wiring(board: Board, core: dict, coils: dict, left_edge: float) ->
     floor = core["cs_p"].box.bottom / 1000
     ring = (floor + 0.03, floor + 0.53)
     rows = {side: core[f"row_{side}"] for side in ("p", "n")}
-    west = LEFT_STRAP - 1.0
+    strap = core["left"]["strap"]
+    west = strap - 1.0
     east = rows["n"]["fixed"].box.right / 1000
 
     # Rail on Metal2 over the rings' bottom sides, with the fixed and source capacitors' plates on it
@@ -189,10 +201,11 @@ def draw_core_wiring(board: Board, core: dict, coils: dict, left_edge: float) ->
     board.wire("Metal2", -1.0, tap2.bottom / 1000 + 0.2, 1.0, pair.bottom / 1000 + 0.53)
     board.cut("Metal1", box(-1.0, pair.bottom / 1000 + 0.03, 1.0, pair.bottom / 1000 + 0.53))
 
-    # Tank-1 ring down to the rail beside the row
+    # Tank-1 ring down to the rail beside the row, on the ring however far the row reaches
     ring1 = coils["tank1"].box.bottom / 1000
-    board.wire("Metal2", LEFT_STRAP - 1.0, ring[0], LEFT_STRAP + 1.0, ring1 + 0.53)
-    board.cut("Metal1", box(LEFT_STRAP - 1.0, ring1 + 0.03, LEFT_STRAP + 1.0, ring1 + 0.53))
+    strap = max(strap, coils["tank1"].box.left / 1000 + 2.0)
+    board.wire("Metal2", strap - 1.0, ring[0], strap + 1.0, ring1 + 0.53)
+    board.cut("Metal1", box(strap - 1.0, ring1 + 0.03, strap + 1.0, ring1 + 0.53))
 
     # Switch on Metal3 and tuning on Metal4, each along the bottom to the left edge
     lines = (floor - 2.0, floor - 1.4)
@@ -313,7 +326,8 @@ def draw_buffer(board: Board, parts: dict, coils: dict) -> dict:
 def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) -> None:
     """Tail filter, tap capacitor and bias mirror in the column left of tank 2; the supplies and the
     low-frequency ports at the block's left edge."""
-    edge = LEFT_EDGE
+    left = core["left"]
+    edge = left["edge"]
     tail = core["tail"]
     floor = core["cs_p"].box.bottom / 1000
     band_b = buffer["ring"][0] - 0.03
@@ -321,7 +335,7 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
 
     # Tap capacitor under the tap's TopMetal2 drop, filter capacitor left of it
     cell = board.part_cell(parts["Xtap_c"].part)[0].bbox()
-    tap_c = board.place(parts["Xtap_c"], TAP_X - cell.width() / 2000, column_top - cell.height() / 1000)
+    tap_c = board.place(parts["Xtap_c"], left["tap"] - cell.width() / 2000, column_top - cell.height() / 1000)
     cell = board.part_cell(parts["Xfilter_c"].part)[0].bbox()
     filter_c = board.place(parts["Xfilter_c"], edge + 2.0, column_top - cell.height() / 1000)
     cell = board.part_cell(parts["Xfilter_r"].part)[0].bbox()
@@ -333,22 +347,22 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
     # Tap: TopMetal2 from the drop over the tail, down onto the tap capacitor's plate
     drop = core["tap"]
     plate = tap_c.pin("top")
-    board.wire("TopMetal2", TAP_X - 1.5, drop.bottom / 1000, drop.right / 1000, drop.bottom / 1000 + 3.0)
-    board.wire("TopMetal2", TAP_X - 1.5, plate.bottom / 1000 - 3.0, TAP_X + 1.5, drop.bottom / 1000 + 3.0)
-    board.stack(box(TAP_X - 1.5, plate.bottom / 1000 - 3.0, TAP_X + 1.5, plate.top / 1000), "TopMetal1",
+    board.wire("TopMetal2", left["tap"] - 1.5, drop.bottom / 1000, drop.right / 1000, drop.bottom / 1000 + 3.0)
+    board.wire("TopMetal2", left["tap"] - 1.5, plate.bottom / 1000 - 3.0, left["tap"] + 1.5, drop.bottom / 1000 + 3.0)
+    board.stack(box(left["tap"] - 1.5, plate.bottom / 1000 - 3.0, left["tap"] + 1.5, plate.top / 1000), "TopMetal1",
                 "TopMetal2")
 
     # Tail gate: Metal4 from its pin over the tail, Metal5 down to the filter capacitor's plate
     gate = tail.pin("gate")
     line = (gate.bottom / 1000, gate.top / 1000)
-    board.wire("Metal4", TAILG_X - 1.0, line[0], gate.right / 1000, line[1])
-    board.stack(box(TAILG_X - 1.0, line[0] - 0.5, TAILG_X + 1.0, line[1] + 0.5), "Metal4", "Metal5")
+    board.wire("Metal4", left["tailg"] - 1.0, line[0], gate.right / 1000, line[1])
+    board.stack(box(left["tailg"] - 1.0, line[0] - 0.5, left["tailg"] + 1.0, line[1] + 0.5), "Metal4", "Metal5")
     top = filter_c.pin("top")
-    board.wire("Metal5", TAILG_X - 1.0, top.top / 1000 + 0.5, TAILG_X + 1.0, line[1] + 0.5)
-    board.stack(box(TAILG_X - 1.0, top.top / 1000 + 0.5, TAILG_X + 1.0, top.top / 1000 + 2.5), "Metal5",
+    board.wire("Metal5", left["tailg"] - 1.0, top.top / 1000 + 0.5, left["tailg"] + 1.0, line[1] + 0.5)
+    board.stack(box(left["tailg"] - 1.0, top.top / 1000 + 0.5, left["tailg"] + 1.0, top.top / 1000 + 2.5), "Metal5",
                 "TopMetal1")
-    board.wire("TopMetal1", top.right / 1000 - 3.0, top.bottom / 1000, TAILG_X + 1.0, top.top / 1000 + 2.5)
-    board.label("tailg", "Metal4", box(TAILG_X - 1.0, line[0], gate.right / 1000, line[1]))
+    board.wire("TopMetal1", top.right / 1000 - 3.0, top.bottom / 1000, left["tailg"] + 1.0, top.top / 1000 + 2.5)
+    board.label("tailg", "Metal4", box(left["tailg"] - 1.0, line[0], gate.right / 1000, line[1]))
 
     # Filter resistor's ends: b up to the filter capacitor on TopMetal1, a to the ibias line on Metal5
     for port, net in (("b", "tailg"), ("a", "ibias")):
@@ -360,10 +374,11 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
             board.wire("TopMetal1", pad.left / 1000, pad.bottom / 1000, pad.right / 1000,
                        filter_c.box.bottom / 1000 + 4.0)
         else:
-            board.wire("Metal5", pad.left / 1000, pad.bottom / 1000, IBIAS_X + 1.0, pad.top / 1000)
-            board.stack(box(IBIAS_X - 1.0, pad.bottom / 1000, IBIAS_X + 1.0, pad.top / 1000), "Metal5",
+            board.wire("Metal5", pad.left / 1000, pad.bottom / 1000, left["ibias"] + 1.0, pad.top / 1000)
+            board.stack(box(left["ibias"] - 1.0, pad.bottom / 1000, left["ibias"] + 1.0, pad.top / 1000), "Metal5",
                         "TopMetal2")
-            board.wire("TopMetal2", IBIAS_X - 1.0, pad.bottom / 1000, IBIAS_X + 1.0, tail.box.bottom / 1000)
+            board.wire("TopMetal2", left["ibias"] - 1.0, pad.bottom / 1000, left["ibias"] + 1.0,
+                       tail.box.bottom / 1000)
 
     # Bias current: Metal3 out of the tail's reference, Metal4 to the port, Metal5 down to the filter and mirror
     reference = tail.pin("ref")
@@ -377,13 +392,14 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
     board.label("ibias", "Metal4", box(edge, low - 0.4, edge + 1.0, high + 0.4), pin=True)
 
     # The ibias column runs on TopMetal2 over the filter capacitor, whose bottom plate is vdd
-    board.stack(box(IBIAS_X - 1.0, high - 1.6, IBIAS_X + 1.0, high + 0.4), "Metal4", "TopMetal2")
+    board.stack(box(left["ibias"] - 1.0, high - 1.6, left["ibias"] + 1.0, high + 0.4), "Metal4", "TopMetal2")
     mirror_ref = mirror.pin("ref")
-    board.stack(box(IBIAS_X - 1.0, mirror_ref.bottom / 1000, IBIAS_X + 1.0, mirror_ref.bottom / 1000 + 0.57),
+    board.stack(box(left["ibias"] - 1.0, mirror_ref.bottom / 1000, left["ibias"] + 1.0,
+                    mirror_ref.bottom / 1000 + 0.57),
                 "Metal2", "Metal4", first=mirror_ref)
-    foot = box(IBIAS_X - 1.0, mirror_ref.bottom / 1000, IBIAS_X + 1.0, mirror_ref.bottom / 1000 + 2.0)
+    foot = box(left["ibias"] - 1.0, mirror_ref.bottom / 1000, left["ibias"] + 1.0, mirror_ref.bottom / 1000 + 2.0)
     board.stack(foot, "Metal4", "TopMetal2")
-    board.wire("TopMetal2", IBIAS_X - 1.0, foot.bottom / 1000, IBIAS_X + 1.0, high + 0.4)
+    board.wire("TopMetal2", left["ibias"] - 1.0, foot.bottom / 1000, left["ibias"] + 1.0, high + 0.4)
 
     # Supply: the tail's ring out on Metal1, Metal5 to the port and down to the filter capacitor and mirror
     ring = tail.box
@@ -392,11 +408,11 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
     board.stack(box(ring.left / 1000 - 3.0, rail[0], ring.left / 1000 - 1.0, rail[1]), "Metal1", "Metal3")
     board.wire("Metal3", edge, rail[0], ring.left / 1000 - 1.0, rail[1])
     board.label("vdd", "Metal3", box(edge, rail[0], edge + 1.0, rail[1]), pin=True)
-    board.stack(box(VDD_X - 1.0, rail[0], VDD_X + 1.0, rail[1]), "Metal3", "Metal5")
-    board.wire("Metal5", VDD_X - 1.0, mirror.box.top / 1000 - 0.5, VDD_X + 1.0, rail[1])
+    board.stack(box(left["vdd"] - 1.0, rail[0], left["vdd"] + 1.0, rail[1]), "Metal3", "Metal5")
+    board.wire("Metal5", left["vdd"] - 1.0, mirror.box.top / 1000 - 0.5, left["vdd"] + 1.0, rail[1])
     supply = mirror.box
-    board.stack(box(VDD_X - 1.0, supply.top / 1000 - 0.5, VDD_X + 1.0, supply.top / 1000 - 0.27), "Metal1",
-                "Metal5")
+    board.stack(box(left["vdd"] - 1.0, supply.top / 1000 - 0.5, left["vdd"] + 1.0, supply.top / 1000 - 0.27),
+                "Metal1", "Metal5")
 
     # Mirror output down to the buffer tail's reference on Metal4
     out = mirror.pin("out")
@@ -422,7 +438,7 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
     # vss: both rails to the port on one Metal2 strap at the left edge, with the column's parts on it
     rails = (floor + 0.03, band_b + 0.03)
     board.wire("Metal2", edge, rails[1], edge + 1.0, rails[0] + 0.5)
-    board.wire("Metal2", edge, rails[0], LEFT_STRAP, rails[0] + 0.5)
+    board.wire("Metal2", edge, rails[0], left["strap"], rails[0] + 0.5)
     board.wire("Metal2", edge, rails[1], buffer["cap_n"].box.left / 1000, rails[1] + 0.5)
     board.label("vss", "Metal2", box(edge, rails[1], edge + 1.0, rails[1] + 0.5), pin=True)
     resistor_ring = filter_r.box
@@ -484,8 +500,9 @@ def draw_links(board: Board, core: dict, buffer: dict, coils: dict) -> None:
     high = buffer["tail"].box.top / 1000 + 3.0
     board.stack(box(VDDB_X, bar.bottom / 1000, VDDB_X + 3.0, bar.top / 1000), "TopMetal1", "TopMetal2")
     board.wire("TopMetal1", VDDB_X, bar.bottom / 1000, VDDB_X + 3.0, high + 3.0)
-    board.wire("TopMetal1", LEFT_EDGE, high, VDDB_X + 3.0, high + 3.0)
-    board.label("vddb", "TopMetal1", box(LEFT_EDGE, high, LEFT_EDGE + 2.0, high + 3.0), pin=True)
+    edge = core["left"]["edge"]
+    board.wire("TopMetal1", edge, high, VDDB_X + 3.0, high + 3.0)
+    board.label("vddb", "TopMetal1", box(edge, high, edge + 2.0, high + 3.0), pin=True)
 
     # RF ports on their own TopMetal1 routes: tank-1 feeds and the load feeds
     for net, coil, port in (("t1p", "tank1", "la"), ("t1n", "tank1", "lb"), ("out3p", "load", "la"),

@@ -39,6 +39,8 @@ make models study
 
 ## VCO benches and studies
 
-`signoff sim signoff/ftvco.toml tune --corner slow --schematic` runs one bench at one corner while you size the VCO, and `--samples 0` leaves out the mismatch samples of a row that has them. Give each parallel run its own `--out` folder. The studies behind the VCO datasheet (the tail ratio against stress and margin, the tail's noise, the band against tank wiring, and the margin with the varactors in the kit's RF model) run with `make vco-study`, in `build/study`. When you change `spec/ftvco.toml`, run them again and update the datasheet's tables, which name the run that made them. The committed netlist and description in `views/` must equal the fresh build (a `[[rebuilt]]` check of `signoff/ftvco.toml`), so write them again with `desta block ftvco --spec spec/ftvco.toml -o views` after any change to the design file or a primitive it uses.
+`signoff sim signoff/ftvco.toml tune --corner slow --schematic` runs one bench at one corner while you size the VCO, and `--samples 0` leaves out the mismatch samples of a row that has them. Give each parallel run its own `--out` folder. The studies behind the VCO datasheet (the tail ratio against stress and margin, the tail's noise, the band against tank wiring, and the margin with the varactors in the kit's RF model) run with `make vco-study`, in `build/study`. When you change `spec/ftvco.toml`, run them again and update the datasheet's tables, which name the run that made them. The committed netlist and description in `views/` must equal the fresh build (a `[[rebuilt]]` check of `signoff/ftvco.toml`), so copy them again with `cp build/ftvco/ftvco.spice build/ftvco/ftvco.json views/` after `make` whenever the design file or a primitive it uses changes.
+
+`desta block ftvco` also writes the layout and extracts it. `signoff sim` runs the benches on that extracted netlist unless you give `--schematic`, so run the command again (or `make`) before you simulate a changed layout. `tools/views_time.py` times writing the VCO's views against KLayout alone placing the same kit PCells, and the VCO datasheet gives its last figure.
 
 The `edges` bench holds the coils' mutual inductances as K elements between its `coil coupling` markers. After a change to a coil's size or to the `[placement]` table, write them again with `python -m desta.analysis.coupling --write benches/edges.sp`; a test fails while the bench and the design file disagree. The sign of each pair's K elements is the one that lowers rejection (`SIGNS` in `desta/analysis/coupling.py`); `python -m desta.analysis.rejection --signs --corners tt,slow,fast` runs all eight combinations to confirm it after such a change.
