@@ -22,23 +22,27 @@ CELLS = (
 HIDDEN = {(27, 0), (46, 21), (148, 0)}
 
 
+def kit_view(gds: Path) -> lay.LayoutView:
+    """A view of every level of the layout with the kit's colours, fill blocks and markers hidden."""
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(kit.klayout_tech() / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+
+    # Hide the fill blocks and markers that lie over a whole spiral
+    for entry in view.each_layer():
+        if (entry.source_layer, entry.source_datatype) in HIDDEN or entry.source_datatype == 23:
+            entry.visible = False
+    return view
+
+
 def main(build: Path, out: Path) -> int:
     for cell, width, height in CELLS:
         gds = build / f"{cell}.gds"
         if not gds.is_file():
             print(f"layout_plots: missing {gds}; run make views first", file=sys.stderr)
             return 1
-
-        # Render every level of the cell with the kit's colours
-        view = lay.LayoutView()
-        view.load_layout(str(gds), True)
-        view.load_layer_props(str(kit.klayout_tech() / "tech" / "sg13g2.lyp"))
-        view.max_hier()
-
-        # Hide the fill blocks and markers that lie over a whole spiral
-        for entry in view.each_layer():
-            if (entry.source_layer, entry.source_datatype) in HIDDEN or entry.source_datatype == 23:
-                entry.visible = False
+        view = kit_view(gds)
         view.zoom_fit()
         target = out / f"{cell}.png"
         view.save_image(str(target), width, height)

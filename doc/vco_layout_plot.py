@@ -4,19 +4,15 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 
-from desta import kit
 from desta.block.board import INSTANCE_KEY
+from layout_plots import kit_view
 
 CELL = "ftvco"
 
 # Whole block and core band sizes in pixels
 BLOCK_SIZE = (900, 2300)
 CORE_WIDTH = 2400
-
-# Marker and blocking layers, as in the primitive pictures: IND, PWell block, NoRCX
-HIDDEN = {(27, 0), (46, 21), (148, 0)}
 
 # Margin around the core band, in um
 MARGIN = 2.0
@@ -35,19 +31,13 @@ def main(gds: Path, out: Path) -> int:
         return 1
 
     # Render every level with the kit's colours, markers hidden
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(kit.klayout_tech() / "tech" / "sg13g2.lyp"))
+    view = kit_view(gds)
     layout = view.cellview(0).layout()
     top = layout.cell(CELL)
     if top is None:
         print(f"vco_layout_plot: {gds} has no cell {CELL}", file=sys.stderr)
         return 1
     view.select_cell(top.cell_index(), 0)
-    view.max_hier()
-    for entry in view.each_layer():
-        if (entry.source_layer, entry.source_datatype) in HIDDEN or entry.source_datatype == 23:
-            entry.visible = False
 
     # Draw the whole block
     view.zoom_fit()

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from desta.block.board import Board, Placed, box, nm
 
-# Widths of the tank routes in um: the tank-1 coil's own track, and the tank-2 coil's
+# Widths of the tank-1, tank-2 and load routes in um, each its coil's own track
 TANK1_ROUTE = 8.0
 TANK2_ROUTE = 6.0
 LOAD_ROUTE = 4.0
