@@ -54,8 +54,10 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - Tank-1 model Q of 15 to 20 at 8 GHz at tt. The loss budget counts the varactors and the switch,
        and the margin is budgeted at slow and the lowest f0.
      - ``spec:startup_margin_corners`` in CI, whose schematic item reads 3.27 at slow, vtune 0 and
-       switch on, the worst of the four settings (``signoff run signoff/ftvco.toml``). The extracted
-       row waits for the layout. The tank-1 coil model, calibrated against the field solver, reads Q 16.6 at tt, inside the
+       switch on, the worst of the four settings (``signoff run signoff/ftvco.toml``). After
+       extraction the row reads 1.26 at slow and stands in ``signoff/pending``: the varactors'
+       differential current crosses the 0.6 um Metal4 ``vtune`` line (VCO datasheet, Figures after
+       extraction). The tank-1 coil model, calibrated against the field solver, reads Q 16.6 at tt, inside the
        field solver's bracket of 14.8 to 20.0, and the ``coil`` bench of ``signoff run
        signoff/prims.toml`` reads 16.5 at tt and 12.4 at slow on the extracted coil with its metal
        capacitance (inductor datasheet).
@@ -89,7 +91,8 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
        131.3 and 57.4 fF. Signoff's Magic run on the whole tank-1 layout finds 37.85 fF, the area term
        alone, so the 124 fF above was an estimate with the edge term that Magic leaves out. The
        ``spiral_cap_dropped`` fault of the same run drops the spiral capacitors and is caught by the
-       hand-calculation test of the extraction. Not built yet: pex of the VCO.
+       hand-calculation test of the extraction. pex of the VCO in ``signoff run
+       signoff/ftvco.toml`` passes on the project's own netlist with wire resistance (1429 fF).
    * - R6
      - Halving the pair keeps about 0.65 of the margin at slow. With the corrected design (48 um, Q 15)
        the halved pair still gives 2.24 at slow and more elsewhere, so the fault is not caught.
@@ -99,8 +102,9 @@ schematic-level runs with lumped inductors, so you should expect an extracted la
      - The ``width_cut`` ``[[fault]]`` of ``signoff/ftvco.toml``, in CI. The tail holds the core
        current, so gm falls only about as the square root of the width, and a quarter of the 64 um
        pair still reads 3.32 at tt and 2.07 at slow. The fault cuts the pair to a sixteenth (1.51 at
-       tt, 0.80 at slow), because the row's mismatch samples run at tt. It is judged on the
-       schematic item until the layout exists.
+       tt, 0.80 at slow), because the row's mismatch samples run at tt. Since the layout it is
+       judged on the extracted ``startup_margin_corners`` row, which already fails without it, so it
+       stands in ``signoff/pending`` until that row is met.
    * - R7
      - With the core on, the admittance already holds the tank. At tt, Re Yon is -3.81 mS and Goff
        1.46 mS, so the margin is (1.46 + 3.81) / 1.46 = 3.60, while the plain ratio reads 2.60.
@@ -180,8 +184,9 @@ covers cases 2, 3 and 5, and their rows are gone from the list. The part column 
        them, where M is -0.98 pH (k -0.0008). The ``edges`` bench holds the three mutual inductances
        with the signs that lower rejection, and reads 27.31 dB at slow, 1.65 dB under the same bench
        without coupling (VCO datasheet).
-     - Coil placement in ``spec/ftvco.toml``, ``desta.analysis.coupling`` and the ``edges`` bench of
-       the VCO at schematic level. The layout must draw the coils where the design file places them.
+     - Coil placement in ``spec/ftvco.toml``, ``desta.analysis.coupling`` and the ``edges`` bench. The
+       layout draws the coils where the design file places them, and
+       ``tests/test_ftvco_layout.py::test_coil_centres_as_placed`` holds their centres to it.
      - The rejection bench holds the mutual inductances of the placed coils with the worst sign. Coil
        spacing and orientation are chosen from that before the layout is drawn.
    * - Case 3. Goff leaves out the varactor loss

@@ -96,7 +96,37 @@ The low-frequency ports are pins at the block's left edge, and the RF ports are 
 Tank routes
 ~~~~~~~~~~~
 
-The tank nets run on TopMetal1 at the width of their coil's track: 8 um for tank 1, 6 um from the pair's sources to tank 2, and 4 um for the load. The tank-1 route from the coil's ``la`` stub to the bank's top plate is 8.0 squares of TopMetal1 (three corners counted as 0.56 square each). By hand that is 144 mOhm at 18 mOhm per square, and its 665.8 um2 and 182.5 um of edge give 10.58 fF. Extracted alone by the project's extraction it reads 141 mOhm and 10.58 fF (``tests/test_ftvco_layout.py::test_tank1_route_by_hand``). The two sides add 0.28 Ohm to the tank-1 coil's own 3.03 Ohm at 8 GHz and tt, about 9 %. With the design review's 19 mA peak of tank current the 8 um route carries 2.4 mA/um. The kit's electromigration limit for TopMetal1 was not compared: the process specification on this machine is a PDF that no tool here reads as text.
+The tank nets run on TopMetal1 at the width of their coil's track: 8 um for tank 1, 6 um from the pair's sources to tank 2, and 4 um for the load. The tank-1 route from the coil's ``la`` stub to the bank's top plate is 8.0 squares of TopMetal1 (three corners counted as 0.56 square each), which gives 144 mOhm at 18 mOhm per square, and its 665.8 um2 and 182.5 um of edge give 10.58 fF with Magic's TopMetal1 coefficients. Extracted alone by the project's extraction it reads 141 mOhm and 10.58 fF (``tests/test_ftvco_layout.py::test_tank1_route_by_hand``). The capacitance agrees exactly because Magic uses the same coefficients on the route alone, so the check holds the route's geometry and units; its coupling to the metal under it in the block is not part of the check. The two sides add 0.28 Ohm to the tank-1 coil's own 3.03 Ohm at 8 GHz and tt, about 9 %. With the design review's 19 mA peak of tank current the 8 um route carries 2.4 mA/um. The kit's electromigration limit for TopMetal1 was not compared: the process specification on this machine is a PDF that no tool here reads as text.
+
+The other two routes are estimated from their drawn width and length in the same way, as squares of TopMetal1 along the current's path, each side:
+
+.. list-table:: Tank routes, each side (TopMetal1, 18 mOhm per square)
+   :header-rows: 1
+
+   * - Route
+     - Width (um)
+     - Squares
+     - Resistance (mOhm)
+     - Both sides against the coil's own at tt
+     - Current density
+   * - Tank-1 coil to the bank's plate
+     - 8
+     - 8.0
+     - 144 (141 extracted)
+     - 0.28 against 3.03 Ohm at 8 GHz (9 %)
+     - 2.4 mA/um peak of tank current
+   * - Pair's source stack to the tank-2 feed, over Cs
+     - 3 then 6
+     - about 10
+     - about 180
+     - 0.36 against 3.23 Ohm at 24 GHz (11 %)
+     - 0.33 mA/um of DC in the 3 um column
+   * - Buffer's drain stack to the load's feed
+     - 4
+     - about 3.4
+     - about 61
+     - 0.12 against 7.61 Ohm at 24 GHz (2 %)
+     - 0.25 mA/um of DC
 
 The tail mirror's split gate is reached through a Metal4 pin in the widest gap between its output drains (the mirror primitive's ``gate`` pin), since the output track lies on the gate strap.
 
@@ -623,7 +653,7 @@ Start-up
 
 The ``startup`` bench measures the differential admittance between ``t1p`` and ``t1n`` at the operating point, at the four settings. With the core on, Re Yon is read at the resonance of Yon, where its imaginary part crosses zero upward. Goff is read at the same frequency with ``ibias`` at zero, the tap held by a source at its core-on voltage, and the pair alone turned off, so that the varactors and the switch keep their running loss. The margin is (Goff - Re Yon) / Goff, the worst of the four settings, and the tap voltage is printed as ``tap_v``.
 
-The bench runs in signoff's command form (``python -m desta.measure.startup``), because a deck cannot turn off the pair alone. The command flattens the netlist that signoff gives it, finds the pair's devices by their nets (drain on one tank node, gate on the other), and moves only their gates to ground in the off run. Both runs keep the same devices in the same order, so that the kit's mismatch draws land on the same devices. A test holds this Goff to a run with the pair removed, within 2 %, where a shift of every NMOS threshold would move it by up to 67 %. Signoff runs the locked row's 30 mismatch samples at tt only, so ``signoff/ftvco.toml`` adds the row ``startup_margin_corners``, which holds the same figure at every corner.
+The bench runs in signoff's command form (``python -m desta.measure.startup``), because a deck cannot turn off the pair alone. The command flattens the netlist that signoff gives it, finds the pair's devices by their nets (drain or source on one tank node, gate on the other, and on the extracted netlist on any piece of those nets), and moves only their gates to ground in the off run. Both runs keep the same devices in the same order, so that the kit's mismatch draws land on the same devices. A test holds this Goff to a run with the pair removed, within 2 %, where a shift of every NMOS threshold would move it by up to 67 %. Signoff runs the locked row's 30 mismatch samples at tt only, so ``signoff/ftvco.toml`` adds the row ``startup_margin_corners``, which holds the same figure at every corner.
 
 The kit's MOS model is quasi-static and leaves out the channel's distributed resistance, which is most of a varactor's loss at 8 GHz. The kit also has an RF model of the same device, which is simulated finger by finger (``rfmode=1``). ``python -m desta.analysis.margin`` (run on 2026-12-21) repeats the bench with the varactors in that model:
 
