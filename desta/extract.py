@@ -29,9 +29,6 @@ MAGIC_LIMIT = 900
 
 FLAT = "flat"
 
-# GDS property that holds a placed primitive's schematic instance name
-INSTANCE_PROPERTY = 1
-
 # A node with d neighbours becomes up to d(d-1)/2 resistors, so busier nodes are kept
 DEGREE_LIMIT = 16
 
@@ -165,7 +162,7 @@ def find_spirals(layout: db.Layout, top: db.Cell) -> list[Spiral]:
             # Name the spiral after the primitive instance that holds it
             owner = walk.path()
             if owner:
-                named = owner[0].inst().property(INSTANCE_PROPERTY)
+                named = owner[0].inst().property(kit.INSTANCE_KEY)
                 spiral.instance = None if named is None else str(named)
             if spiral.instance and any(other.instance == spiral.instance for other in spirals):
                 raise ExtractError(f"instance {spiral.instance} holds more than one spiral")
@@ -415,27 +412,39 @@ def read_ext(path: Path) -> dict[str, str]:
             pairs.append((unquote(words[1]), unquote(words[2])))
 
     # Join the aliases, then name each group after its node
-    parent = {name: name for name in nodes}
-
-    def root(name: str) -> str:
-        parent.setdefault(name, name)
-        while parent[name] != name:
-            parent[name] = parent[parent[name]]
-            name = parent[name]
-        return name
-
+    groups = Groups(nodes)
     for first, second in pairs:
-        parent[root(first)] = root(second)
+        groups.join(first, second)
     owner = {}
     for name in nodes:
-        if owner.setdefault(root(name), name) != name:
-            raise ExtractError(f"{path}: nodes {owner[root(name)]} and {name} are aliases of each other")
+        if owner.setdefault(groups.root(name), name) != name:
+            raise ExtractError(f"{path}: nodes {owner[groups.root(name)]} and {name} are aliases of each other")
     aliases = {}
-    for name in list(parent):
-        if root(name) not in owner:
+    for name in groups.names():
+        if groups.root(name) not in owner:
             raise ExtractError(f"{path}: alias {name} belongs to no node")
-        aliases[name] = owner[root(name)]
+        aliases[name] = owner[groups.root(name)]
     return aliases
+
+
+class Groups:
+    """Names joined into groups, each led by its root (union-find)."""
+
+    def __init__(self, names=()):
+        self.parent = {name: name for name in names}
+
+    def root(self, name: str) -> str:
+        self.parent.setdefault(name, name)
+        while self.parent[name] != name:
+            self.parent[name] = self.parent[self.parent[name]]
+            name = self.parent[name]
+        return name
+
+    def join(self, first: str, second: str) -> None:
+        self.parent[self.root(first)] = self.root(second)
+
+    def names(self) -> list[str]:
+        return list(self.parent)
 
 
 @dataclass
@@ -736,22 +745,14 @@ def node_at(label: Label, net: str, network: Resistance, nets: dict[str, str]) -
 
 def check_joined(resistors: list, keep: set, net_of_node, extracted: set) -> None:
     """Every kept node of a net with resistance must still reach the others through resistors."""
-    parent = {}
-
-    def root(node: str) -> str:
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
+    groups = Groups()
     for first, second, _ in resistors:
-        parent[root(first)] = root(second)
+        groups.join(first, second)
     pieces = {}
     for node in keep:
         net = net_of_node(node)
         if net in extracted:
-            pieces.setdefault(net, set()).add(root(node))
+            pieces.setdefault(net, set()).add(groups.root(node))
     for net, roots in sorted(pieces.items()):
         if len(roots) > 1:
             raise ExtractError(f"the resistance network of net {net} falls apart into {len(roots)} pieces")
@@ -850,9 +851,6 @@ def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
     finger count on the first finger's pieces, as the schematic draws it. That leaves out the wire
     resistance between fingers inside a primitive, and the model's per-finger edge terms.
     """
-    def node(name: str) -> str:
-        return name
-
     # Join the fingers
     groups = {}
     for name, nodes, model, params in wiring.devices:
@@ -875,23 +873,21 @@ def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
             values = dict(word.split("=", 1) for word in params)
             values.update({key: f"{value:.6g}" for key, value in total.items()}, ng=str(len(members)))
             params = [f"{key}={value}" for key, value in values.items()]
-        devices.append((name, [node(item) for item in nodes], model, params))
+        devices.append((name, nodes, model, params))
 
     # Keep the pieces that devices, labels and stubs hold, and reduce the rest away exactly
     held = {item for _, nodes, _, _ in devices for item in nodes} | set(keep) | set(wiring.stubs.values())
-    capacitors = [(node(first), node(second), farad) for first, second, farad in wiring.capacitors]
-    capacitors = [(first, second, farad) for first, second, farad in capacitors if first != second]
+    capacitors = [(first, second, farad) for first, second, farad in wiring.capacitors if first != second]
     held |= {item for first, second, _ in capacitors for item in (first, second)}
     resistors = reduce_network(wiring.resistors, held)
-    stubs = {stub: node(name) for stub, name in wiring.stubs.items()}
-    return Wiring(devices, capacitors, stubs, resistors, wiring.given)
+    return Wiring(devices, capacitors, wiring.stubs, resistors, wiring.given)
 
 
 def device_value(text: str) -> float:
-    match = re.fullmatch(r"([0-9.eE+-]+)([fpnumk]?)", text)
-    if not match:
-        raise ExtractError(f"device value not understood: {text}")
-    return float(match[1]) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[match[2]]
+    try:
+        return parse_si(text)
+    except ValueError:
+        raise ExtractError(f"device value not understood: {text}") from None
 
 
 def capacitor_order(capacitor: tuple) -> tuple:

@@ -51,6 +51,9 @@ LAYERS = {
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
+# GDS property of a placed primitive's instance that holds its schematic instance name
+INSTANCE_KEY = 1
+
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 

@@ -63,7 +63,7 @@ What it leaves out
 Hand check
 ----------
 
-``tests/test_extract.py::test_rc_wire_by_hand`` extracts the case layout ``tests/cases/extract_rc/rc_case.gds`` with resistance. The case holds an NMOS pair, the smallest centre-tapped spiral and a TopMetal1 wire 2 um wide and 200 um long, with its labels ``wa`` and ``wb`` 198 um apart. The sheet resistance is the nominal ``resist`` rule of metal6 in the kit's Magic extraction rules, 18 mohm per square, and the capacitance uses Magic's nominal area and perimeter coefficients of TopMetal1. The test requires agreement within 20 %.
+``tests/test_extract.py::test_rc_wire_by_hand`` extracts, with resistance, the case layout that ``tests/cases/extract_rc/make_case.py`` writes into a scratch folder. The case holds an NMOS pair, the smallest centre-tapped spiral and a TopMetal1 wire 2 um wide and 200 um long, with its labels ``wa`` and ``wb`` 198 um apart. The sheet resistance is the nominal ``resist`` rule of metal6 in the kit's Magic extraction rules, 18 mohm per square, and the capacitance uses Magic's nominal area and perimeter coefficients of TopMetal1. The test requires agreement within 20 %.
 
 .. list-table::
    :header-rows: 1

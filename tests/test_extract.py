@@ -417,6 +417,24 @@ def test_fault_spiral_cap_dropped(runs, tmp_path):
 
 RC = ROOT / "tests" / "cases" / "extract_rc"
 RC_CELL = "rc_case"
+
+# The case's layout and schematic, written by its script once for this module
+CASE = {}
+
+
+def load_case_script():
+    spec = importlib.util.spec_from_file_location("make_case", RC / "make_case.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module", autouse=True)
+def rc_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc_case")
+    CASE["gds"], CASE["spice"] = load_case_script().write_case(folder)
+    CASE["folder"] = folder
+    return folder
 RC_PORTS = ["wa", "wb", "da", "db", "ga", "gb", "la", "lc", "lb", "vss"]
 INNER = "tail"
 WRAPPER = f"{RC_CELL}_xcoil"
@@ -433,9 +451,9 @@ def wired(tmp_path_factory) -> Wired:
     folder = tmp_path_factory.mktemp("extract_rc")
     print(f"extracting {RC_CELL} with wire resistance into {folder}")
     start = time.monotonic()
-    status = extract.main([str(RC), RC_CELL, "-o", str(folder), "--resistance"])
+    status = extract.main([str(CASE["folder"]), RC_CELL, "-o", str(folder), "--resistance"])
     seconds = time.monotonic() - start
-    assert status == 0, f"python -m desta.extract {RC} {RC_CELL} --resistance ended with status {status}"
+    assert status == 0, f"python -m desta.extract {CASE['folder']} {RC_CELL} --resistance ended with status {status}"
     return Wired(folder / f"{RC_CELL}.spice", seconds)
 
 
@@ -477,7 +495,7 @@ def effective(resistors: list, first: str, second: str) -> float:
 def case_wire() -> tuple[float, float, float]:
     """Width and length of the case's TopMetal1 wire and the distance between its labels, in um."""
     layout = db.Layout()
-    layout.read(str(RC / f"{RC_CELL}.gds"))
+    layout.read(str(CASE["gds"]))
     top = layout.cell(RC_CELL)
     number, _ = kit.LAYERS["TopMetal1"]
     boxes = [shape.bbox() for shape in top.shapes(layout.layer(number, 0)).each()]
@@ -574,7 +592,7 @@ def test_rc_spiral_wrapper(wired):
     assert list(netlist.wrappers) == [WRAPPER]
 
     # The wrapped device is the schematic's XL1 with the shunt capacitance off
-    _, device = schematic_line(RC / f"{RC_CELL}.spice")
+    _, device = schematic_line(CASE["spice"])
     drawn = " ".join(device[5:])
     assert lines == [f"XL1 la lc lb sub {drawn} shunt=0"]
     assert [name for name in netlist.devices if name.upper() == "XL1"] == []
@@ -609,7 +627,7 @@ def test_rc_wrapper_in_ngspice(wired, tmp_path):
 def test_lumped_refuses_shorted_labels(tmp_path):
     print(f"extracting {RC_CELL} without resistance, where wa and wb are one wire")
     with pytest.raises(extract.ExtractError, match="labels wa and wb are on one net") as caught:
-        extract.extract(RC / f"{RC_CELL}.gds", RC_CELL, RC / f"{RC_CELL}.spice", tmp_path / "out.spice",
+        extract.extract(CASE["gds"], RC_CELL, CASE["spice"], tmp_path / "out.spice",
                         tmp_path / "work")
     print(caught.value)
     assert not (tmp_path / "out.spice").exists()
@@ -617,7 +635,7 @@ def test_lumped_refuses_shorted_labels(tmp_path):
 
 def test_lumped_names_inner_net(tmp_path):
     layout = db.Layout()
-    layout.read(str(RC / f"{RC_CELL}.gds"))
+    layout.read(str(CASE["gds"]))
     top = layout.cell(RC_CELL)
 
     # Drop the wire and its labels, which lie above both cells, and wa and wb from the schematic
@@ -633,7 +651,7 @@ def test_lumped_names_inner_net(tmp_path):
     gds = tmp_path / f"{RC_CELL}.gds"
     layout.write(str(gds))
     schematic = tmp_path / f"{RC_CELL}.spice"
-    schematic.write_text((RC / f"{RC_CELL}.spice").read_text().replace(".subckt rc_case wa wb ", ".subckt rc_case "))
+    schematic.write_text((CASE["spice"]).read_text().replace(".subckt rc_case wa wb ", ".subckt rc_case "))
 
     output = tmp_path / "pex" / f"{RC_CELL}.spice"
     summary = extract.extract(gds, RC_CELL, schematic, output, tmp_path / "work")
@@ -701,43 +719,85 @@ def test_reduce_parallel_and_limit():
 
 # Bad inputs of the resistance extraction
 
-def test_read_resistance_good_case():
-    network = extract.read_resistance(RC / "good.res.ext")
+# Samples of Magic's .res.ext and .ext files, written for these tests
+RES_EXT = {
+    "good": """scale 1000 1 0.5
+rnode "label0x" 0 0 200 400 0
+rnode "label0x.n0" 0 0 1200 400 0
+rnode "label0x.t0" 0 0 2200 400 0
+resist "label0x" "label0x.n0" 1.8
+resist "label0x.n0" "label0x.t0" 0
+device msubckt sg13_lv_nmos 2200 380 2201 381  "label0x.t0" "label1x" 52 0 "label2x" 132 0 "label3x" 132 0
+""",
+    "garbled": """scale 1000 1 0.5
+rnode "label0x" 0 0 200 400 0
+resist "label0x" "label0x.n0"
+""",
+    "bad_ohm": """scale 1000 1 0.5
+rnode "label0x" 0 0 200 400 0
+resist "label0x" "label0x.n0" 1.8q
+""",
+    "no_scale": """rnode "label0x" 0 0 200 400 0
+resist "label0x" "label0x.n0" 1.8
+""",
+}
+EXT = {
+    "good": """tech ihp-sg13g2
+scale 1000 1 0.5
+node "label8x" 2 17362.3 200 22428 m6 0 0 0 0
+equiv "label8x" "label9x"
+node "a_512_524#" 8 638.637 512 524 ndif 0 0 0 0
+substrate "label0x" 0 0 6 6 ppd 0 0 0 0
+equiv "label11x" "label0x"
+cap "label8x" "label0x" 17.4
+""",
+    "garbled": """tech ihp-sg13g2
+node "label8x" 2 17362.3 200 22428 m6 0 0 0 0
+label8x is a wire
+""",
+    "stray_alias": """tech ihp-sg13g2
+node "label8x" 2 17362.3 200 22428 m6 0 0 0 0
+equiv "label12x" "label13x"
+""",
+}
+
+
+def sample(tmp_path: Path, name: str, texts: dict, suffix: str) -> Path:
+    """The sample name as a file, or a path with no file where name is not a sample."""
+    path = tmp_path / f"{name}{suffix}"
+    if name in texts:
+        path.write_text(texts[name])
+    return path
+
+def test_read_resistance_good_case(tmp_path):
+    network = extract.read_resistance(sample(tmp_path, "good", RES_EXT, ".res.ext"))
     print(f"good.res.ext: {network}")
     assert network.unit == pytest.approx(5.0)
     assert network.positions == {"label0x": (200, 400), "label0x.n0": (1200, 400), "label0x.t0": (2200, 400)}
     assert network.resistors == [("label0x", "label0x.n0", 1.8), ("label0x.n0", "label0x.t0", extract.LEAST_OHM)]
 
 
-@pytest.mark.parametrize("name, message", [
-    pytest.param("garbled.res.ext", "line not understood", id="garbled"),
-    pytest.param("bad_ohm.res.ext", "line not understood: resist", id="bad-value"),
-    pytest.param("no_scale.res.ext", "no scale line", id="no-scale"),
-    pytest.param("missing.res.ext", "its resistance extraction did not run", id="missing"),
-])
-def test_read_resistance_refuses(name, message):
-    print(f"reading {name}")
-    with pytest.raises(extract.ExtractError, match=message) as caught:
-        extract.read_resistance(RC / name)
-    print(caught.value)
-
-
-def test_read_ext_good_case():
-    aliases = extract.read_ext(RC / "good.ext")
+def test_read_ext_good_case(tmp_path):
+    aliases = extract.read_ext(sample(tmp_path, "good", EXT, ".ext"))
     print(f"good.ext: {aliases}")
     assert aliases == {"label8x": "label8x", "label9x": "label8x", "a_512_524#": "a_512_524#",
                        "label0x": "label0x", "label11x": "label0x"}
 
 
-@pytest.mark.parametrize("name, message", [
-    pytest.param("garbled.ext", "line not understood: label8x is a wire", id="garbled"),
-    pytest.param("stray_alias.ext", "alias label1[23]x belongs to no node", id="stray-alias"),
-    pytest.param("missing.ext", "Magic wrote no", id="missing"),
+@pytest.mark.parametrize("reader, name, message", [
+    pytest.param("res.ext", "garbled", "line not understood", id="res-garbled"),
+    pytest.param("res.ext", "bad_ohm", "line not understood: resist", id="res-bad-value"),
+    pytest.param("res.ext", "no_scale", "no scale line", id="res-no-scale"),
+    pytest.param("res.ext", "missing", "its resistance extraction did not run", id="res-missing"),
+    pytest.param("ext", "garbled", "line not understood: label8x is a wire", id="ext-garbled"),
+    pytest.param("ext", "stray_alias", "alias label1[23]x belongs to no node", id="ext-stray-alias"),
+    pytest.param("ext", "missing", "Magic wrote no", id="ext-missing"),
 ])
-def test_read_ext_refuses(name, message):
-    print(f"reading {name}")
+def test_magic_file_refused(tmp_path, reader, name, message):
+    read, texts = (extract.read_resistance, RES_EXT) if reader == "res.ext" else (extract.read_ext, EXT)
+    print(f"reading {name}.{reader}")
     with pytest.raises(extract.ExtractError, match=message) as caught:
-        extract.read_ext(RC / name)
+        read(sample(tmp_path, name, texts, f".{reader}"))
     print(caught.value)
 
 
@@ -757,7 +817,7 @@ def test_missing_magic(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     print(f"extracting {RC_CELL} with PATH={empty}")
     with pytest.raises(extract.ExtractError, match="magic is not on PATH") as caught:
-        extract.extract(RC / f"{RC_CELL}.gds", RC_CELL, RC / f"{RC_CELL}.spice", tmp_path / "out.spice",
+        extract.extract(CASE["gds"], RC_CELL, CASE["spice"], tmp_path / "out.spice",
                         tmp_path / "work", resistance=True)
     print(caught.value)
 

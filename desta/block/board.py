@@ -5,11 +5,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from desta import kit
+from desta.kit import INSTANCE_KEY
 from desta.block.base import Instance
 from desta.views.draw import Canvas, Pin, nm_rule
-
-# GDS property key that holds a placed primitive's instance name
-INSTANCE_KEY = 1
 
 # Cut size, space, and enclosure by the metals below and above, in nm
 TOP_VIAS = {

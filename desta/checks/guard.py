@@ -254,7 +254,7 @@ def placements(top: db.Cell) -> tuple[dict[str, list[db.Instance]], list[db.Inst
     """The top cell's instances by their name (GDS property 1), and those without one."""
     named, unnamed = {}, []
     for instance in top.each_inst():
-        name = instance.property(1)
+        name = instance.property(kit.INSTANCE_KEY)
         if name is None or str(name) == "":
             unnamed.append(instance)
         else:
