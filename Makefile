@@ -10,7 +10,7 @@ INSTALL := PYTHONWARNINGS="ignore:Editable installation" $(PYTHON) -m pip instal
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard plots study vco-study models em test signoff clean
+.PHONY: all install views gds lef pex check-guard plots study vco-study rf-shift layout-cost models em test signoff clean
 
 all: install views pex
 
@@ -78,6 +78,19 @@ vco-study: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.rejection --signs --corners tt,slow,fast --jobs $(JOBS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.rejection --corners tt,slow --jobs $(JOBS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/rejection_plots.py build/study/rejection/rejection.csv doc/ftvco_rejection.png
+
+# Tune and edges benches on the extracted netlist with the varactors and the pair in the kit's RF
+# model, beside the quasi-static figures that signoff judges; a few minutes a corner
+RF_CORNERS ?= slow
+
+rf-shift: views
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.analysis.rf_shift --netlist build/ftvco/pex/ftvco.spice \
+		--tune-corner $(RF_CORNERS) --edges-corner $(RF_CORNERS) --jobs 4
+
+# Figures on the schematic and extracted netlists at every corner, the tank nets' extracted wiring and
+# the time of one tune transient on each, written to doc/ftvco_layout_cost.rst
+layout-cost: views
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_cost.py --build build/ftvco --jobs $(JOBS)
 
 test: install
 	$(PYTHON) -m pytest -q

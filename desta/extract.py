@@ -32,6 +32,9 @@ FLAT = "flat"
 # A node with d neighbours becomes up to d(d-1)/2 resistors, so busier nodes are kept
 DEGREE_LIMIT = 16
 
+# Tie between the pieces of one terminal of a joined device's fingers, in Ohm
+FINGER_TIE = 1e-3
+
 # Magic can write a tiny resistance as 0, which has no finite conductance; it is taken as this, in ohm
 LEAST_OHM = 1e-6
 
@@ -848,8 +851,10 @@ def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
     """Wiring for simulation with the fingers of each MOS device joined into one.
 
     The fingers of one device (same model, length and nets) become one device of their total width and
-    finger count on the first finger's pieces, as the schematic draws it. That leaves out the wire
-    resistance between fingers inside a primitive, and the model's per-finger edge terms.
+    finger count on the first finger's pieces, as the schematic draws it. The pieces of each finger's
+    drain, gate and source are tied to the first finger's through FINGER_TIE, so that every finger's own
+    path from the primitive's wiring still carries its share of the current. That leaves out the wire
+    resistance between the fingers along the primitive's straps, and the model's per-finger edge terms.
     """
     # Join the fingers
     groups = {}
@@ -861,7 +866,7 @@ def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
         drain, gate, source, body = (base_net(item) for item in nodes)
         key = (model, values.get("l"), gate, body, *sorted((drain, source)))
         groups.setdefault(key, []).append((name, nodes, model, params))
-    devices = []
+    devices, ties = [], []
     for members in groups.values():
         name, nodes, model, params = members[0]
         if len(members) > 1:
@@ -873,14 +878,32 @@ def join_fingers(wiring: Wiring, keep: set[str]) -> Wiring:
             values = dict(word.split("=", 1) for word in params)
             values.update({key: f"{value:.6g}" for key, value in total.items()}, ng=str(len(members)))
             params = [f"{key}={value}" for key, value in values.items()]
+            ties += finger_ties(members)
         devices.append((name, nodes, model, params))
 
     # Keep the pieces that devices, labels and stubs hold, and reduce the rest away exactly
     held = {item for _, nodes, _, _ in devices for item in nodes} | set(keep) | set(wiring.stubs.values())
     capacitors = [(first, second, farad) for first, second, farad in wiring.capacitors if first != second]
     held |= {item for first, second, _ in capacitors for item in (first, second)}
-    resistors = reduce_network(wiring.resistors, held)
+    resistors = reduce_network(wiring.resistors + ties, held)
     return Wiring(devices, capacitors, wiring.stubs, resistors, wiring.given)
+
+
+def finger_ties(members: list) -> list[tuple[str, str, float]]:
+    """Resistors of FINGER_TIE from the first finger's drain, gate and source pieces to every other
+    finger's piece of the same net; a finger may have drain and source swapped."""
+    first = members[0][1]
+    ties = []
+    for _, nodes, _, _ in members[1:]:
+        for position in (0, 1, 2):
+            net = base_net(first[position])
+            candidates = (nodes[1],) if position == 1 else (nodes[position], nodes[2 - position])
+            piece = next((item for item in candidates if base_net(item) == net), None)
+            if piece is None:
+                raise ExtractError(f"finger {nodes} of the device at {first} has no piece of net {net}")
+            if piece != first[position]:
+                ties.append((first[position], piece, FINGER_TIE))
+    return ties
 
 
 def device_value(text: str) -> float:

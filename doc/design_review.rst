@@ -15,8 +15,8 @@ prints ``pair.vgs_v``, the Vgs of the extracted 48 um pair at 2.5 mA a side, and
 switched bank.
 The VCO is laid out (VCO datasheet, Layout): ``signoff run signoff/ftvco.toml`` runs drc, lvs, lef and
 pex on the ``ftvco`` cell and its ``tune``, ``startup`` and ``edges`` benches on the own extracted netlist at
-every corner. The start-up margin, rejection and 3f0 swing rows miss after extraction and stand in
-``signoff/pending`` with their figures. The ``pnoise`` bench is not built yet, so some rows below name a
+every corner, with the varactors and the pair in the kit's RF card for the start-up margin. Every binding
+row passes after extraction (VCO datasheet, Sign-off after extraction). The ``pnoise`` bench is not built yet, so some rows below name a
 test that does not exist yet. Every part that is missing stands in ``signoff/pending`` with its reason.
 
 First design review
@@ -371,3 +371,55 @@ up to 10 um and coils up to 300 um across) built 90 cells that all passed drc, l
 pair with 24 um fingers and 12 um gates failed drc on M1.f. Such sizes are past the kit's own limits
 for its MOS PCells, so every MOS primitive now refuses a finger wider than 10 um, a gate longer than
 10 um and more than 100 gates in one device row.
+
+Sign-off after extraction
+-------------------------
+
+The VCO's binding rows were brought to pass on the extracted netlist at every corner and over the
+locked mismatch samples, with the varactors' and the pair's channel loss in the start-up margin. The
+findings of that step, in the order they were found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Finding
+     - Cause and fix
+     - Test or run
+   * - The start-up margin fell from 5.02 to 1.51 after extraction.
+     - The varactors' differential current ran from one control bar to the other through the 0.6 um
+       Metal4 ``vtune`` line, about 25 Ohm. An 8 um TopMetal2 strap now joins the two bars over the core
+       band, and they see 1.9 Ohm between them, most of it inside the varactor cells.
+     - ``tests/test_ftvco_layout.py::test_vtune_strap_by_hand``; datasheet, Attempts.
+   * - In the kit's RF card the old design stopped oscillating at vtune 0 at slow.
+     - The varactors' channel loss (Q 14 at 8 GHz against 137 quasi-static). The start-up command now
+       judges the margin with the varactors and the pair in the RF card and prints the quasi-static one
+       beside it; the tail current was raised from 2.0 to 2.75 mA.
+     - ``tests/test_startup.py`` (rewrite, counts and the Q against a second deck); ``python -m
+       desta.analysis.rf_shift``.
+   * - The RF card's figure depends on how the fingers are grouped: Q 1.4 for one device of 24 fingers,
+       8.7 for groups of three, 14.4 finger by finger.
+     - The card's charge length and width terms depend on the finger count. The command takes single
+       fingers, and the datasheet tabulates the groupings.
+     - ``tests/test_startup.py::test_varactor_q_from_rewrite``.
+   * - Joining a device's fingers sent its whole current through one finger's wiring, 14 to 21 Ohm from
+       the tank-1 feed to a pair drain.
+     - ``join_fingers`` tied only the first finger's pieces to the device. Every finger's pieces are
+       now tied to the first's through 1 mOhm, and the same path reads 5.5 to 6.2 Ohm.
+     - ``tests/test_extract.py::test_fingers_keep_their_own_paths``; the series resistances of
+       ``doc/ftvco_layout_cost.rst``.
+   * - Tank 2 sat near 19 GHz after extraction, under the 3f0 band.
+     - About 114 fF of wiring on each source, half of it inside the pair cell (source to drain and
+       source to source). Cs went from 112 fF to 25 fF.
+     - Datasheet, Attempts; the cs fault (four 4 um units) still fails ``f0_rejection_corners``.
+   * - A tail of 240 output fingers shorted ``vdd`` to ``vss`` in the layout, where ``--no-pex``
+       builds saw nothing.
+     - The tank-1 ring's Metal2 strap to ``vss`` crossed a tail wider than the coil. The left-edge
+       columns now move left with the tail, and the strap lands on the ring's left side.
+     - ``tests/test_ftvco_layout.py::test_wide_tail_keeps_its_nets``.
+   * - An extracted tune transient took 2.27 times the schematic's CPU time, over the aim of 2.
+     - The same time points and iterations, but ten times the time to factor and solve the matrix.
+       ``signoff/ftvco.toml`` selects KLU, which gives 1.53 with the same f0; ngspice's noise analysis
+       does not run on KLU, so a noise deck selects its default solver.
+     - VCO datasheet, Extracted transient time; ``tests/test_vco_studies.py`` (tail noise).
+

@@ -46,7 +46,7 @@ At 8 and 24 GHz the resistance of the tank's routes is loss, so ``--resistance``
 
 Magic writes thousands of small resistors for a via array or a guard ring. They are reduced to the nodes that matter (device terminals, spiral stubs, labels and capacitor nodes) by exact star-mesh elimination, fewest neighbours first. A node with more than 16 neighbours is kept, so that the reduction stays fast. The header of the netlist gives both counts.
 
-With ``--join-fingers`` the fingers of each MOS device (same model, length and nets, with drain and source taken either way round) become one device of their total width and finger count, on the first finger's wire pieces, as the schematic draws them. The network is then reduced again to the nodes that the joined devices hold. That leaves out the wire resistance between the fingers of one device inside its primitive, and the kit model's per-finger edge terms; the VCO datasheet gives the difference that this makes. Metal that only capacitors touch, such as the body of a resistor, is tied to ground through 1e15 ohm, so that the operating point has a DC path.
+With ``--join-fingers`` the fingers of each MOS device (same model, length and nets, with drain and source taken either way round) become one device of their total width and finger count, on the first finger's wire pieces, as the schematic draws them. Each other finger's drain, gate and source pieces are tied to the first finger's through 1 mOhm, so every finger's own wiring still carries its share of the current in parallel with the others. Without the ties the whole device's current ran through the first finger's wiring, which read 14 to 21 Ohm from the tank-1 coil's feed to a pair drain against 5.5 to 6.2 Ohm with them. The network is then reduced again to the nodes that the joined devices hold. The ties leave out the resistance along the primitive's straps between the fingers, and the joined device leaves out the kit model's terms for single-finger devices; the VCO datasheet gives the difference that this makes. Metal that only capacitors touch, such as the body of a resistor, is tied to ground through 1e15 ohm, so that the operating point has a DC path.
 
 The piece of a net at its label keeps the net's name, and the other pieces are numbered ``NET__1``, ``NET__2`` and so on. Ports keep their names, so the netlist still fits the schematic's instance line.
 
@@ -58,7 +58,7 @@ What it leaves out
 * Inductance of the routes. Only their resistance and capacitance are extracted.
 * The spread of a net's capacitance along its resistance, which sits at one node of each net.
 * Resistance of a net with neither a label nor a transistor's source or drain, such as an unlabelled gate net, which stays one node.
-* With ``--join-fingers``, the resistance between the fingers of one device.
+* With ``--join-fingers``, the resistance along a primitive's straps between the fingers of one device.
 
 Hand check
 ----------

@@ -3,11 +3,11 @@ Frequency-tripling VCO datasheet
 
 The VCO is an NMOS cross-coupled pair between two tanks, after Section II of "A 76.2–89.1 GHz Phase-Locked Loop With 15.6% Tuning Range in 90 nm CMOS for W-Band Applications". Tank 1 sits between the pair's drains and sets f0 near 8 GHz. It is a centre-tapped two-turn coil with a MOS varactor, a switched MIM bank and a fixed MIM on each side. Tank 2 sits between the pair's sources. It is a smaller centre-tapped coil with its tap on ``vss`` and a MIM capacitor Cs from each source to ``vss``, and it resonates near 3f0. The odd harmonics of the drain currents are differential, so the 3f0 current develops a voltage across tank 2, while f0 sees the low impedance of its coil.
 
-The core is top-biased. A PMOS mirror feeds the tank-1 centre tap from ``vdd``, and a MIM capacitor holds the tap. The 50 uA drawn out of ``ibias`` flows through two diode-connected PMOS references in parallel, the tail's and that of a small bias mirror for the buffer, so each takes 25 uA. The tail copies its share at 1:80 (160 output fingers to 2), so the core runs at 2.0 mA, 40 times ``ibias``. The tail's output gate is fed from its reference gate through an RC low-pass (an ``Rppd`` and a MIM capacitor, with the tail's own gate capacitance), so the reference device's noise does not reach the tap. The transient benches start from the operating point, which sets the filtered node, so the tail needs no time to settle.
+The core is top-biased. A PMOS mirror feeds the tank-1 centre tap from ``vdd``, and a MIM capacitor holds the tap. The 50 uA drawn out of ``ibias`` flows through two diode-connected PMOS references in parallel, the tail's and that of a small bias mirror for the buffer, so each takes 25 uA. The tail copies its share at 1:110 (220 output fingers to 2), so the core runs at 2.75 mA, 55 times ``ibias``. The tail's output gate is fed from its reference gate through an RC low-pass (an ``Rppd`` and a MIM capacitor, with the tail's own gate capacitance), so the reference device's noise does not reach the tap. The transient benches start from the operating point, which sets the filtered node, so the tail needs no time to settle.
 
 The 3f0 buffer is an NMOS differential pair on an NMOS tail mirror, with a centre-tapped load coil on its own supply ``vddb``. Its gates take the tank-2 voltage through MIM capacitors and sit at ``vddb`` through ``Rppd`` resistors. The bias mirror copies its 25 uA share of ``ibias`` at 1:2 into the tail mirror's reference, and the tail mirror copies that at 1:40, so the buffer runs at 2.0 mA. The load is de-Qed by an ``Rppd`` across each half, so it holds 3f0 over the whole band.
 
-The layout, its own extraction and the figures after extraction are covered under Layout and Figures after extraction below. The extracted rows are measured there once; meeting them is the next step.
+The layout and its own extraction are covered under Layout below. Every binding row is judged on the extracted netlist, with the varactors and the pair in the kit's RF model for the start-up margin (Sign-off after extraction).
 
 Ports
 -----
@@ -49,9 +49,9 @@ Layout
 .. image:: ftvco_layout.png
    :width: 300
 
-``desta block ftvco`` writes the whole VCO as one top cell ``ftvco`` of 304.15 by 781.3 um (237,630 um2, over the 150,000 um2 stretch row), composed of the primitives' own cells, each placed once for its schematic instance and tagged with the instance name (GDS property 1). Only kit PCells lie under the primitives. The three coils stand in one column as the design file's ``[placement]`` puts them, and everything else lies in the two bands between them and in a column left of tank 2.
+``desta block ftvco`` writes the whole VCO as one top cell ``ftvco`` of 337.85 by 781.3 um (263,962 um2, over the 150,000 um2 stretch row), composed of the primitives' own cells, each placed once for its schematic instance and tagged with the instance name (GDS property 1). Only kit PCells lie under the primitives. The three coils stand in one column as the design file's ``[placement]`` puts them, and everything else lies in the two bands between them and in a column left of tank 2.
 
-- The core band, 38.7 um tall between the tank-1 coil and tank 2, holds the PMOS tail mirror right under the tank-1 feed and the cross pair under the tail. The pair's drains leave at its two ends on Metal2 and climb to TopMetal1 columns that join the feed buses. Its sources leave on Metal3 and drop on TopMetal1 over Cs to the tank-2 feed, so each side's route is the mirror image of the other. Each tank-1 node's bank, bleed resistor, varactor and fixed MIM stand in a row on its side under one TopMetal1 run.
+- The core band, 38.7 um tall between the tank-1 coil and tank 2, holds the PMOS tail mirror right under the tank-1 feed and the cross pair under the tail. The pair's drains leave at its two ends on Metal2 and climb to TopMetal1 columns that join the feed buses. Its sources leave on Metal3 and drop on TopMetal1 over Cs to the tank-2 feed, so each side's route is the mirror image of the other. Each tank-1 node's bank, bleed resistor, varactor and fixed MIM stand in a row on its side under one TopMetal1 run. The two varactors' control bars are stacked to TopMetal1 along their length and joined by an 8 um TopMetal2 strap over the band, which carries the varactors' differential current from one side to the other; the control pin's Metal4 line along the band's bottom only sets the DC level. The tail mirror, 1100 um of output at 220 fingers, is wider than the tank-1 coil, so the left-edge columns move left with it and the tank-1 ring's strap to ``vss`` lands on the ring's left side.
 - The buffer band between tank 2 and the load holds the buffer pair right at the load's feed, its tail mirror above it, and each side's load resistor, gate resistor and coupling capacitor beside it. ``vddb`` comes from the load's centre tap on a TopMetal2 bar over the buffer.
 - The left column holds the tap capacitor under the tap's TopMetal2 drop, the tail's filter capacitor and resistor, and the bias mirror.
 
@@ -140,7 +140,7 @@ Extraction
 
 ``desta block ftvco`` extracts the block with ``desta.extract`` into ``build/ftvco/pex/ftvco.spice`` (about 35 s), and ``signoff/ftvco.toml`` names that netlist as the cell's ``extracted``. Magic extracts the layout with each spiral cut to its stubs, first for the devices and capacitances, then with ``extresist`` for the wire resistance of every net. The spirals come back as the project's model with their metal capacitance, each inside a small subcircuit named after its instance, so that the ``edges`` bench's coupling lines (``l.xdut.xtank1.xl1.l1``) find them as in the schematic. Each MOS device's fingers are joined into one device of their total width and finger count on the first finger's wire pieces, as the schematic draws them, and Magic's resistor network (33,947 resistors) is reduced exactly to about 1,000 between the nodes that devices, labels and stubs hold. Metal that only capacitors touch, such as a resistor's body, is tied to ``vss`` through 1e15 Ohm.
 
-The extracted netlist holds the devices, the wiring capacitance to substrate and between nets, the wire resistance of every net, and the spirals with their metal capacitance. It leaves out the coils' coupling to each other (the ``edges`` bench adds it as K elements), the inductance of the routes, the resistance between the fingers of one device inside its primitive, and the kit model's per-finger edge terms. Joining the fingers was measured against the netlist that keeps every finger on its own wire piece, with the start-up bench at tt, vtune 0 and the switch on (``signoff sim signoff/ftvco.toml startup --corner tt --samples 0``, 2026-12-21). The joined netlist gives a margin of 1.54 and a resonance of 7.02 GHz, the per-finger one 1.79 and 6.54 GHz. The kit's model gives every finger its own edge capacitance, so the per-finger netlist holds more varactor and pair capacitance and resonates 7 % lower. One start-up run of the per-finger netlist (517 devices, 6,477 resistors) takes about 130 s against 18 s joined, and the joined netlist is the one that CI can run over 30 mismatch samples. The next step must meet the band with this difference in hand.
+The extracted netlist holds the devices, the wiring capacitance to substrate and between nets, the wire resistance of every net, and the spirals with their metal capacitance. It leaves out the coils' coupling to each other (the ``edges`` bench adds it as K elements), the inductance of the routes, the resistance along a primitive's straps between the fingers of one device, and the kit model's terms for single-finger devices. Joining the fingers was measured against the netlist that keeps every finger on its own wire piece (``python -m desta.extract build/ftvco ftvco --resistance``), with the start-up bench at tt on both (2026-12-21). With every device quasi-static the joined netlist gives a margin of 5.01 and a resonance of 6.92 GHz at vtune 0 with the switch on, the per-finger one 4.41 and 6.44 GHz. The kit's model gives a device of one finger more gate capacitance than the same finger inside a device of 24 (a varactor reads 322 fF as 24 single fingers against 276 fF as one device at tt), so the per-finger netlist resonates 7 % lower. With the varactors and the pair in the RF card, as the row judges the margin, both netlists hold single fingers, and they agree: 3.65 joined and 3.54 per finger, both at 6.45 GHz. The remaining 3 % is the resistance along the primitives' straps between the fingers, which the finger ties leave out. One start-up run of the per-finger netlist (571 devices, 7,092 resistors) took 285 s against 10 s joined on a loaded machine, and the joined netlist is the one that CI can run over 30 mismatch samples.
 
 Schematic
 ---------
@@ -175,21 +175,21 @@ Schematic
      - bank bottom plates to ``vss``
      - 20 kOhm
    * - Fixed MIM, each side
-     - ``mim_w6_l6_x1_c1``
+     - ``mim_w3_l3_x1_c1``
      - tank node to ``vss``
-     - 55 fF
+     - 14 fF
    * - Tank-2 coil
      - ``inductor_ct_w6_s2p1_d60_n2_ring``
      - ``s1p``, ``vss``, ``s1n``
      - 0.51 nH at 24 GHz
    * - Cs, each side
-     - ``mim_w8p6_l8p6_x1_c1``
+     - ``mim_w4_l4_x1_c1``
      - source to ``vss``
-     - 112 fF
+     - 25 fF
    * - Tail mirror
-     - ``mirror_pmos_split_w5_l0p5_r2_o160_d1_ring``
+     - ``mirror_pmos_split_w5_l0p5_r2_o220_d1_ring``
      - reference ``ibias``, output the tap, output gate ``tailg``
-     - 10 um to 800 um at 0.5 um, 1:80 of its 25 uA share
+     - 10 um to 1100 um at 0.5 um, 1:110 of its 25 uA share
    * - Filter resistor
      - ``rppd_w0p5_l21p78_s50_ring``
      - ``ibias`` to ``tailg``
@@ -236,41 +236,41 @@ The bank's bottom plates have no DC path while the switch is off, so a 20 kOhm `
 Figures at each corner
 ----------------------
 
-The figures come from ``signoff run signoff/prims.toml`` and ``signoff run signoff/ftvco.toml`` (signoff 1.6c, run on 2026-12-21 on the schematic). The band is the continuous band of both switch states, and the peak is the largest differential tank-1 voltage of the four settings. The margin is the worst of the four settings without mismatch, from the ``startup_margin_corners`` row, and over 30 mismatch samples at tt the ``startup_margin`` row reads 5.02 to 5.13.
+Every figure here is judged on the extracted netlist (Layout, Extraction). The rows come from ``signoff run signoff/ftvco.toml`` (signoff 1.6c, run on 2026-12-21 on the design of this datasheet), and the figures of each setting and band end from ``python -m desta.analysis.rf_shift --tune-corner slow,fast,tt --edges-corner slow,fast,tt`` of the same day, whose quasi-static column runs the same decks as signoff and reads the same values. The RF columns have the varactors and the pair in the kit's RF card (Start-up). The band is the continuous band of both switch states, and the peak is the largest differential tank-1 voltage of the four settings. The margin is the worst of the four settings without mismatch, from the ``startup_margin_corners`` row. Over 30 mismatch samples at tt the ``startup_margin`` row reads 3.57 to 3.72, and the quasi-static margin beside it 4.97 to 5.06.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - f0 low (GHz)
-     - f0 high (GHz)
-     - Tuning range (%)
-     - Start-up margin
+     - f0 low (GHz), as judged / RF
+     - f0 high (GHz), as judged / RF
+     - Tuning range (%), as judged / RF
+     - Start-up margin, RF (as judged) / quasi-static
      - Tap (V)
-     - Peak tank voltage (V)
+     - Peak tank voltage (V), as judged / RF
    * - tt
-     - 7.279
-     - 8.856
-     - 19.56
-     - 5.07
-     - 0.576
-     - 1.336
+     - 7.398 / 6.961
+     - 8.984 / 8.405
+     - 19.36 / 18.79
+     - 3.65 / 5.01
+     - 0.631
+     - 1.413 / 1.264
    * - slow
-     - 7.362
-     - 8.906
-     - 18.98
-     - 3.28
-     - 0.582
-     - 1.194
+     - 7.445 / 7.005
+     - 9.025 / 8.490
+     - 19.19 / 19.18
+     - 2.55 / 3.39
+     - 0.640
+     - 1.311 / 1.161
    * - fast
-     - 7.200
-     - 8.813
-     - 20.15
-     - 6.69
-     - 0.556
-     - 1.398
+     - 7.326 / 6.869
+     - 8.933 / 8.314
+     - 19.77 / 19.03
+     - 4.44 / 6.33
+     - 0.610
+     - 1.448 / 1.297
 
-.. list-table:: f0 of each setting (GHz), same runs
+.. list-table:: f0 of each setting (GHz), as judged / RF, same runs
    :header-rows: 1
 
    * - Corner
@@ -279,52 +279,46 @@ The figures come from ``signoff run signoff/prims.toml`` and ``signoff run signo
      - vtune 0, switch off
      - vtune 1.2 V, switch off
    * - tt
-     - 7.279
-     - 8.379
-     - 7.548
-     - 8.856
+     - 7.398 / 6.961
+     - 8.477 / 7.997
+     - 7.710 / 7.220
+     - 8.984 / 8.405
    * - slow
-     - 7.362
-     - 8.377
-     - 7.675
-     - 8.906
+     - 7.445 / 7.005
+     - 8.465 / 8.033
+     - 7.800 / 7.307
+     - 9.025 / 8.490
    * - fast
-     - 7.200
-     - 8.395
-     - 7.430
-     - 8.813
+     - 7.326 / 6.869
+     - 8.488 / 7.961
+     - 7.594 / 7.088
+     - 8.933 / 8.314
 
-The edges bench (below) gives the 3f0 figures at the band's two ends, vtune 0 with the switch on (low) and vtune 1.2 V with the switch off (high), with the coils' coupling at the sign that lowers rejection. The core current is judged at 1.2 V at every corner, and the other figures at the corner's supply.
+The edges bench (below) gives the 3f0 figures at the band's two ends, vtune 0 with the switch on (low) and vtune 1.2 V with the switch off (high), with the coils' coupling at the sign that lowers rejection. The core current row is judged at 1.2 V at every corner and reads 2.87 to 2.90 mA, of which 0.1 mA is ``ibias`` and the bias mirror's output. The other figures are at the corner's supply.
 
-.. list-table:: Edges bench, same runs
+.. list-table:: Edges bench, as judged / RF, same runs
    :header-rows: 1
 
    * - Corner
-     - Rejection low / high (dB)
-     - 3f0 swing low / high (mVpp)
-     - Core current at 1.2 V, low / high (mA)
-     - Stress low / high (V)
+     - Rejection low, high (dB)
+     - 3f0 swing low, high (mVpp)
+     - Stress low, high (V)
    * - tt
-     - 31.55 / 30.02
-     - 466 / 575
-     - 2.148 / 2.109
-     - 1.296 / 1.352
+     - 33.66, 24.69 / 29.73, 25.50
+     - 617, 288 / 399, 336
+     - 1.284, 1.432 / 1.215, 1.302
    * - slow
-     - 27.31 / 27.53
-     - 261 / 394
-     - 2.178 / 2.138
-     - 1.172 / 1.253
+     - 29.82, 21.16 / 24.91, 21.80
+     - 376, 190 / 201, 205
+     - 1.170, 1.337 / 1.160, 1.212
    * - fast
-     - 33.69 / 30.55
-     - 605 / 653
-     - 2.125 / 2.090
-     - 1.384 / 1.411
+     - 35.76, 26.85 / 31.66, 27.65
+     - 764, 353 / 512, 430
+     - 1.326, 1.465 / 1.270, 1.334
 
-Over 30 mismatch samples at tt the ``f0_rejection`` row reads 29.96 to 30.10 dB. Every aim of the schematic step is met. The least rejection is 27.31 dB at slow (aim 20 dB), the least 3f0 swing 261 mVpp at slow (aim 200 mVpp), and the largest stress 1.411 V at fast (aim 1.5 V). The core draws 2.18 mA at most, and 0.1 mA of it is ``ibias`` and the bias mirror's output. At fast the pair's Vgs is the largest voltage, because its gate swings with the other drain while its source sits near ground. At slow the bank switch's Vgd and the varactor are largest, since the tank swings less there.
+Over 30 mismatch samples at tt the ``f0_rejection`` row reads 24.51 to 24.83 dB. The least rejection is 21.16 dB at slow (21.80 with the RF card), the least 3f0 swing 190 mVpp at slow at the band's top (201 with the RF card, at its bottom), and the largest stress 1.465 V at fast (1.334 with the RF card). At fast the pair's Vgs is the largest voltage, because its gate swings with the other drain while its source sits near ground. The quasi-static model leaves out the channel loss, so the tank swings harder there, and its stress is the larger of the two.
 
-The core current is the least that the start-up margin allows. At slow the margin is 3.28 at 2.0 mA, and the tail study below shows it falls to 3.08 at 1.8 mA, while the varactors' channel loss, which the signed-off margin leaves out, already takes it to 2.38 (start-up section). The buffer draws its 2 mA from ``vddb``, outside the core current.
-
-Layout wiring adds capacitance to the tank nodes. ``python -m desta.analysis.band`` (run on 2026-12-21) repeats the tune bench with a capacitor added from each tank node to ``vss``:
+Layout wiring adds capacitance to the tank nodes. Before the layout, ``python -m desta.analysis.band`` (run on 2026-12-21 on the schematic of that step, with the tail at 2.0 mA and a 55 fF fixed MIM) repeated the tune bench with a capacitor added from each tank node to ``vss``:
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +344,7 @@ Layout wiring adds capacitance to the tank nodes. ``python -m desta.analysis.ban
      - 8.180
      - 16.49
 
-The design therefore allows for 50 fF of wiring a side before the band's top falls under 8.4 GHz at fast, and for about 100 fF before it reaches the 8.0 GHz limit. The 55 fF fixed MIM can give back most of that allowance if the extracted wiring is larger.
+That design allowed for 50 fF of wiring a side before the band's top fell under 8.4 GHz at fast. Extraction put 130 fF of wiring on each tank node, and the RF card a further 5 to 7 % of f0, so the fixed MIM went from 55 fF to 14 fF (Sign-off after extraction).
 
 3f0 buffer
 ----------
@@ -359,55 +353,297 @@ The buffer pair's gates take the tank-2 voltage through 152 fF of MIM, several t
 
 The tail mirror copies its reference at 1:40, but both it and the bias mirror see more drain voltage at their outputs than at their diodes, so the buffer draws 2.0 mA at slow, 2.1 mA at tt and 2.3 mA at fast.
 
-Figures after extraction
-------------------------
+Sign-off after extraction
+-------------------------
 
-These are the rows measured once on the extracted netlist, from ``signoff run signoff/ftvco.toml`` (signoff 1.6c, run on 2026-12-21 on commit ffa333b, with the extraction described under Layout). The schematic figures are those of the tables above. The band, tuning range, core current and stress rows pass after extraction; start-up margin, rejection and 3f0 swing do not, and stand in ``signoff/pending`` with these figures. Meeting them is the next step.
+``signoff run signoff/ftvco.toml`` judges all eight binding rows on the extracted netlist (with its wire resistance) at tt, slow and fast, and the two rows with samples over 30 mismatch samples at tt. Every row passes (signoff 1.6c, 2026-12-21, on the design of this datasheet). The start-up margin is judged with the varactors and the pair in the kit's RF card. The ``tune`` and ``edges`` decks run on signoff's netlist in the quasi-static model, so ``python -m desta.analysis.rf_shift`` (``make rf-shift``, same day) runs them once more with the same RF rewrite at every corner. The design must hold in both, and it does. The aims ask for each row 20 % past its limit at its worst corner and sample.
 
-.. list-table:: Schematic to extracted, each corner without mismatch
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Signed off, worst
+     - RF card, worst
+     - Aim
+   * - ``tuning_range``
+     - at least 12 %
+     - 19.19 % at slow
+     - 18.79 % at tt
+     - 14.4 %, met
+   * - ``startup_margin``, 30 samples at tt
+     - at least 2
+     - 3.57 (RF card; quasi-static 4.97)
+     - as signed off
+     - 2.4, met
+   * - ``startup_margin_corners``
+     - at least 2
+     - 2.55 at slow (RF card; quasi-static 3.39)
+     - as signed off
+     - 2.4, met
+   * - ``f0_rejection``, 30 samples at tt
+     - at least 15 dB
+     - 24.51 dB
+     - 25.50 dB without mismatch
+     - 18 dB, met
+   * - ``f0_rejection_corners``
+     - at least 15 dB
+     - 21.16 dB at slow
+     - 21.80 dB at slow
+     - 18 dB, met
+   * - ``swing_3f0``
+     - at least 100 mVpp
+     - 190 mVpp at slow
+     - 201 mVpp at slow
+     - 120 mVpp, met
+   * - ``core_current``
+     - at most 8 mA
+     - 2.90 mA at slow, 1.2 V
+     - 2.97 mA at fast, 1.26 V
+     - none
+   * - ``device_stress``
+     - at most 1.65 V
+     - 1.465 V at fast
+     - 1.334 V at fast
+     - 1.37 V, met with the RF card only
+   * - ``band_low``
+     - at most 8 GHz
+     - 7.445 GHz at slow
+     - 7.005 GHz at slow
+     - 7.77 GHz, met
+   * - ``band_high``
+     - at least 8 GHz
+     - 8.933 GHz at fast
+     - 8.313 GHz at fast
+     - 8.24 GHz, met
+
+The stress aim is missed by the quasi-static figure, which leaves the channel loss out and lets the tank swing harder, and met by the RF card's. The lever is the tail current: 20 output fingers fewer take about 0.06 V off the stress at fast and 0.14 off the margin at slow, which leaves the margin at its aim of 2.4 and the quasi-static stress still over 1.37 V. A smaller varactor raises the margin by about 7 % (Attempts) and would let the current come down further.
+
+RF card against the judged figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shift of every figure at the worst corner of its row, from the quasi-static run (as signoff judges it) to the RF card (``python -m desta.analysis.rf_shift --tune-corner slow,fast,tt --edges-corner slow,fast,tt``, 2026-12-21, without mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Quasi-static
+     - RF card
+     - Shift
+   * - f0 low (GHz)
+     - slow
+     - 7.445
+     - 7.005
+     - -5.9 %
+   * - f0 high (GHz)
+     - fast
+     - 8.933
+     - 8.313
+     - -6.9 %
+   * - Tuning range (%)
+     - slow / tt
+     - 19.19 / 19.36
+     - 19.18 / 18.79
+     - -0.1 % / -3.0 %
+   * - Start-up margin
+     - slow
+     - 3.39
+     - 2.55
+     - -25 %
+   * - Rejection (dB)
+     - slow
+     - 21.16
+     - 21.80
+     - +0.63 dB
+   * - 3f0 swing (mVpp)
+     - slow
+     - 189.8
+     - 201.2
+     - +6.0 %
+   * - Core current (mA)
+     - slow, 1.14 V
+     - 2.881
+     - 2.916
+     - +1.2 %
+   * - Stress (V)
+     - fast
+     - 1.465
+     - 1.334
+     - -9.0 %
+   * - Peak tank voltage (V)
+     - fast
+     - 1.448
+     - 1.297
+     - -10.4 %
+
+The RF card's larger gate capacitance (Start-up) lowers f0 by 6 to 7 % at every setting, and its channel loss lowers the tank's swing by 10 to 18 %. The 3f0 figures move little at the band's top, where the varactors are nearly depleted, and fall at its bottom: at slow the low end's swing drops from 376 to 201 mVpp and becomes the worst. No row fails with the RF card, so ``signoff/pending`` holds no RF row.
+
+Attempts
+~~~~~~~~
+
+Each step changed one thing, for a reason that the step before had measured. The figures are from runs of the ``startup``, ``edges`` and ``tune`` benches on the extracted netlist of each step, with the varactors and the pair in the kit's RF card as the start-up command puts them, at each corner without mismatch (2026-12-21, during sizing; the run folders are not kept). Margin and 3f0 figures are at slow, where they are least, and the stress at fast, where it is largest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Step
+     - Margin
+     - Rejection (dB)
+     - 3f0 swing (mVpp)
+     - Stress (V)
+     - Note
+   * - Start: layout of the previous step
+     - 0.94
+     - 0.03 (quasi-static)
+     - 6.5 (quasi-static)
+     - 1.273 (quasi-static)
+     - the RF card stops the oscillation at vtune 0 at slow
+   * - 1. ``vtune`` strap of TopMetal2 between the varactors' control bars
+     - 1.52
+     - 5.6
+     - 12.0
+     - 1.275
+     - quasi-static margin 1.26 to 2.06
+   * - 2. Cs 8.6 to 4 um
+     - 1.53
+     - 6.6
+     - 13.0
+     - 1.275
+     - tank 2 from 19.0 to 22.4 GHz at tt (small signal)
+   * - 3. Tail output 160 to 200 fingers (2.0 to 2.5 mA)
+     - 1.79
+     - 15.4
+     - 47.8
+     - 1.274
+     - wider tails shorted ``vdd`` to ``vss`` (below)
+   * - 4. Extraction: each finger keeps its own path
+     - 2.89
+     - 26.5
+     - 284
+     - 1.505
+     - at 280 fingers; 2.08, 21.3 dB and 109 mVpp before
+   * - 5. Tail output 160, 200, 240, 280 fingers
+     - 2.06, 2.37, 2.65, 2.89
+     - 14.7, 22.4, 25.4, 26.5
+     - 46, 132, 214, 284
+     - 1.273, 1.284, 1.403, 1.505
+     - with Cs 4 um
+   * - 6. Fixed MIM 6 to 3 um, tail output 220 fingers, 2.75 mA (the design)
+     - 2.55
+     - 21.8
+     - 201
+     - 1.334
+     - band at fast 6.87 to 8.31 GHz; at 240 fingers, 2.69 and 1.392 V
+
+Step 1 takes the varactors' differential current off the 0.6 um Metal4 line, about 25 Ohm, onto an 8 um TopMetal2 strap; the control bars now see 1.9 Ohm between them, most of it inside the varactor cells. Step 2 pulls tank 2 back to 3f0: after extraction each source carries about 114 fF of wiring, half of it the pair cell's own coupling between its source, drain and the other source, so Cs gives back 87 fF of its 112 fF. The 3f0 figures stayed low because the tank swung too little at slow, and steps 3 and 5 raise the tail current. At 240 fingers the layout failed: the tail mirror grew wider than the tank-1 coil, and the tank-1 ring's Metal2 strap to ``vss`` crossed it. The left-edge columns now move left with a wide tail, and the strap lands on the ring's left side when it lies left of the coil (``tests/test_ftvco_layout.py``).
+
+Step 4 is a correction of the extraction, not of the design. Joining a device's fingers on the first finger's pieces sent the whole device's current through that finger's own wiring: 14 to 21 Ohm from the tank-1 coil's feed to a pair drain and 12 to 13 Ohm to a source. Each finger's pieces are now tied to the first finger's (``desta/extract.py``, ``join_fingers``), so the fingers' paths carry their shares in parallel, and the same pair reads 5.5 to 6.2 Ohm and 3.0 to 3.1 Ohm. The ties leave out the resistance along the straps between the fingers, which the per-finger netlist keeps (Extraction).
+
+Step 6 raises the band. With the RF card and the larger current the band's top read 7.98 GHz at fast, under the 8 GHz row, so the fixed MIM went from 55 fF to 14 fF. The tail takes 220 fingers, where the margin (2.55) and the stress (1.334 V) both keep their aims, 2.4 and 1.37 V. A varactor cut from 120 to 96 um was also tried at steps 1 and 4: it raised the margin by 7 % (1.52 to 1.63, and 2.08 to 2.23), but the tail current gave more for less of the tuning range, and it was not taken.
+
+Where the layout costs
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python doc/layout_cost.py --build build/ftvco`` (``make layout-cost``, run on 2026-12-21) runs the benches at each corner without mismatch on the schematic netlist and on the extracted one, and writes the tables to ``doc/ftvco_layout_cost.rst``, with the series resistance to every device on the tank nets. In short, schematic to extracted:
+
+.. list-table::
    :header-rows: 1
 
    * - Corner
      - f0 low (GHz)
      - f0 high (GHz)
      - Tuning range (%)
-     - Start-up margin
-     - Rejection low / high (dB)
-     - 3f0 swing low / high (mVpp)
+     - Margin, RF card
+     - Rejection (dB)
+     - 3f0 swing (mVpp)
    * - tt
-     - 7.279 to 7.291
-     - 8.856 to 8.696
-     - 19.56 to 17.57
-     - 5.07 to 1.54
-     - 31.55 / 30.02 to 2.52 / 12.31
-     - 466 / 575 to 11.9 / 58.3
+     - 7.438 to 7.398
+     - 9.309 to 8.984
+     - 22.34 to 19.36
+     - 4.09 to 3.65
+     - 28.04 to 24.69
+     - 560 to 288
    * - slow
-     - 7.362 to 7.193
-     - 8.906 to 8.699
-     - 18.98 to 18.95
-     - 3.28 to 1.26
-     - 27.31 / 27.53 to 0.03 / 7.61
-     - 261 / 394 to 6.5 / 30.2
+     - 7.518 to 7.445
+     - 9.398 to 9.025
+     - 22.23 to 19.19
+     - 2.79 to 2.55
+     - 26.45 to 21.16
+     - 347 to 190
    * - fast
-     - 7.200 to 7.304
-     - 8.813 to 8.672
-     - 20.15 to 17.12
-     - 6.69 to 1.68
-     - 33.69 / 30.55 to 7.17 / 15.12
-     - 605 / 653 to 22.6 / 83.4
+     - 7.350 to 7.326
+     - 9.213 to 8.933
+     - 22.49 to 19.77
+     - 5.07 to 4.44
+     - 28.30 to 26.85
+     - 679 to 353
 
-Over 30 mismatch samples at tt the start-up margin reads 1.51 to 1.57 and the rejection 1.15 to 3.95 dB after extraction. The core current reads 1.94 to 1.96 mA at 1.2 V and the largest stress 1.273 V at fast, both within their rows.
+.. list-table:: Extracted wiring on the tank nets
+   :header-rows: 1
 
-Two shifts dominate. The start-up margin falls because the varactors' differential current flows from one side's control bar to the other's through the 0.6 um Metal4 ``vtune`` line along the core band, about 25 Ohm by its drawn width and length. Extracting the same layout with ``vtune`` as one node gives a margin of 3.13 at tt instead of 1.54, and a loss conductance of 1.20 mS instead of 2.40 mS (``signoff sim ... startup --corner tt --samples 0``, 2026-12-21). The ``vss`` rail and the bank's bottom plates cost little in the same test (1.58 and 1.56). Tank 2 leaves 3f0 because the source routes and the TopMetal2 lanes around tank 2 to the coupling capacitors load the sources, so the rejection and the 3f0 swing collapse at every corner. The fixes belong to the next step: a wide, short connection between the two varactors' control bars, and coupling capacitors and Cs sized with the extracted wiring.
+   * - Net
+     - Wiring C (fF), to vss / to other nets
+     - Largest other net (fF)
+     - Series R from the coil's feed (Ohm)
+   * - ``t1p``
+     - 131.0 (64.1 / 66.9)
+     - ``s1p``, 24.7
+     - pair gate 6.19, pair drain 5.48, varactor gate 1.31, fixed MIM 0.26, bank 0.13 to 0.16
+   * - ``t1n``
+     - 128.0 (63.2 / 64.8)
+     - ``s1n``, 24.7
+     - pair gate 6.22, pair drain 5.53, varactor gate 1.31, fixed MIM 0.26, bank 0.13 to 0.16
+   * - ``s1p``
+     - 112.6 (51.0 / 61.7)
+     - ``t1p``, 24.7
+     - coupling MIM 4.67, pair source 3.05, Cs 0.05
+   * - ``s1n``
+     - 112.2 (49.6 / 62.6)
+     - ``t1n``, 24.7
+     - coupling MIM 4.67, pair source 3.09, Cs 0.05
 
-The band stays inside its rows: f0's low end reads 7.19 to 7.30 GHz and the high end 8.67 to 8.70 GHz after extraction, against the 8.0 and 8.0 GHz limits.
+The tank-1 nodes' wiring lowers the band's top by 3 to 4 %. Each tank node couples about 25 fF to the source on its side: that coupling, the pair cell's own source-to-source coupling (22 fF) and the source routes make up most of the sources' 112 fF, which set Cs. The pair's drains and gates see 5.5 to 6.2 Ohm through the pair cell's straps, the largest series resistance on the tank, and the varactors' gates 1.3 Ohm.
+
+Extracted transient time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+One tune transient (tt, vtune 0 with the switch on, 12 ns at a 1 ps step, one thread) was timed alone on each netlist, one after the other, on a quiet machine (``timed`` of ``doc/layout_cost.py``, 2026-12-21, load average under 2 on eight cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Schematic, CPU (s)
+     - Extracted, CPU (s)
+     - Ratio
+     - Extracted factor and solve (s)
+   * - ngspice's default (SPARSE)
+     - 19.6
+     - 44.4
+     - 2.27
+     - 17.6
+   * - KLU
+     - 18.5
+     - 28.3
+     - 1.53
+     - 8.5
+
+With the default solver the extracted run is past the aim of 2. Both netlists take the same 12,020 time points and nearly the same Newton iterations, so the time goes to each iteration. The extracted netlist holds ten times the elements (1,154 resistors and 586 capacitors against 34 and 34) and 1.5 times the equations, and its matrix grows from 6,244 entries to 10,389 with fill-in, so factoring and solving it takes ten times as long as the schematic's (17.6 s against 1.7 s), while loading the devices takes about 1.7 times as long. KLU, a sparse solver made for circuit matrices, halves the factor and solve time and brings the ratio to 1.53, with f0 the same to five digits (7.3979 GHz). ``signoff/ftvco.toml`` therefore asks for it (``options = "noopiter klu"``), and every bench of the VCO runs with it. ``doc/ftvco_layout_cost.rst`` gives the counts of its own run.
+
+CI on two cores
+~~~~~~~~~~~~~~~
+
+CI_TEXT
 
 Tank 2 and the load over the band
 ---------------------------------
 
-The 3f0 band runs from 21.6 GHz (3 x 7.20 GHz at fast) to 26.7 GHz (3 x 8.91 GHz at slow), 21 % wide. Tank 2 and the load must both hold 3f0 over all of it. Tank 2 is loaded by the pair's sources and has a low Q, so it is broad, and Cs of 112 fF centres it in the band. The load coil (0.95 nH at 24 GHz, two turns of 4 um at 112 um inner diameter) resonates with the pair's drains, its own metal and the 50 fF output load without a capacitor of its own, and 400 Ohm from each output to ``vddb`` lowers its Q from 18.6 to about 4 at tt.
+The 3f0 band runs from 22.0 GHz (3 x 7.33 GHz at fast) to 27.1 GHz (3 x 9.02 GHz at slow), 21 % wide, as signoff judges it, and from 20.6 to 25.5 GHz with the RF card. Tank 2 and the load must both hold 3f0 over all of it. Tank 2 is loaded by the pair's sources and has a low Q, so it is broad. On the schematic Cs of 112 fF centred it in the band; after extraction the pair's own wiring and the source routes add about as much, and Cs of 25 fF centres it (Sign-off after extraction). The load coil (0.95 nH at 24 GHz, two turns of 4 um at 112 um inner diameter) resonates with the pair's drains, its own metal and the 50 fF output load without a capacitor of its own, and 400 Ohm from each output to ``vddb`` lowers its Q from 18.6 to about 4 at tt.
 
-The plan's sketch found rejection weakest at the band's high end. In this design the two ends come out within 0.3 dB of each other at slow, and the low end, where the 3f0 swing is least, decides both rows there. In runs of the edges bench during sizing, which are not kept, a larger Cs pulled tank 2 down and cost rejection at both ends, and a 70 um load coil left the load's resonance above 30 GHz and the swing at slow under 100 mVpp. The runs of ``python -m desta.analysis.rejection --corners tt,slow`` (2026-12-21) step vtune over the band in both switch states, with the coils' coupling at the bench's signs:
+The plan's sketch found rejection weakest at the band's high end. After extraction this design agrees: at slow the high end reads 21.16 dB and 190 mVpp against 29.82 dB and 376 mVpp at the low end (Figures at each corner). On the schematic of the step before extraction (Cs 112 fF, tail at 2.0 mA), the study below, the two ends came out within 0.3 dB of each other at slow. In runs of the edges bench during sizing, which are not kept, a larger Cs pulled tank 2 down and cost rejection at both ends, and a 70 um load coil left the load's resonance above 30 GHz and the swing at slow under 100 mVpp. The runs of ``python -m desta.analysis.rejection --corners tt,slow`` (2026-12-21, on that schematic) step vtune over the band in both switch states, with the coils' coupling at the bench's signs:
 
 .. image:: ftvco_rejection.png
    :alt: f0 rejection and 3f0 swing against vtune at tt and slow, both switch states
@@ -594,12 +830,12 @@ The post script ``python -m desta.measure.edges`` takes the two windows of whole
 
 Its tests read a synthetic two-tone waveform within 0.5 %, refuse a window that is not a whole number of cycles, catch a factor of 2 between amplitude and peak-to-peak, and read a stress waveform where each of the four kinds of voltage is the largest in turn. ``tests/test_edges_bench.py`` runs the bench itself on a stand-in block of known tones, current and device voltages, and reads every figure within 0.1 dB, 0.5 % and 10 mV of the hand values.
 
-The Cs fault of ``signoff/ftvco.toml`` scales Cs by 4, which pulls tank 2 far under 3f0. Signoff's run of it read 13.30 to 13.53 dB over the 30 samples at tt (2026-12-21), under the 15 dB limit. Until the layout exists the fault is judged on the schematic item ``f0_rejection/schematic``. Signoff runs the locked ``f0_rejection`` row's samples at tt only, so ``signoff/ftvco.toml`` adds the row ``f0_rejection_corners``, which holds the same figure at every corner.
+The Cs fault of ``signoff/ftvco.toml`` scales Cs by 9 (four 6 um units in a row for one 4 um unit), which pulls tank 2 far under 3f0. Signoff's run of it on the extracted netlist read 9.84 dB at slow, and two of the three corners under the 15 dB limit (2026-12-21). Cs at its schematic size of 112 fF, 4.5 times the design's, still read 15.02 dB at slow in a run of the edges bench during sizing, so after the redesign the rejection is far less sensitive to Cs than before. Signoff runs the locked ``f0_rejection`` row's samples at tt only, so ``signoff/ftvco.toml`` adds the row ``f0_rejection_corners``, which holds the same figure at every corner.
 
 Tail current
 ------------
 
-The tail ratio trades the start-up margin at slow against the device stress at fast, where the core runs voltage-limited. The ratio is chosen from the peak tank-1 voltage at fast, at the band's high end, with 10 % more ``ibias`` than nominal, against the 1.65 V device rating and an aim of 1.5 V. The tank-1 differential voltage is the gate-drain voltage of each pair device. The ratio is the core current over ``ibias``, the tail's output fingers over the fingers of both references that share ``ibias``. ``python -m desta.analysis.tail`` (run on 2026-12-21) gives:
+The tail ratio trades the start-up margin at slow against the device stress at fast, where the core runs voltage-limited. The ratio is the core current over ``ibias``, the tail's output fingers over the fingers of both references that share ``ibias``. On the schematic, ``python -m desta.analysis.tail`` (run on 2026-12-21) gives the peak tank-1 voltage at fast, at the band's high end, with 10 % more ``ibias`` than nominal, and the margin at slow with the varactors and the pair in the RF card:
 
 .. list-table::
    :header-rows: 1
@@ -607,28 +843,28 @@ The tail ratio trades the start-up margin at slow against the device stress at f
    * - Ratio
      - Core current (mA)
      - Peak tank voltage, fast, 55 uA (V)
-     - Start-up margin, slow
-   * - 1:36
-     - 1.80
-     - 1.392
-     - 3.08
-   * - 1:40 (design)
-     - 2.00
-     - 1.451
-     - 3.28
-   * - 1:44
-     - 2.20
-     - 1.511
-     - 3.48
+     - Start-up margin, slow, RF card
+   * - 1:50
+     - 2.50
+     - 1.754
+     - 2.63
+   * - 1:55 (design)
+     - 2.75
+     - 1.826
+     - 2.79
+   * - 1:60
+     - 3.00
+     - 1.916
+     - 2.94
 
-1:44 passes 1.5 V, and 1:36 leaves less margin, so the design takes 1:40. The stress at every device is judged by the ``edges`` bench, which reads 1.411 V at fast with nominal ``ibias``.
+The schematic leaves out both the wiring's loss and the channels', so its tank swings far harder than the extracted one, and these peaks exceed the 1.65 V rating. The ratio was therefore chosen after extraction (Sign-off after extraction, Attempts): 1:55 keeps the margin at slow at 2.55 and the stress at fast at 1.334 V with the RF card, and 1.465 V in the quasi-static run that signoff judges. With 10 % more ``ibias`` the extracted tank peaks at 1.514 V quasi-static and 1.358 V with the RF card at fast, both under the rating (``desta.analysis.tail.stress`` on the extracted netlist, 2026-12-21).
 
 Tail noise filter
 -----------------
 
-The low-pass between the reference gate and the tail's output gate has its corner at 35.2 kHz at tt, from a 560 kOhm ``Rppd``, the 4.39 pF MIM and the gate capacitance of the tail's 800 um output device (AC run of the same study). The resistor's own noise is the largest part of what remains at the tap. At a fixed capacitor it falls as the square root of the resistance, so the resistor was raised from the 270 kOhm of a 100 kHz corner, which read 4.4 nV/√Hz from the tail at the tap, 4.0 of it from the resistor, in a run of ``desta.analysis.tail`` on an earlier varactor size.
+The low-pass between the reference gate and the tail's output gate has its corner at 29.9 kHz at tt, from a 560 kOhm ``Rppd``, the 4.39 pF MIM and the gate capacitance of the tail's 1100 um output device (AC run of the same study). The resistor's own noise is the largest part of what remains at the tap. At a fixed capacitor it falls as the square root of the resistance, so the resistor was raised from the 270 kOhm of a 100 kHz corner, which read 4.4 nV/√Hz from the tail at the tap, 4.0 of it from the resistor, in a run of ``desta.analysis.tail`` on an earlier varactor size.
 
-A ``.noise`` run at tt, at the operating point with vtune 0.6 V and the switch on, gives the noise voltage at the tap at 1 MHz. The tail's part is the root of the summed squares of the tail mirror's and the filter resistor's contributions. Without the filter, both tail gates sit on ``ibias``. The tap's tuning gain is measured by two tune transients with ``ibias`` 5 % under and over nominal at the same setting: f0 moves from 8.1204 to 8.0503 GHz while the mean tap voltage moves from 0.5659 to 0.5890 V, so the gain is -3.03 GHz/V, more than twice the 1.3 GHz/V that the plan assumed. The tap moves the varactors' gate bias, the pair's bias and the swing together, and the measured gain holds all three. The phase noise that each tap noise implies is L(1 MHz) = 10 log((K S)^2 / (2 f^2)), with K the tuning gain, S the tail's noise density and f the 1 MHz offset.
+A ``.noise`` run at tt, at the operating point with vtune 0.6 V and the switch on, gives the noise voltage at the tap at 1 MHz. The tail's part is the root of the summed squares of the tail mirror's and the filter resistor's contributions. Without the filter, both tail gates sit on ``ibias``. The tap's tuning gain is measured by two tune transients with ``ibias`` 5 % under and over nominal at the same setting: f0 moves from 8.2549 to 8.1700 GHz while the mean tap voltage moves from 0.6316 to 0.6597 V, so the gain is -3.02 GHz/V, more than twice the 1.3 GHz/V that the plan assumed. The tap moves the varactors' gate bias, the pair's bias and the swing together, and the measured gain holds all three. The phase noise that each tap noise implies is L(1 MHz) = 10 log((K S)^2 / (2 f^2)), with K the tuning gain, S the tail's noise density and f the 1 MHz offset.
 
 .. list-table::
    :header-rows: 1
@@ -638,15 +874,15 @@ A ``.noise`` run at tt, at the operating point with vtune 0.6 V and the switch o
      - Tap noise from the tail (nV/√Hz)
      - Implied f0 phase noise (dBc/Hz)
    * - With the filter
-     - 4.14
-     - 3.31
-     - -103.0
+     - 3.98
+     - 3.13
+     - -103.5
    * - Without the filter
-     - 9.63
-     - 9.28
-     - -94.0
+     - 10.60
+     - 10.28
+     - -93.2
 
-The filter takes 9.0 dB off the tail's contribution. The tail's part counts the tail mirror, the filter resistor and the bias mirror, whose reference shares ``ibias`` with the tail's. What remains comes from the resistor and from the output device's own noise, which no filter at its gate can remove. The figure is a small-signal estimate at the operating point, where the tap sees the common-mode impedance of a pair that is not switching. On its own it would miss the -110 dBc/Hz stretch row, so the ``pnoise`` bench of a later step must show the oscillator's own figure.
+The filter takes 10.3 dB off the tail's contribution. The tail's part counts the tail mirror, the filter resistor and the bias mirror, whose reference shares ``ibias`` with the tail's. What remains comes from the resistor and from the output device's own noise, which no filter at its gate can remove. The figure is a small-signal estimate at the operating point, where the tap sees the common-mode impedance of a pair that is not switching. On its own it would miss the -110 dBc/Hz stretch row, so the ``pnoise`` bench of a later step must show the oscillator's own figure.
 
 Start-up
 --------
@@ -655,35 +891,59 @@ The ``startup`` bench measures the differential admittance between ``t1p`` and `
 
 The bench runs in signoff's command form (``python -m desta.measure.startup``), because a deck cannot turn off the pair alone. The command flattens the netlist that signoff gives it, finds the pair's devices by their nets (drain or source on one tank node, gate on the other, and on the extracted netlist on any piece of those nets), and moves only their gates to ground in the off run. Both runs keep the same devices in the same order, so that the kit's mismatch draws land on the same devices. A test holds this Goff to a run with the pair removed, within 2 %, where a shift of every NMOS threshold would move it by up to 67 %. Signoff runs the locked row's 30 mismatch samples at tt only, so ``signoff/ftvco.toml`` adds the row ``startup_margin_corners``, which holds the same figure at every corner.
 
-The kit's MOS model is quasi-static and leaves out the channel's distributed resistance, which is most of a varactor's loss at 8 GHz. The kit also has an RF model of the same device, which is simulated finger by finger (``rfmode=1``). ``python -m desta.analysis.margin`` (run on 2026-12-21) repeats the bench with the varactors in that model:
+The kit's MOS model is quasi-static and leaves out the channel's distributed resistance, which is most of a varactor's loss at 8 GHz. The kit also has an RF card of the same device (``rfmode=1``, the non-quasi-static ``sg13g2_lv_nmos_psp_rf``). The command therefore measures each sample twice. In the first run the varactors and the pair are rewritten into the RF card, and its worst margin is the ``margin`` that the rows judge. The second run keeps every device quasi-static, and its worst margin is printed beside it as ``margin_qs``. The varactors are found by their nets (gate on ``t1p`` or ``t1n``, drain and source on ``vtune``, on any piece of those nets), and each tank node must hold the design file's fingers and width, 24 fingers and 120 um, or the command fails. Each device goes in finger by finger (``w`` over ``ng``, ``ng=1``, ``m`` times ``ng``). The junction areas and perimeters that extraction gives are shared out so that their totals stay.
+
+The RF card depends strongly on how the fingers are grouped, so the grouping is part of the figure. One varactor at tt, 8 GHz, with 0.57 V on the gate and the control at 0 V reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model and grouping
+     - C (fF)
+     - Q
+   * - Quasi-static, one device of 24 fingers
+     - 334
+     - 137
+   * - RF card, one device of 24 fingers
+     - 226
+     - 1.4
+   * - RF card, 12 devices of 2 fingers
+     - 399
+     - 9.7
+   * - RF card, 8 devices of 3 fingers
+     - 341
+     - 8.7
+   * - RF card, 24 devices of 1 finger (as judged)
+     - 407
+     - 14.4
+
+The card's charge length grows by 40 nm for a device of fewer than three fingers (its ``dlq`` term), and its charge width grows by 0.48 um in the RF card (``dwq``). The command takes the single-finger grouping, which gives the highest Q of the RF groupings and reads 22 % more capacitance than the quasi-static model. The table bounds what another grouping would do to the loss. The pair's 2 um fingers read 133 fF of gate capacitance in the RF card against 89 fF quasi-static. ``tests/test_startup.py::test_varactor_q_from_rewrite`` holds the Q of the rewritten card from the flattened schematic to a deck that instantiates the 24 fingers directly: both read 406.5 fF and Q 14.42, and the test fails when ``rfmode`` is left out (Q 120.7) or the fingers stay one device (Q 1.40).
+
+``python -m desta.analysis.margin`` runs the bench with every device quasi-static, with the varactors in the RF card, and with the pair too. On the design file's schematic and, with ``--netlist build/ftvco/pex/ftvco.spice``, on the extracted netlist (both run on 2026-12-21, worst setting vtune 0 with the switch on everywhere):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Margin, quasi-static varactors (as signed off)
-     - Goff (mS)
-     - Margin, RF-model varactors
-     - Goff (mS)
+     - Schematic: quasi-static / RF varactors / RF varactors and pair
+     - Extracted: quasi-static / RF varactors / RF varactors and pair
+     - Extracted Goff, quasi-static / RF (mS)
    * - tt
-     - 5.07
-     - 0.99
-     - 3.42
-     - 1.47
+     - 6.28 / 4.22 / 4.09
+     - 5.01 / 3.77 / 3.65
+     - 1.20 / 1.61
    * - slow
-     - 3.28
-     - 1.34
-     - 2.38
-     - 1.86
+     - 4.08 / 2.93 / 2.79
+     - 3.39 / 2.66 / 2.55
+     - 1.55 / 2.00
    * - fast
-     - 6.69
-     - 0.82
-     - 4.22
-     - 1.30
+     - 8.23 / 5.18 / 5.07
+     - 6.33 / 4.56 / 4.44
+     - 1.03 / 1.44
 
-With the RF model the margin at slow is 2.38, still over the limit of 2. The varactor's gate length sets this loss, since the channel's resistance and its capacitance both grow with the length. A shorter gate raises the Q, but the 0.2 um varactor that was tried first read a capacitance ratio of 1.89 at slow on the extracted cell (``signoff run signoff/prims.toml``, 2026-12-20), under the ``varactor_c_ratio`` row's 2. The VCO therefore takes 0.25 um, whose extracted ratio is 2.24 at slow (primitive datasheet).
+The varactors' channel loss takes a quarter of the margin. The pair in the RF card takes 3 % more at tt and 4 % at slow after extraction, over the 2 % at which it is taken in, so the judged figure has both. The RF card also lowers the small-signal resonance by 5 to 8 %, because of its larger capacitance. The varactor's gate length sets its loss, since the channel's resistance and its capacitance both grow with the length. A shorter gate raises the Q, but the 0.2 um varactor that was tried first read a capacitance ratio of 1.89 at slow on the extracted cell (``signoff run signoff/prims.toml``, 2026-12-20), under the ``varactor_c_ratio`` row's 2. The VCO therefore keeps 0.25 um, whose extracted ratio is 2.24 at slow (primitive datasheet).
 
-The width-cut fault of ``signoff/ftvco.toml`` cuts the pair to a sixteenth of its width and must fail ``startup_margin``. The tail holds the core current, so gm falls only about as the square root of the width, and a quarter still reads 3.32 at tt and 2.07 at slow. The sixteenth reads 1.51 at tt and 0.80 at slow (``python -m desta.analysis.margin --core 4u,4``), and signoff's run of the fault read 1.50 to 1.54 over the 30 samples at tt (2026-12-21). Until the layout exists the fault is judged on the schematic item ``startup_margin/schematic``.
+The width-cut fault of ``signoff/ftvco.toml`` cuts the pair to a sixteenth of its width (4 um, 4 fingers a side) and must fail ``startup_margin_corners``. The tail holds the core current, so gm falls only about as the square root of the width. Signoff's run of it on the extracted netlist read 0.46 at slow and at most 1.01 at the other corners, with the RF card (2026-12-21). The layout follows the pair's size, so the faulted design still draws and the fault is caught by the figure and not by the build.
 
 Tune bench
 ----------

@@ -861,7 +861,8 @@ def finger(name, drain, gate, source, width):
 @pytest.mark.parametrize("widths", [(5, 3), (3, 5)], ids=["wide-first", "narrow-first"])
 def test_fingers_joined(widths):
     """Two fingers of one device, drain and source swapped on the second, become one device of the
-    total width and two fingers on the first finger's pieces; a third device on other nets stays."""
+    total width and two fingers on the first finger's pieces, tied to the second's; a third device on
+    other nets stays."""
     wiring = extract.Wiring(
         devices=[finger("X1", "d__1", "g", "s__1", widths[0]), finger("X2", "s__2", "g", "d__2", widths[1]),
                  finger("X3", "d__1", "h", "s__1", 4)],
@@ -880,6 +881,32 @@ def test_fingers_joined(widths):
 
     # The pieces that no device holds any longer are reduced away
     assert joined.resistors == []
+
+
+def test_fingers_keep_their_own_paths():
+    """Three fingers, each fed through its own 3 Ohm from the pin d, joined into one device: the pin sees
+    the three paths in parallel, 1 Ohm, plus the tie, and not one finger's 3 Ohm."""
+    wiring = extract.Wiring(
+        devices=[finger(f"X{index}", f"d__{index}", f"g__{index}", f"s__{index}", 2) for index in (1, 2, 3)],
+        capacitors=[], stubs={},
+        resistors=[*((("d", f"d__{index}", 3.0)) for index in (1, 2, 3)),
+                   *((("g", f"g__{index}", 6.0)) for index in (1, 2, 3)),
+                   ("s__1", "s__2", 0.5), ("s__2", "s__3", 0.5)])
+    joined = extract.join_fingers(wiring, {"d", "g"})
+    print(f"joined: {joined.devices}; resistors {joined.resistors}")
+    assert [nodes for _, nodes, _, _ in joined.devices] == [["d__1", "g__1", "s__1", "vss__1"]]
+    resistors = {tuple(sorted((first, second))): ohm for first, second, ohm in joined.resistors}
+    assert resistors[("d", "d__1")] == pytest.approx(1.0 + extract.FINGER_TIE * 2 / 3, rel=1e-3)
+    assert resistors[("g", "g__1")] == pytest.approx(2.0, rel=1e-3)
+    assert not any("s__" in first + second for first, second in resistors)
+
+
+def test_finger_without_its_net_fails():
+    wiring = extract.Wiring([finger("X1", "d__1", "g", "s__1", 2), finger("X2", "d__2", "g", "s__2", 2)], [], {})
+    wiring.devices[1] = ("X2", ["d__2", "g", "s__2", "vss__1"], "sg13_lv_nmos", wiring.devices[1][3])
+    groups = [wiring.devices[0], ("X2", ["q__1", "g", "s__2", "vss__1"], "sg13_lv_nmos", wiring.devices[1][3])]
+    with pytest.raises(extract.ExtractError, match="no piece of net d"):
+        extract.finger_ties(groups)
 
 
 def test_fingers_of_other_lengths_stay_apart():

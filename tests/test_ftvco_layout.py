@@ -1,6 +1,10 @@
 # VCO block layout
 
 import json
+import re
+import subprocess
+import sys
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,9 +14,11 @@ import pytest
 from desta import extract, kit
 from desta.block import FtVco, read_design
 from desta.block.board import INSTANCE_KEY
-from desta.block.ftvco_draw import TANK1_ROUTE
+from desta.block.ftvco_draw import TANK1_ROUTE, VTUNE_RISER, VTUNE_STRAP
+from desta.measure import startup
 from desta.prim import DiffPair
 from desta.prim.inductor import spiral_centre
+from desta.prim.mirror import MODELS
 from test_extract import connected, effective, parse_netlist, sheet_resistance
 from test_ftvco import DESIGN, desta
 from test_prims import read_lef
@@ -30,6 +36,13 @@ TANK_PEAK = 19e-3
 # Small MOS of the route case, placed this far below the route, in nm
 CASE_PAIR = DiffPair(w=2.64e-6, nf=4)
 CASE_GAP = 100000
+
+# Largest resistance between the varactors' control bars in the extracted block, in ohm. The 0.6 um
+# Metal4 line that joined them before the TopMetal2 strap gave about 25 ohm.
+CONTROL_LIMIT = 5.0
+
+# Tail output fingers of the wide-tail build, well past the design's
+WIDE_TAIL = 300
 
 
 @dataclass
@@ -58,6 +71,39 @@ def views(tmp_path_factory) -> Views:
 @pytest.fixture(scope="module")
 def vco() -> FtVco:
     return read_design(FtVco, DESIGN)
+
+
+def tail_variant(folder: Path, output: int) -> Path:
+    """The design file with the tail mirror's output fingers changed."""
+    text, count = re.subn(r"(\[tail\]\n(?:[^\[\n]*\n)*?output = )\d+\n", lambda match: f"{match[1]}{output}\n",
+                          DESIGN.read_text())
+    assert count == 1, f"{DESIGN}: no output line in [tail]"
+    path = folder / f"tail_{output}.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory, vco) -> dict[str, Path]:
+    """Output folders of the design and of its wide-tail variant, both built with extraction.
+
+    The two builds run side by side, because each spends about a minute in Magic.
+    """
+    folder = tmp_path_factory.mktemp("ftvco_pex")
+    designs = {"design": DESIGN, f"tail-{WIDE_TAIL}": tail_variant(folder, WIDE_TAIL)}
+    print(f"tail output fingers: design {vco.tail.output}, wide {WIDE_TAIL}")
+    runs = {}
+    for name, design in designs.items():
+        (folder / name).mkdir()
+        words = ["block", "ftvco", "--spec", str(design), "-o", "out"]
+        print(f"{name}: desta {' '.join(words)}")
+        runs[name] = subprocess.Popen([sys.executable, "-m", "desta.cli", *words], cwd=folder / name,
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    results = {name: (run.communicate(timeout=900), run.returncode) for name, run in runs.items()}
+    for name, ((stdout, stderr), status) in results.items():
+        print(f"{name}:\n{stdout}")
+        assert status == 0, f"{name}: {stderr}"
+    return {name: folder / name / "out" for name in designs}
 
 
 def placed(top: db.Cell) -> dict[str, db.Instance]:
@@ -277,14 +323,15 @@ def segment_table(legs: list[Leg], start: db.Point, end: db.Point) -> list[dict]
     return rows
 
 
-def route_case(route: db.Region, start: db.Point, end: db.Point, folder: Path) -> tuple[Path, Path]:
-    """A layout of the route alone, labelled wa at start and wb at end, with a small pair far below it so that
-    Magic's resistance extraction runs, and its schematic."""
+def route_case(route: db.Region, start: db.Point, end: db.Point, folder: Path,
+               metal: str = "TopMetal1") -> tuple[Path, Path]:
+    """A layout of the route alone on one metal, labelled wa at start and wb at end, with a small pair far below
+    it so that Magic's resistance extraction runs, and its schematic."""
     kit.load_library()
     layout = kit.new_layout()
     top = layout.create_cell("route")
-    top.shapes(kit.layer(layout, "TopMetal1")).insert(route)
-    text = layout.layer(kit.LAYERS["TopMetal1"][0], kit.TEXT_DATATYPE)
+    top.shapes(kit.layer(layout, metal)).insert(route)
+    text = layout.layer(kit.LAYERS[metal][0], kit.TEXT_DATATYPE)
     for name, point in (("wa", start), ("wb", end)):
         top.shapes(text).insert(db.Text(name, point.x, point.y))
 
@@ -306,7 +353,7 @@ def route_case(route: db.Region, start: db.Point, end: db.Point, folder: Path) -
     layout.write(str(gds), options)
     ports = ["wa", "wb", *CASE_PAIR.ports]
     schematic = folder / "route.spice"
-    schematic.write_text("\n".join(["* tank-1 route of ftvco with a small pair", CASE_PAIR.spice(),
+    schematic.write_text("\n".join([f"* {metal} route of ftvco with a small pair", CASE_PAIR.spice(),
                                     f".subckt route {' '.join(ports)}",
                                     f"Xpair {' '.join(CASE_PAIR.ports)} {CASE_PAIR.name}", ".ends route", ""]))
     return gds, schematic
@@ -386,6 +433,114 @@ def test_tank1_route_by_hand(views, tmp_path):
     assert farad == pytest.approx(hand_farad, rel=0.2)
 
 
+# Control strap by hand
+
+def bend(riser: Leg, strap: Leg) -> tuple[db.Box, float]:
+    """The corner where a riser turns into the strap's end, and its squares.
+
+    A square corner counts as CORNER_SQUARES. The riser is wider than the strap, so the corner's
+    squares along its centre line, (strap width / 2) / riser width + (riser width / 2) / strap width,
+    which are 1 for a square corner, are scaled by the same factor.
+    """
+    assert riser.vertical and not strap.vertical, f"legs {riser.box} and {strap.box} are not a riser and a strap"
+    square = riser.box & strap.box
+    assert square == db.Box(riser.box.left, strap.box.bottom, riser.box.right, strap.box.top), \
+        f"the strap {strap.box} does not run across the riser {riser.box}"
+    assert riser.box.top == strap.box.top, f"the riser {riser.box} reaches past the strap {strap.box}"
+    assert square.left == strap.box.left or square.right == strap.box.right, \
+        f"the strap {strap.box} runs on past the riser {riser.box}"
+    ratio = strap.width / riser.width
+    return square, CORNER_SQUARES * (ratio / 2 + 1 / (2 * ratio))
+
+
+def control_pieces(netlist) -> dict[str, str]:
+    """The vtune piece of each tank-1 node's varactors: MOS devices with the gate on the node and drain
+    and source on vtune."""
+    found = {"t1p": set(), "t1n": set()}
+    for name, (nodes, model, _) in netlist.devices.items():
+        if not re.search(r"(?i)[np]mos", model):
+            continue
+        assert len(nodes) == 4, f"{name} ({model}) has {len(nodes)} nodes"
+        drain, gate, source, _ = nodes
+        if not (startup.piece_of(drain, "vtune") and startup.piece_of(source, "vtune")):
+            continue
+        for node, pieces in found.items():
+            if startup.piece_of(gate, node):
+                print(f"{name} {' '.join(nodes)} {model}: varactor on {node}")
+                pieces.update((drain, source))
+    for node, pieces in found.items():
+        assert len(pieces) == 1, f"the varactors on {node} have their control on pieces {sorted(pieces)}"
+    return {node: pieces.pop() for node, pieces in found.items()}
+
+
+def test_vtune_strap_by_hand(views, extracted, tmp_path):
+    # Select the TopMetal2 piece under the strap's vtune label
+    layer = kit.layer(views.layout, "TopMetal2")
+    shapes = list(views.top.shapes(layer).each())
+    assert all(shape.is_box() for shape in shapes), "the top cell's TopMetal2 holds shapes other than boxes"
+    drawn = [shape.box for shape in shapes]
+    [label] = [point for text, metal, point in texts(views.layout, views.top) if (text, metal) == ("vtune", "TopMetal2")]
+    piece = db.Region(drawn).merged().interacting(db.Region(db.Box(label, label).enlarged(1, 1)))
+    assert piece.count() == 1, f"the vtune label lies on {piece.count()} TopMetal2 pieces"
+    boxes = [item for item in drawn if not piece.interacting(db.Region(item)).is_empty()]
+
+    # Put the ends in the middle of each riser's pad, where its TopVia2 cuts land
+    joined = route_legs(boxes)
+    cuts = db.Region(views.top.begin_shapes_rec(kit.layer(views.layout, "TopVia2"))) & piece
+    pads = sorted(((cuts & db.Region(item)).bbox() for item in joined if item.height() > item.width()),
+                  key=lambda pad: pad.left)
+    assert len(pads) == 2 and not any(pad.empty() for pad in pads), f"riser pads with TopVia2 cuts: {pads}"
+    start, end = pads[0].center(), pads[1].center()
+    legs = chain(joined, start)
+    assert [leg.vertical for leg in legs] == [True, False, True], [leg.box for leg in legs]
+    assert legs[2].box.contains(end)
+    first, strap, last = legs
+    corners = [bend(first, strap), bend(last, strap)]
+
+    # Tabulate legs and corners along the path
+    (left_corner, _), (right_corner, _) = corners
+    lengths = [left_corner.bottom - start.y, gap((left_corner.left, left_corner.right),
+                                                 (right_corner.left, right_corner.right)), right_corner.bottom - end.y]
+    rows = []
+    for index, leg in enumerate(legs):
+        rows.append(("riser" if leg.vertical else "strap", f"{leg.width / 1000:.3f}", f"{lengths[index] / 1000:.3f}",
+                     lengths[index] / leg.width))
+        if index < len(corners):
+            square, count = corners[index]
+            rows.append(("corner", f"{square.width() / 1000:g} x {square.height() / 1000:g}", "", count))
+    print(f"vtune label at {label}; path from {start} to {end}, pads {pads}")
+    print(f"{'part':>7} {'width um':>12} {'length um':>10} {'squares':>8}")
+    for part, width, length, squares in rows:
+        print(f"{part:>7} {width:>12} {length:>10} {squares:>8.3f}")
+    assert strap.width == VTUNE_STRAP * 1000
+    assert min(first.width, last.width) >= VTUNE_RISER * 1000
+
+    # Hand figure from the table
+    sheet, line, rule = sheet_resistance("TopMetal2")
+    squares = sum(row[3] for row in rows)
+    hand_ohm = sheet * squares
+    print(f"TopMetal2 {sheet * 1e3:g} mohm/sq (line {line} of {kit.magic_extract_file().name}: {rule})")
+
+    # Extract the piece alone
+    folder = tmp_path / "case"
+    folder.mkdir()
+    gds, schematic = route_case(piece, start, end, folder, "TopMetal2")
+    output = folder / "pex" / "route.spice"
+    extract.extract(gds, "route", schematic, output, folder / "work", "vss", resistance=True)
+    ohm = effective(list(parse_netlist(output).resistors.values()), "wa", "wb")
+    print(f"strap: hand {sheet:g} x {squares:.3f} squares = {hand_ohm * 1e3:.1f} mohm, extracted "
+          f"{ohm * 1e3:.1f} mohm ({(ohm / hand_ohm - 1) * 100:+.1f} %)")
+
+    # Measure control to control in the whole block
+    netlist = parse_netlist(extracted["design"] / "pex" / "ftvco.spice")
+    controls = control_pieces(netlist)
+    between = effective(list(netlist.resistors.values()), controls["t1p"], controls["t1n"])
+    print(f"control to control in the extracted block: {controls['t1p']} to {controls['t1n']} {between:.2f} ohm, "
+          f"limit {CONTROL_LIMIT:g} ohm")
+    assert ohm == pytest.approx(hand_ohm, rel=0.2)
+    assert between < CONTROL_LIMIT
+
+
 # Design files whose layout must still build, or be refused by name
 
 def variant(tmp_path: Path, old: str, new: str) -> Path:
@@ -398,7 +553,8 @@ def variant(tmp_path: Path, old: str, new: str) -> Path:
 
 @pytest.mark.parametrize("old, new", [
     pytest.param('w = "64u"\nl = "0.13u"\nnf = 32', 'w = "4u"\nl = "0.13u"\nnf = 4', id="pair-a-sixteenth"),
-    pytest.param('w = "8.6u"\nl = "8.6u"\n', 'w = "8.6u"\nl = "8.6u"\ncount = 4\ncolumns = 4\n', id="cs-four-in-a-row"),
+    pytest.param('[cs]\nw = "4u"\nl = "4u"\n', '[cs]\nw = "6u"\nl = "6u"\ncount = 4\ncolumns = 4\n', id="cs-fault"),
+    pytest.param('[cs]\nw = "4u"\nl = "4u"\n', '[cs]\nw = "9.5u"\nl = "9.5u"\n', id="cs-tallest"),
 ])
 def test_variant_builds_without_overlap(tmp_path, old, new):
     """The pair's and Cs's routes follow their cells' sizes, so the faults' designs still draw."""
@@ -411,7 +567,57 @@ def test_variant_builds_without_overlap(tmp_path, old, new):
 
 
 def test_cs_too_tall_refused(tmp_path):
-    vco = read_design(FtVco, variant(tmp_path, 'w = "8.6u"\nl = "8.6u"\n', 'w = "17.2u"\nl = "17.2u"\n'))
-    with pytest.raises(Exception, match="field 'layout': Cs .* does not fit between the pair and tank 2"):
+    """Cs's cell stands 4.05 um taller than its plate and the design leaves it 13.56 um, so Cs fits up to
+    9.51 um: 9.5 um builds and 9.55 um is refused."""
+    vco = read_design(FtVco, variant(tmp_path, '[cs]\nw = "4u"\nl = "4u"\n', '[cs]\nw = "9.55u"\nl = "9.55u"\n'))
+    with pytest.raises(Exception, match=r"field 'layout': Cs \(13.6 um tall\) does not fit between the pair and tank 2"):
         vco.drawing
-    print("a 17.2 um Cs is refused by name")
+    print("a 9.55 um Cs is refused by name")
+
+
+# Wide tail
+
+def mos_widths(path: Path) -> tuple[dict[tuple, float], list[str]]:
+    """Total MOS width in m by model, drain and source (either way), gate and body, all on whole nets;
+    and the devices left out."""
+    flat = startup.read_flat(path)
+    widths, left_out = defaultdict(float), []
+    for leaf in flat.cards:
+        if not startup.is_mos(leaf):
+            continue
+        assert len(leaf.nodes) == 4, f"{path}: {leaf.name} ({leaf.model}) has {len(leaf.nodes)} nodes"
+        drain, gate, source, body = (startup.whole_net(node.lower()) for node in leaf.nodes)
+
+        # Leave out devices on the extraction's unnamed a_... nets and on the inner j... nets of the
+        # schematic's resistor chains, which have no name on the other side. Such a device's width still
+        # goes missing from its row on the other side, so the comparison fails.
+        if any(net.startswith("a_") or re.fullmatch(r".+\.j\d+", net) for net in (drain, gate, source, body)):
+            left_out.append(leaf.text())
+            continue
+        values = startup.parameters(leaf)
+        width = startup.number(leaf, values, "w") * startup.whole(leaf, values, "m")
+        widths[(leaf.model.lower(), tuple(sorted({drain, source})), gate, body)] += width
+    return dict(widths), left_out
+
+
+@pytest.mark.parametrize("name", ["design", f"tail-{WIDE_TAIL}"])
+def test_wide_tail_keeps_its_nets(extracted, vco, name):
+    """Every MOS device of the schematic sits on the same nets in the extracted block. A Metal2 vss strap
+    across the tail mirror shorts vdd, the tap and ibias to vss, and puts the tail's output on vss."""
+    folder = extracted[name]
+    schematic, left_schematic = mos_widths(folder / "ftvco.spice")
+    layout, left_layout = mos_widths(folder / "pex" / "ftvco.spice")
+    print(f"{name}: left out of the schematic {left_schematic}, of the extraction {left_layout}")
+    print(f"{'model':>13} {'drain, source':>22} {'gate':>6} {'body':>5} {'schematic um':>13} {'extracted um':>13}")
+    for key in sorted(set(schematic) | set(layout)):
+        model, ends, gate, body = key
+        print(f"{model:>13} {', '.join(ends):>22} {gate:>6} {body:>5} {schematic.get(key, 0) * 1e6:>13.2f} "
+              f"{layout.get(key, 0) * 1e6:>13.2f}")
+
+    # Check the tail's output row, then every row both ways
+    output = WIDE_TAIL if name != "design" else vco.tail.output
+    tail = (MODELS[vco.tail.polarity], ("tap", "vdd"), "tailg", "vdd")
+    assert schematic.get(tail) == pytest.approx(output * vco.tail.w, rel=1e-9), f"no tail output row {tail}"
+    assert set(layout) == set(schematic)
+    for key, width in schematic.items():
+        assert layout[key] == pytest.approx(width, rel=1e-9), key

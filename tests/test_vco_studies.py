@@ -10,6 +10,7 @@ import pytest
 from desta.analysis import band, corner, margin, tail
 from desta.analysis.corner import read_corners, spice_options
 from desta.block import FtVco, read_design
+from desta.measure import startup
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "spec" / "ftvco.toml"
@@ -149,36 +150,38 @@ def test_plain_takes_out_filter_only(schematic):
     assert "tailg" not in tail.plain(schematic)
 
 
-# RF varactors
+# Models of the margin study
 
-def test_rf_varactors_split_fingers(schematic, vco):
-    part = vco.varactor
-    text = margin.rf_varactors(schematic, vco)
-    before = [line for line in schematic.splitlines() if line.startswith("XV ")]
-    after = [line for line in text.splitlines() if line.startswith("XV ")]
-    print(f"{before} -> {after}")
-    assert len(before) == len(after) == 1
-    assert [line for line in schematic.splitlines() if not line.startswith("XV ")] == \
-        [line for line in text.splitlines() if not line.startswith("XV ")]
+@pytest.mark.parametrize("model, expected", [
+    ("quasi-static", []),
+    ("rf varactors", ["Xvaractor_p.XV", "Xvaractor_n.XV"]),
+    ("rf varactors and pair", ["Xcore.XMA", "Xcore.XMB", "Xvaractor_p.XV", "Xvaractor_n.XV"]),
+])
+def test_margin_rewrite_of_each_model(tmp_path, vco, model, expected):
+    assert model in margin.MODELS
+    vco.write_spice(tmp_path)
+    flat = startup.read_flat(tmp_path / "ftvco.spice")
+    rewrite = margin.rewrite(model, startup.Varactors(vco.varactor.nf, vco.varactor.w))
+    assert (rewrite is None) == (model == "quasi-static")
+    after = flat if rewrite is None else rewrite(flat)
+    changed = [new for old, new in zip(flat.cards, after.cards) if old != new]
+    print(f"{model}: {[leaf.text() for leaf in changed]}")
+    assert [leaf.name for leaf in changed] == expected
+    assert [leaf.name for leaf in after.cards] == [leaf.name for leaf in flat.cards]
 
-    # Check the finger width, length and count
-    match = re.fullmatch(r"XV c g c vss sg13_lv_nmos w=(\S+)u (l=\S+) ng=1 m=(\d+) rfmode=1", after[0])
-    assert match
-    finger, fingers = float(match[1]), int(match[3])
-    print(f"{fingers} fingers of {finger:g} um, {finger * fingers:g} um in all, against {part.w * 1e6:g} um")
-    assert fingers == part.nf
-    assert finger == pytest.approx(part.w / part.nf * 1e6, rel=1e-9)
-    assert finger * fingers == pytest.approx(part.w * 1e6, rel=1e-9)
-    assert match[2] == re.search(r"l=\S+", before[0])[0]
+    # Check each rewritten device as single fingers of the same total width in the RF model
+    for leaf in changed:
+        values = startup.parameters(leaf)
+        assert values["ng"] == "1" and values["rfmode"] == "1"
+    varactors = [startup.parameters(leaf) for leaf in changed if leaf.name.startswith("Xvaractor")]
+    assert [(value["w"], value["m"]) for value in varactors] == [("5e-06", str(vco.varactor.nf))] * len(varactors)
 
 
-@pytest.mark.parametrize("count", [0, 2])
-def test_rf_varactors_needs_one_line(schematic, vco, count):
-    line = next(line for line in schematic.splitlines() if line.startswith("XV "))
-    text = schematic.replace(line + "\n", (line + "\n") * count)
-    with pytest.raises(RuntimeError, match=f"found {count}") as caught:
-        margin.rf_varactors(text, vco)
-    print(f"{count} varactor lines: {caught.value}")
+def test_margin_rewrite_refuses_unknown_model(vco):
+    assert margin.MODELS == ("quasi-static", "rf varactors", "rf varactors and pair")
+    with pytest.raises(ValueError, match="no model 'rf pair'; the models are quasi-static, rf varactors") as caught:
+        margin.rewrite("rf pair", startup.Varactors(vco.varactor.nf, vco.varactor.w))
+    print(f"unknown model: {caught.value}")
 
 
 # Band deck

@@ -29,7 +29,7 @@ VTUNE = 0.6
 
 # Core current over ibias compared. The tail's reference shares ibias with the buffer's bias mirror, so a
 # ratio is the tail's output fingers over both references' fingers.
-RATIOS = (36, 40, 44)
+RATIOS = (50, 55, 60)
 
 TOP = """Xdut vdd vddb vss vtune sw ibias out3p out3n t1p t1n ftvco
 Vdd vdd 0 {{vdd}}
@@ -65,6 +65,8 @@ def tail_noise(netlist: str, corner: Corner, folder: Path) -> Noise:
     deck = (f"* tail noise at the tap\n{corner.header()}{netlist}\n" + TOP.format(vtune=VTUNE, ibias=IBIAS) +
             f""".control
 set num_threads=1
+* ngspice's noise analysis runs on its default solver only, and the corner header may ask for KLU
+option sparse
 noise v(xdut.tap) Vtune lin 1 {OFFSET:g} {OFFSET:g} 1
 setplot noise1
 print all
@@ -158,12 +160,13 @@ def stress(netlist: str, corner: Corner, ibias: float, folder: Path) -> list[tup
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Peak tank voltage at fast with 10 % more ibias and start-up "
-                                                 "margin at slow for three tail ratios, and the tail's noise at "
+                                                 "margin at slow (RF card) for three tail ratios, and the tail's noise at "
                                                  "the tap with and without its low-pass, at tt.")
     parser.add_argument("--design", type=Path, default=DESIGN)
     parser.add_argument("-o", "--out", type=Path, default=ROOT / "build" / "study" / "tail")
     args = parser.parse_args(argv)
     vco = read_design(FtVco, args.design)
+    varactors = startup.Varactors(vco.varactor.nf, vco.varactor.w, vco.varactor.l)
     corners = read_corners()
     filtered = vco.spice()
     netlists = {"filtered": filtered, "plain": plain(filtered)}
@@ -179,7 +182,8 @@ def main(argv: list[str] | None = None) -> int:
             text = dataclasses.replace(vco, tail=tail).spice()
             jobs[("stress", ratio)] = pool.submit(stress, text, corners["fast"], 1.1 * IBIAS,
                                                   args.out / f"stress_{ratio}")
-            jobs[("margin", ratio)] = pool.submit(sample, text, corners["slow"], args.out / f"margin_{ratio}")
+            jobs[("margin", ratio)] = pool.submit(sample, text, corners["slow"], args.out / f"margin_{ratio}",
+                                                  "rf varactors and pair", varactors)
         for step in (-STEP, STEP):
             ibias = IBIAS * (1 + step)
             jobs[("gain", step)] = pool.submit(oscillate, filtered, corners["tt"], ibias,
@@ -189,7 +193,7 @@ def main(argv: list[str] | None = None) -> int:
         frequency = filter_corner(filtered, corners["tt"], args.out / "corner")
         results = {key: job.result() for key, job in jobs.items()}
 
-    print("ratio  core current (mA)  peak tank voltage at fast, ibias +10 % (V)  margin at slow")
+    print("ratio  core current (mA)  peak tank voltage at fast, ibias +10 % (V)  margin at slow, RF card")
     for ratio in RATIOS:
         peak = dict(results[("stress", ratio)])["peak_tank_v"]
         margin = startup.worst(results[("margin", ratio)]).margin

@@ -17,9 +17,20 @@ CS_INNER = 14.0
 
 # Block's left edge, where the low-frequency ports are, the tank-1 ring's strap to vss, and the columns
 # of the tap's drop to its capacitor, the tail gate, the bias current and the supply, in um from the
-# tank-1 centre. They are laid out for a tank-1 row that ends at ROW_WEST; a longer row moves them left.
+# tank-1 centre. They are laid out for a tank-1 row that ends at ROW_WEST and a tail mirror that ends at
+# TAIL_WEST; a longer row or a wider tail moves them left.
 ROW_WEST = -105.0
+TAIL_WEST = -96.0
 LEFT = {"edge": -170.0, "strap": -120.0, "tap": -95.0, "tailg": -112.5, "ibias": -130.0, "vdd": -124.0}
+
+# The varactors' control strap on TopMetal2: its width, its spacing from the tank-2 lanes (the wide-line
+# space of TopMetal2, over a run of more than 50 um), the rises' spacing from the tap's column and the
+# lanes, the least width of each rise, and the height of the pads over each bar, in um
+VTUNE_STRAP = 8.0
+VTUNE_STRAP_SPACE = 5.0
+VTUNE_SPACE = 2.0
+VTUNE_RISER = 3.0
+VTUNE_PAD = 2.7
 
 # Column of vddb's rise from its bar to the left edge, in um
 VDDB_X = -8.0
@@ -30,7 +41,7 @@ def draw(vco, board: Board) -> None:
     coils = place_coils(vco, board, parts)
     core = draw_core(board, parts, coils)
     draw_tank1_sides(board, parts, core)
-    shift = min(0.0, core["row_p"]["fixed"].box.left / 1000 - ROW_WEST)
+    shift = min(0.0, core["row_p"]["fixed"].box.left / 1000 - ROW_WEST, core["tail"].box.left / 1000 - TAIL_WEST)
     left = {name: x + shift for name, x in LEFT.items()}
     core["left"] = left
     draw_core_wiring(board, core, coils, left["edge"])
@@ -203,15 +214,28 @@ def draw_core_wiring(board: Board, core: dict, coils: dict, left_edge: float) ->
 
     # Tank-1 ring down to the rail beside the row, on the ring however far the row reaches
     ring1 = coils["tank1"].box.bottom / 1000
-    strap = max(strap, coils["tank1"].box.left / 1000 + 2.0)
-    board.wire("Metal2", strap - 1.0, ring[0], strap + 1.0, ring1 + 0.53)
-    board.cut("Metal1", box(strap - 1.0, ring1 + 0.03, strap + 1.0, ring1 + 0.53))
+    coil_left = coils["tank1"].box.left / 1000
+    if strap - 1.0 >= coil_left + 1.0:
+        board.wire("Metal2", strap - 1.0, ring[0], strap + 1.0, ring1 + 0.53)
+        board.cut("Metal1", box(strap - 1.0, ring1 + 0.03, strap + 1.0, ring1 + 0.53))
+    else:
+        # Left of the coil, which a wide tail leaves no way under: rise past the ring's corner and land
+        # on its left side
+        board.wire("Metal2", strap - 1.0, ring[0], strap + 1.0, ring1 + 2.5)
+        board.wire("Metal2", strap - 1.0, ring1 + 0.5, coil_left + 0.53, ring1 + 2.5)
+        board.cut("Metal1", box(coil_left + 0.03, ring1 + 0.5, coil_left + 0.53, ring1 + 2.5))
 
     # Switch on Metal3 and tuning on Metal4, each along the bottom to the left edge
     lines = (floor - 2.0, floor - 1.4)
+    risers = draw_vtune_strap(board, core, coils)
     for net, field, port, metal in (("sw", "bank", "sw", "Metal3"), ("vtune", "varactor", "c", "Metal4")):
         for side in ("p", "n"):
             bar = rows[side][field].pin(port)
+            if net == "vtune":
+                # Drop from the strap's rise, which already holds Metal1 to Metal4 over the bar
+                start = risers[side][0] + 0.5 if side == "p" else risers[side][1] - 2.5
+                board.wire(metal, start + 0.7, lines[0], start + 1.3, bar.top / 1000)
+                continue
             start = bar.left / 1000 + 0.5 if side == "p" else bar.right / 1000 - 2.5
             pad = box(start, bar.bottom / 1000 - 0.1, start + 2.0, bar.top / 1000 - 0.03)
             board.stack(pad, "Metal1", metal, first=bar)
@@ -230,6 +254,48 @@ def draw_core_wiring(board: Board, core: dict, coils: dict, left_edge: float) ->
     board.stack(box(9.0, out.bottom / 1000, 12.0, out.top / 1000), "Metal2", "Metal5", first=out)
     board.label("tap", "TopMetal2", drop)
     core["tap"] = drop
+
+
+def draw_vtune_strap(board: Board, core: dict, coils: dict) -> dict[str, tuple[float, float]]:
+    """The two varactors' control bars joined on one TopMetal2 strap over the core band; the span of
+    each bar's rise, in um.
+
+    The varactors' differential current flows from one side's control bar to the other's, so the
+    path between the bars is in series with the tank. Each bar rises on TopMetal2 between the tap's
+    column and the tank-2 lane, and the strap runs above the lanes from one side to the other.
+    """
+    tank2 = coils["tank2"].box
+    run_top = core["cs_p"].pin("top").top / 1000
+    lane_top = run_top - TANK2_ROUTE + 3.0
+    strap = (lane_top + VTUNE_STRAP_SPACE, lane_top + VTUNE_STRAP_SPACE + VTUNE_STRAP)
+    risers = {}
+    for side, sign in (("p", -1), ("n", 1)):
+        bar = core[f"row_{side}"]["varactor"].pin("c")
+        riser = riser_span(bar, tank2, core["left"]["tap"], sign)
+        if riser[1] - riser[0] < VTUNE_RISER:
+            raise ValueError(f"the varactor's control bar on the {side} side leaves {riser[1] - riser[0]:.2f} um "
+                             f"for its rise to the vtune strap beside the tank-2 lane and the tap's column, "
+                             f"under {VTUNE_RISER:g} um")
+
+        # Every metal to TopMetal1 over the bar's whole length, TopMetal2 over the rise
+        top = bar.bottom / 1000 + VTUNE_PAD
+        board.stack(box(bar.left / 1000 + 0.5, bar.bottom / 1000 - 0.1, bar.right / 1000 - 0.5, top), "Metal1",
+                    "TopMetal1", first=bar)
+        board.stack(box(riser[0], bar.bottom / 1000 - 0.1, riser[1], top), "TopMetal1", "TopMetal2")
+        board.wire("TopMetal2", riser[0], bar.bottom / 1000 - 0.1, riser[1], strap[1])
+        risers[side] = riser
+    line = board.wire("TopMetal2", risers["p"][0], strap[0], risers["n"][1], strap[1])
+    board.label("vtune", "TopMetal2", line)
+    return risers
+
+
+def riser_span(bar: db.Box, tank2: db.Box, tap: float, sign: int) -> tuple[float, float]:
+    """The span over a control bar, in um, outside the tank-2 lane on its side, whose TopMetal2 runs in
+    from the source route above the bar, and on the left clear of the tap's TopMetal2 column."""
+    west, east = bar.left / 1000 + 0.5, bar.right / 1000 - 0.5
+    if sign < 0:
+        return max(west, tap + 1.5 + VTUNE_SPACE), min(east, tank2.left / 1000 - 4.5 - VTUNE_SPACE)
+    return max(west, tank2.right / 1000 + 4.5 + VTUNE_SPACE), east
 
 
 def draw_buffer(board: Board, parts: dict, coils: dict) -> dict:

@@ -10,10 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from desta import kit
-from desta.analysis.corner import run
+from desta.analysis.corner import ROOT, run
+from desta.block import DesignError, FtVco, read_design
 from desta.measure.wrdata import MeasureError, read_columns
+from desta.units import parse_si
 
 TOP = "ftvco"
+DESIGN = ROOT / "spec" / "ftvco.toml"
 PORTS = ("vdd", "vddb", "vss", "vtune", "sw", "ibias", "out3p", "out3n", "t1p", "t1n")
 TAP = "tap"
 
@@ -320,6 +323,124 @@ def pair_removed(flat: Flat) -> Flat:
     return replace(flat, cards=tuple(leaf for index, leaf in enumerate(flat.cards) if index not in dropped))
 
 
+# The kit's RF model, finger by finger
+
+def parameters(leaf: Card) -> dict[str, str]:
+    """The 'key=value' words after a device's model, keys in lower case."""
+    found = {}
+    for word in leaf.rest:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value or "=" in value and value[0] not in "{'\"":
+            raise StartupError(f"{leaf.name} has a word that is not key=value after its model: {word!r}")
+        found[key.lower()] = value
+    return found
+
+
+def number(leaf: Card, values: dict[str, str], key: str, default: str | None = None) -> float:
+    if key not in values and default is None:
+        raise StartupError(f"{leaf.name} gives no {key}")
+    try:
+        return parse_si(values.get(key, default))
+    except ValueError:
+        raise StartupError(f"{leaf.name} gives {key} garbled: {values[key]!r}")
+
+
+def whole(leaf: Card, values: dict[str, str], key: str) -> int:
+    value = number(leaf, values, key, "1")
+    if value != round(value) or value < 1:
+        raise StartupError(f"{leaf.name} gives {key}={values[key]}, not a whole count of at least 1")
+    return round(value)
+
+
+def finger_by_finger(leaf: Card) -> Card:
+    """The device as one finger repeated ng times (ng=1, m=ng*m) in the kit's RF model (rfmode=1).
+
+    Given junction areas and perimeters (an extracted device's) are shared out so that their totals
+    stay; where none are given, or as is zero, the kit computes them for the single finger.
+    """
+    values = parameters(leaf)
+    width, fingers, copies = number(leaf, values, "w"), whole(leaf, values, "ng"), whole(leaf, values, "m")
+    junctions = ("as", "ad", "ps", "pd")
+    given = {key: number(leaf, values, key) for key in junctions if key in values}
+
+    # Refuse part of the four, because the kit takes the given ones only when as is set and the
+    # shared-out values would then set it
+    if given and len(given) != len(junctions):
+        missing = ", ".join(key for key in junctions if key not in given)
+        raise StartupError(f"{leaf.name} gives {', '.join(given)} but not {missing}")
+    rest = {key: value for key, value in values.items() if key not in ("w", "ng", "m", "rfmode", *junctions)}
+    rest.update(w=f"{width / fingers:.12g}", ng="1", m=str(fingers * copies), rfmode="1")
+
+    # Share out the totals, unless as is zero, which the kit reads as none given
+    if given and given["as"] > 1e-50:
+        for source, drain in (("as", "ad"), ("ps", "pd")):
+            rest[source] = rest[drain] = f"{(given[source] + given[drain]) / (2 * fingers):.12g}"
+    return replace(leaf, rest=tuple(f"{key}={value}" for key, value in rest.items()))
+
+
+def find_varactors(flat: Flat) -> dict[str, list[int]]:
+    """Indices of the varactors on each tank-1 node: gate on the node, drain and source on vtune."""
+    found = {"t1p": [], "t1n": []}
+    for index, leaf in enumerate(flat.cards):
+        if not is_mos(leaf) or len(leaf.nodes) != 4:
+            continue
+        drain, gate, source = leaf.nodes[:3]
+        if not (piece_of(drain, "vtune") and piece_of(source, "vtune")):
+            continue
+        for node in found:
+            if piece_of(gate, node):
+                found[node].append(index)
+    return found
+
+
+@dataclass(frozen=True)
+class Varactors:
+    """What each tank-1 node must carry: fingers, their total width in m and, where given, their gate
+    length in m."""
+    fingers: int
+    width: float
+    length: float | None = None
+
+    @classmethod
+    def of_design(cls, path: Path = DESIGN) -> "Varactors":
+        part = read_design(FtVco, path).varactor
+        return cls(part.nf, part.w, part.l)
+
+
+def rf_varactors(flat: Flat, expected: Varactors) -> Flat:
+    """The same leaves with each varactor finger by finger in the kit's RF model. Each tank-1 node must
+    hold the design's fingers and width, so that a varactor missed by its nets can't pass unseen."""
+    found = find_varactors(flat)
+    cards = list(flat.cards)
+    for node, indices in found.items():
+        if not indices:
+            raise StartupError(f"no varactor on {node}: no MOS device with its gate on {node} and drain and "
+                               f"source on vtune")
+        leaves = [cards[index] for index in indices]
+        fingers = sum(whole(leaf, parameters(leaf), "ng") * whole(leaf, parameters(leaf), "m") for leaf in leaves)
+        width = sum(number(leaf, parameters(leaf), "w") * whole(leaf, parameters(leaf), "m") for leaf in leaves)
+        if fingers != expected.fingers or not np.isclose(width, expected.width, rtol=1e-6, atol=0):
+            raise StartupError(f"the varactors on {node} hold {fingers} fingers and {width * 1e6:.9g} um, not the "
+                               f"design's {expected.fingers} fingers and {expected.width * 1e6:.9g} um")
+        for leaf in leaves:
+            length = number(leaf, parameters(leaf), "l")
+            if expected.length is not None and not np.isclose(length, expected.length, rtol=1e-6, atol=0):
+                raise StartupError(f"varactor {leaf.name} on {node} has a gate length of {length * 1e6:.9g} um, not "
+                                   f"the design's {expected.length * 1e6:.9g} um")
+        for index in indices:
+            cards[index] = finger_by_finger(cards[index])
+    return replace(flat, cards=tuple(cards))
+
+
+def rf_pair(flat: Flat) -> Flat:
+    """The same leaves with the cross pair finger by finger in the kit's RF model."""
+    forward, backward = find_pair(flat)
+    cards = list(flat.cards)
+    for index in forward + backward:
+        cards[index] = finger_by_finger(cards[index])
+    return replace(flat, cards=tuple(cards))
+
+
 # Decks
 
 def header_vdd(header: Path) -> float:
@@ -478,16 +599,22 @@ def worst(settings: list[Setting]) -> Setting:
     return min(settings, key=lambda setting: setting.margin)
 
 
-def figures(settings: list[Setting]) -> list[tuple[str, float]]:
-    """Named figures: the worst margin, the tap voltage and each setting's own."""
+def figures(settings: list[Setting], quasi_static: list[Setting] | None = None) -> list[tuple[str, float]]:
+    """Named figures: the worst margin, the tap voltage and each setting's own; with the quasi-static run
+    beside, its worst margin and each setting's as margin_qs."""
     low = worst(settings)
-    found = [("margin", low.margin), ("tap_v", settings[0].tap_v)]
+    found = [("margin", low.margin)]
+    if quasi_static is not None:
+        found.append(("margin_qs", worst(quasi_static).margin))
+    found.append(("tap_v", settings[0].tap_v))
     for setting in settings:
         found += [(f"margin_{setting.name}", setting.margin),
                   (f"f_res_{setting.name}_ghz", setting.f_res / 1e9),
                   (f"re_yon_{setting.name}_ms", setting.re_yon * 1e3),
                   (f"goff_{setting.name}_ms", setting.goff * 1e3),
                   (f"tap_v_{setting.name}", setting.tap_v)]
+    for setting in quasi_static or []:
+        found.append((f"margin_qs_{setting.name}", setting.margin))
     return found
 
 
@@ -526,13 +653,18 @@ def run_off(cells: Path, header: Path, folder: Path, vdd: float, points: dict[st
     return sweeps
 
 
-def measure(netlist: Path, header: Path, folder: Path, turn_off=pair_off) -> list[Setting]:
-    """Both runs of one sample from the netlist of the cells and the corner header."""
+def measure(netlist: Path, header: Path, folder: Path, turn_off=pair_off, rewrite=None) -> list[Setting]:
+    """Both runs of one sample from the netlist of the cells and the corner header; rewrite, where given,
+    changes the flattened leaves of both runs alike."""
     folder.mkdir(parents=True, exist_ok=True)
     vdd = header_vdd(header)
 
     # Flatten, and turn the pair off in a copy of the same leaves
     flat = read_flat(netlist)
+    if rewrite is not None:
+        before = flat
+        flat = rewrite(flat)
+        print(f"startup: {sum(a != b for a, b in zip(before.cards, flat.cards))} device(s) in the kit's RF model")
     if TAP not in flat.nets():
         raise StartupError(f"the {TOP} netlist has no net {TAP}, so the held-tap run can't hold it")
     off = turn_off(flat)
@@ -554,15 +686,30 @@ def measure(netlist: Path, header: Path, folder: Path, turn_off=pair_off) -> lis
     return settings
 
 
+def measure_both(netlist: Path, header: Path, folder: Path, expected: Varactors) -> tuple[list[Setting],
+                                                                                       list[Setting]]:
+    """The RF-model run, which the row judges, and the quasi-static run, each in its own folder. The pair
+    goes into the RF model with the varactors, because it moves the margin by 5 % at tt (datasheet)."""
+    print("startup: varactors and pair in the kit's RF model")
+    rf = measure(netlist, header, folder / "rf", rewrite=lambda flat: rf_pair(rf_varactors(flat, expected)))
+    print("startup: every device in the kit's quasi-static model")
+    quasi_static = measure(netlist, header, folder / "quasi_static")
+    return rf, quasi_static
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m desta.measure.startup",
-                                     description="Start-up margin of the VCO core at one corner and sample")
+                                     description="Start-up margin of the VCO core at one corner and sample, with "
+                                                 "the varactors and the pair in the kit's RF model; the "
+                                                 "quasi-static margin is printed beside it as margin_qs")
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST") or None,
                         help="cells with .subckt ftvco (default $SIGNOFF_NETLIST)")
     parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER") or None,
                         help="corner header (default $SIGNOFF_HEADER)")
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR") or None,
                         help="folder to run in (default $SIGNOFF_DIR)")
+    parser.add_argument("--design", type=Path, default=DESIGN,
+                        help="design file whose varactor each tank-1 node must carry (default spec/ftvco.toml)")
     args = parser.parse_args(argv)
     for option in ("netlist", "header", "dir"):
         if getattr(args, option) is None:
@@ -570,11 +717,14 @@ def main(argv: list[str] | None = None) -> int:
             return 2
 
     try:
-        settings = measure(args.netlist.resolve(), args.header.resolve(), args.dir.resolve())
-    except (StartupError, kit.KitError) as error:
+        expected = Varactors.of_design(args.design)
+        rf, quasi_static = measure_both(args.netlist.resolve(), args.header.resolve(), args.dir.resolve(), expected)
+    except (StartupError, DesignError, kit.KitError) as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(settings):
+    print(f"startup: margin {worst(rf).margin:.3f} with RF-model varactors, {worst(quasi_static).margin:.3f} "
+          f"quasi-static")
+    for name, value in figures(rf, quasi_static):
         print(f"{name} = {value:.6g}")
     return 0
 

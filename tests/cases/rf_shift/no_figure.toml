@@ -1,0 +1,4 @@
+# A limit row without its figure
+[[spec]]
+name = "band_low"
+max = 8.0

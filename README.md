@@ -97,7 +97,7 @@ wider = dataclasses.replace(vco, core=CrossPair(w=96e-6, nf=48))
 wider.write_spice("build/ftvco_wide")
 ```
 
-`signoff/ftvco.toml` runs drc, lvs, lef and pex on the `ftvco` cell and the `tune`, `startup` and `edges` benches on its extracted netlist. The VCO datasheet gives the design, its figures and the runs that made them.
+`signoff/ftvco.toml` runs drc, lvs, lef and pex on the `ftvco` cell and the `tune`, `startup` and `edges` benches on its extracted netlist. The `startup` command judges the margin with the varactors and the pair in the kit's RF model and prints the quasi-static margin beside it. The VCO datasheet gives the design, its figures and the runs that made them.
 
 ## Make targets
 
@@ -112,6 +112,8 @@ wider.write_spice("build/ftvco_wide")
 | `make study` | Install matplotlib and redraw the plots of the Re{Yin} study |
 | `make em` | Install the field solver and run the inductor study of `spec/em.toml` from scratch (outside CI) |
 | `make vco-study` | Run the studies behind the VCO datasheet: tail ratio, tail noise, band against wiring, margin with RF-model varactors, coil coupling and its signs, rejection and 3f0 swing against vtune with their plot (`JOBS=N` runs N simulations at once) |
+| `make rf-shift` | Run the `tune` and `edges` benches on the extracted VCO with the varactors and the pair in the kit's RF model, beside the quasi-static figures (`RF_CORNERS=slow,fast`) |
+| `make layout-cost` | Write `doc/ftvco_layout_cost.rst`: every corner's figures on the schematic and after extraction, the tank nets' extracted wiring, and the time of one tune transient on each netlist |
 | `make signoff` | `signoff run` on `signoff/prims.toml` and `signoff/ftvco.toml` |
 
 ## Layout of the repository
