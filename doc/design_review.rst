@@ -409,7 +409,7 @@ findings of that step, in the order they were found:
      - ``tests/test_extract.py::test_fingers_keep_their_own_paths``; the series resistances of
        ``doc/ftvco_layout_cost.rst``.
    * - Tank 2 sat near 19 GHz after extraction, under the 3f0 band.
-     - About 114 fF of wiring on each source, half of it inside the pair cell (source to drain and
+     - About 113 fF of wiring on each source, 40 % of it inside the pair cell (source to drain and
        source to source). Cs went from 112 fF to 25 fF.
      - Datasheet, Attempts; the cs fault (four 4 um units) still fails ``f0_rejection_corners``.
    * - A tail of 240 output fingers shorted ``vdd`` to ``vss`` in the layout, where ``--no-pex``

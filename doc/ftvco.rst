@@ -538,7 +538,7 @@ Each step changed one thing, for a reason that the step before had measured. The
      - 1.334
      - band at fast 6.87 to 8.31 GHz; at 240 fingers, 2.69 and 1.392 V
 
-Step 1 takes the varactors' differential current off the 0.6 um Metal4 line, about 25 Ohm, onto an 8 um TopMetal2 strap; the control bars now see 1.9 Ohm between them, most of it inside the varactor cells. Step 2 pulls tank 2 back to 3f0: after extraction each source carries about 114 fF of wiring, half of it the pair cell's own coupling between its source, drain and the other source, so Cs gives back 87 fF of its 112 fF. The 3f0 figures stayed low because the tank swung too little at slow, and steps 3 and 5 raise the tail current. At 240 fingers the layout failed: the tail mirror grew wider than the tank-1 coil, and the tank-1 ring's Metal2 strap to ``vss`` crossed it. The left-edge columns now move left with a wide tail, and the strap lands on the ring's left side when it lies left of the coil (``tests/test_ftvco_layout.py``).
+Step 1 takes the varactors' differential current off the 0.6 um Metal4 line, about 25 Ohm, onto an 8 um TopMetal2 strap; the control bars now see 1.9 Ohm between them, most of it inside the varactor cells. Step 2 pulls tank 2 back to 3f0: after extraction each source carries about 113 fF of wiring, 40 % of it the pair cell's own coupling from its source to its drain and to the other source, so Cs gives back 87 fF of its 112 fF. The 3f0 figures stayed low because the tank swung too little at slow, and steps 3 and 5 raise the tail current. At 240 fingers the layout failed: the tail mirror grew wider than the tank-1 coil, and the tank-1 ring's Metal2 strap to ``vss`` crossed it. The left-edge columns now move left with a wide tail, and the strap lands on the ring's left side when it lies left of the coil (``tests/test_ftvco_layout.py``).
 
 Step 4 is a correction of the extraction, not of the design. Joining a device's fingers on the first finger's pieces sent the whole device's current through that finger's own wiring: 14 to 21 Ohm from the tank-1 coil's feed to a pair drain and 12 to 13 Ohm to a source. Each finger's pieces are now tied to the first finger's (``desta/extract.py``, ``join_fingers``), so the fingers' paths carry their shares in parallel, and the same pair reads 5.5 to 6.2 Ohm and 3.0 to 3.1 Ohm. The ties leave out the resistance along the straps between the fingers, which the per-finger netlist keeps (Extraction).
 
@@ -624,19 +624,19 @@ One tune transient (tt, vtune 0 with the switch on, 12 ns at a 1 ps step, one th
      - 19.6
      - 44.4
      - 2.27
-     - 17.6
+     - 20.3
    * - KLU
      - 18.5
      - 28.3
      - 1.53
-     - 8.5
+     - 10.0
 
-With the default solver the extracted run is past the aim of 2. Both netlists take the same 12,020 time points and nearly the same Newton iterations, so the time goes to each iteration. The extracted netlist holds ten times the elements (1,154 resistors and 586 capacitors against 34 and 34) and 1.5 times the equations, and its matrix grows from 6,244 entries to 10,389 with fill-in, so factoring and solving it takes ten times as long as the schematic's (17.6 s against 1.7 s), while loading the devices takes about 1.7 times as long. KLU, a sparse solver made for circuit matrices, halves the factor and solve time and brings the ratio to 1.53, with f0 the same to five digits (7.3979 GHz). ``signoff/ftvco.toml`` therefore asks for it (``options = "noopiter klu"``), and every bench of the VCO runs with it. ``doc/ftvco_layout_cost.rst`` gives the counts of its own run.
+With the default solver the extracted run is past the aim of 2. Both netlists take the same 12,020 time points and nearly the same Newton iterations, so the time goes to each iteration. The extracted netlist holds ten times the elements (1,154 resistors and 586 capacitors against 34 and 34) and 1.5 times the equations, and its matrix grows from 6,244 entries to 10,389 with fill-in, so factoring and solving it takes 20.3 s against the schematic's 2.4 s, while loading the devices takes 18.5 s against 14.3 s. KLU, a sparse solver made for circuit matrices, halves the factor and solve time and brings the ratio to 1.53, with f0 the same to five digits (7.3979 GHz). ``signoff/ftvco.toml`` therefore asks for it (``options = "noopiter klu"``), and every bench of the VCO runs with it. ``doc/ftvco_layout_cost.rst`` gives the counts of its own run with KLU, made while CI ran on two other cores, which read 15.6 s and 27.2 s (1.74).
 
 CI on two cores
 ~~~~~~~~~~~~~~~
 
-CI_TEXT
+``.ci/run`` on a fresh clone of commit 5247246 with an empty HOME, held to two cores by ``taskset -c 0,1`` (2026-12-21, other work on the remaining cores), took 38 minutes 53 seconds and ended with both configurations at ``SIGNOFF PASS``. Of that, the build took about 2 minutes and the tests 6. The VCO's drc, lvs and pex took 2 minutes, its spec rows 22, and its faults 4; the primitives took 8. The largest part is still the 30 extracted ``edges`` samples of ``f0_rejection`` and the 30 ``startup`` samples, which now run two measurements each, the RF card and the quasi-static model. KLU keeps the whole run under the 43 minutes of the last run before this step (commit 022a98c).
 
 Tank 2 and the load over the band
 ---------------------------------
@@ -891,7 +891,7 @@ The ``startup`` bench measures the differential admittance between ``t1p`` and `
 
 The bench runs in signoff's command form (``python -m desta.measure.startup``), because a deck cannot turn off the pair alone. The command flattens the netlist that signoff gives it, finds the pair's devices by their nets (drain or source on one tank node, gate on the other, and on the extracted netlist on any piece of those nets), and moves only their gates to ground in the off run. Both runs keep the same devices in the same order, so that the kit's mismatch draws land on the same devices. A test holds this Goff to a run with the pair removed, within 2 %, where a shift of every NMOS threshold would move it by up to 67 %. Signoff runs the locked row's 30 mismatch samples at tt only, so ``signoff/ftvco.toml`` adds the row ``startup_margin_corners``, which holds the same figure at every corner.
 
-The kit's MOS model is quasi-static and leaves out the channel's distributed resistance, which is most of a varactor's loss at 8 GHz. The kit also has an RF card of the same device (``rfmode=1``, the non-quasi-static ``sg13g2_lv_nmos_psp_rf``). The command therefore measures each sample twice. In the first run the varactors and the pair are rewritten into the RF card, and its worst margin is the ``margin`` that the rows judge. The second run keeps every device quasi-static, and its worst margin is printed beside it as ``margin_qs``. The varactors are found by their nets (gate on ``t1p`` or ``t1n``, drain and source on ``vtune``, on any piece of those nets), and each tank node must hold the design file's fingers and width, 24 fingers and 120 um, or the command fails. Each device goes in finger by finger (``w`` over ``ng``, ``ng=1``, ``m`` times ``ng``). The junction areas and perimeters that extraction gives are shared out so that their totals stay.
+The kit's MOS model is quasi-static and leaves out the channel's distributed resistance, which is most of a varactor's loss at 8 GHz. The kit also has an RF card of the same device (``rfmode=1``, the non-quasi-static ``sg13g2_lv_nmos_psp_rf``). The command therefore measures each sample twice. In the first run the varactors and the pair are rewritten into the RF card, and its worst margin is the ``margin`` that the rows judge. The second run keeps every device quasi-static, and its worst margin is printed beside it as ``margin_qs``. The varactors are found by their nets (gate on ``t1p`` or ``t1n``, drain and source on ``vtune``, on any piece of those nets), and each tank node must hold the design file's fingers and width, 24 fingers and 120 um, or the command fails. Each device goes in finger by finger (``w`` over ``ng``, ``ng=1``, ``m`` times ``ng``). The junction areas and perimeters that extraction gives are shared out so that their totals stay. The kit draws its mismatch separately in each model branch, so at one seed the rewritten devices of the RF run carry other draws, of the same spread, than in the quasi-static run, and ``margin`` and ``margin_qs`` of one sample are not the same sample for the pair and the varactors.
 
 The RF card depends strongly on how the fingers are grouped, so the grouping is part of the figure. One varactor at tt, 8 GHz, with 0.57 V on the gate and the control at 0 V reads:
 

@@ -17,7 +17,7 @@ git clone . ../ciclone && cd ../ciclone
 HOME=$(mktemp -d) bash .ci/run
 ```
 
-It installs what it needs, builds every view with `make`, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It must end with status 0 within 60 minutes on two cores. A run on two cores (`taskset -c 0,1`, 2026-12-21, commit 022a98c) took 43 minutes: 4 for the tests, 4 for the VCO's drc and lvs, 30 for its spec rows on the extracted netlist, of which the 30 mismatch samples of `f0_rejection` and `startup_margin` are most, 4 for its faults, and 5 for the primitives. One extracted `edges` run takes about 75 s of one core against about 25 s on the schematic, so a design fault that reruns a row's 30 samples would not fit the hour; the VCO's two design faults are judged on the rows at tt, slow and fast (`signoff/ftvco.toml`).
+It installs what it needs, builds every view with `make`, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It must end with status 0 within 60 minutes on two cores. A run on two cores (`taskset -c 0,1`, 2026-12-21, commit 5247246) took 39 minutes: 2 for the build, 6 for the tests, 2 for the VCO's drc, lvs and pex, 22 for its spec rows on the extracted netlist, of which the 30 mismatch samples of `f0_rejection` and `startup_margin` are most (each `startup` sample runs the RF model and the quasi-static one), 4 for its faults, and 8 for the primitives. The VCO's benches run on KLU (`signoff/ftvco.toml`), which takes an extracted tune transient from 44 s to 28 s of one core; a deck with `.noise` must select `option sparse`, because ngspice's noise analysis does not run on KLU. A design fault that reruns a row's 30 samples would still take most of the hour, so the VCO's two design faults are judged on the rows at tt, slow and fast (`signoff/ftvco.toml`).
 
 ## Sizes that the command line accepts
 
