@@ -123,14 +123,15 @@ def parser() -> argparse.ArgumentParser:
     batch.set_defaults(kind="from")
 
     block = commands.add_parser("block", help="write the views of a block from its design file",
-                                description="Write NAME.spice and NAME.json of a block from a design file that "
-                                            "holds the sizes of its primitives, one table for each part.")
+                                description="Write NAME.spice, NAME.json, NAME.gds, NAME.lef, the xschem symbol "
+                                            "NAME.sym and the extracted pex/NAME.spice of a block from a design "
+                                            "file that holds the sizes of its primitives, one table for each part.")
     block.add_argument("block", choices=sorted(BLOCKS), help="block name")
     block.add_argument("--spec", type=Path, required=True, metavar="FILE",
                        help="design file, for example spec/ftvco.toml")
     block.add_argument("-o", "--out", metavar="DIR", default=None, help="output folder (default build/NAME)")
-    block.add_argument("--no-pex", action="store_true", help="write SPICE, GDS, LEF and description only, "
-                                                              "without the extracted netlist")
+    block.add_argument("--no-pex", action="store_true", help="write SPICE, GDS, LEF, symbol and description "
+                                                              "only, without the extracted netlist")
     return top
 
 
@@ -173,7 +174,7 @@ def run_block(name: str, design: Path, out: Path | None, pex: bool = True) -> No
     vco = read_design(cls, design)
     folder = out or Path("build") / name
     print(f"read {design}: {len(vco.wired())} instances of {len(vco.primitives())} primitives")
-    for path in (vco.write_spice(folder), vco.write_description(folder)):
+    for path in (vco.write_spice(folder), vco.write_description(folder), vco.write_symbol(folder)):
         print(f"wrote {path}")
     unused, reason = vco.waiting
     if unused:

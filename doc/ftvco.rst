@@ -63,7 +63,7 @@ Every MOS primitive and every resistor keeps its own guard ring. ``make check-gu
 Pins
 ~~~~
 
-The low-frequency ports are pins at the block's left edge, and the RF ports are pins on their own TopMetal1 routes, where a router reaches them from TopMetal2. The LEF's pins and obstructions are read from the same drawing, and signoff's lef check holds them to the GDS.
+The low-frequency ports are pins at the block's left edge, and the RF ports are pins on their own TopMetal1 routes, where a router reaches them from TopMetal2. The LEF's pins and obstructions are read from the same drawing, and signoff's lef check holds them to the GDS. ``desta block ftvco`` also writes ``ftvco.sym``, an xschem symbol with the ports in the subcircuit's order (inputs on the left, outputs on the right, supplies on top and ``vss`` at the bottom), committed as ``views/ftvco.sym``. Its instance netlists to the subcircuit's own node order in xschem's batch mode (``tests/test_symbol.py``), and a testbench must include ``ftvco.spice``.
 
 .. list-table::
    :header-rows: 1

@@ -18,9 +18,9 @@ from pathlib import Path
 import numpy as np
 
 from desta.analysis import band, margin, rejection
-from desta.analysis.corner import LIMITS, ROOT, Corner, read_corners, run
 from desta.measure import startup, tune
 from desta.measure.wrdata import MeasureError
+from desta.spice import LIMITS, ROOT, Corner, read_corners, run
 from desta.units import parse_si
 
 OUT = ROOT / "doc" / "ftvco_layout_cost.rst"

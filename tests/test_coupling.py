@@ -8,8 +8,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from desta import kit
-from desta.analysis import corner as spice
+from desta import kit, spice
 from desta.analysis import coupling
 from desta.analysis.coil_fit import read_pairs
 from desta.analysis.coupling import CouplingError

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from desta.analysis import corner
+from desta import spice
 from desta.measure import edges
 from test_edges import figures
 
@@ -86,8 +86,8 @@ def run_bench(folder: Path, cells: str) -> None:
     """The bench's own text at tt on cells.spice in the folder, as signoff runs it."""
     (folder / edges.CELLS).write_text(cells)
     title, _, body = BENCH.read_text().partition("\n")
-    header = corner.read_corners()["tt"].header()
-    corner.run(f'{title}\n{header}.include "{edges.CELLS}"\n{body}', folder, "edges")
+    header = spice.read_corners()["tt"].header()
+    spice.run(f'{title}\n{header}.include "{edges.CELLS}"\n{body}', folder, "edges")
     for tag in F0:
         assert (folder / f"edges_{tag}.txt").is_file()
 
@@ -145,7 +145,7 @@ def compare(read: dict[str, float], expected: dict[str, float]) -> None:
 
 def test_bench_reads_stand_in(tmp_path, capsys):
     assert "* coil coupling: begin" in BENCH.read_text()
-    tt = corner.read_corners()["tt"]
+    tt = spice.read_corners()["tt"]
     fundamentals = fundamental()
     print(f"edges bench at tt on a stand-in: f0 {F0}, out3 f0 {fundamentals}, 3f0 {THIRD}")
     run_bench(tmp_path, stand_in(fundamentals))
@@ -172,7 +172,7 @@ def test_bench_reads_stand_in(tmp_path, capsys):
 
 @pytest.mark.parametrize("louder", ["low", "high"])
 def test_louder_f0_sets_worst_rejection(tmp_path, capsys, louder):
-    tt = corner.read_corners()["tt"]
+    tt = spice.read_corners()["tt"]
     fundamentals = fundamental(louder)
     print(f"out3 f0 6 dB up at {louder}: {fundamentals}")
     run_bench(tmp_path, stand_in(fundamentals))

@@ -12,8 +12,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from desta import extract, kit
-from desta.analysis import corner
+from desta import extract, kit, spice
 from desta.analysis.inductor import CALIBRATION, Geometry, substrate_cap
 from desta.prim import GuardRing, Inductor
 from desta.prim.inductor import TERMINALS
@@ -611,8 +610,8 @@ def bench(netlist: Path, coupled: str) -> str:
 
 
 def test_rc_wrapper_in_ngspice(wired, tmp_path):
-    header = corner.read_corners()["tt"].header()
-    output = corner.run(header + bench(wired.output, "xcoil"), tmp_path / "wrapped")
+    header = spice.read_corners()["tt"].header()
+    output = spice.run(header + bench(wired.output, "xcoil"), tmp_path / "wrapped")
     probed = re.search(rf"v\(x1\.{INNER}\)\s*=\s*(\S+)", output)
     print(f"K1 on l.x1.xcoil.xl1.l1 and .l2: v(x1.{INNER}) = {probed[1] if probed else 'missing'}")
     assert probed, output[-2000:]
@@ -620,7 +619,7 @@ def test_rc_wrapper_in_ngspice(wired, tmp_path):
 
     # An inductor that the netlist does not hold stops ngspice
     with pytest.raises(RuntimeError, match="non-existent inductor") as caught:
-        corner.run(header + bench(wired.output, "xnocoil"), tmp_path / "unwrapped")
+        spice.run(header + bench(wired.output, "xnocoil"), tmp_path / "unwrapped")
     print(f"K1 on l.x1.xnocoil.xl1.l1: {caught.value}")
 
 

@@ -9,10 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from desta.analysis.corner import read_corners, run
 from desta.block import BLOCKS, DesignError, FtVco, read_design
 from desta.cli import make
 from desta.prim import DiffPair, Mirror, Varactor
+from desta.spice import read_corners, run
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "spec" / "ftvco.toml"

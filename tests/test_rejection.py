@@ -5,7 +5,7 @@ import re
 import pytest
 
 from desta.analysis import rejection
-from desta.analysis.corner import read_corners
+from desta.spice import read_corners
 
 NETLIST = ".subckt ftvco vdd vddb vss vtune sw ibias out3p out3n t1p t1n\n.ends ftvco\n"
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from desta.analysis import rf_shift
-from desta.analysis.corner import read_corners
 from desta.analysis.rf_shift import Limit, ShiftError
+from desta.spice import read_corners
 
 TESTS = Path(__file__).resolve().parent
 CASES = TESTS / "cases" / "rf_shift"

@@ -12,10 +12,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from desta.analysis.corner import read_corners, run
 from desta.block import DesignError, FtVco, read_design
 from desta.measure import startup
 from desta.measure.startup import Setting, StartupError
+from desta.spice import read_corners, run
 from desta.units import parse_si
 
 ROOT = Path(__file__).resolve().parents[1]

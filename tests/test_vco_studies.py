@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from desta.analysis import band, corner, margin, tail
-from desta.analysis.corner import read_corners, spice_options
+from desta import spice
+from desta.analysis import band, margin, tail
 from desta.block import FtVco, read_design
 from desta.measure import startup
+from desta.spice import read_corners, spice_options
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "spec" / "ftvco.toml"
@@ -276,7 +277,7 @@ def test_header_takes_signoff_options(tmp_path):
 
 def test_run_reads_clean_deck(tmp_path):
     deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
-    output = corner.run(deck, tmp_path)
+    output = spice.run(deck, tmp_path)
     print(re.search(r"^v\(b\).*$", output, re.MULTILINE)[0])
     assert re.search(r"^v\(b\)\s*=\s*7\.5", output, re.MULTILINE)
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
@@ -285,7 +286,7 @@ def test_run_reads_clean_deck(tmp_path):
 def test_run_raises_on_unknown_model(tmp_path):
     deck = "* unknown model\nV1 a 0 1\nD1 a 0 nosuch_diode\n.control\nop\nprint v(a)\n.endc\n.end\n"
     with pytest.raises(RuntimeError, match="ngspice failed") as caught:
-        corner.run(deck, tmp_path)
+        spice.run(deck, tmp_path)
     print(f"unknown model: {caught.value}")
     assert "nosuch_diode" in (tmp_path / "run.log").read_text()
 

@@ -6,9 +6,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from desta.analysis.corner import ROOT, Corner, read_corners, run
 from desta.block import FtVco, read_design
 from desta.measure import tune
+from desta.spice import ROOT, Corner, read_corners, run
 
 DESIGN = ROOT / "spec" / "ftvco.toml"
 TUNE = ROOT / "benches" / "tune.sp"

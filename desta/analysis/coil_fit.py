@@ -12,8 +12,8 @@ import numpy as np
 
 from desta.analysis import inductor
 from desta.analysis.inductor import CALIBRATION, Geometry
+from desta.spice import ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "tests" / "cases" / "em" / "points.csv"
 CONDUCTORS = ("surface", "volume")
 

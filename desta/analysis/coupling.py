@@ -17,8 +17,8 @@ from desta.analysis.inductor import F_LOW, MU0, Geometry, corners, fit, inductan
 from desta.block import DesignError, FtVco, read_design
 from desta.block.place import Place
 from desta.prim.inductor import Inductor, spiral_centre
+from desta.spice import ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "spec" / "ftvco.toml"
 
 CORNER = "tt"

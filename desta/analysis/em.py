@@ -28,8 +28,8 @@ from desta.checks.guard import bridged
 from desta.prim.guard import INDUCTOR_CUT
 from desta.prim.inductor import Inductor, spiral_centre
 from desta.units import parse_si, um
+from desta.spice import ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "spec" / "em.toml"
 TABLES = ROOT / "tests" / "cases" / "em"
 CONDUCTORS = ("surface", "volume")

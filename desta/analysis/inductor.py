@@ -14,8 +14,8 @@ from desta import kit
 from desta.analysis import is_number
 from desta.prim.inductor import LEAST_TURNS, MODELS
 from desta.units import parse_si
+from desta.spice import ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "prims.limits.toml"
 
 # Datasheet points (the VCO's f0 and 3f0) and the top of the resistance fit

@@ -6,10 +6,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from desta.analysis.corner import ROOT, read_corners
 from desta.block import FtVco, read_design
 from desta.measure import startup
 from desta.prim import CrossPair
+from desta.spice import ROOT, read_corners
 from desta.units import parse_si
 
 DESIGN = ROOT / "spec" / "ftvco.toml"

@@ -9,10 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from desta.analysis import band, coupling
-from desta.analysis.corner import ROOT, Corner, read_corners, run
 from desta.block import FtVco, read_design
 from desta.measure import edges
 from desta.measure.wrdata import read_record
+from desta.spice import ROOT, Corner, read_corners, run
 
 DESIGN = ROOT / "spec" / "ftvco.toml"
 EDGES = ROOT / "benches" / "edges.sp"

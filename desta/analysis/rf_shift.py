@@ -14,10 +14,10 @@ from typing import Callable
 
 from desta import kit
 from desta.analysis import band
-from desta.analysis.corner import CONFIG, ROOT, Corner, read_corners, run
 from desta.block import DesignError
 from desta.measure import edges, startup, tune
 from desta.measure.wrdata import MeasureError
+from desta.spice import CONFIG, ROOT, Corner, read_corners, run
 
 NETLIST = ROOT / "build" / "ftvco" / "pex" / "ftvco.spice"
 OUT = ROOT / "build" / "study" / "rf_shift"

@@ -12,10 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from desta.analysis import band
-from desta.analysis.corner import ROOT, Corner, read_corners, run
 from desta.analysis.margin import sample
 from desta.block import FtVco, read_design
 from desta.measure import startup, tune
+from desta.spice import ROOT, Corner, read_corners, run
 
 DESIGN = ROOT / "spec" / "ftvco.toml"
 IBIAS = 50e-6

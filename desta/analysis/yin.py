@@ -15,9 +15,8 @@ import numpy as np
 
 from desta import kit
 from desta.analysis import is_number
-from desta.analysis.corner import spiceinit
+from desta.spice import ROOT, spiceinit
 
-ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "yin_half.sp"
 LIMITS = ROOT / "signoff" / "prims.limits.toml"
 

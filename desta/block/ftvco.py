@@ -42,6 +42,8 @@ class CoilPlacement:
 class FtVco(Block):
     name = "ftvco"
     ports = ("vdd", "vddb", "vss", "vtune", "sw", "ibias", "out3p", "out3n", "t1p", "t1n")
+    directions = {"vdd": "supply", "vddb": "supply", "vss": "ground", "vtune": "input", "sw": "input",
+                  "ibias": "input", "out3p": "output", "out3n": "output", "t1p": "output", "t1n": "output"}
 
     core: CrossPair = spec("cross-coupled pair between the tank-1 nodes, sources on tank 2")
     tank1: Inductor = spec("tank-1 coil between the drains, its centre tap fed by the tail")

@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from desta import kit
-from desta.analysis.corner import ROOT, run
 from desta.block import DesignError, FtVco, read_design
 from desta.measure.wrdata import MeasureError, read_columns
+from desta.spice import ROOT, run
 from desta.units import parse_si
 
 TOP = "ftvco"

@@ -1,4 +1,4 @@
-# Kit corners and ngspice runs for studies outside signoff
+# Kit corners and ngspice runs
 
 import os
 import re
@@ -10,7 +10,7 @@ from pathlib import Path
 
 from desta import kit
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ftvco.limits.toml"
 CONFIG = ROOT / "signoff" / "ftvco.toml"
 MODELS = ROOT / "models" / "inductors.lib"

@@ -39,7 +39,7 @@ make models study
 
 ## VCO benches and studies
 
-`signoff sim signoff/ftvco.toml tune --corner slow --schematic` runs one bench at one corner while you size the VCO, and `--samples 0` leaves out the mismatch samples of a row that has them. Give each parallel run its own `--out` folder. The studies behind the VCO datasheet (the tail ratio against stress and margin, the tail's noise, the band against tank wiring, and the margin in the kit's RF model) run with `make vco-study`, in `build/study`. `make rf-shift` runs the `tune` and `edges` benches on the extracted netlist with the varactors and the pair in the RF model, which signoff's decks cannot, and `make layout-cost` rewrites `doc/ftvco_layout_cost.rst` (schematic against extracted at every corner, the tank nets' wiring, and the transient time of each netlist). When you change `spec/ftvco.toml`, run them again and update the datasheet's tables, which name the run that made them. The committed netlist and description in `views/` must equal the fresh build (a `[[rebuilt]]` check of `signoff/ftvco.toml`), so copy them again with `cp build/ftvco/ftvco.spice build/ftvco/ftvco.json views/` after `make` whenever the design file or a primitive it uses changes.
+`signoff sim signoff/ftvco.toml tune --corner slow --schematic` runs one bench at one corner while you size the VCO, and `--samples 0` leaves out the mismatch samples of a row that has them. Give each parallel run its own `--out` folder. The studies behind the VCO datasheet (the tail ratio against stress and margin, the tail's noise, the band against tank wiring, and the margin in the kit's RF model) run with `make vco-study`, in `build/study`. `make rf-shift` runs the `tune` and `edges` benches on the extracted netlist with the varactors and the pair in the RF model, which signoff's decks cannot, and `make layout-cost` rewrites `doc/ftvco_layout_cost.rst` (schematic against extracted at every corner, the tank nets' wiring, and the transient time of each netlist). When you change `spec/ftvco.toml`, run them again and update the datasheet's tables, which name the run that made them. The committed netlist, description and xschem symbol in `views/` must equal the fresh build (a `[[rebuilt]]` check of `signoff/ftvco.toml`), so copy them again with `cp build/ftvco/ftvco.spice build/ftvco/ftvco.json build/ftvco/ftvco.sym views/` after `make` whenever the design file or a primitive it uses changes.
 
 `desta block ftvco` also writes the layout and extracts it. `signoff sim` runs the benches on that extracted netlist unless you give `--schematic`, so run the command again (or `make`) before you simulate a changed layout. `tools/views_time.py` times writing the VCO's views against KLayout alone placing the same kit PCells, and the VCO datasheet gives its last figure.
 

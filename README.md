@@ -84,7 +84,7 @@ A block is composed of primitives and writes its SPICE subcircuit by instantiati
 desta block ftvco --spec spec/ftvco.toml -o build/ftvco
 ```
 
-The command writes `build/ftvco/ftvco.spice`, `ftvco.json` (the description), `ftvco.gds` and `ftvco.lef`, then extracts the layout with its wire resistance into `build/ftvco/pex/ftvco.spice` (about 35 s; `--no-pex` leaves that out). It prints the time of each slow step. The netlist holds the whole VCO: the core, tank 2, and the 3f0 buffer with its load coil on `vddb`. The design file's `[placement]` table gives the centre, turn and mirror of each coil, from which `python -m desta.analysis.coupling` computes their mutual inductances for the `edges` bench. A missing, garbled or out-of-range design file stops the command with status 2 and names the field, for example `core.nf` or `placement.load.angle`. In Python:
+The command writes `build/ftvco/ftvco.spice`, `ftvco.json` (the description), `ftvco.sym` (an xschem symbol in the subcircuit's pin order, whose testbench must include `ftvco.spice`), `ftvco.gds` and `ftvco.lef`, then extracts the layout with its wire resistance into `build/ftvco/pex/ftvco.spice` (about 35 s; `--no-pex` leaves that out). It prints the time of each slow step. The netlist holds the whole VCO: the core, tank 2, and the 3f0 buffer with its load coil on `vddb`. The design file's `[placement]` table gives the centre, turn and mirror of each coil, from which `python -m desta.analysis.coupling` computes their mutual inductances for the `edges` bench. A missing, garbled or out-of-range design file stops the command with status 2 and names the field, for example `core.nf` or `placement.load.angle`. In Python:
 
 ```python
 import dataclasses
