@@ -419,6 +419,26 @@ Sign-off after extraction
 
 The stress aim is missed by the quasi-static figure, which leaves the channel loss out and lets the tank swing harder, and met by the RF card's. The lever is the tail current: 20 output fingers fewer take about 0.06 V off the stress at fast and 0.14 off the margin at slow, which leaves the margin at its aim of 2.4 and the quasi-static stress still over 1.37 V. A smaller varactor raises the margin by about 7 % (Attempts) and would let the current come down further.
 
+The locked rows draw their 30 mismatch samples at tt only. ``signoff sim signoff/ftvco.toml startup --corner C --samples 30`` and the same for ``edges`` (2026-12-21, extracted netlist, outside the sign-off) draw them at slow and fast as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up margin, RF card, 30 samples
+     - Rejection (dB), 30 samples
+   * - tt (signed off)
+     - 3.57 to 3.72
+     - 24.51 to 24.83
+   * - slow
+     - 2.49 to 2.60
+     - 20.99 to 21.29
+   * - fast
+     - 4.35 to 4.54
+     - 26.67 to 27.01
+
+No sample fails a limit, and the least sample at slow keeps both aims (2.4 and 18 dB). At every corner the least of both figures is sample 19, the same draw.
+
 RF card against the judged figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
