@@ -9,7 +9,6 @@ import re
 import resource
 import sys
 import time
-import tomllib
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -17,10 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
-from desta.analysis import band, margin, rejection
+from desta.analysis import band, margin, rejection, rf_shift
 from desta.measure import startup, tune
 from desta.measure.wrdata import MeasureError
-from desta.spice import LIMITS, ROOT, Corner, read_corners, run
+from desta.spice import CONFIG, ROOT, Corner, read_corners, run
 from desta.units import parse_si
 
 OUT = ROOT / "doc" / "ftvco_layout_cost.rst"
@@ -328,9 +327,9 @@ def design_varactors(path: Path) -> startup.Varactors:
         raise LayoutError(f"description missing: {path}")
     try:
         params = json.loads(path.read_text())["parts"]["varactor"]["params"]
-        return startup.Varactors(int(params["nf"]), float(params["w"]))
+        return startup.Varactors(int(params["nf"]), float(params["w"]), float(params["l"]))
     except (KeyError, TypeError, ValueError) as error:
-        raise LayoutError(f"{path}: no varactor nf and w ({error})")
+        raise LayoutError(f"{path}: no varactor nf, w and l ({error})")
 
 
 def measure(bench: str, netlist: str, corner: Corner, folder: Path, varactors: startup.Varactors) -> dict:
@@ -382,17 +381,21 @@ def run_benches(netlists: dict[str, str], corners: dict[str, Corner], work: Path
     return results
 
 
-def limit(figure: str, path: Path = LIMITS) -> str:
-    """The binding rows' bounds of a figure, 'none' where no row holds it."""
-    rows = tomllib.loads(path.read_text()).get("spec", [])
+def limit(figure: str, path: Path = CONFIG) -> str:
+    """The binding rows' bounds of a figure, from the signoff configuration and its includes, 'none' where
+    no row holds it."""
+    try:
+        rows = rf_shift.read_limits(path)
+    except rf_shift.ShiftError as error:
+        raise LayoutError(str(error))
     bounds = set()
     for row in rows:
-        if row.get("figure") != figure or row.get("stretch"):
+        if row.figure != figure or row.stretch:
             continue
-        if "min" in row:
-            bounds.add(f"min {row['min']:g}")
-        if "max" in row:
-            bounds.add(f"max {row['max']:g}")
+        if row.minimum is not None:
+            bounds.add(f"min {row.minimum:g}")
+        if row.maximum is not None:
+            bounds.add(f"max {row.maximum:g}")
     return ", ".join(sorted(bounds)) or "none"
 
 

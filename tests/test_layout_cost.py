@@ -156,6 +156,9 @@ def test_limits_of_the_rows():
     print(f"limits: {found}")
     assert found == {"tune.tuning_range_pct": "min 12", "startup.margin_qs": "none"}
 
+    # The configuration's own rows count too: the corners row of the margin holds the same bound
+    assert layout_cost.limit("startup.margin") == "min 2"
+
 
 def test_missing_build_fails(tmp_path, capsys):
     code = layout_cost.main(["--build", str(tmp_path), "-o", str(tmp_path / "cost.rst")])

@@ -25,7 +25,7 @@ def rewrite(model: str, expected: startup.Varactors):
     if model == "rf varactors":
         return lambda flat: startup.rf_varactors(flat, expected)
     if model == "rf varactors and pair":
-        return lambda flat: startup.rf_pair(startup.rf_varactors(flat, expected))
+        return lambda flat: startup.rf_devices(flat, expected)
     raise ValueError(f"no model {model!r}; the models are {', '.join(MODELS)}")
 
 
@@ -57,7 +57,7 @@ def main(argv: list[str] | None = None) -> int:
         vco = dataclasses.replace(vco, core=CrossPair(w=parse_si(width), nf=int(fingers)))
         print(f"cross pair replaced by {vco.core.name}")
     netlist = args.netlist.read_text() if args.netlist else vco.spice()
-    expected = startup.Varactors(vco.varactor.nf, vco.varactor.w)
+    expected = startup.Varactors.of(vco)
 
     # Run each corner and model in its own folder
     with ThreadPoolExecutor(6) as pool:

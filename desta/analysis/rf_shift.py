@@ -234,7 +234,7 @@ def rf_netlist(netlist: Path, design: Path) -> tuple[str, int]:
     """The netlist flattened, with the varactors and the pair finger by finger in the kit's RF model, and the
     number of devices rewritten."""
     flat = startup.read_flat(netlist)
-    rewritten = startup.rf_pair(startup.rf_varactors(flat, startup.Varactors.of_design(design)))
+    rewritten = startup.rf_devices(flat, startup.Varactors.of_design(design))
     changed = sum(before != after for before, after in zip(flat.cards, rewritten.cards))
     return rewritten.text("flattened by desta.analysis.rf_shift, varactors and pair in the kit's RF model"), changed
 

@@ -166,7 +166,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("-o", "--out", type=Path, default=ROOT / "build" / "study" / "tail")
     args = parser.parse_args(argv)
     vco = read_design(FtVco, args.design)
-    varactors = startup.Varactors(vco.varactor.nf, vco.varactor.w, vco.varactor.l)
+    varactors = startup.Varactors.of(vco)
     corners = read_corners()
     filtered = vco.spice()
     netlists = {"filtered": filtered, "plain": plain(filtered)}

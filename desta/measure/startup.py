@@ -402,9 +402,12 @@ class Varactors:
     length: float | None = None
 
     @classmethod
+    def of(cls, vco: FtVco) -> "Varactors":
+        return cls(vco.varactor.nf, vco.varactor.w, vco.varactor.l)
+
+    @classmethod
     def of_design(cls, path: Path = DESIGN) -> "Varactors":
-        part = read_design(FtVco, path).varactor
-        return cls(part.nf, part.w, part.l)
+        return cls.of(read_design(FtVco, path))
 
 
 def rf_varactors(flat: Flat, expected: Varactors) -> Flat:
@@ -430,6 +433,11 @@ def rf_varactors(flat: Flat, expected: Varactors) -> Flat:
         for index in indices:
             cards[index] = finger_by_finger(cards[index])
     return replace(flat, cards=tuple(cards))
+
+
+def rf_devices(flat: Flat, expected: Varactors) -> Flat:
+    """The varactors and the pair in the kit's RF model, as the start-up row judges the margin."""
+    return rf_pair(rf_varactors(flat, expected))
 
 
 def rf_pair(flat: Flat) -> Flat:
@@ -691,7 +699,7 @@ def measure_both(netlist: Path, header: Path, folder: Path, expected: Varactors)
     """The RF-model run, which the row judges, and the quasi-static run, each in its own folder. The pair
     goes into the RF model with the varactors, because it moves the margin by 5 % at tt (datasheet)."""
     print("startup: varactors and pair in the kit's RF model")
-    rf = measure(netlist, header, folder / "rf", rewrite=lambda flat: rf_pair(rf_varactors(flat, expected)))
+    rf = measure(netlist, header, folder / "rf", rewrite=lambda flat: rf_devices(flat, expected))
     print("startup: every device in the kit's quasi-static model")
     quasi_static = measure(netlist, header, folder / "quasi_static")
     return rf, quasi_static
