@@ -911,7 +911,7 @@ The ``startup`` bench measures the differential admittance between ``t1p`` and `
 
 The bench runs in signoff's command form (``python -m desta.measure.startup``), because a deck cannot turn off the pair alone. The command flattens the netlist that signoff gives it, finds the pair's devices by their nets (drain or source on one tank node, gate on the other, and on the extracted netlist on any piece of those nets), and moves only their gates to ground in the off run. Both runs keep the same devices in the same order, so that the kit's mismatch draws land on the same devices. A test holds this Goff to a run with the pair removed, within 2 %, where a shift of every NMOS threshold would move it by up to 67 %. Signoff runs the locked row's 30 mismatch samples at tt only, so ``signoff/ftvco.toml`` adds the row ``startup_margin_corners``, which holds the same figure at every corner.
 
-The kit's MOS model is quasi-static and leaves out the channel's distributed resistance, which is most of a varactor's loss at 8 GHz. The kit also has an RF card of the same device (``rfmode=1``, the non-quasi-static ``sg13g2_lv_nmos_psp_rf``). The command therefore measures each sample twice. In the first run the varactors and the pair are rewritten into the RF card, and its worst margin is the ``margin`` that the rows judge. The second run keeps every device quasi-static, and its worst margin is printed beside it as ``margin_qs``. The varactors are found by their nets (gate on ``t1p`` or ``t1n``, drain and source on ``vtune``, on any piece of those nets), and each tank node must hold the design file's fingers and width, 24 fingers and 120 um, or the command fails. Each device goes in finger by finger (``w`` over ``ng``, ``ng=1``, ``m`` times ``ng``). The junction areas and perimeters that extraction gives are shared out so that their totals stay. The kit draws its mismatch separately in each model branch, so at one seed the rewritten devices of the RF run carry other draws, of the same spread, than in the quasi-static run, and ``margin`` and ``margin_qs`` of one sample are not the same sample for the pair and the varactors.
+The kit's MOS model is quasi-static and leaves out the channel's distributed resistance, which is most of a varactor's loss at 8 GHz. The kit also has an RF card of the same device (``rfmode=1``, the non-quasi-static ``sg13g2_lv_nmos_psp_rf``). The command therefore measures each sample twice. In the first run the varactors and the pair are rewritten into the RF card, and its worst margin is the ``margin`` that the rows judge. The second run keeps every device quasi-static, and its worst margin is printed beside it as ``margin_qs``. The varactors are found by their nets (gate on ``t1p`` or ``t1n``, drain and source on ``vtune``, on any piece of those nets), and each tank node must hold the design file's fingers and width, 24 fingers and 120 um, or the command fails. Each device goes in finger by finger (``w`` over ``ng``, ``ng=1``, ``m`` times ``ng``). Where extraction gives a device's source area (the pair), its junction areas and perimeters are shared out so that their totals stay. Where the source area is zero (the varactors, whose drain and source are one net) the kit computes them for each finger, which moves only the junction capacitance on ``vtune``. The kit draws its mismatch separately in each model branch, so at one seed the rewritten devices of the RF run carry other draws, of the same spread, than in the quasi-static run, and ``margin`` and ``margin_qs`` of one sample are not the same sample for the pair and the varactors.
 
 The RF card depends strongly on how the fingers are grouped, so the grouping is part of the figure. One varactor at tt, 8 GHz, with 0.57 V on the gate and the control at 0 V reads:
 
