@@ -423,3 +423,7 @@ findings of that step, in the order they were found:
        does not run on KLU, so a noise deck selects its default solver.
      - VCO datasheet, Extracted transient time; ``tests/test_vco_studies.py`` (tail noise).
 
+   * - The datasheets gave the load coil's series branch at 24 GHz (0.95 nH, Q 18.6) and named the
+       study's 70 um coil as the VCO's load.
+     - Now 1.48 nH and Q 9.4 at tt, with the coil's own capacitance.
+     - ``inductor.differential`` of the model.

@@ -30,15 +30,15 @@ Coils of the VCO
      - 60
      - 2
      - 0.502 at 24 GHz
-   * - Buffer load (planned)
-     - ``inductor_ct_w4_s2p1_d70_n2_ring``
+   * - Buffer load
+     - ``inductor_ct_w4_s2p1_d112_n2_ring``
      - 4
      - 2.1
-     - 70
+     - 112
      - 2
-     - 0.640 at 24 GHz
+     - 1.485 at 24 GHz
 
-L is the model's differential inductance from ``la`` to ``lb`` at tt with the coil's own capacitance, centre tap open. The buffer load is sized here only for the field-solver study, and the 3f0 path will set it. Two turns of ``inductor3`` are used, because the primitive refuses odd turn counts (the kit PCell draws them with a TopMetal2 notch that fails TM2.b, and the kit's LVS deck then reads their space as 0). The tank-1 coil's outer diameter is 206 um and its mean diameter 188 um.
+L is the model's differential inductance from ``la`` to ``lb`` at tt with the coil's own capacitance, centre tap open. The field solver has not solved the buffer load, so its figures are the model's alone. The field-solver study below has a smaller load coil of its own, ``inductor_ct_w4_s2p1_d70_n2_ring`` (0.640 nH at 24 GHz), which the VCO does not use. Two turns of ``inductor3`` are used, because the primitive refuses odd turn counts (the kit PCell draws them with a TopMetal2 notch that fails TM2.b, and the kit's LVS deck then reads their space as 0). The tank-1 coil's outer diameter is 206 um and its mean diameter 188 um.
 
 Each coil sits in a ptap ring that is cut once, 2 um wide, in the middle of its top side. A closed ring is a shorted turn: with the cut closed, the field solver reads the tank-1 coil's Q at 8 GHz 14.8 instead of 20.0 (table below). The ring is still one piece, so it ties the substrate all round.
 
@@ -101,7 +101,7 @@ Palace offers two models of metal loss. The surface model puts a surface impedan
 
 .. include:: em/geometries.rst
 
-The three VCO coils are the design's. The kit's defaults (w = 2 um, d = 25.84 um, two turns) give the PCell's own 221.5 pH estimate, and the rest spread width, space, diameter and turn count, so that the fit is not tuned on the coils it must predict.
+The two tank coils are the VCO's. The study's ``load`` is its 70 um coil at 3f0, which the VCO does not use. The kit's defaults (w = 2 um, d = 25.84 um, two turns) give the PCell's own 221.5 pH estimate, and the rest spread width, space, diameter and turn count, so that the fit is not tuned on the coils it must predict.
 
 Mesh and model box
 ~~~~~~~~~~~~~~~~~~
@@ -130,14 +130,14 @@ Model against the field solver
 
 .. include:: em/comparison.rst
 
-The fit takes the points of the study's coils below 1.5 times their low-frequency L, at 2, 8, 16 and 24 GHz, and matches L first, then Q to the middle of the bracket with a threefold weight outside it. L lies within 5 % at 13 of the 15 judged points. The two misses lie near self-resonance, the four-turn coil at 8 GHz (-10.9 %) and the tank-1 coil at 24 GHz (-23.6 %). Q lies inside the bracket at 8 of the 15 points. Of the other seven, four are under it, on the safe side, by 0.6 to 10 %, and three are over it: the 12 um coil at 8 GHz by 3.5 %, the one-turn loop at 24 GHz by 18 %, and the tank-1 coil at 24 GHz by 5 % at a Q of 1.4. Each miss stands in ``signoff/pending`` with its figure. The three VCO coils meet L within 0.5 % at their own frequencies, and their Q lies inside the bracket for tank 1 and tank 2 and 0.6 % under it for the planned load.
+The fit takes the points of the study's coils below 1.5 times their low-frequency L, at 2, 8, 16 and 24 GHz, and matches L first, then Q to the middle of the bracket with a threefold weight outside it. L lies within 5 % at 13 of the 15 judged points. The two misses lie near self-resonance, the four-turn coil at 8 GHz (-10.9 %) and the tank-1 coil at 24 GHz (-23.6 %). Q lies inside the bracket at 8 of the 15 points. Of the other seven, four are under it, on the safe side, by 0.6 to 10 %, and three are over it: the 12 um coil at 8 GHz by 3.5 %, the one-turn loop at 24 GHz by 18 %, and the tank-1 coil at 24 GHz by 5 % at a Q of 1.4. Each miss stands in ``signoff/pending`` with its figure. The two tank coils and the study's 70 um load coil meet L within 0.5 % at their own frequencies, and their Q lies inside the bracket for tank 1 and tank 2 and 0.6 % under it for the 70 um coil.
 
 .. figure:: inductor_lq.png
 
    L and Q of the tank coils from 1 to 30 GHz: the model at every corner and the field solver at tt (both metal models, and the 1 to 30 GHz sweep of tank 1 with surface metal), drawn by ``doc/inductor_plots.py``.
 
-Q of the VCO coils
-~~~~~~~~~~~~~~~~~~
+Q of the tank coils and the study's load coil
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. include:: em/design.rst
 
