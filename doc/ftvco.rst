@@ -225,7 +225,7 @@ Schematic
    * - Load coil
      - ``inductor_ct_w4_s2p1_d112_n2_ring``
      - ``out3p``, ``vddb``, ``out3n``
-     - 1.48 nH at 24 GHz, Q 9.4 at tt and 8.0 at slow (model, ``la`` to ``lb`` with the coil's own capacitance, centre tap open)
+     - 1.48 nH at 24 GHz, Q 9.4 at tt and 8.0 at slow (model, L as the inductor datasheet defines it)
    * - Load resistor, each side
      - ``rppd_w4_l5p9_s1_ring``
      - output to ``vddb``
@@ -661,7 +661,7 @@ CI on two cores
 Tank 2 and the load over the band
 ---------------------------------
 
-The 3f0 band runs from 22.0 GHz (3 x 7.33 GHz at fast) to 27.1 GHz (3 x 9.02 GHz at slow), 21 % wide, as signoff judges it, and from 20.6 to 25.5 GHz with the RF card. Tank 2 and the load must both hold 3f0 over all of it. Tank 2 is loaded by the pair's sources and has a low Q, so it is broad. On the schematic Cs of 112 fF centred it in the band; after extraction the pair's own wiring and the source routes add about as much, and Cs of 25 fF centres it (Sign-off after extraction). The load coil (1.48 nH at 24 GHz from ``la`` to ``lb`` with its own capacitance, two turns of 4 um at 112 um inner diameter) resonates with the pair's drains, the wiring to them and the 50 fF output load without a capacitor of its own. The 400 Ohm from each output to ``vddb`` put 800 Ohm across the coil, which lowers its Q at 24 GHz from 9.4 to 2.6 at tt by the same reading of the model.
+The 3f0 band runs from 22.0 GHz (3 x 7.33 GHz at fast) to 27.1 GHz (3 x 9.02 GHz at slow), 21 % wide, as signoff judges it, and from 20.6 to 25.5 GHz with the RF card. Tank 2 and the load must both hold 3f0 over all of it. Tank 2 is loaded by the pair's sources and has a low Q, so it is broad. On the schematic Cs of 112 fF centred it in the band; after extraction the pair's own wiring and the source routes add about as much, and Cs of 25 fF centres it (Sign-off after extraction). The load coil (1.48 nH at 24 GHz, two turns of 4 um at 112 um inner diameter) resonates with the pair's drains, the wiring to them and the 50 fF output load without a capacitor of its own. The 400 Ohm from each output to ``vddb`` put 800 Ohm across the coil, which lowers its Q at 24 GHz from 9.4 to 2.6 at tt by the same reading of the model.
 
 The plan's sketch found rejection weakest at the band's high end. After extraction this design agrees: at slow the high end reads 21.16 dB and 190 mVpp against 29.82 dB and 376 mVpp at the low end (Figures at each corner). On the schematic of the step before extraction (Cs 112 fF, tail at 2.0 mA), the study below, the two ends came out within 0.3 dB of each other at slow. In runs of the edges bench during sizing, which are not kept, a larger Cs pulled tank 2 down and cost rejection at both ends, and a 70 um load coil left the load's resonance above 30 GHz and the swing at slow under 100 mVpp. The runs of ``python -m desta.analysis.rejection --corners tt,slow`` (2026-12-21, on that schematic) step vtune over the band in both switch states, with the coils' coupling at the bench's signs:
 

@@ -38,7 +38,7 @@ Coils of the VCO
      - 2
      - 1.485 at 24 GHz
 
-L is the model's differential inductance from ``la`` to ``lb`` at tt with the coil's own capacitance, centre tap open. The field solver has not solved the buffer load, so its figures are the model's alone. The field-solver study below has a smaller load coil of its own, ``inductor_ct_w4_s2p1_d70_n2_ring`` (0.640 nH at 24 GHz), which the VCO does not use. Two turns of ``inductor3`` are used, because the primitive refuses odd turn counts (the kit PCell draws them with a TopMetal2 notch that fails TM2.b, and the kit's LVS deck then reads their space as 0). The tank-1 coil's outer diameter is 206 um and its mean diameter 188 um.
+L is the model's differential inductance from ``la`` to ``lb`` at tt with the coil's own capacitance, centre tap open. The field solver has not solved the buffer load, so its figures are the model's alone. Two turns of ``inductor3`` are used, because the primitive refuses odd turn counts (the kit PCell draws them with a TopMetal2 notch that fails TM2.b, and the kit's LVS deck then reads their space as 0). The tank-1 coil's outer diameter is 206 um and its mean diameter 188 um.
 
 Each coil sits in a ptap ring that is cut once, 2 um wide, in the middle of its top side. A closed ring is a shorted turn: with the cut closed, the field solver reads the tank-1 coil's Q at 8 GHz 14.8 instead of 20.0 (table below). The ring is still one piece, so it ties the substrate all round.
 
@@ -101,7 +101,7 @@ Palace offers two models of metal loss. The surface model puts a surface impedan
 
 .. include:: em/geometries.rst
 
-The two tank coils are the VCO's. The study's ``load`` is its 70 um coil at 3f0, which the VCO does not use. The kit's defaults (w = 2 um, d = 25.84 um, two turns) give the PCell's own 221.5 pH estimate, and the rest spread width, space, diameter and turn count, so that the fit is not tuned on the coils it must predict.
+The two tank coils are the VCO's. The study's ``load`` (``inductor_ct_w4_s2p1_d70_n2_ring``) is a 3f0 load coil of the study alone, smaller than the VCO's. The kit's defaults (w = 2 um, d = 25.84 um, two turns) give the PCell's own 221.5 pH estimate, and the rest spread width, space, diameter and turn count, so that the fit is not tuned on the coils it must predict.
 
 Mesh and model box
 ~~~~~~~~~~~~~~~~~~

@@ -321,7 +321,7 @@ def corner() -> dict:
 
 
 def inductance(inductor: Inductor) -> float:
-    """The model's differential inductance in H at 8 GHz, tt corner."""
+    """The model's series-branch inductance in H at 8 GHz, tt corner, which the K elements couple."""
     return inductance_at(geometry(inductor), corner(), F_LOW)
 
 

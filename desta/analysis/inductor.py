@@ -391,11 +391,13 @@ def differential(g: Geometry, corner: dict, frequencies, shunt: bool = True, cal
 
 
 def quality(g: Geometry, corner: dict, f: float) -> float:
+    """Q of the series branch alone. A coil's Q with its own capacitance comes from differential."""
     z = impedance(g, corner, f)
     return z.imag / z.real
 
 
 def inductance_at(g: Geometry, corner: dict, f: float) -> float:
+    """L in H of the series branch alone. A coil's L with its own capacitance comes from differential."""
     return impedance(g, corner, f).imag / (2 * math.pi * f)
 
 
