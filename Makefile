@@ -10,7 +10,7 @@ INSTALL := PYTHONWARNINGS="ignore:Editable installation" $(PYTHON) -m pip instal
 DESIGN := spec/prims.toml
 PRIMS := build/prims
 
-.PHONY: all install views gds lef pex check-guard plots study vco-study rf-shift layout-cost models em test signoff clean
+.PHONY: all install views gds lef pex check-guard check-spacing plots study vco-study rf-shift layout-cost models em test signoff clean
 
 all: install views pex
 
@@ -37,6 +37,11 @@ pex: views
 
 check-guard: views
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.checks.guard $(PRIMS) --block build/ftvco/ftvco.json
+
+# The kit's width-dependent metal space rules, which its DRC deck misses between two wide lines
+# (README, Known issues)
+check-spacing: views
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m desta.checks.spacing $(PRIMS) build/ftvco/ftvco.gds
 
 # Regenerate the inductor models from desta.analysis.inductor
 models: install

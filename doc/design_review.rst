@@ -427,3 +427,10 @@ findings of that step, in the order they were found:
        study's 70 um coil as the VCO's load.
      - Now 1.48 nH and Q 9.4 at tt, with the coil's own capacitance.
      - ``inductor.differential`` of the model.
+   * - A review's own DRC found Metal2 and Metal3 lines 0.21 to 0.22 um apart beside lines wider than
+       0.39 um (M2.e, M3.e) in the differential pair, the cascode mirrors, the cross pairs and the VCO,
+       which ``signoff run`` passed.
+     - The kit's deck misses these rules between two wide lines (README, Known issues). The pairs'
+       and cascodes' tracks and the VCO's pads beside the mirrors' slabs now keep 0.24 um, and
+       ``make check-spacing`` checks the rules with shielding off.
+     - ``tests/test_check_spacing.py``; the ``wide_space_cut`` faults of both configurations.

@@ -57,6 +57,8 @@ Layout
 
 Every MOS primitive and every resistor keeps its own guard ring. ``make check-guard`` runs the guard-ring check on the block too (``python -m desta.checks.guard --block build/ftvco/ftvco.json``). It finds each asked ring around the devices of the placed copy that carries the instance's name.
 
+The kit's DRC deck misses the width-dependent metal spaces (M1.e, M1.f, M2.e to M5.f, TM2.bR) between two wide lines (README, Known issues), so ``make check-spacing`` checks them on the block as on every primitive. A pad on a mirror's 0.6 um ``ref`` or ``out`` track is 0.54 um high, so that its Metal3 keeps 0.24 um from the mirror's Metal3 slab, and the buffer's Metal4 gate lines run 0.24 um from the output stacks and the load resistors' pads on either side.
+
 .. image:: ftvco_layout_core.png
    :width: 700
 

@@ -291,7 +291,7 @@ The mirror gates are contacted below the row on a Metal1 strap that lies under t
 
 With ``guard="ring"`` an NMOS mirror is enclosed by a ptap ring on ``vss``. A PMOS mirror is enclosed by an ntap ring on ``vdd``, with one NWell over the ring and everything inside it. A PMOS mirror must have its ring, because the ring is its only well tie. An NMOS mirror without a ring has its ``vss`` pin on the Metal3 source track, and the level above must place a substrate tie within 20 um of every device (rule LU.b).
 
-A finger must be at least 0.66 um wide in a simple mirror, so that each source landing meets the Metal2 least area, and at least 1.47 um in a cascode, so that three Metal3 tracks with their vias fit over the row. Both finger counts must be even and at least 2.
+A finger must be at least 0.66 um wide in a simple mirror, so that each source landing meets the Metal2 least area, and at least 1.53 um in a cascode, so that three Metal3 tracks with their vias fit over the row one wide-line space (0.24 um, M3.e) apart. Both finger counts must be even and at least 2.
 
 .. figure:: mirror_nmos_casc_w4_l1_r4_o4_d1_ring.png
 

@@ -12,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from desta import extract, kit
+from desta.checks import spacing
 from desta.block import FtVco, read_design
 from desta.block.board import INSTANCE_KEY
 from desta.block.ftvco_draw import TANK1_ROUTE, VTUNE_RISER, VTUNE_STRAP
@@ -598,6 +599,20 @@ def mos_widths(path: Path) -> tuple[dict[tuple, float], list[str]]:
         width = startup.number(leaf, values, "w") * startup.whole(leaf, values, "m")
         widths[(leaf.model.lower(), tuple(sorted({drain, source})), gate, body)] += width
     return dict(widths), left_out
+
+
+@pytest.mark.parametrize("output", [None, WIDE_TAIL], ids=["design", f"tail-{WIDE_TAIL}"])
+def test_wide_line_spaces(views, tmp_path, output):
+    """The kit's width-dependent metal spaces hold on the block and on its wide-tail variant."""
+    folder = views.folder
+    if output is not None:
+        design = tail_variant(tmp_path, output)
+        result = desta(tmp_path, "block", "ftvco", "--spec", str(design), "-o", "out", "--no-pex")
+        assert result.returncode == 0, result.stderr
+        folder = tmp_path / "out"
+    checked = spacing.check_file(folder / "ftvco.gds")
+    print("\n".join(checked.lines()))
+    assert checked.ok
 
 
 @pytest.mark.parametrize("name", ["design", f"tail-{WIDE_TAIL}"])

@@ -61,7 +61,7 @@ REFUSED = [
     pytest.param("w", dict(w=0.29e-6), id="w-0.29u-kit"),
     pytest.param("w", dict(w=2.005e-6), id="w-2.005u-grid"),
     pytest.param("w", dict(w=0.65e-6), id="w-0.65u-simple"),
-    pytest.param("w", dict(w=1.46e-6, cascode="cascode", reference=4, output=4), id="w-1.46u-cascode"),
+    pytest.param("w", dict(w=1.52e-6, cascode="cascode", reference=4, output=4), id="w-1.52u-cascode"),
     pytest.param("w", dict(w=11e-3), id="w-11mm"),
     pytest.param("l", dict(l=0.125e-6), id="l-0.125u"),
     pytest.param("l", dict(l=10.005e-6), id="l-over-kit"),
@@ -109,8 +109,8 @@ def test_non_finite_names_field(field, value):
 
 @pytest.mark.parametrize("changes", [
     pytest.param(dict(w=0.66e-6, l=0.13e-6), id="w-0.66u-simple"),
-    pytest.param(dict(w=1.47e-6, l=0.13e-6, cascode="cascode"), id="w-1.47u-cascode"),
-    pytest.param(dict(w=1.47e-6, l=0.13e-6, cascode="cascode", polarity="pmos"), id="w-1.47u-pmos-cascode"),
+    pytest.param(dict(w=1.53e-6, l=0.13e-6, cascode="cascode"), id="w-1.53u-cascode"),
+    pytest.param(dict(w=1.53e-6, l=0.13e-6, cascode="cascode", polarity="pmos"), id="w-1.53u-pmos-cascode"),
     pytest.param(dict(l=0.13e-6), id="l-0.13u"),
     pytest.param(dict(reference=2, output=4), id="units-odd-even"),
     pytest.param(dict(reference=4, output=2), id="units-even-odd"),
@@ -127,7 +127,7 @@ def test_at_limit_builds(changes):
 def test_least_fingers():
     print("least finger of the simple and the cascode mirror")
     assert Mirror(**BASE).least_finger == pytest.approx(0.66e-6, abs=1e-12)
-    assert Mirror(**BASE, cascode="cascode").least_finger == pytest.approx(1.47e-6, abs=1e-12)
+    assert Mirror(**BASE, cascode="cascode").least_finger == pytest.approx(1.53e-6, abs=1e-12)
 
 
 def test_odd_units_message():
@@ -457,13 +457,14 @@ def test_lef(views, key):
 
 SPLIT = [key for key, prim in CASES.items() if prim.gates == "split"]
 
-# Geometry digests of joined mirrors, recorded from the drawing before the gates field
-# existed; a kit or KLayout change that moves their shapes needs them recorded again
+# Geometry digests of joined mirrors. The simple mirrors' were recorded before the gates field
+# existed, the cascodes' when their Metal3 tracks took the wide-line space (M3.e). A kit or KLayout
+# change that moves their shapes needs them recorded again.
 JOINED = [
     (Mirror(w=5e-6, l=0.5e-6, reference=2, output=200, polarity="pmos"), "c755c64464d3ef3e"),
     (Mirror(w=5e-6, l=0.5e-6, reference=2, output=80), "8f2df34164f45f18"),
-    (Mirror(w=10e-6, l=1e-6, reference=4, output=4, polarity="pmos", cascode="cascode"), "5dcff2e81758d70f"),
-    (Mirror(w=4e-6, l=1e-6, reference=4, output=4, cascode="cascode"), "c972834603d02e11"),
+    (Mirror(w=10e-6, l=1e-6, reference=4, output=4, polarity="pmos", cascode="cascode"), "3feccfa402cffa44"),
+    (Mirror(w=4e-6, l=1e-6, reference=4, output=4, cascode="cascode"), "078083918770dcf0"),
     (Mirror(**BASE, guard="none"), "167028750baa43ce"),
 ]
 

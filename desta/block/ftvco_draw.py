@@ -35,6 +35,10 @@ VTUNE_PAD = 2.7
 # Column of vddb's rise from its bar to the left edge, in um
 VDDB_X = -8.0
 
+# Height of a pad on a mirror's 0.6 um ref or out track, on the side away from the row, in um. Its
+# Metal3 keeps the wide-line space (Mn.e, 0.24 um) from the mirror's Metal3 slab over the row.
+TRACK_PAD = 0.54
+
 
 def draw(vco, board: Board) -> None:
     parts = {instance.name: instance for instance in vco.wired()}
@@ -310,7 +314,11 @@ def draw_buffer(board: Board, parts: dict, coils: dict) -> dict:
     tail = board.place(parts["Xbuffer_tail"], -cell.width() / 2000, supply_bar[1] + GAP)
     placed = {"buffer": buffer, "tail": tail}
     ring = (base + 0.03, base + 0.53)
-    bg_line = (base + 6.35, base + 6.75)
+
+    # The gate lines on Metal4 run between the output stacks' pads and the load resistors' far pads,
+    # one wide-line space (Mn.e) from each
+    outputs = max(buffer.pin(port).center().y for port in ("da", "db")) / 1000 + 1.0
+    bg_line = (outputs + 0.24, supply_bar[0] - 0.24)
 
     for side, sign in (("p", 1), ("n", -1)):
         out = buffer.pin("da" if sign > 0 else "db")
@@ -448,7 +456,7 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
 
     # Bias current: Metal3 out of the tail's reference, Metal4 to the port, Metal5 down to the filter and mirror
     reference = tail.pin("ref")
-    low, high = reference.bottom / 1000, reference.bottom / 1000 + 0.57
+    low, high = reference.bottom / 1000, reference.bottom / 1000 + TRACK_PAD
     start = reference.left / 1000 + 0.3
     board.stack(box(start, low, start + 1.0, high), "Metal2", "Metal3", first=reference)
     board.wire("Metal3", tail.box.left / 1000 - 4.5, low, start + 1.0, high)
@@ -461,7 +469,7 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
     board.stack(box(left["ibias"] - 1.0, high - 1.6, left["ibias"] + 1.0, high + 0.4), "Metal4", "TopMetal2")
     mirror_ref = mirror.pin("ref")
     board.stack(box(left["ibias"] - 1.0, mirror_ref.bottom / 1000, left["ibias"] + 1.0,
-                    mirror_ref.bottom / 1000 + 0.57),
+                    mirror_ref.bottom / 1000 + TRACK_PAD),
                 "Metal2", "Metal4", first=mirror_ref)
     foot = box(left["ibias"] - 1.0, mirror_ref.bottom / 1000, left["ibias"] + 1.0, mirror_ref.bottom / 1000 + 2.0)
     board.stack(foot, "Metal4", "TopMetal2")
@@ -482,23 +490,23 @@ def draw_bias(board: Board, parts: dict, core: dict, buffer: dict, coils: dict) 
 
     # Mirror output down to the buffer tail's reference on Metal4
     out = mirror.pin("out")
-    board.stack(box(out.left / 1000 + 0.5, out.bottom / 1000 + 0.03, out.left / 1000 + 1.5, out.top / 1000),
+    board.stack(box(out.left / 1000 + 0.5, out.top / 1000 - TRACK_PAD, out.left / 1000 + 1.5, out.top / 1000),
                 "Metal2", "Metal4", first=out)
     target = buffer["tail"].pin("ref")
     board.wire("Metal4", out.left / 1000 + 0.5, target.bottom / 1000, out.left / 1000 + 1.5, out.top / 1000)
     board.wire("Metal4", out.left / 1000 + 0.5, target.bottom / 1000, target.left / 1000 + 1.3,
-               target.bottom / 1000 + 0.57)
+               target.bottom / 1000 + TRACK_PAD)
     board.stack(box(target.left / 1000 + 0.3, target.bottom / 1000, target.left / 1000 + 1.3,
-                    target.bottom / 1000 + 0.57), "Metal2", "Metal4", first=target)
+                    target.bottom / 1000 + TRACK_PAD), "Metal2", "Metal4", first=target)
     board.label("bref", "Metal4", box(out.left / 1000 + 0.5, target.bottom / 1000, out.left / 1000 + 1.5,
-                                      target.bottom / 1000 + 0.57))
+                                      target.bottom / 1000 + TRACK_PAD))
 
     # Buffer tail: the pair's common source up to the mirror's output on Metal4
     common = buffer["buffer"].pin("tail")
     output = buffer["tail"].pin("out")
     board.stack(box(-1.0, common.bottom / 1000, 1.0, common.top / 1000), "Metal3", "Metal4")
     board.wire("Metal4", -1.0, common.bottom / 1000, 1.0, output.top / 1000)
-    board.stack(box(-1.0, output.bottom / 1000 + 0.03, 1.0, output.top / 1000), "Metal2", "Metal4", first=output)
+    board.stack(box(-1.0, output.top / 1000 - TRACK_PAD, 1.0, output.top / 1000), "Metal2", "Metal4", first=output)
     board.label("btail", "Metal4", box(-1.0, common.top / 1000, 1.0, output.bottom / 1000))
 
     # vss: both rails to the port on one Metal2 strap at the left edge, with the column's parts on it

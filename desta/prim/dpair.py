@@ -81,7 +81,9 @@ class DiffPair(Primitive):
         template = mosrow.unit(canvas.layout, self.finger, self.l, 2, self.polarity)
         row = mosrow.pair_row(canvas, template, self.pattern())
         height = row.height
-        space = nm_rule("Mn_b")
+
+        # The tracks are wider than 0.39 um, so they keep the wide-line space (Mn.e)
+        space = nm_rule("Mn_e")
 
         # Drain tracks next to the row, gate tracks outside them
         top = height + STRAP_GAP

@@ -83,7 +83,7 @@ class Mirror(Primitive):
         """Smallest finger that holds the via columns and the Metal3 tracks over the row."""
         via = max(nm_rule("V1_a") + 2 * nm_rule("V1_c1"), nm_rule("Vn_a") + 2 * nm_rule("Vn_c1"))
         if self.cascode == "cascode":
-            height = 3 * (via + LANDING_INSET + TRACK_GRID) + 2 * nm_rule("Mn_b")
+            height = 3 * (via + LANDING_INSET + TRACK_GRID) + 2 * nm_rule("Mn_e")
         else:
             height = via + 2 * LANDING_INSET
 
@@ -265,8 +265,8 @@ class Mirror(Primitive):
             top = height - LANDING_INSET if self.gates == "split" else height
             return {"supply": canvas.rect("Metal3", end_left, 0, end_right, top)}
 
-        # Split the row's height in three, the supply in the middle
-        gap = nm_rule("Mn_b")
+        # Split the row's height in three, the supply in the middle, one wide-line space (Mn.e) apart
+        gap = nm_rule("Mn_e")
         third = (height - 2 * gap) // 3
         third -= third % TRACK_GRID
         return {

@@ -75,9 +75,9 @@ class CrossPair(Primitive):
         canvas.via("Metal1", strap_top)
         canvas.via("Metal1", strap_bottom)
 
-        # Source tracks over the fingers
+        # Source tracks over the fingers, one wide-line space (Mn.e) apart
         middle = height // 2
-        gap = nm_rule("Mn_b") // 2 + 5
+        gap = nm_rule("Mn_e") // 2
         track_sa = canvas.rect("Metal3", row.left - pad, 0, row.right + pad, middle - gap)
         track_sb = canvas.rect("Metal3", row.left - pad, middle + gap, row.right + pad, height)
 

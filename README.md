@@ -25,6 +25,10 @@ signoff run signoff/prims.toml
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that list is printed at the end of every CI run. `DEVELOPERS.md` says how to copy the locked specification and how to run CI on a fresh clone.
 
+### Known issues
+
+- **Width-dependent metal spaces.** The kit's KLayout deck, which the `drc` check of `signoff run` runs, missed the width-dependent space rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) in every case tried here where both lines were wider than the rule's width. Each rule is measured from the metal to the metal's own wide part with shielding on. Run alone by the kit's `run_drc.py` on hand-drawn pairs of lines, the deck reported M1.e, M1.f and M2.e where one line of the pair was narrow, and nothing for two wide Metal3 lines 0.21 um apart (M3.e), two 11 um Metal4 lines 0.5 um apart (M4.f) or two 6 um TopMetal2 lines 3 um apart (TM2.bR). In deep and in flat mode it also passed a differential pair whose two 0.6 um Metal2 tracks ran 0.21 um apart for 11.9 um, where M2.e asks 0.24 um. `make check-spacing` (`python -m desta.checks.spacing`) checks these rules with shielding off on every primitive of `spec/prims.toml` and on the VCO, and CI runs it. A `SIGNOFF PASS` covers these rules only together with a clean `make check-spacing`.
+
 ## Field solver
 
 The spiral model is calibrated against a field solver, which CI does not run. `make em` installs the optional group `em` of the package, which holds two packages from PyPI:
@@ -109,6 +113,7 @@ wider.write_spice("build/ftvco_wide")
 | `make models` | Regenerate `models/inductors.lib` from `desta/analysis/inductor.py` |
 | `make pex` | Extract every primitive that holds a spiral inductor into `build/pex`; the VCO is extracted with its views |
 | `make check-guard` | Require a closed tie ring (ptap, or ntap in NWell around PMOS) around every primitive created with one; an inductor's ring may be cut once, by at most 2 um; on the VCO, around each placed primitive that its description asks a ring of |
+| `make check-spacing` | Check the kit's width-dependent metal space rules (M1.e, M1.f, M2.e to M5.f, TM2.bR), which the kit's deck misses between two wide lines (Known issues), on every primitive and on the VCO |
 | `make study` | Install matplotlib and redraw the plots of the Re{Yin} study |
 | `make em` | Install the field solver and run the inductor study of `spec/em.toml` from scratch (outside CI) |
 | `make vco-study` | Run the studies behind the VCO datasheet: tail ratio, tail noise, band against wiring, margin with RF-model varactors, coil coupling and its signs, rejection and 3f0 swing against vtune with their plot (`JOBS=N` runs N simulations at once) |
