@@ -419,7 +419,7 @@ findings of that step, in the order they were found:
      - ``tests/test_ftvco_layout.py::test_wide_tail_keeps_its_nets``.
    * - An extracted tune transient took 2.27 times the schematic's CPU time, over the aim of 2.
      - The same time points and iterations, but ten times the time to factor and solve the matrix.
-       ``signoff/ftvco.toml`` selects KLU, which gives 1.53 with the same f0; ngspice's noise analysis
+       ``signoff/ftvco.toml`` selects KLU, which gives 1.55 with the same f0; ngspice's noise analysis
        does not run on KLU, so a noise deck selects its default solver.
      - VCO datasheet, Extracted transient time; ``tests/test_vco_studies.py`` (tail noise).
 

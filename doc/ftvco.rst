@@ -238,7 +238,7 @@ The bank's bottom plates have no DC path while the switch is off, so a 20 kOhm `
 Figures at each corner
 ----------------------
 
-Every figure here is judged on the extracted netlist (Layout, Extraction). The rows come from ``signoff run signoff/ftvco.toml`` (signoff 1.6c, run on 2026-12-21 on the design of this datasheet), and the figures of each setting and band end from ``python -m desta.analysis.rf_shift --tune-corner slow,fast,tt --edges-corner slow,fast,tt`` of the same day, whose quasi-static column runs the same decks as signoff and reads the same values. The RF columns have the varactors and the pair in the kit's RF card (Start-up). The band is the continuous band of both switch states, and the peak is the largest differential tank-1 voltage of the four settings. The margin is the worst of the four settings without mismatch, from the ``startup_margin_corners`` row. Over 30 mismatch samples at tt the ``startup_margin`` row reads 3.57 to 3.72, and the quasi-static margin beside it 4.97 to 5.06.
+Every figure here is judged on the extracted netlist (Layout, Extraction). The rows come from ``signoff run signoff/ftvco.toml`` (signoff 1.6c, run on 2026-12-24 on the design of this datasheet), and the figures of each setting and band end from ``python -m desta.analysis.rf_shift --tune-corner slow,fast,tt --edges-corner slow,fast,tt`` of the same day, whose quasi-static column runs the same decks as signoff and reads the same values. The RF columns have the varactors and the pair in the kit's RF card (Start-up). The band is the continuous band of both switch states, and the peak is the largest differential tank-1 voltage of the four settings. The margin is the worst of the four settings without mismatch, from the ``startup_margin_corners`` row. Over 30 mismatch samples at tt the ``startup_margin`` row reads 3.58 to 3.69, and the quasi-static margin beside it 4.96 to 5.07.
 
 .. list-table::
    :header-rows: 1
@@ -251,26 +251,26 @@ Every figure here is judged on the extracted netlist (Layout, Extraction). The r
      - Tap (V)
      - Peak tank voltage (V), as judged / RF
    * - tt
-     - 7.398 / 6.961
-     - 8.984 / 8.405
+     - 7.399 / 6.962
+     - 8.985 / 8.406
      - 19.36 / 18.79
      - 3.65 / 5.01
      - 0.631
-     - 1.413 / 1.264
+     - 1.415 / 1.265
    * - slow
      - 7.445 / 7.005
-     - 9.025 / 8.490
+     - 9.025 / 8.491
      - 19.19 / 19.18
      - 2.55 / 3.39
      - 0.640
-     - 1.311 / 1.161
+     - 1.312 / 1.162
    * - fast
-     - 7.326 / 6.869
-     - 8.933 / 8.314
+     - 7.327 / 6.870
+     - 8.934 / 8.314
      - 19.77 / 19.03
      - 4.44 / 6.33
      - 0.610
-     - 1.448 / 1.297
+     - 1.449 / 1.298
 
 .. list-table:: f0 of each setting (GHz), as judged / RF, same runs
    :header-rows: 1
@@ -281,20 +281,20 @@ Every figure here is judged on the extracted netlist (Layout, Extraction). The r
      - vtune 0, switch off
      - vtune 1.2 V, switch off
    * - tt
-     - 7.398 / 6.961
-     - 8.477 / 7.997
-     - 7.710 / 7.220
-     - 8.984 / 8.405
+     - 7.399 / 6.962
+     - 8.478 / 7.998
+     - 7.711 / 7.221
+     - 8.985 / 8.406
    * - slow
      - 7.445 / 7.005
-     - 8.465 / 8.033
-     - 7.800 / 7.307
-     - 9.025 / 8.490
+     - 8.466 / 8.033
+     - 7.801 / 7.307
+     - 9.025 / 8.491
    * - fast
-     - 7.326 / 6.869
-     - 8.488 / 7.961
+     - 7.327 / 6.870
+     - 8.489 / 7.961
      - 7.594 / 7.088
-     - 8.933 / 8.314
+     - 8.934 / 8.314
 
 The edges bench (below) gives the 3f0 figures at the band's two ends, vtune 0 with the switch on (low) and vtune 1.2 V with the switch off (high), with the coils' coupling at the sign that lowers rejection. The core current row is judged at 1.2 V at every corner and reads 2.87 to 2.90 mA, of which 0.1 mA is ``ibias`` and the bias mirror's output. The other figures are at the corner's supply.
 
@@ -306,19 +306,19 @@ The edges bench (below) gives the 3f0 figures at the band's two ends, vtune 0 wi
      - 3f0 swing low, high (mVpp)
      - Stress low, high (V)
    * - tt
-     - 33.66, 24.69 / 29.73, 25.50
-     - 617, 288 / 399, 336
-     - 1.284, 1.432 / 1.215, 1.302
+     - 33.68, 24.91 / 29.67, 25.67
+     - 619, 295 / 396, 343
+     - 1.284, 1.434 / 1.215, 1.304
    * - slow
-     - 29.82, 21.16 / 24.91, 21.80
-     - 376, 190 / 201, 205
-     - 1.170, 1.337 / 1.160, 1.212
+     - 29.87, 21.39 / 24.86, 22.00
+     - 378, 195 / 200, 210
+     - 1.170, 1.340 / 1.160, 1.213
    * - fast
-     - 35.76, 26.85 / 31.66, 27.65
-     - 764, 353 / 512, 430
-     - 1.326, 1.465 / 1.270, 1.334
+     - 35.75, 27.06 / 31.58, 27.80
+     - 764, 361 / 508, 437
+     - 1.326, 1.468 / 1.270, 1.336
 
-Over 30 mismatch samples at tt the ``f0_rejection`` row reads 24.51 to 24.83 dB. The least rejection is 21.16 dB at slow (21.80 with the RF card), the least 3f0 swing 190 mVpp at slow at the band's top (201 with the RF card, at its bottom), and the largest stress 1.465 V at fast (1.334 with the RF card). At fast the pair's Vgs is the largest voltage, because its gate swings with the other drain while its source sits near ground. The quasi-static model leaves out the channel loss, so the tank swings harder there, and its stress is the larger of the two.
+Over 30 mismatch samples at tt the ``f0_rejection`` row reads 24.78 to 25.03 dB. The least rejection is 21.39 dB at slow (22.00 with the RF card), the least 3f0 swing 195 mVpp at slow at the band's top (200 with the RF card, at its bottom), and the largest stress 1.468 V at fast (1.336 with the RF card). At fast the pair's Vgs is the largest voltage, because its gate swings with the other drain while its source sits near ground. The quasi-static model leaves out the channel loss, so the tank swings harder there, and its stress is the larger of the two.
 
 Layout wiring adds capacitance to the tank nodes. Before the layout, ``python -m desta.analysis.band`` (run on 2026-12-21 on the schematic of that step, with the tail at 2.0 mA and a 55 fF fixed MIM) repeated the tune bench with a capacitor added from each tank node to ``vss``:
 
@@ -358,7 +358,7 @@ The tail mirror copies its reference at 1:40, but both it and the bias mirror se
 Sign-off after extraction
 -------------------------
 
-``signoff run signoff/ftvco.toml`` judges all eight binding rows on the extracted netlist (with its wire resistance) at tt, slow and fast, and the two rows with samples over 30 mismatch samples at tt. Every row passes (signoff 1.6c, 2026-12-21, on the design of this datasheet). The start-up margin is judged with the varactors and the pair in the kit's RF card. The ``tune`` and ``edges`` decks run on signoff's netlist in the quasi-static model, so ``python -m desta.analysis.rf_shift`` (``make rf-shift``, same day) runs them once more with the same RF rewrite at every corner. The design must hold in both, and it does. The aims ask for each row 20 % past its limit at its worst corner and sample.
+``signoff run signoff/ftvco.toml`` judges all eight binding rows on the extracted netlist (with its wire resistance) at tt, slow and fast, and the two rows with samples over 30 mismatch samples at tt. Every row passes (signoff 1.6c, 2026-12-24, on the design of this datasheet). The start-up margin is judged with the varactors and the pair in the kit's RF card. The ``tune`` and ``edges`` decks run on signoff's netlist in the quasi-static model, so ``python -m desta.analysis.rf_shift`` (``make rf-shift``, same day) runs them once more with the same RF rewrite at every corner. The design must hold in both, and it does. The aims ask for each row 20 % past its limit at its worst corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ Sign-off after extraction
      - 14.4 %, met
    * - ``startup_margin``, 30 samples at tt
      - at least 2
-     - 3.57 (RF card; quasi-static 4.97)
+     - 3.58 (RF card; quasi-static 4.96)
      - as signed off
      - 2.4, met
    * - ``startup_margin_corners``
@@ -385,18 +385,18 @@ Sign-off after extraction
      - 2.4, met
    * - ``f0_rejection``, 30 samples at tt
      - at least 15 dB
-     - 24.51 dB
-     - 25.50 dB without mismatch
+     - 24.78 dB
+     - 25.67 dB without mismatch
      - 18 dB, met
    * - ``f0_rejection_corners``
      - at least 15 dB
-     - 21.16 dB at slow
-     - 21.80 dB at slow
+     - 21.39 dB at slow
+     - 22.00 dB at slow
      - 18 dB, met
    * - ``swing_3f0``
      - at least 100 mVpp
-     - 190 mVpp at slow
-     - 201 mVpp at slow
+     - 195 mVpp at slow
+     - 200 mVpp at slow
      - 120 mVpp, met
    * - ``core_current``
      - at most 8 mA
@@ -405,8 +405,8 @@ Sign-off after extraction
      - none
    * - ``device_stress``
      - at most 1.65 V
-     - 1.465 V at fast
-     - 1.334 V at fast
+     - 1.468 V at fast
+     - 1.336 V at fast
      - 1.37 V, met with the RF card only
    * - ``band_low``
      - at most 8 GHz
@@ -415,13 +415,13 @@ Sign-off after extraction
      - 7.77 GHz, met
    * - ``band_high``
      - at least 8 GHz
-     - 8.933 GHz at fast
-     - 8.313 GHz at fast
+     - 8.934 GHz at fast
+     - 8.314 GHz at fast
      - 8.24 GHz, met
 
 The stress aim is missed by the quasi-static figure, which leaves the channel loss out and lets the tank swing harder, and met by the RF card's. The lever is the tail current: 20 output fingers fewer take about 0.06 V off the stress at fast and 0.14 off the margin at slow, which leaves the margin at its aim of 2.4 and the quasi-static stress still over 1.37 V. A smaller varactor raises the margin by about 7 % (Attempts) and would let the current come down further.
 
-The locked rows draw their 30 mismatch samples at tt only. ``signoff sim signoff/ftvco.toml startup --corner C --samples 30`` and the same for ``edges`` (2026-12-21, extracted netlist, outside the sign-off) draw them at slow and fast as well:
+The locked rows draw their 30 mismatch samples at tt only. ``signoff sim signoff/ftvco.toml startup --corner C --samples 30`` and the same for ``edges`` (2026-12-24, extracted netlist, outside the sign-off) draw them at slow and fast as well:
 
 .. list-table::
    :header-rows: 1
@@ -430,21 +430,21 @@ The locked rows draw their 30 mismatch samples at tt only. ``signoff sim signoff
      - Start-up margin, RF card, 30 samples
      - Rejection (dB), 30 samples
    * - tt (signed off)
-     - 3.57 to 3.72
-     - 24.51 to 24.83
+     - 3.58 to 3.69
+     - 24.78 to 25.03
    * - slow
-     - 2.49 to 2.60
-     - 20.99 to 21.29
+     - 2.50 to 2.59
+     - 21.27 to 21.49
    * - fast
-     - 4.35 to 4.54
-     - 26.67 to 27.01
+     - 4.36 to 4.49
+     - 26.94 to 27.19
 
-No sample fails a limit, and the least sample at slow keeps both aims (2.4 and 18 dB). At every corner the least of both figures is sample 19, the same draw.
+No sample fails a limit, and the least sample at slow keeps both aims (2.4 and 18 dB). At every corner the least margin is sample 19 and the least rejection sample 17.
 
 RF card against the judged figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shift of every figure at the worst corner of its row, from the quasi-static run (as signoff judges it) to the RF card (``python -m desta.analysis.rf_shift --tune-corner slow,fast,tt --edges-corner slow,fast,tt``, 2026-12-21, without mismatch):
+The shift of every figure at the worst corner of its row, from the quasi-static run (as signoff judges it) to the RF card (``python -m desta.analysis.rf_shift --tune-corner slow,fast,tt --edges-corner slow,fast,tt``, 2026-12-24, without mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -461,14 +461,14 @@ The shift of every figure at the worst corner of its row, from the quasi-static 
      - -5.9 %
    * - f0 high (GHz)
      - fast
-     - 8.933
-     - 8.313
+     - 8.934
+     - 8.314
      - -6.9 %
    * - Tuning range (%)
      - slow / tt
      - 19.19 / 19.36
      - 19.18 / 18.79
-     - -0.1 % / -3.0 %
+     - -0.05 % / -3.0 %
    * - Start-up margin
      - slow
      - 3.39
@@ -476,14 +476,14 @@ The shift of every figure at the worst corner of its row, from the quasi-static 
      - -25 %
    * - Rejection (dB)
      - slow
-     - 21.16
-     - 21.80
-     - +0.63 dB
+     - 21.39
+     - 22.00
+     - +0.60 dB
    * - 3f0 swing (mVpp)
      - slow
-     - 189.8
-     - 201.2
-     - +6.0 %
+     - 194.7
+     - 200.1
+     - +2.8 %
    * - Core current (mA)
      - slow, 1.14 V
      - 2.881
@@ -491,16 +491,16 @@ The shift of every figure at the worst corner of its row, from the quasi-static 
      - +1.2 %
    * - Stress (V)
      - fast
-     - 1.465
-     - 1.334
+     - 1.468
+     - 1.336
      - -9.0 %
    * - Peak tank voltage (V)
      - fast
-     - 1.448
-     - 1.297
+     - 1.449
+     - 1.298
      - -10.4 %
 
-The RF card's larger gate capacitance (Start-up) lowers f0 by 6 to 7 % at every setting, and its channel loss lowers the tank's swing by 10 to 18 %. The 3f0 figures move little at the band's top, where the varactors are nearly depleted, and fall at its bottom: at slow the low end's swing drops from 376 to 201 mVpp and becomes the worst. No row fails with the RF card, so ``signoff/pending`` holds no RF row.
+The RF card's larger gate capacitance (Start-up) lowers f0 by 6 to 7 % at every setting, and its channel loss lowers the tank's swing by 9 to 18 %. The 3f0 figures move little at the band's top, where the varactors are nearly depleted, and fall at its bottom: at slow the low end's swing drops from 378 to 200 mVpp and becomes the worst. No row fails with the RF card, so ``signoff/pending`` holds no RF row.
 
 Attempts
 ~~~~~~~~
@@ -569,7 +569,7 @@ Step 6 raises the band. With the RF card and the larger current the band's top r
 Where the layout costs
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``python doc/layout_cost.py --build build/ftvco`` (``make layout-cost``, run on 2026-12-21) runs the benches at each corner without mismatch on the schematic netlist and on the extracted one, and writes the tables to ``doc/ftvco_layout_cost.rst``, with the series resistance to every device on the tank nets. In short, schematic to extracted:
+``python doc/layout_cost.py --build build/ftvco`` (``make layout-cost``, run on 2026-12-24) runs the benches at each corner without mismatch on the schematic netlist and on the extracted one, and writes the tables to ``doc/ftvco_layout_cost.rst``, with the series resistance to every device on the tank nets. In short, schematic to extracted:
 
 .. list-table::
    :header-rows: 1
@@ -582,26 +582,26 @@ Where the layout costs
      - Rejection (dB)
      - 3f0 swing (mVpp)
    * - tt
-     - 7.438 to 7.398
-     - 9.309 to 8.984
+     - 7.438 to 7.399
+     - 9.309 to 8.985
      - 22.34 to 19.36
      - 4.09 to 3.65
-     - 28.04 to 24.69
-     - 560 to 288
+     - 28.04 to 24.91
+     - 560 to 295
    * - slow
      - 7.518 to 7.445
      - 9.398 to 9.025
      - 22.23 to 19.19
      - 2.79 to 2.55
-     - 26.45 to 21.16
-     - 347 to 190
+     - 26.45 to 21.39
+     - 347 to 195
    * - fast
-     - 7.350 to 7.326
-     - 9.213 to 8.933
+     - 7.350 to 7.327
+     - 9.213 to 8.934
      - 22.49 to 19.77
      - 5.07 to 4.44
-     - 28.30 to 26.85
-     - 679 to 353
+     - 28.30 to 27.06
+     - 679 to 361
 
 .. list-table:: Extracted wiring on the tank nets
    :header-rows: 1
@@ -619,20 +619,20 @@ Where the layout costs
      - ``s1n``, 24.7
      - pair gate 6.22, pair drain 5.53, varactor gate 1.31, fixed MIM 0.26, bank 0.13 to 0.16
    * - ``s1p``
-     - 112.6 (51.0 / 61.7)
+     - 111.6 (51.0 / 60.6)
      - ``t1p``, 24.7
-     - coupling MIM 4.67, pair source 3.05, Cs 0.05
+     - coupling MIM 4.67, pair source 3.06, Cs 0.05
    * - ``s1n``
-     - 112.2 (49.6 / 62.6)
+     - 111.1 (49.6 / 61.5)
      - ``t1n``, 24.7
-     - coupling MIM 4.67, pair source 3.09, Cs 0.05
+     - coupling MIM 4.67, pair source 3.10, Cs 0.05
 
-The tank-1 nodes' wiring lowers the band's top by 3 to 4 %. Each tank node couples about 25 fF to the source on its side: that coupling, the pair cell's own source-to-source coupling (22 fF) and the source routes make up most of the sources' 112 fF, which set Cs. The pair's drains and gates see 5.5 to 6.2 Ohm through the pair cell's straps, the largest series resistance on the tank, and the varactors' gates 1.3 Ohm.
+The tank-1 nodes' wiring lowers the band's top by 3 to 4 %. Each tank node couples about 25 fF to the source on its side: that coupling, the pair cell's own source-to-source coupling (21 fF) and the source routes make up most of the sources' 111 fF, which set Cs. The pair's drains and gates see 5.5 to 6.2 Ohm through the pair cell's straps, the largest series resistance on the tank, and the varactors' gates 1.3 Ohm.
 
 Extracted transient time
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-One tune transient (tt, vtune 0 with the switch on, 12 ns at a 1 ps step, one thread) was timed alone on each netlist, one after the other, on a quiet machine (``timed`` of ``doc/layout_cost.py``, 2026-12-21, load average under 2 on eight cores):
+One tune transient (tt, vtune 0 with the switch on, 12 ns at a 1 ps step, one thread) was timed alone on each netlist, one after the other, on a quiet machine (``timed`` of ``doc/layout_cost.py``, 2026-12-24, load average under 1 on eight cores). The table gives the last of three rounds, whose ratios read 2.27 to 2.28 with the default solver and 1.49 to 1.71 with KLU:
 
 .. list-table::
    :header-rows: 1
@@ -643,17 +643,17 @@ One tune transient (tt, vtune 0 with the switch on, 12 ns at a 1 ps step, one th
      - Ratio
      - Extracted factor and solve (s)
    * - ngspice's default (SPARSE)
-     - 19.6
-     - 44.4
-     - 2.27
-     - 20.3
+     - 6.8
+     - 15.5
+     - 2.28
+     - 8.5
    * - KLU
-     - 18.5
-     - 28.3
-     - 1.53
-     - 10.0
+     - 6.7
+     - 10.4
+     - 1.55
+     - 4.5
 
-With the default solver the extracted run is past the aim of 2. Both netlists take the same 12,020 time points and nearly the same Newton iterations, so the time goes to each iteration. The extracted netlist holds ten times the elements (1,154 resistors and 586 capacitors against 34 and 34) and 1.5 times the equations, and its matrix grows from 6,244 entries to 10,389 with fill-in, so factoring and solving it takes 20.3 s against the schematic's 2.4 s, while loading the devices takes 18.5 s against 14.3 s. KLU, a sparse solver made for circuit matrices, halves the factor and solve time and brings the ratio to 1.53, with f0 the same to five digits (7.3979 GHz). ``signoff/ftvco.toml`` therefore asks for it (``options = "noopiter klu"``), and every bench of the VCO runs with it. ``doc/ftvco_layout_cost.rst`` gives the counts of its own run with KLU, made while CI ran on two other cores, which read 15.6 s and 27.2 s (1.74).
+With the default solver the extracted run is past the aim of 2. Both netlists take the same 12,020 time points and nearly the same Newton iterations, so the time goes to each iteration. The extracted netlist holds ten times the elements (1,176 resistors and 587 capacitors against 34 and 34) and 1.5 times the equations, and its matrix grows from 6,294 entries to 10,535 with fill-in, so factoring and solving it takes 8.5 s against the schematic's 0.8 s, while loading the devices takes 5.9 s against 5.3 s. KLU, a sparse solver made for circuit matrices, halves the factor and solve time and brings the ratio to 1.55, with f0 the same to five digits (7.3987 GHz). ``signoff/ftvco.toml`` therefore asks for it (``options = "noopiter klu"``), and every bench of the VCO runs with it. ``doc/ftvco_layout_cost.rst`` gives the counts of its own run with KLU, made while CI ran on two other cores, which read 8.8 s and 15.2 s (1.72).
 
 CI on two cores
 ~~~~~~~~~~~~~~~
@@ -665,7 +665,7 @@ Tank 2 and the load over the band
 
 The 3f0 band runs from 22.0 GHz (3 x 7.33 GHz at fast) to 27.1 GHz (3 x 9.02 GHz at slow), 21 % wide, as signoff judges it, and from 20.6 to 25.5 GHz with the RF card. Tank 2 and the load must both hold 3f0 over all of it. Tank 2 is loaded by the pair's sources and has a low Q, so it is broad. On the schematic Cs of 112 fF centred it in the band; after extraction the pair's own wiring and the source routes add about as much, and Cs of 25 fF centres it (Sign-off after extraction). The load coil (1.48 nH at 24 GHz, two turns of 4 um at 112 um inner diameter) resonates with the pair's drains, the wiring to them and the 50 fF output load without a capacitor of its own. The 400 Ohm from each output to ``vddb`` put 800 Ohm across the coil, which lowers its Q at 24 GHz from 9.4 to 2.6 at tt by the same reading of the model.
 
-The plan's sketch found rejection weakest at the band's high end. After extraction this design agrees: at slow the high end reads 21.16 dB and 190 mVpp against 29.82 dB and 376 mVpp at the low end (Figures at each corner). On the schematic of the step before extraction (Cs 112 fF, tail at 2.0 mA), the study below, the two ends came out within 0.3 dB of each other at slow. In runs of the edges bench during sizing, which are not kept, a larger Cs pulled tank 2 down and cost rejection at both ends, and a 70 um load coil left the load's resonance above 30 GHz and the swing at slow under 100 mVpp. The runs of ``python -m desta.analysis.rejection --corners tt,slow`` (2026-12-21, on that schematic) step vtune over the band in both switch states, with the coils' coupling at the bench's signs:
+The plan's sketch found rejection weakest at the band's high end. After extraction this design agrees: at slow the high end reads 21.39 dB and 195 mVpp against 29.87 dB and 378 mVpp at the low end (Figures at each corner). On the schematic of the step before extraction (Cs 112 fF, tail at 2.0 mA), the study below, the two ends came out within 0.3 dB of each other at slow. In runs of the edges bench during sizing, which are not kept, a larger Cs pulled tank 2 down and cost rejection at both ends, and a 70 um load coil left the load's resonance above 30 GHz and the swing at slow under 100 mVpp. The runs of ``python -m desta.analysis.rejection --corners tt,slow`` (2026-12-21, on that schematic) step vtune over the band in both switch states, with the coils' coupling at the bench's signs:
 
 .. image:: ftvco_rejection.png
    :alt: f0 rejection and 3f0 swing against vtune at tt and slow, both switch states
@@ -852,7 +852,7 @@ The post script ``python -m desta.measure.edges`` takes the two windows of whole
 
 Its tests read a synthetic two-tone waveform within 0.5 %, refuse a window that is not a whole number of cycles, catch a factor of 2 between amplitude and peak-to-peak, and read a stress waveform where each of the four kinds of voltage is the largest in turn. ``tests/test_edges_bench.py`` runs the bench itself on a stand-in block of known tones, current and device voltages, and reads every figure within 0.1 dB, 0.5 % and 10 mV of the hand values.
 
-The Cs fault of ``signoff/ftvco.toml`` scales Cs by 9 (four 6 um units in a row for one 4 um unit), which pulls tank 2 far under 3f0. Signoff's run of it on the extracted netlist read 9.84 dB at slow, and two of the three corners under the 15 dB limit (2026-12-21). Cs at its schematic size of 112 fF, 4.5 times the design's, still read 15.02 dB at slow in a run of the edges bench during sizing, so after the redesign the rejection is far less sensitive to Cs than before. Signoff runs the locked ``f0_rejection`` row's samples at tt only, so ``signoff/ftvco.toml`` adds the row ``f0_rejection_corners``, which holds the same figure at every corner.
+The Cs fault of ``signoff/ftvco.toml`` scales Cs by 9 (four 6 um units in a row for one 4 um unit), which pulls tank 2 far under 3f0. Signoff's run of it on the extracted netlist read 10.01 dB at slow, and two of the three corners under the 15 dB limit (2026-12-24). Cs at its schematic size of 112 fF, 4.5 times the design's, still read 15.02 dB at slow in a run of the edges bench during sizing, so after the redesign the rejection is far less sensitive to Cs than before. Signoff runs the locked ``f0_rejection`` row's samples at tt only, so ``signoff/ftvco.toml`` adds the row ``f0_rejection_corners``, which holds the same figure at every corner.
 
 Tail current
 ------------
@@ -879,7 +879,7 @@ The tail ratio trades the start-up margin at slow against the device stress at f
      - 1.916
      - 2.94
 
-The schematic leaves out both the wiring's loss and the channels', so its tank swings far harder than the extracted one, and these peaks exceed the 1.65 V rating. The ratio was therefore chosen after extraction (Sign-off after extraction, Attempts): 1:55 keeps the margin at slow at 2.55 and the stress at fast at 1.334 V with the RF card, and 1.465 V in the quasi-static run that signoff judges. With 10 % more ``ibias`` the extracted tank peaks at 1.514 V quasi-static and 1.358 V with the RF card at fast, both under the rating (``desta.analysis.tail.stress`` on the extracted netlist, 2026-12-21).
+The schematic leaves out both the wiring's loss and the channels', so its tank swings far harder than the extracted one, and these peaks exceed the 1.65 V rating. The ratio was therefore chosen after extraction (Sign-off after extraction, Attempts): 1:55 keeps the margin at slow at 2.55 and the stress at fast at 1.336 V with the RF card, and 1.468 V in the quasi-static run that signoff judges. With 10 % more ``ibias`` the extracted tank peaks at 1.515 V quasi-static and 1.359 V with the RF card at fast, both under the rating (``desta.analysis.tail.stress`` on the extracted netlist, 2026-12-24).
 
 Tail noise filter
 -----------------
@@ -941,7 +941,7 @@ The RF card depends strongly on how the fingers are grouped, so the grouping is 
 
 The card's charge length grows by 40 nm for a device of fewer than three fingers (its ``dlq`` term), and its charge width grows by 0.48 um in the RF card (``dwq``). The command takes the single-finger grouping, which gives the highest Q of the RF groupings and reads 22 % more capacitance than the quasi-static model. The table bounds what another grouping would do to the loss. The pair's 2 um fingers read 133 fF of gate capacitance in the RF card against 89 fF quasi-static. ``tests/test_startup.py::test_varactor_q_from_rewrite`` holds the Q of the rewritten card from the flattened schematic to a deck that instantiates the 24 fingers directly: both read 406.5 fF and Q 14.42, and the test fails when ``rfmode`` is left out (Q 120.7) or the fingers stay one device (Q 1.40).
 
-``python -m desta.analysis.margin`` runs the bench with every device quasi-static, with the varactors in the RF card, and with the pair too. On the design file's schematic and, with ``--netlist build/ftvco/pex/ftvco.spice``, on the extracted netlist (both run on 2026-12-21, worst setting vtune 0 with the switch on everywhere):
+``python -m desta.analysis.margin`` runs the bench with every device quasi-static, with the varactors in the RF card, and with the pair too. It was run on the design file's schematic on 2026-12-21 and, with ``--netlist build/ftvco/pex/ftvco.spice``, on the extracted netlist on 2026-12-24. The worst setting is vtune 0 with the switch on everywhere:
 
 .. list-table::
    :header-rows: 1
@@ -965,7 +965,7 @@ The card's charge length grows by 40 nm for a device of fewer than three fingers
 
 The varactors' channel loss takes a quarter of the margin. The pair in the RF card takes 3 % more at tt and 4 % at slow after extraction, over the 2 % at which it is taken in, so the judged figure has both. The RF card also lowers the small-signal resonance by 5 to 8 %, because of its larger capacitance. The varactor's gate length sets its loss, since the channel's resistance and its capacitance both grow with the length. A shorter gate raises the Q, but the 0.2 um varactor that was tried first read a capacitance ratio of 1.89 at slow on the extracted cell (``signoff run signoff/prims.toml``, 2026-12-20), under the ``varactor_c_ratio`` row's 2. The VCO therefore keeps 0.25 um, whose extracted ratio is 2.24 at slow (primitive datasheet).
 
-The width-cut fault of ``signoff/ftvco.toml`` cuts the pair to a sixteenth of its width (4 um, 4 fingers a side) and must fail ``startup_margin_corners``. The tail holds the core current, so gm falls only about as the square root of the width. Signoff's run of it on the extracted netlist read 0.46 at slow and at most 1.01 at the other corners, with the RF card (2026-12-21). The layout follows the pair's size, so the faulted design still draws and the fault is caught by the figure and not by the build.
+The width-cut fault of ``signoff/ftvco.toml`` cuts the pair to a sixteenth of its width (4 um, 4 fingers a side) and must fail ``startup_margin_corners``. The tail holds the core current, so gm falls only about as the square root of the width. Signoff's run of it on the extracted netlist read 0.46 at slow and at most 1.01 at the other corners, with the RF card (2026-12-24). The layout follows the pair's size, so the faulted design still draws and the fault is caught by the figure and not by the build.
 
 Tune bench
 ----------

@@ -297,7 +297,7 @@ A finger must be at least 0.66 um wide in a simple mirror, so that each source l
 
    The NMOS cascode mirror of the charge pump (4 um fingers, 1 um long, 4 to 4 fingers) in ORRO order with a dummy unit at each end, drawn by ``doc/layout_plots.py``.
 
-The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml`` (signoff 1.6c, run on 2026-12-20). The first PMOS mirror is the plan's 1:100 tail. The VCO's tail is the PMOS mirror with split gates at 1:40, which gives the core 2.0 mA from the 50 uA ``ibias`` (VCO datasheet). The buffer tail copies a 50 uA branch at 1:40 to the buffer's 2 mA, at the same 5 uA per um of width as the core tail. The cascodes are the charge pump's 100 uA current sources, and the NMOS mirror with split gates is a small example.
+The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.toml`` (signoff 1.6c, run on 2026-12-24). The first PMOS mirror is the plan's 1:100 tail. The VCO's tail is the PMOS mirror with split gates at 1:40, which gives the core 2.0 mA from the 50 uA ``ibias`` (VCO datasheet). The buffer tail copies a 50 uA branch at 1:40 to the buffer's 2 mA, at the same 5 uA per um of width as the core tail. The cascodes are the charge pump's 100 uA current sources, and the NMOS mirror with split gates is a small example.
 
 .. list-table::
    :header-rows: 1
@@ -321,27 +321,27 @@ The listed mirrors pass drc, lvs, pex and lef in ``signoff run signoff/prims.tom
      - Charge pump, PMOS, 40 um to 40 um
      - 39.07 by 14.31
      - 559.1
-     - 79.5
+     - 77.8
    * - ``mirror_nmos_casc_w4_l1_r4_o4_d1_ring``
      - Charge pump, NMOS, 16 um to 16 um
      - 38.41 by 7.89
      - 303.1
-     - 48.6
+     - 46.9
    * - ``mirror_pmos_split_w5_l0p5_r2_o80_d1_ring``
      - VCO core tail, split gates, 10 um to 400 um
-     - 100.5 by 9.31
-     - 935.7
-     - 176.1
+     - 100.5 by 9.52
+     - 956.8
+     - 174.8
    * - ``mirror_nmos_split_w5_l0p5_r2_o8_d1_ring``
      - NMOS, split gates, 10 um to 40 um
-     - 18.12 by 8.89
-     - 161.1
-     - 20.8
+     - 18.12 by 9.10
+     - 164.9
+     - 21.0
 
 Sign-off
 --------
 
-``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-20 after the VCO core was sized, the 32 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the four planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
+``signoff run signoff/prims.toml`` ends with ``SIGNOFF PASS`` (signoff 1.6c, run on 2026-12-24 in CI, the 38 cells of ``spec/prims.toml`` built by ``make``). Every cell passes drc, lvs, pex and lef, and the five planted faults are caught. The two binding part rows of the VCO budget hold at every corner on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +370,7 @@ The coil's Q is that of the model calibrated against the field solver Palace. At
 Figures
 -------
 
-The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), and the pair's Vgs from ``signoff sim signoff/prims.toml pair --corner CORNER`` on the extracted 48 um pair, both run on 2026-12-20. The wiring capacitance is Magic's extraction without the devices, and for the coils the own extraction's, which adds the end shares of the spiral metal's capacitance to Magic's stubs (the rest stays in the coil model).
+The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), and the pair's Vgs from ``signoff sim signoff/prims.toml pair --corner CORNER`` on the extracted 48 um pair, both run on 2026-12-24. The wiring capacitance is Magic's extraction without the devices, and for the coils the own extraction's, which adds the end shares of the spiral metal's capacitance to Magic's stubs (the rest stays in the coil model).
 
 .. list-table::
    :header-rows: 1
@@ -382,15 +382,15 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
    * - ``xpair_w24_l0p13_nf12_d1_ring``
      - 23.27 by 5.62
      - 130.8
-     - 41.4
+     - 41.0
    * - ``xpair_w48_l0p13_nf24_d1_ring``
      - 41.63 by 5.62
      - 234.0
-     - 82.0
+     - 81.2
    * - ``dpair_w16_l0p13_nf8_d1_nmos_ring``
-     - 17.15 by 7.24
-     - 124.2
-     - 31.1
+     - 17.15 by 7.30
+     - 125.2
+     - 30.4
    * - ``varactor_w60_l0p3_nf12_ring``
      - 10.52 by 8.29
      - 87.2
@@ -398,7 +398,7 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
    * - ``xpair_w64_l0p13_nf32_d1_ring``
      - 53.87 by 5.62
      - 302.7
-     - 109.0
+     - 108.0
    * - ``varactor_w120_l0p25_nf24_ring``
      - 17.48 by 8.29
      - 144.9
@@ -447,10 +447,6 @@ The figures below come from ``signoff run signoff/prims.toml`` (signoff 1.6c), a
      - 67.64 by 25.06
      - 1695.1
      - 141.2
-   * - ``mim_w6_l6_x1_c1``
-     - 7.2 by 10.05
-     - 72.4
-     - 2.8
    * - ``mim_w9p2_l9p2_x1_c1``
      - 10.4 by 13.25
      - 137.8
