@@ -15,11 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RULES = {rule.name: rule for rule in spacing.rules()}
 M2E = RULES["M2.e"]
 
-# Sizes where the tracks that the rule governs are tightest: the least finger of each pair and of the
-# cascode mirror, and the pmos pair whose NWell ring moves the tracks
+# Sizes at both ends of the finger range: the least finger of each pair and of the cascode mirror, and
+# the kit's widest finger (10 um), where every track is wide
 TIGHT = [
     CrossPair(w=4e-6, nf=4),
-    CrossPair(w=96e-6, l=1e-6, nf=48, dummies=3),
+    CrossPair(w=40e-6, l=1e-6, nf=4, dummies=3),
     DiffPair(w=2.64e-6, nf=4),
     DiffPair(w=80e-6, l=0.5e-6, nf=8, polarity="pmos", dummies=2),
     Mirror(w=Mirror(w=10e-6, output=4, cascode="cascode").least_finger, output=4, cascode="cascode"),
@@ -36,7 +36,7 @@ def hand(boxes: list[tuple[str, db.Box]]) -> tuple[db.Layout, db.Cell]:
 
 
 def lines(rule: spacing.Rule, width: int, gap: int, run: int, below_first=True):
-    """A line of width beside a line of the least width, gap apart, both run long."""
+    """A line of width beside a 0.2 um line, gap apart, both run long."""
     wide = db.Box(0, 0, run, width)
     narrow = db.Box(0, width + gap, run, width + gap + 200)
     pair = [(rule.metal, wide), (rule.metal, narrow)]
@@ -159,13 +159,13 @@ def test_rules_are_the_kits():
 
 # Drawn cells
 
-def test_every_listed_primitive_and_the_block_are_clean(tmp_path):
-    for words in (["prim", "from", "spec/prims.toml", "-o", tmp_path / "prims"],
-                  ["block", "ftvco", "--spec", "spec/ftvco.toml", "-o", tmp_path / "ftvco", "--no-pex"]):
-        built = subprocess.run([sys.executable, "-m", "desta.cli", *map(str, words)], capture_output=True,
-                               text=True, cwd=ROOT)
-        assert built.returncode == 0, built.stderr
-    done = run(tmp_path / "prims", tmp_path / "ftvco" / "ftvco.gds")
+def test_every_listed_primitive_is_clean(tmp_path):
+    # The block and its wide-tail variant are checked in test_ftvco_layout.py
+    words = ["prim", "from", "spec/prims.toml", "-o", tmp_path / "prims"]
+    built = subprocess.run([sys.executable, "-m", "desta.cli", *map(str, words)], capture_output=True, text=True,
+                           cwd=ROOT)
+    assert built.returncode == 0, built.stderr
+    done = run(tmp_path / "prims")
     assert done.returncode == 0
     assert " 0 failed, 0 errors" in done.stdout
 

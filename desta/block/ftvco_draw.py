@@ -2,7 +2,10 @@
 
 import klayout.db as db
 
+from desta import kit
 from desta.block.board import Board, Placed, box, nm
+from desta.prim.xpair import STRAP_GAP, TRACK
+from desta.views.draw import nm_rule
 
 # Widths of the tank-1, tank-2 and load routes in um, each its coil's own track
 TANK1_ROUTE = 8.0
@@ -35,9 +38,13 @@ VTUNE_PAD = 2.7
 # Column of vddb's rise from its bar to the left edge, in um
 VDDB_X = -8.0
 
-# Height of a pad on a mirror's 0.6 um ref or out track, on the side away from the row, in um. Its
-# Metal3 keeps the wide-line space (Mn.e, 0.24 um) from the mirror's Metal3 slab over the row.
-TRACK_PAD = 0.54
+# Height of a pad on a mirror's ref or out track, on the side away from the row, in um. The track lies
+# STRAP_GAP from the row, and the pad's Metal3 keeps the wide-line space (Mn.e) from the mirror's
+# Metal3 slab over the row.
+TRACK_PAD = (TRACK + STRAP_GAP - nm_rule("Mn_e")) / 1000
+
+# Half height of the output stacks' pads beside the buffer, in um
+OUTPUT_PAD = 1.0
 
 
 def draw(vco, board: Board) -> None:
@@ -317,8 +324,9 @@ def draw_buffer(board: Board, parts: dict, coils: dict) -> dict:
 
     # The gate lines on Metal4 run between the output stacks' pads and the load resistors' far pads,
     # one wide-line space (Mn.e) from each
-    outputs = max(buffer.pin(port).center().y for port in ("da", "db")) / 1000 + 1.0
-    bg_line = (outputs + 0.24, supply_bar[0] - 0.24)
+    space = kit.rule("Mn_e")
+    outputs = max(buffer.pin(port).center().y for port in ("da", "db")) / 1000 + OUTPUT_PAD
+    bg_line = (outputs + space, supply_bar[0] - space)
 
     for side, sign in (("p", 1), ("n", -1)):
         out = buffer.pin("da" if sign > 0 else "db")
@@ -330,11 +338,11 @@ def draw_buffer(board: Board, parts: dict, coils: dict) -> dict:
         stack_x = sorted((end + sign * 6.0, end + sign * 9.0))
         middle = out.center().y / 1000
         board.wire("Metal2", end, out.bottom / 1000, stack_x[1] if sign > 0 else stack_x[0], out.top / 1000)
-        board.stack(box(stack_x[0], middle - 1.0, stack_x[1], middle + 1.0), "Metal2", "TopMetal1",
+        board.stack(box(stack_x[0], middle - OUTPUT_PAD, stack_x[1], middle + OUTPUT_PAD), "Metal2", "TopMetal1",
                     first=box(stack_x[0], out.bottom / 1000, stack_x[1], out.top / 1000))
         column = sorted((stack_x[0] if sign > 0 else stack_x[1], stack_x[0] + sign * LOAD_ROUTE
                          if sign > 0 else stack_x[1] - LOAD_ROUTE))
-        board.wire("TopMetal1", column[0], feed.bottom / 1000, column[1], middle + 1.0)
+        board.wire("TopMetal1", column[0], feed.bottom / 1000, column[1], middle + OUTPUT_PAD)
         reach = sorted((feed.left / 1000 if sign > 0 else feed.right / 1000, column[1] if sign > 0 else column[0]))
         board.wire("TopMetal1", reach[0], feed.bottom / 1000, reach[1], feed.bottom / 1000 + LOAD_ROUTE)
 
